@@ -1,0 +1,55 @@
+PYTHON ?= python3
+GMID = $(PYTHON) -m gmid.cli
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+TABLES = $(foreach device,sg13_lv_nmos sg13_lv_pmos,$(foreach corner,tt ss_hot ff_cold,build/tables/$(device)_$(corner).npz))
+GENERATED = build/generated
+
+.PHONY: all install tables generated views netlist layout update check test signoff clean
+
+all: install tables generated views
+
+install:
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+
+# TABLES
+tables: $(TABLES)
+
+$(TABLES) &: gmid/sweep.py gmid/kit.py gmid/table.py
+	$(GMID) tables --quiet
+
+# SIZES, NETLIST AND BENCHES FROM THE SPEC
+generated: $(TABLES)
+	$(GMID) size specs/mixer.toml --out $(GENERATED)/design/mixer.json
+	$(GMID) netlist $(GENERATED)/design/mixer.json --out $(GENERATED)/cells
+	$(GMID) bench $(GENERATED)/design/mixer.json --out $(GENERATED)/benches/mixer
+
+update: generated
+	cp $(GENERATED)/design/mixer.json design/mixer.json
+	cp $(GENERATED)/cells/mixer_core.spice cells/mixer_core.spice
+	cp $(GENERATED)/benches/mixer/*.sp benches/mixer/
+
+# VIEWS FROM THE COMMITTED SIZES
+views: netlist layout
+
+netlist:
+	$(GMID) netlist design/mixer.json --out cells
+
+layout:
+	mkdir -p build/gds
+	klayout -zz -r layout/mixer_core.py -rd design=design/mixer.json -rd out=build/gds/mixer_core.gds
+
+# CHECKS
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/mixer.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,149 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+R_REFERENCE = 50.0
+VOCM_RATIO = 0.52
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# WAVEFORMS
+
+def read_waves(path, names):
+    """Columns of an ngspice wrdata file, which repeats the time column before every vector."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no waveform file; the simulation did not write it")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: garbled waveform file ({error})") from None
+    if data.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path}: {data.shape[1]} columns, expected {2 * len(names)} for {', '.join(names)}")
+    if data.shape[0] < 16 or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: too few or non-finite samples")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    waves = {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+    return time, waves
+
+
+def window(time, values, start, stop):
+    if time[0] > start + 1e-15 or time[-1] < stop - 1e-15:
+        raise MeasureError(f"the waveform spans {time[0]:.4g} s to {time[-1]:.4g} s, short of the window {start:.4g} s to {stop:.4g} s")
+    keep = (time >= start - 1e-15) & (time <= stop + 1e-15)
+    return time[keep], values[keep]
+
+
+def whole_periods(frequency, length, tolerance=1e-6):
+    cycles = frequency * length
+    return abs(cycles - round(cycles)) <= tolerance * max(1.0, cycles) and round(cycles) >= 1
+
+
+def tone(time, values, frequency, start, stop):
+    """Complex peak amplitude of one tone, by a rectangular DFT over a window of whole periods."""
+    if not whole_periods(frequency, stop - start):
+        raise MeasureError(f"the window of {stop - start:.6g} s does not hold whole periods of {frequency:.6g} Hz")
+    t, v = window(time, values, start, stop)
+    step = np.diff(t)
+    if step.max() > 1 / (8 * frequency):
+        raise MeasureError(f"samples {step.max():.3g} s apart are too sparse for {frequency:.6g} Hz")
+    phasor = np.exp(-2j * math.pi * frequency * t)
+    integrand = v * phasor
+    return 2 * np.sum(0.5 * (integrand[1:] + integrand[:-1]) * step) / (stop - start)
+
+
+def dbm(amplitude):
+    return 10 * math.log10((abs(amplitude) ** 2 / 2) / R_REFERENCE / 1e-3)
+
+
+# GAIN BENCH
+
+def gain_figures(folder, f_lo=2e9, f_if=1e6, start=0.5e-6, stop=1.5e-6):
+    time, waves = read_waves(Path(folder, "gain.txt"), ("rf", "out"))
+    rf = tone(time, waves["rf"], f_lo + f_if, start, stop)
+    out = tone(time, waves["out"], f_if, start, stop)
+    if abs(rf) == 0:
+        raise MeasureError("the RF input tone is zero")
+    return {"cg_db": 20 * math.log10(abs(out) / abs(rf)), "pin_dbm": dbm(rf)}
+
+
+# OP BENCH
+
+def smooth(time, values, span):
+    """Mean over a sliding span, which removes the LO ripple of a period of span."""
+    grid = np.arange(time[0], time[-1], span / 64)
+    level = np.interp(grid, time, values)
+    kernel = np.ones(64) / 64
+    return grid[63:], np.convolve(level, kernel, mode="valid")
+
+
+def step_response(time, values, step_at, settle_band=0.02):
+    """Peak excursion, overshoot past the final value in per cent of the peak, and settling time of a disturbance."""
+    before = values[time < step_at]
+    after = time >= step_at
+    if before.size < 8 or np.count_nonzero(after) < 8:
+        raise MeasureError("the step response has too few samples on one side of the step")
+    base = np.mean(before[-max(8, before.size // 8):])
+    t, v = time[after] - step_at, values[after] - base
+    final = np.mean(v[-max(8, v.size // 8):])
+    peak_index = int(np.argmax(np.abs(v - final)))
+    peak = v[peak_index] - final
+    if peak == 0:
+        raise MeasureError("the step left no excursion to measure")
+    rest = v[peak_index:] - final
+    overshoot = max(0.0, -np.min(rest * np.sign(peak))) / abs(peak) * 100
+    outside = np.nonzero(np.abs(v - final) > settle_band * abs(peak))[0]
+    settle = t[outside[-1] + 1] if outside.size and outside[-1] + 1 < t.size else (t[0] if not outside.size else math.inf)
+    if not math.isfinite(settle):
+        raise MeasureError("the response does not settle inside the window")
+    return {"peak": peak, "final": final, "overshoot_pct": overshoot, "settle_s": settle}
+
+
+def op_figures(folder, f_lo=2e9, sense=(1.5e-6, 2.0e-6), step_at=2.0e-6):
+    time, waves = read_waves(Path(folder, "op.txt"), ("supply", "ibias", "vdd", "outp", "outn"))
+    t, current = window(time, waves["supply"] + waves["ibias"], *sense)
+    supply = np.trapezoid(current, t) / (t[-1] - t[0])
+    t, supply_voltage = window(time, waves["vdd"], *sense)
+    vdd = np.mean(supply_voltage)
+    grid, vocm = smooth(time, 0.5 * (waves["outp"] + waves["outn"]), 1 / f_lo)
+    g, level = window(grid, vocm, *sense)
+    response = step_response(grid, vocm, step_at)
+    return {
+        "core_ma": supply * 1e3,
+        "vocm_err_mv": (np.mean(level) - VOCM_RATIO * vdd) * 1e3,
+        "overshoot_pct": response["overshoot_pct"],
+        "settle_ns": response["settle_s"] * 1e9,
+    }
+
+
+# POST SCRIPTS
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in ("gain", "op"):
+        print("usage: python3 -m gmid.measure gain|op [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        if argv[0] == "gain":
+            figures = gain_figures(folder)
+        else:
+            figures = op_figures(folder)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,375 @@
+import json
+import math
+import zipfile
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from gmid import kit
+
+FORMAT = 1
+
+QUANTITIES = ("ID", "GM", "GDS", "GMB", "CGG", "CGS", "CGD", "CDD", "VTH", "SID", "SFL")
+EXTENSIVE = tuple(name for name in QUANTITIES if name != "VTH")
+AXES = ("L", "VGS", "VDS", "VSB")
+UNITS = {
+    "L": "m", "VGS": "V", "VDS": "V", "VSB": "V",
+    "ID": "A/m", "GM": "S/m", "GDS": "S/m", "GMB": "S/m",
+    "CGG": "F/m", "CGS": "F/m", "CGD": "F/m", "CDD": "F/m",
+    "VTH": "V", "SID": "A^2/Hz/m", "SFL": "A^2/Hz/m",
+}
+
+# Inputs that can stand in for VGS
+INVERSE_INPUTS = ("GM_ID", "ID_W")
+
+# Relative slack on range checks, so that grid values typed by hand pass
+SLACK = 1e-9
+
+
+class TableError(RuntimeError):
+    pass
+
+
+class RangeError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Sweep:
+    """Bias grid and reference geometry of one table. Voltages in V, lengths and widths in m."""
+
+    vgs: tuple = (0.0, 1.2, 0.01)
+    vds: tuple = (0.0, 1.2, 0.025)
+    vsb: tuple = (0.0, 0.15, 0.3, 0.45, 0.6)
+    lengths: tuple = (0.13e-6, 0.18e-6, 0.26e-6, 0.36e-6, 0.5e-6, 0.75e-6, 1.0e-6, 2.0e-6)
+    width: float = 20e-6
+    fingers: int = 10
+
+    def axis(self, name):
+        if name == "L":
+            return np.array(self.lengths, dtype=float)
+        if name == "VSB":
+            return np.array(self.vsb, dtype=float)
+        start, stop, step = getattr(self, name.lower())
+        count = int(round((stop - start) / step)) + 1
+        return np.round(start + step * np.arange(count), 9)
+
+    def shape(self):
+        return tuple(len(self.axis(name)) for name in AXES)
+
+    def settings(self):
+        values = asdict(self)
+        return {key: list(value) if isinstance(value, tuple) else value for key, value in values.items()}
+
+    @classmethod
+    def from_settings(cls, settings):
+        return cls(**{key: tuple(value) if isinstance(value, list) else value for key, value in settings.items()})
+
+
+SWEEP = Sweep()
+
+
+@dataclass
+class Table:
+    """Per-unit-width device data of one device and corner.
+
+    Arrays have the axes (L, VGS, VDS, VSB). For the PMOS the axes hold the magnitudes
+    VSG, VSD and VBS under the same names, and every quantity is stored positive.
+    """
+
+    path: Path
+    meta: dict
+    axes: dict
+    data: dict = field(repr=False)
+
+    @property
+    def device(self):
+        return self.meta["device"]
+
+    @property
+    def corner(self):
+        return self.meta["corner"]
+
+    def __getitem__(self, name):
+        if name in self.axes:
+            return self.axes[name]
+        return self.data[name]
+
+
+# FILES
+
+def metadata(device, corner, sweep):
+    return {
+        "format": FORMAT,
+        "kit": kit.KIT,
+        "fingerprint": kit.fingerprint(),
+        "device": device,
+        "corner": corner.name,
+        "process": corner.process,
+        "temp": corner.temp,
+        "sweep": sweep.settings(),
+        "units": UNITS,
+    }
+
+
+def save(path, device, corner, sweep, data):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    shape = sweep.shape()
+    arrays = {name: np.asarray(sweep.axis(name)) for name in AXES}
+    for name in QUANTITIES:
+        values = np.asarray(data[name], dtype=float)
+        if values.shape != shape:
+            raise TableError(f"{path}: {name} has shape {values.shape}, the sweep gives {shape}")
+        arrays[name] = values
+    arrays["meta"] = np.array(json.dumps(metadata(device, corner, sweep), sort_keys=True))
+    partial = path.with_name(path.name + ".part.npz")
+    np.savez_compressed(partial, **arrays)
+    partial.replace(path)
+    return path
+
+
+def load(path, sweep=SWEEP):
+    """Read a table and check it against the current kit, the given sweep and the format."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no such table; build it with gmid.sweep.build_tables()")
+    try:
+        with np.load(path, allow_pickle=False) as archive:
+            arrays = {name: archive[name] for name in archive.files}
+    except (OSError, ValueError, zipfile.BadZipFile, EOFError) as error:
+        raise TableError(f"{path}: garbled table, not a readable NumPy archive ({error})") from None
+
+    missing = [name for name in ("meta",) + AXES + QUANTITIES if name not in arrays]
+    if missing:
+        raise TableError(f"{path}: garbled table, missing arrays {', '.join(missing)}")
+    try:
+        meta = json.loads(str(arrays["meta"]))
+        stored = Sweep.from_settings(meta["sweep"])
+    except (ValueError, TypeError, KeyError) as error:
+        raise TableError(f"{path}: garbled table, unreadable metadata ({error})") from None
+
+    if meta.get("format") != FORMAT:
+        raise TableError(f"{path}: stale table, format {meta.get('format')} where this code reads {FORMAT}")
+    current = kit.fingerprint()
+    if meta.get("fingerprint") != current:
+        raise TableError(
+            f"{path}: stale table, kit fingerprint {meta.get('fingerprint')} differs from the installed kit's {current}"
+        )
+    if sweep is not None and stored != sweep:
+        changed = [key for key, value in sweep.settings().items() if stored.settings()[key] != value]
+        raise TableError(f"{path}: stale table, sweep settings differ ({', '.join(changed)})")
+
+    axes = {}
+    for name in AXES:
+        axis = np.asarray(arrays[name], dtype=float)
+        if axis.shape != stored.axis(name).shape or not np.allclose(axis, stored.axis(name), rtol=1e-9, atol=1e-12):
+            raise TableError(f"{path}: garbled table, axis {name} does not match its sweep settings")
+        axes[name] = axis
+    shape = stored.shape()
+    data = {}
+    for name in QUANTITIES:
+        values = np.asarray(arrays[name])
+        if values.shape != shape:
+            raise TableError(f"{path}: garbled table, {name} has shape {values.shape} where {shape} is expected")
+        if not np.issubdtype(values.dtype, np.floating) or not np.all(np.isfinite(values)):
+            raise TableError(f"{path}: garbled table, {name} holds NaN or non-numeric values")
+        data[name] = values.astype(float)
+    return Table(path, meta, axes, data)
+
+
+# INTERPOLATION
+
+def check(axis, value, name):
+    low, high = axis[0], axis[-1]
+    tolerance = SLACK * max(abs(low), abs(high))
+    value = np.asarray(value, dtype=float)
+    outside = (value < low - tolerance) | (value > high + tolerance)
+    if np.any(outside):
+        bad = value[outside].flat[0]
+        raise RangeError(f"{name} = {bad:.6g} lies outside the table's range {low:.6g} to {high:.6g}")
+    return np.clip(value, low, high)
+
+
+def stencil(axis, value, name, order):
+    """Index block and Lagrange weights of the `order` grid points nearest to each value."""
+    value = check(axis, value, name)
+    if len(axis) == 1:
+        return np.zeros(value.shape + (1,), dtype=int), np.ones(value.shape + (1,))
+    points = min(order, len(axis))
+    right = np.clip(np.searchsorted(axis, value, side="right"), 1, len(axis) - 1)
+    first = np.clip(right - points // 2, 0, len(axis) - points)
+    index = first[..., None] + np.arange(points)
+    nodes = axis[index]
+    weights = np.ones(index.shape)
+    for j in range(points):
+        for k in range(points):
+            if j != k:
+                weights[..., j] *= (value - nodes[..., k]) / (nodes[..., j] - nodes[..., k])
+    return index, weights
+
+
+def interpolate(table, array, L, VGS, VDS, VSB, method="cubic"):
+    """Interpolate a stored array at bias points, logarithmically across L.
+
+    Along VGS, VDS and VSB we use Lagrange polynomials on the nearest grid points. Across L
+    the same polynomials run in log L, and on the logarithm of the values wherever these are
+    all positive, since most quantities follow a power of L between the coarse L steps.
+    """
+    order = {"linear": 2, "cubic": 4}[method]
+    L, VGS, VDS, VSB = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (L, VGS, VDS, VSB)))
+    shape = L.shape
+    lengths = table.axes["L"]
+    il, wl = stencil(np.log(lengths), np.log(check(lengths, L.ravel(), "L")), "L", order)
+    (ig, wg), (id_, wd), (ib, wb) = [stencil(table.axes[name], value.ravel(), name, order)
+                                     for name, value in zip(AXES[1:], (VGS, VDS, VSB))]
+    values = array[
+        il[:, :, None, None, None],
+        ig[:, None, :, None, None],
+        id_[:, None, None, :, None],
+        ib[:, None, None, None, :],
+    ]
+    nodes = np.einsum("nabcd,nb,nc,nd->na", values, wg, wd, wb)
+    positive = np.all(nodes > 0, axis=1)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        logarithmic = np.exp(np.sum(wl * np.log(np.where(nodes > 0, nodes, 1.0)), axis=1))
+    result = np.where(positive, logarithmic, np.sum(wl * nodes, axis=1))
+    return result.reshape(shape)
+
+
+# LOOKUP
+
+def quantity(table, name):
+    """Stored array of VTH, or of a width-dependent quantity asked for as NAME_W."""
+    if name.endswith("_W") and name[:-2] in EXTENSIVE:
+        return table.data[name[:-2]]
+    if name in EXTENSIVE:
+        raise ValueError(f"{name} is stored per unit width; ask for {name}_W")
+    if name in table.data:
+        return table.data[name]
+    raise ValueError(f"unknown quantity {name!r}")
+
+
+def terms(name):
+    """Numerator and denominator names of an output such as GM_ID, or (name, None)."""
+    if name == "FT" or (name.endswith("_W") and name[:-2] in EXTENSIVE) or name in QUANTITIES:
+        return name, None
+    parts = name.split("_")
+    if len(parts) == 2 and parts[0] in QUANTITIES and parts[1] in QUANTITIES:
+        return parts[0], parts[1]
+    raise ValueError(f"unknown output {name!r}; use a stored name with _W, FT, or a ratio such as GM_ID")
+
+
+def evaluate(table, name, L, VGS, VDS, VSB, method="cubic"):
+    numerator, denominator = terms(name)
+    if numerator == "FT":
+        gm = interpolate(table, table.data["GM"], L, VGS, VDS, VSB, method)
+        cgg = interpolate(table, table.data["CGG"], L, VGS, VDS, VSB, method)
+        return gm / (2 * math.pi * cgg)
+    if denominator is None:
+        return interpolate(table, quantity(table, numerator), L, VGS, VDS, VSB, method)
+    top = interpolate(table, table.data[numerator], L, VGS, VDS, VSB, method)
+    bottom = interpolate(table, table.data[denominator], L, VGS, VDS, VSB, method)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return top / bottom
+
+
+def lookup(table, out, *, L, VDS, VSB=0.0, VGS=None, method="cubic", **given):
+    """Look up one output at a bias point, in the manner of the gm/ID starter kit.
+
+    The output is a plain quantity per unit width (ID_W, CGG_W, SID_W), VTH, FT for
+    gm/(2 pi Cgg), or a ratio of two stored quantities (GM_ID, GM_GDS, GM_CGG, SID_GM).
+    Give VGS for a direct lookup, or GM_ID or ID_W in its place to look up at the VGS
+    where that figure is reached (see vgs_for). With method "cubic" the stored quantities
+    are interpolated on the four nearest grid points of each axis, with "linear" on two (see
+    interpolate), and ratios are taken after interpolation. Points outside the table raise
+    RangeError; nothing is extrapolated.
+    """
+    terms(out)
+    if VGS is None:
+        VGS = vgs_for(table, L=L, VDS=VDS, VSB=VSB, method=method, **given)
+    elif given:
+        raise TypeError(f"give VGS or one of {', '.join(INVERSE_INPUTS)}, not both")
+    return evaluate(table, out, L, VGS, VDS, VSB, method)
+
+
+def column(table, name, L, VDS, VSB, method="cubic"):
+    """One output along the whole VGS axis at a fixed L, VDS and VSB."""
+    vgs = table.axes["VGS"]
+    return evaluate(table, name, np.full(vgs.shape, float(L)), vgs, float(VDS), float(VSB), method)
+
+
+def vgs_for(table, *, L, VDS, VSB=0.0, method="cubic", **given):
+    """VGS at which GM_ID or ID_W reaches the given value, at fixed L, VDS and VSB.
+
+    For GM_ID we search the branch at and above the VGS of the gm/ID maximum, since gate
+    and junction leakage bend gm/ID down again in deep weak inversion. A value above the
+    maximum or below the value at the top of the VGS axis raises RangeError.
+    """
+    if len(given) != 1 or next(iter(given)) not in INVERSE_INPUTS:
+        raise TypeError(f"give exactly one of {', '.join(INVERSE_INPUTS)}")
+    name, target = next(iter(given.items()))
+    L, VDS, VSB, target = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (L, VDS, VSB, target)))
+    result = np.empty(L.shape)
+    for index in np.ndindex(L.shape):
+        result[index] = solve(table, name, float(target[index]), float(L[index]), float(VDS[index]),
+                              float(VSB[index]), method)
+    return result if result.shape else float(result)
+
+
+def solve(table, name, target, L, VDS, VSB, method):
+    vgs = table.axes["VGS"]
+    values = column(table, name, L, VDS, VSB, method)
+    finite = np.isfinite(values)
+    if not np.any(finite):
+        raise RangeError(f"{name} is undefined at L = {L:.4g} m, VDS = {VDS:.4g} V, VSB = {VSB:.4g} V")
+    if name == "GM_ID":
+        peak = int(np.nanargmax(np.where(finite, values, -np.inf)))
+        branch = np.arange(peak, len(vgs))
+        sign = -1.0
+    else:
+        branch = np.arange(len(vgs))
+        sign = 1.0
+    curve = sign * values[branch]
+    goal = sign * target
+    if not (curve[0] <= goal <= curve[-1]):
+        low, high = sorted((values[branch[0]], values[branch[-1]]))
+        raise RangeError(f"{name} = {target:.6g} lies outside the table's range {low:.6g} to {high:.6g} "
+                         f"at L = {L:.4g} m, VDS = {VDS:.4g} V, VSB = {VSB:.4g} V")
+    rising = np.maximum.accumulate(curve)
+    step = int(np.searchsorted(rising, goal, side="left"))
+    step = min(max(step, 1), len(branch) - 1)
+
+    def gap(value):
+        return sign * (float(evaluate(table, name, L, value, VDS, VSB, method)) - target)
+
+    low, high = vgs[branch[step - 1]], vgs[branch[step]]
+    if gap(low) == 0:
+        return float(low)
+    if gap(high) == 0:
+        return float(high)
+    return brentq(gap, low, high, xtol=1e-9)
+
+
+# TAYLOR COEFFICIENTS
+
+def taylor(table, L, VGS, VDS, VSB=0.0, points=7, degree=4):
+    """Coefficients g1, g2, g3 of ID(VGS) per unit width around one bias point.
+
+    g1 is the interpolated GM. For g2 and g3 we fit a polynomial of the given degree to the
+    GM column over the `points` grid points nearest VGS and take its first and second
+    derivative, halved and divided by six. Differentiating GM instead of ID saves one
+    numerical derivative.
+    """
+    vgs = table.axes["VGS"]
+    check(vgs, VGS, "VGS")
+    gm = column(table, "GM_W", L, VDS, VSB)
+    first = int(np.clip(np.searchsorted(vgs, VGS) - points // 2, 0, len(vgs) - points))
+    window = slice(first, first + points)
+    fit = np.polynomial.Polynomial.fit(vgs[window] - VGS, gm[window], degree)
+    slope = fit.deriv(1)(0.0)
+    curvature = fit.deriv(2)(0.0)
+    g1 = float(evaluate(table, "GM_W", L, VGS, VDS, VSB))
+    return g1, slope / 2, curvature / 6

@@ -8,6 +8,12 @@ import numpy as np
 R_REFERENCE = 50.0
 VOCM_RATIO = 0.52
 
+# BENCH TIMING
+GAIN_WINDOW = (0.5e-6, 1.5e-6)
+OP_SENSE = (1.3e-6, 1.8e-6)
+OP_STEP_AT = 1.8e-6
+OP_STOP = 2.3e-6
+
 
 class MeasureError(ValueError):
     pass
@@ -66,7 +72,7 @@ def dbm(amplitude):
 
 # GAIN BENCH
 
-def gain_figures(folder, f_lo=2e9, f_if=1e6, start=0.5e-6, stop=1.5e-6):
+def gain_figures(folder, f_lo=2e9, f_if=1e6, start=GAIN_WINDOW[0], stop=GAIN_WINDOW[1]):
     time, waves = read_waves(Path(folder, "gain.txt"), ("rf", "out"))
     rf = tone(time, waves["rf"], f_lo + f_if, start, stop)
     out = tone(time, waves["out"], f_if, start, stop)
@@ -107,7 +113,7 @@ def step_response(time, values, step_at, settle_band=0.02):
     return {"peak": peak, "final": final, "overshoot_pct": overshoot, "settle_s": settle}
 
 
-def op_figures(folder, f_lo=2e9, sense=(1.5e-6, 2.0e-6), step_at=2.0e-6):
+def op_figures(folder, f_lo=2e9, sense=OP_SENSE, step_at=OP_STEP_AT):
     time, waves = read_waves(Path(folder, "op.txt"), ("supply", "ibias", "vdd", "outp", "outn"))
     t, current = window(time, waves["supply"] + waves["ibias"], *sense)
     supply = np.trapezoid(current, t) / (t[-1] - t[0])

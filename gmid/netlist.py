@@ -2,6 +2,8 @@ import math
 import json
 from pathlib import Path
 
+from gmid import kit, measure
+
 PIN_ORDER = {
     "sg13_lv_nmos": ("d", "g", "s", "b"),
     "sg13_lv_pmos": ("d", "g", "s", "b"),
@@ -95,7 +97,7 @@ def op_bench(design, mixer, generator):
     lines += [
         "",
         "* SUPPLY RAMP AND BIAS",
-        f".param ibias={mixer['ibias']:g} tramp=1u tstep=2u istep=20u",
+        f".param ibias={mixer['ibias']:g} tramp=1u tstep={measure.OP_STEP_AT:g} istep=20u",
         "VDD VDD 0 pwl(0 0 {tramp} {vdd})",
         "IB 0 BIAS pwl(0 0 {tramp} {ibias})",
         "VBIAS BIAS IBIAS 0",
@@ -107,7 +109,7 @@ def op_bench(design, mixer, generator):
         "ISTEPN 0 OUTN pwl(0 0 {tstep} 0 {tstep+1n} {istep})",
         "",
         ".control",
-        f"tran {mixer['tran_step']:g} 3u",
+        f"tran {mixer['tran_step']:g} {measure.OP_STOP:g}",
         "let supply = -i(vdd)",
         "let bias = i(vbias)",
         "wrdata op.txt supply bias v(vdd) v(outp) v(outn)",
@@ -133,7 +135,7 @@ def gain_bench(design, mixer, generator):
         "VRFN RFN 0 sin(0 {-arf} {frf})",
         "",
         ".control",
-        f"tran {mixer['tran_step']:g} 1.5u",
+        f"tran {mixer['tran_step']:g} {measure.GAIN_WINDOW[1]:g}",
         "wrdata gain.txt v(rfp)-v(rfn) v(outp)-v(outn)",
         ".endc",
         ".end",
@@ -152,3 +154,11 @@ def write_benches(design_path, mixer, out_folder="benches/mixer"):
         path.write_text(writer(design, mixer, generator))
         written.append(path)
     return written
+
+
+def corner_deck(bench_path, corner, cells, vdd=None):
+    """A bench made runnable at one corner on the schematic, for the project's own comparisons."""
+    lines = Path(bench_path).read_text().splitlines()
+    header = kit.model_lines(corner) + [f".param vdd={corner.vdd if vdd is None else vdd:g}", f".temp {corner.temp:g}"]
+    header += [f".include {Path(cell).resolve()}" for cell in cells]
+    return "\n".join(lines[:1] + header + lines[1:]) + "\n"

@@ -44,8 +44,8 @@ class Sweep:
     vds: tuple = (0.0, 1.2, 0.025)
     vsb: tuple = (0.0, 0.15, 0.3, 0.45, 0.6)
     lengths: tuple = (0.13e-6, 0.18e-6, 0.26e-6, 0.36e-6, 0.5e-6, 0.75e-6, 1.0e-6, 2.0e-6)
-    width: float = 20e-6
-    fingers: int = 10
+    width: float = 40e-6
+    fingers: int = 20
 
     def axis(self, name):
         if name == "L":
@@ -135,7 +135,7 @@ def load(path, sweep=SWEEP):
     """Read a table and check it against the current kit, the given sweep and the format."""
     path = Path(path)
     if not path.is_file():
-        raise TableError(f"{path}: no such table; build it with gmid.sweep.build_tables()")
+        raise TableError(f"{path}: no such table; build it with gmid tables")
     try:
         with np.load(path, allow_pickle=False) as archive:
             arrays = {name: archive[name] for name in archive.files}

@@ -1,0 +1,96 @@
+Design review findings
+======================
+
+We keep one row for each finding of the plan's design review, and one for each case of the second review of the plan. A row names the test or run that covers the finding. Where the part is not built yet, the row says which step brings it, and the open item stays in signoff/pending with the rule in its reason.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Off tuner cells steered to the other output make code 0 a full-scale mismatch, and the transfer jumps at the sign change.
+     - high
+     - Off cells go to a dump node, and the IP2 and DC halves sit on opposite outputs. The second review adds that the dump current must not pass through the load resistors (case 2 below).
+     - Nothing yet. The tuner comes with the third step, together with the tuner transfer check (monotonic, zero at code 0 within one unit).
+   * - DR-2
+     - The rule for +70 dBm asked for a tenth of the right mismatch.
+     - high
+     - IIP2 moves 20 dB per decade of effective mismatch, and the constant is derived from eq. 4.65 in our notation.
+     - Nothing yet. The IIP2 theory step brings the constant and the known-mismatch test against the twotone bench.
+   * - DR-3
+     - The calibration walks one LSB per outer step and cannot reach a distant null in the window.
+     - high
+     - Gear shifting, an inner counter spanning a pattern period, and a reversal count that fails an unconverged code.
+     - Nothing yet. The calibration logic step brings it.
+   * - DR-4
+     - A square AM puts the test tone's own sidebands at DC and 4 MHz, and the filter delay reverses the correlation.
+     - high
+     - Raised-cosine envelope, fourth-order low-pass, and a reference bit delayed by the filter's group delay.
+     - Nothing yet. The calibration logic step brings it, with the behavioural plant of ``make check-cal``.
+   * - DR-5
+     - Triode switches, short PMOS sources and small loads gave 4.0 dB at ss_hot.
+     - high
+     - Switches in saturation, PMOS sources at L = 0.5 um or more, 900 ohm rppd loads, and a gain prediction with the source, branch and commutated-tail terms.
+     - ``tests/test_design.py::test_predicted_gain_within_1p5_db_of_the_bench`` at tt and ss_hot, ``test_spec_with_short_pmos_sources``, and the conversion_gain row of ``signoff run signoff/mixer.toml`` on the extracted core at every corner.
+   * - DR-6
+     - Doubling the transconductor's L raises its current through the reverse short-channel effect, so the gain row cannot catch the fault.
+     - high
+     - The fault gm_l_doubled is caught by the core current row, and the replica's L is an entry of its own (``l_replica``).
+     - ``tests/test_table.py::test_id_grows_when_length_doubles``, and the gm_l_doubled entry of the faults check.
+   * - DR-7
+     - The ring's low end sits in deep subthreshold and the window sees no period.
+     - high
+     - A floor leg beside each starving device, start by initial condition, and a window of ten periods of the lowest predicted frequency.
+     - Nothing yet. The LO generator step brings it.
+   * - DR-8
+     - A plain starved three-stage ring misses 4 GHz at ss_hot.
+     - high
+     - A faster delay cell and a feasibility run at ss_hot with the real load first. The second review changes the cell (cases 3 and 4 below).
+     - Nothing yet. The LO generator step brings it.
+   * - DR-9
+     - The first plan's transient time does not fit CI on two cores.
+     - high
+     - Merged benches, a 1 us gain window, bounded calibration, four CI samples, and a measured cost per simulated microsecond.
+     - The cost measured on the extracted core in the budget note (doc/budget.md), and the wall time of each CI run.
+
+Cases of the second review
+--------------------------
+
+Each case was read against the plan. None of the parts they concern is built in this step, so none was simulated. Each holds for the plan as written, and its rule now stands in the reason of the open item that the part will close.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 40 12
+
+   * - Case
+     - What fails
+     - Rule for the part
+     - Open item
+   * - 1
+     - The 100 kHz high-pass settles in 1.6 us, slower than a 0.5 us outer step. Each step moves the mean of the unipolar IMD2 wave, so the comparator sees a constant bit and the votes cancel until the filter recovers.
+     - High-pass corner near 1 MHz, its phase counted in the reference delay, and a behavioural plant with static offset, the IMD2 mean and the high-pass before the calibration time is fixed.
+     - mixer:spec:iip2_cal*
+   * - 2
+     - Off tuner cells that feed the sensed midpoint push their current through the load resistors. The CMFB holds the midpoint, so the outputs drop by up to 0.15 V at code 0 and move with the code.
+     - Each cell is two equal halves. Off, one half goes to each output directly. On, both go to the selected output. No tuner current flows through the loads.
+     - mixer:spec:iip2_cal*
+   * - 3
+     - With VCTRL starving only an auxiliary path, the fast path alone runs near 7 GHz at ff_cold, above the 4.0 GHz that ro_tuning_low allows.
+     - VCTRL controls most of the drive beside a weak fixed path, and the first feasibility run checks fmin at ff_cold as well as fmax at ss_hot.
+     - lo:spec:ro_tuning_low*
+   * - 4
+     - A single-ended three-stage ring has no earlier node of the same polarity, so a negative-skew input fights the transition.
+     - Three pseudo-differential stages with cross-coupling, each auxiliary input driven from the opposite-phase output two stages earlier, and the divider's clocks taken from the two ring phases.
+     - lo:spec:ro_tuning_high*
+   * - 5
+     - The calibrated IIP2 is simulated at tt only, so a tuner that loses headroom at ss_hot would pass.
+     - The calib bench runs with mismatch samples at ss_hot and ff_cold as well, in ``make mc`` if CI has no time, and each result is held to +50 dBm as a project requirement.
+     - mixer:spec:iip2_cal*

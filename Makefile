@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 PYTHON ?= python3
 GMID = $(PYTHON) -m gmid.cli
 PDK_ROOT ?= /opt/pdk
@@ -49,7 +50,8 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	signoff run signoff/mixer.toml
+	mkdir -p build
+	set -o pipefail; signoff run signoff/mixer.toml 2>&1 | tee build/signoff-mixer.txt
 
 clean:
 	rm -rf build

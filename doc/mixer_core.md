@@ -1,0 +1,42 @@
+# Mixer core
+
+## Design
+
+The core is a CMOS Gilbert cell on the 1.2 V devices of SG13G2. A pseudo-differential NMOS transconductor (M1, M2) without a tail source feeds an NMOS switching quad (M3 to M6) that the LO drives rail to rail. The load is a pair of PMOS current sources (M7, M8) with a series pair of rppd resistors (RLP, RLN) between the outputs. A five-transistor OTA (M9 to M13) senses the resistor midpoint CM against VREF, 0.52 VDD from an rppd divider (RR1, RR2), and drives the PMOS gates PG. The resistors therefore carry no DC current, as in the thesis's Fig. 4.15b.
+
+The RF pins reach the transconductor gates through cap_cmim coupling capacitors (CP, CN). Each gate is biased through an rppd (RBP, RBN) from IBIAS, which is also the drain and gate of the diode-connected replica MB. The branch current is the mirror ratio of M1 to MB times IBIAS, and the replica's L is an entry of its own in the sizes.
+
+Every size comes from `gmid size specs/mixer.toml` into design/mixer.json, which feeds both the netlist writer and the layout generator. The netlist holds kit devices only.
+
+## Ports
+
+| Pin | Direction | Description |
+|---|---|---|
+| RFP, RFN | in | RF input, through the on-chip coupling capacitors |
+| LOP, LON | in | LO, rail-to-rail square at 2 GHz |
+| OUTP, OUTN | out | baseband output, common mode set by the CMFB |
+| IBIAS | in | 50 uA reference current sunk into the block |
+| VDD, VSS | supply | 1.2 V nominal, 1.08 V to 1.32 V |
+
+The tuner pins TUNE7 to TUNE0 come with the tuner in a later step.
+
+## Sizing rules
+
+- The transconductor runs at the spec's gm/ID with 2 um fingers, at its L. The replica width makes the replica reach the same gate voltage at IBIAS with its drain on its gate.
+- The switches are sized at the spec's gm/ID with the tail near VDD less their gate-source voltage, so that they stay in saturation when on.
+- The PMOS sources are at L = 0.5 um or more (the sizer refuses less), sized at the spec's gm/ID.
+- The coupling capacitors keep the loss of the capacitive divider with the gate capacitance under the spec's figure.
+
+## CMFB compensation
+
+The common-mode loop has about 40 dB of gain in the PMOS sources alone, so a grounded capacitor at PG that made PG dominant at 10 MHz would be hundreds of picofarads. We split the poles instead. Two cap_cmim (CCP, CCN) from PG to the outputs act as a Miller capacitor around the PMOS sources. The unity-gain frequency is then near gm of the OTA over the total Miller capacitance, and the output pole moves out to gm of the sources over the output capacitance. To the differential signal, PG is a quiet node, so each capacitor only adds to the output load.
+
+## Gain prediction
+
+The sizer predicts the conversion gain as (2/π) times the input divider, gm and the output resistance of each side. The output resistance is the rppd load in parallel with three loading terms from the tables.
+
+- The PMOS source's output resistance.
+- The switch over the transconductor, a cascode whose resistance is (1 + gm,sw / gds,in) / gds,sw.
+- The commutated tail capacitance, 1 / (4 fLO Ctail), multiplied by (gm,sw + gds,sw) / gds,sw. A saturated switch holds the tail still, so only the part of the output swing that reaches the tail through gds,sw is commutated. Without this factor the term alone would put the prediction 2.9 dB under the schematic bench at ss_hot.
+
+`tests/test_design.py` holds the prediction within 1.5 dB of the gain bench on the schematic at tt and ss_hot.

@@ -14,7 +14,7 @@ GENERATED = build/generated
 all: install tables generated views
 
 install:
-	$(PYTHON) -m pip install --quiet -e ".[test]"
+	$(PYTHON) -m pip install --quiet numpy scipy pytest
 
 # TABLES
 tables: $(TABLES)
@@ -41,6 +41,7 @@ netlist:
 
 layout:
 	mkdir -p build/gds
+	rm -f build/gds/mixer_core.gds
 	klayout -zz -r layout/mixer_core.py -rd design=design/mixer.json -rd out=build/gds/mixer_core.gds
 
 # CHECKS

@@ -1,6 +1,7 @@
 import argparse
 import re
 import resource
+import tomllib
 import subprocess
 import sys
 import time
@@ -14,8 +15,15 @@ TIGHT_OPTIONS = ".option reltol=1e-4 vntol=1e-7 abstol=1e-13"
 TIGHT_STEP = "2e-12"
 
 
+def bench_options(config="signoff/mixer.toml"):
+    return tomllib.loads(Path(config).read_text()).get("spice", {}).get("options", "")
+
+
 def deck(bench, corner, cells, tight):
     text = netlist.corner_deck(bench, corner, cells)
+    if not tight and bench_options():
+        lines = text.splitlines()
+        text = "\n".join(lines[:1] + [f".option {bench_options()}"] + lines[1:]) + "\n"
     if tight:
         text = re.sub(r"(?m)^tran (\S+) (\S+)$", rf"tran \1 \2 0 {TIGHT_STEP}", text)
         lines = text.splitlines()

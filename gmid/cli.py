@@ -8,10 +8,11 @@ from gmid.size import mixer
 
 def tables_command(args):
     lengths = [value * 1e-6 for value in args.lengths] if args.lengths else None
-    paths = sweep.build_tables(args.out, workers=args.workers, corners=args.corners, devices=args.devices,
-                               lengths=lengths, progress=not args.quiet)
-    for path in paths:
-        print(path)
+    for folder, geometry in ((args.out, table.SWEEP), (f"{args.out}/narrow", table.NARROW)):
+        paths = sweep.build_tables(folder, workers=args.workers, corners=args.corners, devices=args.devices,
+                                   lengths=lengths, progress=not args.quiet, sweep=geometry)
+        for path in paths:
+            print(path)
 
 
 def size_command(args):

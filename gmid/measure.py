@@ -9,10 +9,11 @@ R_REFERENCE = 50.0
 VOCM_RATIO = 0.52
 
 # BENCH TIMING
-GAIN_WINDOW = (0.5e-6, 1.5e-6)
-OP_SENSE = (1.3e-6, 1.8e-6)
-OP_STEP_AT = 1.8e-6
-OP_STOP = 2.3e-6
+GAIN_WINDOW = (0.2e-6, 1.2e-6)
+OP_RAMP = 0.3e-6
+OP_SENSE = (0.6e-6, 0.8e-6)
+OP_STEP_AT = 0.8e-6
+OP_STOP = 1.1e-6
 
 
 class MeasureError(ValueError):

@@ -97,7 +97,7 @@ def op_bench(design, mixer, generator):
     lines += [
         "",
         "* SUPPLY RAMP AND BIAS",
-        f".param ibias={mixer['ibias']:g} tramp=1u tstep={measure.OP_STEP_AT:g} istep=20u",
+        f".param ibias={mixer['ibias']:g} tramp={measure.OP_RAMP:g} tstep={measure.OP_STEP_AT:g} istep=20u",
         "VDD VDD 0 pwl(0 0 {tramp} {vdd})",
         "IB 0 BIAS pwl(0 0 {tramp} {ibias})",
         "VBIAS BIAS IBIAS 0",

@@ -1,7 +1,7 @@
 import json
 import math
 import zipfile
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict, dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -44,8 +44,8 @@ class Sweep:
     vds: tuple = (0.0, 1.2, 0.025)
     vsb: tuple = (0.0, 0.15, 0.3, 0.45, 0.6)
     lengths: tuple = (0.13e-6, 0.18e-6, 0.26e-6, 0.36e-6, 0.5e-6, 0.75e-6, 1.0e-6, 2.0e-6)
-    width: float = 40e-6
-    fingers: int = 20
+    width: float = 48e-6
+    fingers: int = 4
 
     def axis(self, name):
         if name == "L":
@@ -69,6 +69,9 @@ class Sweep:
 
 
 SWEEP = Sweep()
+
+# Narrow devices carry less current per width, so small single-finger devices get their own tables
+NARROW = replace(SWEEP, width=2e-6, fingers=1)
 
 
 @dataclass

@@ -59,7 +59,7 @@ def test_sampling_just_past_the_limit():
 # GAIN FIGURE
 
 def test_gain_against_hand_calculation(tmp_path):
-    time = np.linspace(0, 1.5e-6, 600001)
+    time = np.linspace(0, 1.2e-6, 480001)
     rf = 3.1623e-3 * np.sin(2 * math.pi * (F_LO + 1e6) * time)
     out = 14.1e-3 * np.sin(2 * math.pi * 1e6 * time + 1.0)
     write_waves(tmp_path / "gain.txt", time, rf, out)
@@ -80,7 +80,7 @@ def test_gain_of_a_missing_or_garbled_file(tmp_path):
 
 
 def test_truncated_gain_waveform(tmp_path):
-    time = np.linspace(0, 1.2e-6, 480001)
+    time = np.linspace(0, 1.1e-6, 440001)
     write_waves(tmp_path / "gain.txt", time, np.sin(2 * math.pi * (F_LO + 1e6) * time), np.sin(2 * math.pi * 1e6 * time))
     with pytest.raises(MeasureError, match="short of the window"):
         measure.gain_figures(tmp_path)
@@ -128,8 +128,8 @@ def test_step_with_nothing_after_it():
 # OP FIGURES
 
 def op_waves(path, supply=3.2e-3, vocm=0.63, vdd=1.2):
-    time = np.linspace(0, measure.OP_STOP, 230001)
-    ramp = np.clip(time / 1e-6, 0, 1)
+    time = np.linspace(0, measure.OP_STOP, 110001)
+    ramp = np.clip(time / measure.OP_RAMP, 0, 1)
     ripple = 0.02 * np.sin(2 * math.pi * F_LO * time)
     common = vocm * ramp + bump(time, 1, 0.3, measure.OP_STEP_AT)
     write_waves(path / "op.txt", time, (supply - 50e-6) * ramp, 50e-6 * ramp, vdd * ramp, common + ripple, common - ripple)

@@ -15,7 +15,7 @@ FIXTURES = HERE / "fixtures"
 CASES = HERE / "cases"
 
 # Sweep of the captured PMOS raw file in fixtures/
-COARSE = Sweep(vgs=(0.0, 1.2, 0.2), vds=(0.0, 1.2, 0.3), vsb=(0.0, 0.3), lengths=(0.13e-6,))
+COARSE = Sweep(vgs=(0.0, 1.2, 0.2), vds=(0.0, 1.2, 0.3), vsb=(0.0, 0.3), lengths=(0.13e-6,), width=20e-6, fingers=10)
 
 
 # DECKS
@@ -25,7 +25,7 @@ def test_nmos_deck_holds_models_temperature_and_sweep():
     for line in kit.model_lines(kit.corner("ss_hot")):
         assert line in text
     assert ".temp 85" in text
-    assert "X1 d g 0 b sg13_lv_nmos w=20u l=0.26u ng=10" in text
+    assert "X1 d g 0 b sg13_lv_nmos w=48u l=0.26u ng=4" in text
     assert "vb 0 b 0" in text
     assert "foreach vsb 0 0.15 0.3 0.45 0.6" in text
     assert "dc vg 0 1.2 0.01 vd 0 1.2 0.025" in text

@@ -59,20 +59,21 @@ def test_id_grows_when_length_doubles(table):
     assert 1.3 < ratio < 2.5
 
 
-OFF_GRID_MISS = pytest.mark.xfail(reason="listed miss: fT interpolated between L = 0.18 and 0.26 um lies 2.1 % above the "
-                                         "operating point with the 40 um reference device", strict=False)
+NARROW_FINGER_MISS = pytest.mark.xfail(reason="listed miss: the table holds one finger width (12 um), and 2 um fingers "
+                                              "carry about 10 % less current per width", strict=True)
+FINGER_COUNT_MISS = pytest.mark.xfail(reason="listed miss: the gate capacitance per width changes with the finger count, so "
+                                             "fT of 3 or 8 fingers lies 2.5 % to 3.7 % from the four-finger table", strict=True)
 
 
-@pytest.mark.parametrize("length, vgs, vds", [(0.13e-6, 0.6, 0.35), (0.13e-6, 0.613, 0.33),
-                                              pytest.param(0.22e-6, 0.55, 0.3, marks=OFF_GRID_MISS)])
-def test_table_matches_operating_point_of_real_device(table, tmp_path, length, vgs, vds):
-    width = 32e-6
+def operating_point(tmp_path, length, vgs, vds, width, fingers):
     saves = [f"@n.x1.nsg13_lv_nmos[{name}]" for name in ("ids", "gm", "cgg", "cgsol", "cgdol")]
     op = ngspice(tmp_path, "op", ([f"vg g 0 {vgs}", f"vd d 0 {vds}", "vb b 0 0",
-                                   f"X1 d g 0 b sg13_lv_nmos w=32u l={length * 1e6:g}u ng=16"], ["op"]), saves)
+                                   f"X1 d g 0 b sg13_lv_nmos w={width * 1e6:g}u l={length * 1e6:g}u ng={fingers}"], ["op"]), saves)
     cgg = op["cgg"][0] + op["cgsol"][0] + op["cgdol"][0]
-    direct = {"GM_ID": op["gm"][0] / op["ids"][0], "ID_W": op["ids"][0] / width,
-              "FT": op["gm"][0] / (2 * math.pi * cgg)}
+    return {"GM_ID": op["gm"][0] / op["ids"][0], "ID_W": op["ids"][0] / width, "FT": op["gm"][0] / (2 * math.pi * cgg)}
+
+
+def compare(table, direct, length, vgs, vds):
     for name, value in direct.items():
         seen = float(lookup(table, name, L=length, VGS=vgs, VDS=vds, VSB=0))
         print(f"L {length * 1e6:g} um VGS {vgs} VDS {vds} {name}: table {seen:.5g}, ngspice {value:.5g}, "
@@ -80,15 +81,37 @@ def test_table_matches_operating_point_of_real_device(table, tmp_path, length, v
         assert seen == pytest.approx(value, rel=0.02), name
 
 
+@pytest.mark.parametrize("length, vgs, vds, width, fingers", [
+    (0.13e-6, 0.6, 0.35, 96e-6, 8),
+    (0.13e-6, 0.613, 0.33, 36e-6, 3),
+    (0.22e-6, 0.55, 0.3, 96e-6, 8),
+    pytest.param(0.13e-6, 0.6, 0.35, 32e-6, 16, marks=NARROW_FINGER_MISS),
+])
+def test_table_current_matches_operating_point(table, tmp_path, length, vgs, vds, width, fingers):
+    direct = operating_point(tmp_path, length, vgs, vds, width, fingers)
+    compare(table, {name: direct[name] for name in ("GM_ID", "ID_W")}, length, vgs, vds)
+
+
+@pytest.mark.parametrize("length, vgs, vds, width, fingers", [
+    (0.13e-6, 0.613, 0.33, 48e-6, 4),
+    (0.22e-6, 0.55, 0.3, 48e-6, 4),
+    pytest.param(0.13e-6, 0.6, 0.35, 96e-6, 8, marks=FINGER_COUNT_MISS),
+    pytest.param(0.13e-6, 0.6, 0.35, 36e-6, 3, marks=FINGER_COUNT_MISS),
+])
+def test_table_ft_matches_operating_point(table, tmp_path, length, vgs, vds, width, fingers):
+    direct = operating_point(tmp_path, length, vgs, vds, width, fingers)
+    compare(table, {"FT": direct["FT"]}, length, vgs, vds)
+
+
 @pytest.mark.parametrize("vgs, vds", [(0.45, 0.35), (0.6, 0.35), (0.455, 0.33)])
 def test_taylor_matches_fine_sweep(table, tmp_path, vgs, vds):
     half = 0.03
     fine = ngspice(tmp_path, "fine", ([f"vg g 0 {vgs}", f"vd d 0 {vds}", "vb b 0 0",
-                                       "X1 d g 0 b sg13_lv_nmos w=20u l=0.13u ng=10"],
+                                       "X1 d g 0 b sg13_lv_nmos w=48u l=0.13u ng=4"],
                                       [f"dc vg {vgs - half:.4f} {vgs + half:.4f} 0.001"]),
                    ["v(g)", "@n.x1.nsg13_lv_nmos[ids]"])
     assert fine["v(g)"].size == 61
-    fit = np.polynomial.polynomial.polyfit(fine["v(g)"] - vgs, fine["ids"] / 20e-6, 5)
+    fit = np.polynomial.polynomial.polyfit(fine["v(g)"] - vgs, fine["ids"] / 48e-6, 5)
     g1, g2, g3 = taylor(table, 0.13e-6, vgs, vds, 0)
     print(f"VGS {vgs} VDS {vds}: g1 {g1:.5g}/{fit[1]:.5g}, g2 {g2:.5g}/{fit[2]:.5g}, g3 {g3:.5g}/{fit[3]:.5g} "
           f"(table/fine sweep)")
@@ -176,7 +199,7 @@ def test_table_metadata(table):
     assert meta["format"] == FORMAT
     assert meta["fingerprint"] == kit.fingerprint()
     assert meta["device"] == DEVICE and meta["corner"] == "tt" and meta["temp"] == 27
-    assert meta["sweep"]["width"] == 40e-6 and meta["sweep"]["fingers"] == 20
+    assert meta["sweep"]["width"] == 48e-6 and meta["sweep"]["fingers"] == 4
     assert table["ID"].shape == (3, 121, 25, 2)
 
 

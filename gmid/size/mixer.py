@@ -25,9 +25,9 @@ class SpecError(ValueError):
 
 SPEC_KEYS = {
     "mixer": ("vdd", "f_lo", "core_current_max", "gain_min_db", "iip3_min_dbm", "ibias"),
-    "transconductor": ("gm_id", "l", "l_replica", "finger", "branch_current", "vds", "coupling_loss_db", "r_gate_bias"),
-    "quad": ("gm_id", "l", "finger", "vds"),
-    "load": ("gm_id_source", "l_source", "finger_source", "r_load", "r_width", "vocm_ratio"),
+    "transconductor": ("gm_id", "l", "l_replica", "branch_current", "vds", "coupling_loss_db", "r_gate_bias"),
+    "quad": ("gm_id", "l", "vds"),
+    "load": ("gm_id_source", "l_source", "r_load", "r_width", "vocm_ratio"),
     "cmfb": ("tail_current", "gm_id_input", "l", "gm_id_mirror", "unity_gain", "r_divider", "r_width"),
     "bench": ("f_if", "gain_tone_dbm", "lo_edge", "tran_step"),
 }
@@ -69,10 +69,10 @@ def snap(value):
 
 
 def fingers(width, finger):
-    if width < finger:
-        return 1, snap(max(width, 0.3e-6))
+    """Whole fingers of the tables' width, an even count where there are several, so that the layout can split the device in mirrored halves."""
     count = round(width / finger)
-    return count, snap(finger) * count
+    count = 1 if count <= 1 else 2 * max(1, round(count / 2))
+    return count, count * finger
 
 
 def rppd_length(resistance, width, sheet=RPPD_SHEET["typ"]):
@@ -101,6 +101,7 @@ def open_tables(folder):
     for device in (NMOS, PMOS):
         for name in kit.CORNERS:
             found[device, name] = tables.load(Path(folder, f"{device}_{name}.npz"))
+            found[device, name, "narrow"] = tables.load(Path(folder, "narrow", f"{device}_{name}.npz"), tables.NARROW)
     return found
 
 
@@ -126,14 +127,25 @@ def size(spec, tables_folder="build/tables"):
     gm_spec, quad_spec = spec["transconductor"], spec["quad"]
     load_spec, cmfb_spec = spec["load"], spec["cmfb"]
     vdd, current = spec["vdd"], gm_spec["branch_current"]
-    nmos, pmos = found[NMOS, "tt"], found[PMOS, "tt"]
+    nmos, pmos, narrow = found[NMOS, "tt"], found[PMOS, "tt"], found[NMOS, "tt", "narrow"]
 
     # transconductor and replica
-    density = tables.lookup(nmos, "ID_W", GM_ID=gm_spec["gm_id"], L=gm_spec["l"], VDS=gm_spec["vds"], VSB=0.0)
-    input_fingers, input_width = fingers(current / density, gm_spec["finger"])
-    vgs_input = tables.vgs_for(nmos, ID_W=current / input_width, L=gm_spec["l"], VDS=gm_spec["vds"], VSB=0.0)
-    replica_density = tables.lookup(nmos, "ID_W", L=gm_spec["l_replica"], VGS=vgs_input, VDS=vgs_input, VSB=0.0)
-    replica_width = snap(spec["ibias"] / replica_density)
+    # The current per width of the kit's devices depends on the finger width, so every device is
+    # drawn in fingers of the width that its table was swept with. The replica and the
+    # transconductor are then both quantised, and we pick the pair that lands nearest the
+    # branch current and the gm/ID.
+    wide, fine = tables.SWEEP.width / tables.SWEEP.fingers, tables.NARROW.width
+    best = None
+    for replica_count in range(1, 9):
+        vgs = replica_vgs(narrow, replica_count * fine, spec["ibias"], gm_spec["l_replica"])
+        bias = dict(L=gm_spec["l"], VGS=vgs, VDS=gm_spec["vds"], VSB=0.0)
+        density, ratio = tables.lookup(nmos, "ID_W", **bias), tables.lookup(nmos, "GM_ID", **bias)
+        for count in range(2, 41, 2):
+            miss = 2 * abs(count * wide * density / current - 1) + abs(ratio / gm_spec["gm_id"] - 1)
+            if best is None or miss < best[0]:
+                best = (miss, replica_count, count, vgs)
+    _, replica_count, input_fingers, vgs_input = best
+    replica_width, input_width = replica_count * fine, input_fingers * wide
 
     # switching quad
     tail = 0.45
@@ -141,22 +153,23 @@ def size(spec, tables_folder="build/tables"):
         switch_density = tables.lookup(nmos, "ID_W", GM_ID=quad_spec["gm_id"], L=quad_spec["l"], VDS=quad_spec["vds"], VSB=tail)
         vgs_switch = tables.vgs_for(nmos, GM_ID=quad_spec["gm_id"], L=quad_spec["l"], VDS=quad_spec["vds"], VSB=tail)
         tail = vdd - vgs_switch
-    switch_fingers, switch_width = fingers(current / switch_density, quad_spec["finger"])
+    switch_fingers, switch_width = fingers(current / switch_density, wide)
 
     # pmos sources and loads
     vocm = load_spec["vocm_ratio"] * vdd
     source_density = tables.lookup(pmos, "ID_W", GM_ID=load_spec["gm_id_source"], L=load_spec["l_source"], VDS=vdd - vocm, VSB=0.0)
-    source_fingers, source_width = fingers(current / source_density, load_spec["finger_source"])
+    source_fingers, source_width = fingers(current / source_density, wide)
     load_length = rppd_length(load_spec["r_load"], load_spec["r_width"])
 
     # cmfb amplifier
     half = cmfb_spec["tail_current"] / 2
-    ota_density = tables.lookup(nmos, "ID_W", GM_ID=cmfb_spec["gm_id_input"], L=cmfb_spec["l"], VDS=0.3, VSB=0.2)
-    ota_fingers, ota_width = fingers(half / ota_density, 2e-6)
+    ota_density = tables.lookup(narrow, "ID_W", GM_ID=cmfb_spec["gm_id_input"], L=cmfb_spec["l"], VDS=0.3, VSB=0.2)
+    ota_fingers, ota_width = fingers(half / ota_density, fine)
     mirror_density = tables.lookup(pmos, "ID_W", GM_ID=cmfb_spec["gm_id_mirror"], L=cmfb_spec["l"], VDS=0.5, VSB=0.0)
-    mirror_fingers, mirror_width = fingers(half / mirror_density, 2e-6)
-    tail_width = snap(replica_width * cmfb_spec["tail_current"] / spec["ibias"])
-    gm_ota = tables.lookup(nmos, "GM_W", ID_W=half / ota_width, L=cmfb_spec["l"], VDS=0.3, VSB=0.2) * ota_width
+    mirror_fingers, mirror_width = fingers(half / mirror_density, wide)
+    tail_fingers = max(1, round(replica_count * cmfb_spec["tail_current"] / spec["ibias"]))
+    tail_width = tail_fingers * fine
+    gm_ota = tables.lookup(narrow, "GM_W", ID_W=half / ota_width, L=cmfb_spec["l"], VDS=0.3, VSB=0.2) * ota_width
     miller_side = cmim_side(gm_ota / (2 * math.pi * cmfb_spec["unity_gain"]) / 2)
 
     # divider and coupling
@@ -169,12 +182,12 @@ def size(spec, tables_folder="build/tables"):
 
     sizes = {
         "input": (input_width, gm_spec["l"], input_fingers),
-        "replica": (replica_width, gm_spec["l_replica"], 1),
+        "replica": (replica_width, gm_spec["l_replica"], replica_count),
         "switch": (switch_width, quad_spec["l"], switch_fingers),
         "source": (source_width, load_spec["l_source"], source_fingers),
         "ota": (ota_width, cmfb_spec["l"], ota_fingers),
         "mirror": (mirror_width, cmfb_spec["l"], mirror_fingers),
-        "tail": (tail_width, gm_spec["l_replica"], 1),
+        "tail": (tail_width, gm_spec["l_replica"], tail_fingers),
         "load": (load_spec["r_width"], load_length),
         "gate_bias": (cmfb_spec["r_width"], bias_length),
         "upper": (cmfb_spec["r_width"], upper),
@@ -242,13 +255,13 @@ def device(design, name):
 def predict(spec, design, found, corner, vdd=None):
     """Bias point and figures at one corner, from the tables of that corner."""
     vdd = corner.vdd if vdd is None else vdd
-    nmos, pmos = found[NMOS, corner.name], found[PMOS, corner.name]
+    nmos, pmos, narrow = found[NMOS, corner.name], found[PMOS, corner.name], found[NMOS, corner.name, "narrow"]
     replica, input_device = device(design, "MB"), device(design, "M1")
     switch, source = device(design, "M3"), device(design, "M7")
     vocm = spec["load"]["vocm_ratio"] * vdd
 
     # bias point
-    vgs = replica_vgs(nmos, replica["w"], spec["ibias"], replica["l"])
+    vgs = replica_vgs(narrow, replica["w"], spec["ibias"], replica["l"])
     tail = 0.45
     for _ in range(40):
         current = tables.lookup(nmos, "ID_W", L=input_device["l"], VGS=vgs, VDS=tail, VSB=0.0) * input_device["w"]
@@ -293,7 +306,7 @@ def predict(spec, design, found, corner, vdd=None):
 
     # current
     divider_current = vdd / rppd_resistance(device(design, "RR1")["w"], device(design, "RR1")["l"] + device(design, "RR2")["l"], corner.res)
-    ota_current = spec["cmfb"]["tail_current"]
+    ota_current = spec["ibias"] * device(design, "M13")["ng"] / replica["ng"]
     core = 2 * current + spec["ibias"] + ota_current + divider_current
     return {
         "vgs_input_v": vgs, "tail_v": tail, "vgs_switch_v": vgs_switch, "vsg_source_v": vsg, "vocm_v": vocm,

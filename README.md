@@ -11,7 +11,7 @@ make
 make check
 ```
 
-`make` installs the package, builds the tables, sizes the core and writes the views. `make check` runs the tests and the sign-off of the core. This is the test command that CI runs.
+`make` installs the Python packages that the tool imports (NumPy, SciPy, pytest), builds the tables, sizes the core into build/generated/ and draws the layout from the committed sizes. `make check` runs the tests and the sign-off of the core. This is the test command that CI runs.
 
 ## Tools the project needs
 
@@ -25,6 +25,8 @@ make check
 Only a run whose last line reads SIGNOFF PASS is signed off. Items that are not met yet are listed in signoff/pending, which CI prints.
 
 ## Commands
+
+The tool runs from the repository root as `python3 -m gmid.cli COMMAND`.
 
 | Command | Does |
 |---|---|

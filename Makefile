@@ -6,7 +6,7 @@ export PDK_ROOT
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-TABLES = $(foreach device,sg13_lv_nmos sg13_lv_pmos,$(foreach corner,tt ss_hot ff_cold,build/tables/$(device)_$(corner).npz))
+TABLES = $(foreach folder,build/tables build/tables/narrow,$(foreach device,sg13_lv_nmos sg13_lv_pmos,$(foreach corner,tt ss_hot ff_cold,$(folder)/$(device)_$(corner).npz)))
 GENERATED = build/generated
 
 .PHONY: all install tables generated views netlist layout update check test signoff clean

@@ -22,10 +22,12 @@ The tuner pins TUNE7 to TUNE0 come with the tuner in a later step.
 
 ## Sizing rules
 
-- The transconductor runs at the spec's gm/ID with 2 um fingers, at its L. The replica width makes the replica reach the same gate voltage at IBIAS with its drain on its gate.
+- The kit's current per width depends on the finger width, by about 10 % between 2 um and 12 um fingers. The tables are therefore swept at two finger widths, 12 um for the large devices and 2 um for the small ones, and every device is drawn in whole fingers of its table's width.
+- The replica MB is a whole number of 2 um fingers, and the transconductor an even number of 12 um fingers. The sizer picks the pair that lands nearest the spec's branch current and gm/ID, so the gm/ID in design/mixer.json may differ from the spec's target.
 - The switches are sized at the spec's gm/ID with the tail near VDD less their gate-source voltage, so that they stay in saturation when on.
 - The PMOS sources are at L = 0.5 um or more (the sizer refuses less), sized at the spec's gm/ID.
 - The coupling capacitors keep the loss of the capacitive divider with the gate capacitance under the spec's figure.
+- Wide fingers keep the number of devices in the extracted netlist small, which sets the cost of every transient (see the budget note).
 
 ## CMFB compensation
 

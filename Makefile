@@ -6,7 +6,9 @@ export PDK_ROOT
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-TABLES = $(foreach folder,build/tables build/tables/narrow,$(foreach device,sg13_lv_nmos sg13_lv_pmos,$(foreach corner,tt ss_hot ff_cold,$(folder)/$(device)_$(corner).npz)))
+CORNERS = tt ss_hot ff_cold
+TABLES = $(foreach device,sg13_lv_nmos sg13_lv_pmos,$(foreach corner,$(CORNERS),build/tables/$(device)_$(corner).npz)) \
+	$(foreach corner,$(CORNERS),build/tables/narrow/sg13_lv_nmos_$(corner).npz)
 GENERATED = build/generated
 
 .PHONY: all install tables generated views netlist layout update check test signoff clean

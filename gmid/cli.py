@@ -8,8 +8,12 @@ from gmid.size import mixer
 
 def tables_command(args):
     lengths = [value * 1e-6 for value in args.lengths] if args.lengths else None
-    for folder, geometry in ((args.out, table.SWEEP), (f"{args.out}/narrow", table.NARROW)):
-        paths = sweep.build_tables(folder, workers=args.workers, corners=args.corners, devices=args.devices,
+    # Only NMOS devices are drawn narrow, so the narrow set holds the NMOS alone.
+    narrow = [device for device in (args.devices or kit.DEVICES) if device == "sg13_lv_nmos"]
+    for folder, geometry, devices in ((args.out, table.SWEEP, args.devices), (f"{args.out}/narrow", table.NARROW, narrow)):
+        if not devices and devices is not None:
+            continue
+        paths = sweep.build_tables(folder, workers=args.workers, corners=args.corners, devices=devices,
                                    lengths=lengths, progress=not args.quiet, sweep=geometry)
         for path in paths:
             print(path)

@@ -101,7 +101,8 @@ def open_tables(folder):
     for device in (NMOS, PMOS):
         for name in kit.CORNERS:
             found[device, name] = tables.load(Path(folder, f"{device}_{name}.npz"))
-            found[device, name, "narrow"] = tables.load(Path(folder, "narrow", f"{device}_{name}.npz"), tables.NARROW)
+            if device == NMOS:
+                found[device, name, "narrow"] = tables.load(Path(folder, "narrow", f"{device}_{name}.npz"), tables.NARROW)
     return found
 
 

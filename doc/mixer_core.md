@@ -42,3 +42,21 @@ The sizer predicts the conversion gain as (2/π) times the input divider, gm and
 - The commutated tail capacitance, 1 / (4 fLO Ctail), multiplied by (gm,sw + gds,sw) / gds,sw. A saturated switch holds the tail still, so only the part of the output swing that reaches the tail through gds,sw is commutated. Without this factor the term alone would put the prediction 2.9 dB under the schematic bench at ss_hot.
 
 `tests/test_design.py` holds the prediction within 1.5 dB of the gain bench on the schematic at tt and ss_hot.
+
+## Results
+
+The figures below are those of `signoff run signoff/mixer.toml` in the CI run of 2026-12-20 (`.ci/run` in a fresh clone on this machine), on the RC-extracted core. The limits are the specification's, and the project's own rows hold the common-mode loop.
+
+| Corner | Supply | Conversion gain | Core current | Output common mode less 0.52 VDD | CM step overshoot | CM settling |
+|---|---|---|---|---|---|---|
+| tt | 1.2 V | 12.32 dB | 3.418 mA | -5.2 mV | 0.003 % | 63 ns |
+| ss_hot | 1.08 V | 11.65 dB | | -8.3 mV | 0.001 % | 108 ns |
+| ss_hot | 1.2 V | | 3.325 mA | -6.7 mV | 0.000 % | 93 ns |
+| ff_cold | 1.32 V | 12.20 dB | | | | |
+| ff_cold | 1.2 V | | 3.497 mA | -4.0 mV | 0.037 % | 40 ns |
+
+The gain bench runs at each corner's own supply, and the core current row at 1.2 V. The schematic gives 13.36 dB at tt and 12.38 dB at ss_hot in `tests/test_design.py`, so extraction costs about 1 dB.
+
+Drawn and extracted, the core is 3568 um² and passes the kit's DRC deck and LVS. In the same run the faults check planted gm_l_doubled, which raised the core current at 1.2 V to 5.05 mA at tt, 4.35 mA at ss_hot and 5.97 mA at ff_cold, so the core current row caught it. It also planted quad_short, a Metal2 bar from TP to OUTP, which LVS caught.
+
+Not yet built or run: the twotone, calib and noise benches, the tuner and its pins, and mismatch.

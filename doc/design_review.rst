@@ -38,7 +38,7 @@ Findings of the first review
    * - DR-5
      - Triode switches, short PMOS sources and small loads gave 4.0 dB at ss_hot.
      - high
-     - Switches in saturation, PMOS sources at L = 0.5 um or more, 900 ohm rppd loads, and a gain prediction with the source, branch and commutated-tail terms.
+     - Switches in saturation, PMOS sources at L = 0.5 um or more, 900 ohm rppd loads, and a gain prediction with the source, branch and commutated-tail terms. The commutated term is scaled by the switch's isolation, since a saturated switch holds the tail still.
      - ``tests/test_design.py::test_predicted_gain_within_1p5_db_of_the_bench`` at tt and ss_hot, ``test_spec_with_short_pmos_sources``, and the conversion_gain row of ``signoff run signoff/mixer.toml`` on the extracted core at every corner.
    * - DR-6
      - Doubling the transconductor's L raises its current through the reverse short-channel effect, so the gain row cannot catch the fault.
@@ -59,7 +59,7 @@ Findings of the first review
      - The first plan's transient time does not fit CI on two cores.
      - high
      - Merged benches, a 1 us gain window, bounded calibration, four CI samples, and a measured cost per simulated microsecond.
-     - The cost measured on the extracted core in the budget note (doc/budget.md), and the wall time of each CI run.
+     - ``python3 -m gmid.budget`` on the extracted core (340 s of CPU per simulated microsecond at the benches' settings, 0.027 dB from the tight reference), and ``.ci/run`` in a fresh clone held to two cores, which took 47.8 minutes. Both runs are in the budget note. Each later step adds benches and must measure again.
 
 Cases of the second review
 --------------------------

@@ -163,13 +163,15 @@ def size(spec, tables_folder="build/tables"):
     load_length = rppd_length(load_spec["r_load"], load_spec["r_width"])
 
     # cmfb amplifier
-    half = cmfb_spec["tail_current"] / 2
+    # The tail mirrors the replica in whole fingers, so its current is the nearest multiple of
+    # IBIAS over the replica's finger count, and the pair is sized for that current.
+    tail_fingers = max(1, round(replica_count * cmfb_spec["tail_current"] / spec["ibias"]))
+    tail_width = tail_fingers * fine
+    half = spec["ibias"] * tail_fingers / replica_count / 2
     ota_density = tables.lookup(narrow, "ID_W", GM_ID=cmfb_spec["gm_id_input"], L=cmfb_spec["l"], VDS=0.3, VSB=0.2)
     ota_fingers, ota_width = fingers(half / ota_density, fine)
     mirror_density = tables.lookup(pmos, "ID_W", GM_ID=cmfb_spec["gm_id_mirror"], L=cmfb_spec["l"], VDS=0.5, VSB=0.0)
     mirror_fingers, mirror_width = fingers(half / mirror_density, wide)
-    tail_fingers = max(1, round(replica_count * cmfb_spec["tail_current"] / spec["ibias"]))
-    tail_width = tail_fingers * fine
     gm_ota = tables.lookup(narrow, "GM_W", ID_W=half / ota_width, L=cmfb_spec["l"], VDS=0.3, VSB=0.2) * ota_width
     miller_side = cmim_side(gm_ota / (2 * math.pi * cmfb_spec["unity_gain"]) / 2)
 

@@ -59,7 +59,7 @@ Findings of the first review
      - The first plan's transient time does not fit CI on two cores.
      - high
      - Merged benches, a 1 us gain window, bounded calibration, four CI samples, and a measured cost per simulated microsecond.
-     - ``python3 -m gmid.budget`` on the extracted core (340 s of CPU per simulated microsecond at the benches' settings, 0.027 dB from the tight reference), and ``.ci/run`` in a fresh clone held to two cores, which took 47.8 minutes. Both runs are in the budget note. Each later step adds benches and must measure again.
+     - ``python3 -m gmid.budget`` on the extracted core (314 s of CPU per simulated microsecond at the benches' settings, 0.027 dB from the tight reference), and ``.ci/run`` in a fresh clone held to two cores, which took 54.8 minutes. Both runs are in the budget note. Each later step adds benches and must measure again.
 
 Cases of the second review
 --------------------------

@@ -11,12 +11,12 @@ The sign-off benches run on the RC-extracted mixer core with a 2 GHz LO, so thei
 | vntol, abstol | ngspice defaults | 1e-7 V, 1e-13 A |
 | Largest step | 10 ps | 2 ps |
 
-Both runs below were made on this machine (8 cores) on 2026-12-20, on the extracted netlist of the core as it is committed, with 62 transistors after extraction (one per finger), 481 wiring resistors and 384 fF of wiring capacitance. The simulated time is 1.2 us.
+Both runs below were made on this machine (8 cores) on 2026-12-20, on the extracted netlist of the core as it is committed, with 64 transistors after extraction (one per finger), 491 wiring resistors and 398 fF of wiring capacitance. The simulated time is 1.2 us.
 
 | Run | Netlist | CPU time per simulated us | Conversion gain |
 |---|---|---|---|
-| `python3 -m gmid.budget` on a copy of build/signoff/mixer/netlists/mixer_core.spice, the netlist that the pex check wrote, benches' settings | extracted | 340 s | 12.317 dB |
-| the same, tight reference | extracted | 2,223 s | 12.291 dB |
+| `python3 -m gmid.budget` on a copy of build/signoff/mixer/netlists/mixer_core.spice, the netlist that the pex check wrote, benches' settings | extracted | 314 s | 12.262 dB |
+| the same, tight reference | extracted | 2,707 s | 12.234 dB |
 | `python3 -m gmid.budget cells/mixer_core.spice`, benches' settings | schematic | 68.5 s | 15.646 dB |
 | the same, tight reference | schematic | 208.8 s | 15.639 dB |
 
@@ -36,6 +36,8 @@ CI simulates seven bench runs on the extracted core for the rows (op at 1.2 V at
 
 | Run | Cores | Wall time |
 |---|---|---|
-| `.ci/run` in a fresh clone on 2026-12-20, limited with `taskset -c 0,1` | 2 | 2,868 s (47.8 min) |
+| `.ci/run` in a fresh clone on 2026-12-20, limited with `taskset -c 0,1` | 2 | 3,291 s (54.8 min) |
 
-In that run the build took about 4 minutes, most of it the 72 table sweeps, and pytest 131 s. Of sign-off, the rows took 1,436 s and the two planted faults 1,169 s. Each extracted bench run took 320 s to 400 s on its core. The run fits the hour on two cores with about 12 minutes to spare. The tuner, the twotone bench and the calib bench will add runs, so each later step must measure this again before it adds a bench.
+In that run the build and pytest took about 8 minutes, most of it the 72 table sweeps and the two schematic gain benches of the tests. Of sign-off, the rows took 1,677 s and the two planted faults 1,344 s. Each extracted bench run took about 400 s to 480 s on its core. The budget study's tight run was busy on the other six cores at the same time, so the figure may be somewhat high. An earlier run of the same kind, on the size set before the CMFB mirror was resized, took 2,868 s.
+
+The run fits the hour on two cores with about 5 minutes to spare, which is thin. The tuner, the twotone bench and the calib bench will add runs, so the next step must win time first, by fewer fingers in the PMOS sources, shorter windows or fewer corner runs, and measure again before it adds a bench.

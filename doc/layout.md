@@ -82,10 +82,12 @@ We check the layout with `signoff run signoff/mixer.toml --only drc,lvs,pex`, an
 |---|---|
 | drc | no violation |
 | lvs | 24 devices and 9 ports match |
-| pex | 383.7 fF and 481 resistors of wiring |
-| area | 3568.3 um2, 58.4 um by 61.1 um |
+| pex | 398.1 fF and 491 resistors of wiring |
+| area | 4067.2 um2 |
 
-With M7 and M8 in 10 fingers of 19.2 um each, at the same width, drc, lvs and pex pass as well, with an area of 3989.1 um2, 58.4 um by 68.3 um. The PMOS row grows taller and narrower, and the rest of the layout stays as it is.
+These are the results of `signoff run signoff/mixer.toml --only drc,lvs,pex` on 2026-12-20 at the sizes now committed.
+
+At an earlier size set, with the CMFB mirror in one finger and smaller compensation capacitors, we also drew M7 and M8 in 10 fingers of 19.2 um each at the same width. drc, lvs and pex passed, with an area of 3989.1 um2 against 3568.3 um2 for 16 fingers. The PMOS row grows taller and narrower, and the rest of the layout stays as it is.
 
 We also ran the generator on copies of the project with other sizes, and each passed drc and lvs. They had the widths of the transconductor, the quad, the sources and the mirror halved or raised by half, odd finger counts in the transconductor, the sources and the mirror, resistor lengths halved or raised by half, capacitor sides from 0.6 to 1.4 times, and sizes with 2 um NMOS and 5 um PMOS fingers. Short fingers make a short core, which leaves little height beside it. The side band segments are then shorter and the bands wider, so the layout grows wider than the capacitors.
 

@@ -49,14 +49,14 @@ The figures below are those of `signoff run signoff/mixer.toml` in the CI run of
 
 | Corner | Supply | Conversion gain | Core current | Output common mode less 0.52 VDD | CM step overshoot | CM settling |
 |---|---|---|---|---|---|---|
-| tt | 1.2 V | 12.32 dB | 3.418 mA | -5.2 mV | 0.003 % | 63 ns |
-| ss_hot | 1.08 V | 11.65 dB | | -8.3 mV | 0.001 % | 108 ns |
-| ss_hot | 1.2 V | | 3.325 mA | -6.7 mV | 0.000 % | 93 ns |
-| ff_cold | 1.32 V | 12.20 dB | | | | |
-| ff_cold | 1.2 V | | 3.497 mA | -4.0 mV | 0.037 % | 40 ns |
+| tt | 1.2 V | 12.26 dB | 3.416 mA | -8.0 mV | 0.000 % | 78 ns |
+| ss_hot | 1.08 V | 11.62 dB | | -11.0 mV | 0.009 % | 135 ns |
+| ss_hot | 1.2 V | | 3.324 mA | -9.7 mV | 0.002 % | 117 ns |
+| ff_cold | 1.32 V | 12.16 dB | | | | |
+| ff_cold | 1.2 V | | 3.496 mA | -6.5 mV | 0.026 % | 50 ns |
 
-The gain bench runs at each corner's own supply, and the core current row at 1.2 V. The schematic gives 13.36 dB at tt and 12.38 dB at ss_hot in `tests/test_design.py`, so extraction costs about 1 dB.
+The gain bench runs at each corner's own supply, and the core current row at 1.2 V. The schematic gives 13.32 dB at tt and 12.36 dB at ss_hot in `tests/test_design.py`, so extraction costs about 1 dB.
 
-Drawn and extracted, the core is 3568 um² and passes the kit's DRC deck and LVS. In the same run the faults check planted gm_l_doubled, which raised the core current at 1.2 V to 5.05 mA at tt, 4.35 mA at ss_hot and 5.97 mA at ff_cold, so the core current row caught it. It also planted quad_short, a Metal2 bar from TP to OUTP, which LVS caught.
+Drawn and extracted, the core is 4067 um² and passes the kit's DRC deck and LVS. In the same run the faults check planted gm_l_doubled, which raised the core current at 1.2 V to 5.05 mA at tt, 4.35 mA at ss_hot and 5.97 mA at ff_cold, so the core current row caught it. It also planted quad_short, a Metal2 bar from TP to OUTP, which LVS caught.
 
 Not yet built or run: the twotone, calib and noise benches, the tuner and its pins, and mismatch.

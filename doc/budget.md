@@ -38,6 +38,6 @@ CI simulates seven bench runs on the extracted core for the rows (op at 1.2 V at
 |---|---|---|
 | `.ci/run` in a fresh clone on 2026-12-20, limited with `taskset -c 0,1` | 2 | 3,291 s (54.8 min) |
 
-In that run the build and pytest took about 8 minutes, most of it the 72 table sweeps and the two schematic gain benches of the tests. Of sign-off, the rows took 1,677 s and the two planted faults 1,344 s. Each extracted bench run took 377 s to 494 s on its core. The budget study's tight run was busy on the other six cores at the same time, so the figure may be somewhat high. An earlier run of the same kind, on the size set before the CMFB mirror was resized, took 2,868 s.
+In that run the build and pytest took about 7 minutes, most of it the 72 table sweeps and the two schematic gain benches of the tests. Of sign-off, the rows took 1,677 s and the two planted faults 1,344 s. Each extracted bench run took 377 s to 494 s on its core. The budget study's tight run was busy on the other six cores at the same time, so the figure may be somewhat high. An earlier run of the same kind, on the size set before the CMFB mirror was resized, took 2,868 s.
 
 The run fits the hour on two cores with about 5 minutes to spare, which is thin. The tuner, the twotone bench and the calib bench will add runs, so the next step must win time first, by fewer fingers in the PMOS sources, shorter windows or fewer corner runs, and measure again before it adds a bench.

@@ -24,10 +24,10 @@ The gains at the two settings differ by 0.027 dB on the extracted core and 0.007
 
 ## What set the cost
 
-The first extracted layout had 274 transistors, one per finger of 2 um, and cost about 1,600 s per simulated microsecond. Almost all of that time goes into evaluating the PSP devices, so the cost follows the finger count. We took three steps.
+The first extracted layout had 274 transistors, one per finger of 2 um. A one-off run of the gain bench on it at tt, stopped after 0.37 us of simulated time in 10 minutes, puts its cost near 1,600 s per simulated microsecond. Neither that netlist nor the run is kept. Almost all of that time goes into evaluating the PSP devices, so the cost follows the finger count. We took three steps.
 
 - Fingers of 12 um for the transconductor, the quad and the PMOS sources. The tables are swept at that finger width, since the kit's current per width depends on it.
-- KLU, which halved the time of a step on the extracted netlist in a 20 ns trial.
+- KLU, which halved the time of a step in one-off 20 ns and 60 ns runs of the gain bench on an intermediate extracted netlist (113 transistors), 1,340 s against 680 s per simulated microsecond. Those runs are not kept either.
 - Shorter windows. The op bench ramps the supply in 0.3 us and ends at 1.1 us, and the gain bench measures 1 us after 0.2 us of settling.
 
 ## CI time

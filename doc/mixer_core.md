@@ -22,7 +22,7 @@ The tuner pins TUNE7 to TUNE0 come with the tuner in a later step.
 
 ## Sizing rules
 
-- The kit's current per width depends on the finger width, by about 10 % between 2 um and 12 um fingers. The tables are therefore swept at two finger widths, 12 um for the large devices and 2 um for the small ones, and every device is drawn in whole fingers of its table's width.
+- The kit's current per width depends on the finger width, by about 10 % between 2 um and 12 um fingers in the listed miss of `tests/test_table.py`. The tables are therefore swept at two finger widths, 12 um for the large devices and 2 um for the small ones, and every device is drawn in whole fingers of its table's width.
 - The replica MB is a whole number of 2 um fingers, and the transconductor an even number of 12 um fingers. The sizer picks the pair that lands nearest the spec's branch current and gm/ID, so the gm/ID in design/mixer.json may differ from the spec's target.
 - The switches are sized at the spec's gm/ID with the tail near VDD less their gate-source voltage, so that they stay in saturation when on.
 - The PMOS sources are at L = 0.5 um or more (the sizer refuses less), sized at the spec's gm/ID.
@@ -31,7 +31,7 @@ The tuner pins TUNE7 to TUNE0 come with the tuner in a later step.
 
 ## CMFB compensation
 
-The common-mode loop has about 40 dB of gain in the PMOS sources alone, so a grounded capacitor at PG that made PG dominant at 10 MHz would be hundreds of picofarads. We split the poles instead. Two cap_cmim (CCP, CCN) from PG to the outputs act as a Miller capacitor around the PMOS sources. The unity-gain frequency is then near gm of the OTA over the total Miller capacitance, and the output pole moves out to gm of the sources over the output capacitance. To the differential signal, PG is a quiet node, so each capacitor only adds to the output load.
+By a hand estimate (gm of both sources, about 26 mS, times the common-mode output resistance, about 5 kohm), the common-mode loop has about 40 dB of gain in the PMOS sources alone, so a grounded capacitor at PG that made PG dominant at 10 MHz would be hundreds of picofarads. We split the poles instead. Two cap_cmim (CCP, CCN) from PG to the outputs act as a Miller capacitor around the PMOS sources. The unity-gain frequency is then near gm of the OTA over the total Miller capacitance, and the output pole moves out to gm of the sources over the output capacitance. To the differential signal, PG is a quiet node, so each capacitor only adds to the output load.
 
 ## Gain prediction
 
@@ -39,7 +39,7 @@ The sizer predicts the conversion gain as (2/π) times the input divider, gm and
 
 - The PMOS source's output resistance.
 - The switch over the transconductor, a cascode whose resistance is (1 + gm,sw / gds,in) / gds,sw.
-- The commutated tail capacitance, 1 / (4 fLO Ctail), multiplied by (gm,sw + gds,sw) / gds,sw. A saturated switch holds the tail still, so only the part of the output swing that reaches the tail through gds,sw is commutated. Without this factor the term alone would put the prediction 2.9 dB under the schematic bench at ss_hot.
+- The commutated tail capacitance, 1 / (4 fLO Ctail), multiplied by (gm,sw + gds,sw) / gds,sw. A saturated switch holds the tail still, so only the part of the output swing that reaches the tail through gds,sw is commutated. Without this factor the prediction lay 2.9 dB under the schematic gain bench at ss_hot (`signoff sim signoff/mixer.toml gain --schematic` at an earlier size set with 2 um fingers, 10.38 dB predicted against 13.25 dB).
 
 `tests/test_design.py` holds the prediction within 1.5 dB of the gain bench on the schematic at tt and ss_hot.
 

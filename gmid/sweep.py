@@ -306,8 +306,6 @@ def build_tables(out_folder="build/tables", workers=None, corners=None, devices=
         if any(length > 1e-3 for length in lengths):
             raise ValueError(f"lengths are in metres, got {lengths}")
         sweep = replace(sweep, lengths=lengths)
-    if any(length < kit.L_MIN * (1 - 1e-9) for length in sweep.lengths):
-        raise ValueError(f"lengths below the kit's minimum {kit.L_MIN:g} m")
     corners = [corners] if isinstance(corners, str) else corners
     devices = [devices] if isinstance(devices, str) else devices
     corners = [kit.corner(name).name for name in (corners or kit.CORNERS)]

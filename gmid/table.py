@@ -27,6 +27,15 @@ INVERSE_INPUTS = ("GM_ID", "ID_W")
 # Relative slack on range checks, so that grid values typed by hand pass
 SLACK = 1e-9
 
+# Relative distance within which a target counts as reached at a grid node
+ROUNDING = 1e-12
+
+# SWEEP LIMITS
+
+# The CMFB devices, at 2 um the longest that the sizer draws, set the top of the L axis
+L_MAX = 2e-6
+BIAS_MAX = max(corner.vdd for corner in kit.CORNERS.values())
+
 
 class TableError(RuntimeError):
     pass
@@ -42,10 +51,48 @@ class Sweep:
 
     vgs: tuple = (0.0, 1.2, 0.01)
     vds: tuple = (0.0, 1.2, 0.025)
-    vsb: tuple = (0.0, 0.15, 0.3, 0.45, 0.6)
+    vsb: tuple = (0.0, 0.15, 0.3, 0.45, 0.6, 0.75, 0.9)
     lengths: tuple = (0.13e-6, 0.18e-6, 0.26e-6, 0.36e-6, 0.5e-6, 0.75e-6, 1.0e-6, 2.0e-6)
     width: float = 48e-6
     fingers: int = 4
+
+    def __post_init__(self):
+        for name in ("vgs", "vds"):
+            grid = numbers(name, getattr(self, name))
+            if grid.size != 3:
+                raise ValueError(f"sweep {name} must be (start, stop, step), got {getattr(self, name)!r}")
+            start, stop, step = grid
+            if not (step > 0 and stop > start):
+                raise ValueError(f"sweep {name} from {start:g} to {stop:g} V in steps of {step:g} V does not ascend")
+            steps = (stop - start) / step
+            if abs(steps - round(steps)) > 1e-6:
+                raise ValueError(f"sweep {name} from {start:g} to {stop:g} V is not a whole number of {step:g} V steps")
+            biases(name, (start, stop))
+        vsb = numbers("vsb", self.vsb)
+        ascending("vsb", vsb)
+        biases("vsb", vsb)
+
+        lengths = numbers("lengths", self.lengths)
+        ascending("lengths", lengths)
+        for length in lengths:
+            if length < kit.L_MIN * (1 - SLACK):
+                raise ValueError(f"sweep length {length * 1e6:g} um lies under the kit's minimum "
+                                 f"{kit.L_MIN * 1e6:g} um")
+            if length > L_MAX * (1 + SLACK):
+                raise ValueError(f"sweep length {length * 1e6:g} um lies over {L_MAX * 1e6:g} um, the longest "
+                                 f"that any table needs")
+
+        if isinstance(self.fingers, bool) or not isinstance(self.fingers, int) or self.fingers < 1:
+            raise ValueError(f"sweep fingers must be a whole number of at least 1, got {self.fingers!r}")
+        if isinstance(self.width, bool) or not isinstance(self.width, (int, float)) or not math.isfinite(self.width):
+            raise ValueError(f"sweep width must be a finite number, got {self.width!r}")
+        if self.finger < kit.W_FINGER_MIN * (1 - SLACK):
+            raise ValueError(f"sweep finger width {self.finger * 1e6:g} um lies under the kit's minimum "
+                             f"{kit.W_FINGER_MIN * 1e6:g} um")
+
+    @property
+    def finger(self):
+        return self.width / self.fingers
 
     def axis(self, name):
         if name == "L":
@@ -66,6 +113,28 @@ class Sweep:
     @classmethod
     def from_settings(cls, settings):
         return cls(**{key: tuple(value) if isinstance(value, list) else value for key, value in settings.items()})
+
+
+def numbers(name, values):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        array = None
+    if array is None or array.ndim != 1 or array.size == 0 or not np.all(np.isfinite(array)):
+        raise ValueError(f"sweep {name} must hold finite numbers, got {values!r}")
+    return array
+
+
+def ascending(name, values):
+    if np.any(np.diff(values) <= 0):
+        raise ValueError(f"sweep {name} must ascend without repeats, got {', '.join(f'{value:g}' for value in values)}")
+
+
+def biases(name, values):
+    for value in values:
+        if value < 0 or value > BIAS_MAX * (1 + SLACK):
+            raise ValueError(f"sweep {name} value {value:g} V lies outside 0 to {BIAS_MAX:g} V, the highest "
+                             f"corner supply")
 
 
 SWEEP = Sweep()
@@ -103,6 +172,10 @@ class Table:
 
 # FILES
 
+# Metadata that load compares with the caller's request and the installed kit
+CHECKED = ("kit", "fingerprint", "device", "corner", "process", "temp", "sweep")
+
+
 def metadata(device, corner, sweep):
     return {
         "format": FORMAT,
@@ -134,9 +207,20 @@ def save(path, device, corner, sweep, data):
     return path
 
 
-def load(path, sweep=SWEEP):
-    """Read a table and check it against the current kit, the given sweep and the format."""
+def load(path, *, device, corner, sweep=SWEEP):
+    """Read the table of one device and corner (by name) and check it against the caller's request.
+
+    Besides the format, the installed kit and the sweep's grid, the stored device, corner and
+    finger geometry must be the ones asked for, so that a table copied under another name
+    is refused instead of quietly standing in for the right one.
+    """
     path = Path(path)
+    if device not in kit.DEVICES:
+        raise TableError(f"{path}: unknown device {device!r} asked for; the devices are {', '.join(kit.DEVICES)}")
+    if corner not in kit.CORNERS:
+        raise TableError(f"{path}: unknown corner {corner!r} asked for; the corners are {', '.join(kit.CORNERS)}")
+    if not isinstance(sweep, Sweep):
+        raise TypeError(f"sweep must be a Sweep, got {sweep!r}")
     if not path.is_file():
         raise TableError(f"{path}: no such table; build it with gmid tables")
     try:
@@ -150,18 +234,43 @@ def load(path, sweep=SWEEP):
         raise TableError(f"{path}: garbled table, missing arrays {', '.join(missing)}")
     try:
         meta = json.loads(str(arrays["meta"]))
-        stored = Sweep.from_settings(meta["sweep"])
-    except (ValueError, TypeError, KeyError) as error:
+    except ValueError as error:
         raise TableError(f"{path}: garbled table, unreadable metadata ({error})") from None
-
+    if not isinstance(meta, dict):
+        raise TableError(f"{path}: garbled table, the metadata is not a record")
     if meta.get("format") != FORMAT:
         raise TableError(f"{path}: stale table, format {meta.get('format')} where this code reads {FORMAT}")
+    absent = [key for key in CHECKED if key not in meta]
+    if absent:
+        raise TableError(f"{path}: garbled table, the metadata lacks {', '.join(absent)}")
+    try:
+        stored = Sweep.from_settings(meta["sweep"])
+    except (ValueError, TypeError, AttributeError) as error:
+        raise TableError(f"{path}: garbled table, unreadable sweep settings ({error})") from None
+
+    # kit
+    if meta["kit"] != kit.KIT:
+        raise TableError(f"{path}: the table holds kit {meta['kit']} where the installed kit is {kit.KIT}")
     current = kit.fingerprint()
-    if meta.get("fingerprint") != current:
+    if meta["fingerprint"] != current:
         raise TableError(
-            f"{path}: stale table, kit fingerprint {meta.get('fingerprint')} differs from the installed kit's {current}"
+            f"{path}: stale table, kit fingerprint {meta['fingerprint']} differs from the installed kit's {current}"
         )
-    if sweep is not None and stored != sweep:
+
+    # device and corner
+    if meta["device"] != device:
+        raise TableError(f"{path}: the table holds device {meta['device']} where the caller asked for {device}")
+    if meta["corner"] != corner:
+        raise TableError(f"{path}: the table holds corner {meta['corner']} where the caller asked for {corner}")
+    wanted = kit.corner(corner)
+    if (meta["process"], meta["temp"]) != (wanted.process, wanted.temp):
+        raise TableError(f"{path}: stale table, corner {corner} holds process {meta['process']} at {meta['temp']} C "
+                         f"where the kit's {corner} is process {wanted.process} at {wanted.temp} C")
+
+    # finger geometry
+    if stored.fingers != sweep.fingers or not math.isclose(stored.finger, sweep.finger, rel_tol=SLACK):
+        raise TableError(f"{path}: the table holds {fingering(stored)} where the caller asked for {fingering(sweep)}")
+    if stored != sweep:
         changed = [key for key, value in sweep.settings().items() if stored.settings()[key] != value]
         raise TableError(f"{path}: stale table, sweep settings differ ({', '.join(changed)})")
 
@@ -181,6 +290,11 @@ def load(path, sweep=SWEEP):
             raise TableError(f"{path}: garbled table, {name} holds NaN or non-numeric values")
         data[name] = values.astype(float)
     return Table(path, meta, axes, data)
+
+
+def fingering(sweep):
+    count = f"{sweep.fingers} finger" + ("s" if sweep.fingers != 1 else "")
+    return f"{count} of {sweep.finger * 1e6:g} um"
 
 
 # INTERPOLATION
@@ -324,10 +438,11 @@ def vgs_for(table, *, L, VDS, VSB=0.0, method="cubic", **given):
 
 def solve(table, name, target, L, VDS, VSB, method):
     vgs = table.axes["VGS"]
+    where = f"at L = {L:.4g} m, VDS = {VDS:.4g} V, VSB = {VSB:.4g} V"
     values = column(table, name, L, VDS, VSB, method)
     finite = np.isfinite(values)
     if not np.any(finite):
-        raise RangeError(f"{name} is undefined at L = {L:.4g} m, VDS = {VDS:.4g} V, VSB = {VSB:.4g} V")
+        raise RangeError(f"{name} is undefined {where}")
     if name == "GM_ID":
         peak = int(np.nanargmax(np.where(finite, values, -np.inf)))
         branch = np.arange(peak, len(vgs))
@@ -335,12 +450,18 @@ def solve(table, name, target, L, VDS, VSB, method):
     else:
         branch = np.arange(len(vgs))
         sign = 1.0
+
+    # A target at a node is returned as is, since the interpolated value there may differ from
+    # the column's value in the last bits and leave the root finder without a sign change.
+    reached = np.flatnonzero(np.abs(values[branch] - target) <= ROUNDING * abs(target))
+    if reached.size:
+        return float(vgs[branch[reached[0]]])
+
     curve = sign * values[branch]
     goal = sign * target
     if not (curve[0] <= goal <= curve[-1]):
         low, high = sorted((values[branch[0]], values[branch[-1]]))
-        raise RangeError(f"{name} = {target:.6g} lies outside the table's range {low:.6g} to {high:.6g} "
-                         f"at L = {L:.4g} m, VDS = {VDS:.4g} V, VSB = {VSB:.4g} V")
+        raise RangeError(f"{name} = {target:.6g} lies outside the table's range {low:.6g} to {high:.6g} {where}")
     rising = np.maximum.accumulate(curve)
     step = int(np.searchsorted(rising, goal, side="left"))
     step = min(max(step, 1), len(branch) - 1)
@@ -349,11 +470,11 @@ def solve(table, name, target, L, VDS, VSB, method):
         return sign * (float(evaluate(table, name, L, value, VDS, VSB, method)) - target)
 
     low, high = vgs[branch[step - 1]], vgs[branch[step]]
-    if gap(low) == 0:
-        return float(low)
-    if gap(high) == 0:
-        return float(high)
-    return brentq(gap, low, high, xtol=1e-9)
+    try:
+        return float(brentq(gap, low, high, xtol=1e-9))
+    except (ValueError, RuntimeError):
+        raise RangeError(f"{name} = {target:.6g} is not reached between VGS = {low:.6g} V and {high:.6g} V "
+                         f"{where}, although the grid values on either side bracket it") from None
 
 
 # TAYLOR COEFFICIENTS

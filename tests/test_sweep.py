@@ -27,7 +27,7 @@ def test_nmos_deck_holds_models_temperature_and_sweep():
     assert ".temp 85" in text
     assert "X1 d g 0 b sg13_lv_nmos w=48u l=0.26u ng=4" in text
     assert "vb 0 b 0" in text
-    assert "foreach vsb 0 0.15 0.3 0.45 0.6" in text
+    assert "foreach vsb 0 0.15 0.3 0.45 0.6 0.75 0.9" in text.splitlines()
     assert "dc vg 0 1.2 0.01 vd 0 1.2 0.025" in text
     assert "@n.x1.nsg13_lv_nmos[sfl]" in text
 
@@ -49,8 +49,13 @@ def test_unknown_device_and_corner_are_refused():
 def test_lengths_in_micrometres_are_refused(tmp_path):
     with pytest.raises(ValueError, match="metres"):
         build_tables(tmp_path, lengths=[0.13, 0.26], progress=False)
-    with pytest.raises(ValueError, match="minimum"):
+    with pytest.raises(ValueError, match="sweep length 0.1 um lies under the kit's minimum 0.13 um"):
         build_tables(tmp_path, lengths=[0.1e-6], progress=False)
+    with pytest.raises(ValueError, match="sweep length 2.5 um lies over 2 um"):
+        build_tables(tmp_path, lengths=[0.13e-6, 2.5e-6], progress=False)
+    with pytest.raises(ValueError, match="sweep lengths must ascend without repeats"):
+        build_tables(tmp_path, lengths=[0.13e-6, 0.13e-6], progress=False)
+    assert not any(tmp_path.iterdir())
 
 
 # LOGS
@@ -186,8 +191,17 @@ def test_build_writes_one_table_per_device_and_corner(tmp_path, capsys):
     assert capsys.readouterr().err == ""
 
 
-def test_failed_run_in_the_pool_names_deck_and_log_line(tmp_path):
-    broken = Sweep(vgs=(0.0, 1.2, 0.2), vds=(0.0, 1.2, 0.3), vsb=(0.0,), lengths=(0.13e-6,), fingers=0)
+def test_failed_run_in_the_pool_names_deck_and_log_line(tmp_path, monkeypatch):
+    import gmid.sweep as sweep
+
+    made = sweep.deck
+
+    def no_fingers(*args):
+        return made(*args).replace(" ng=4", " ng=0")
+
+    # The patched deck reaches the workers only because the pool forks them from this process.
+    monkeypatch.setattr(sweep, "deck", no_fingers)
+    broken = Sweep(vgs=(0.0, 1.2, 0.2), vds=(0.0, 1.2, 0.3), vsb=(0.0,), lengths=(0.13e-6,))
     with pytest.raises(SweepError, match=r"sg13_lv_nmos_tt_0\.13/sweep\.cir: log line \d+: Error on line \d+ "
                                          r"or its substitute: n\.x1\.nsg13_lv_nmos d g 0 b"):
         build_tables(tmp_path, workers=1, corners=["tt"], devices=["sg13_lv_nmos"], progress=False, sweep=broken)

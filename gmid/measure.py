@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -11,13 +12,57 @@ VOCM_RATIO = 0.52
 # BENCH TIMING
 GAIN_WINDOW = (0.2e-6, 1.2e-6)
 OP_RAMP = 0.3e-6
-OP_SENSE = (0.6e-6, 0.8e-6)
+OP_SENSE_SPAN = 0.2e-6
 OP_STEP_AT = 0.8e-6
 OP_STOP = 1.1e-6
+
+# BENCH SETTINGS
+BENCH_SETTINGS = {
+    "gain": ("f_lo", "f_if", "p_in_dbm", "t_start", "t_stop"),
+    "op": ("f_lo", "t_step", "t_stop"),
+}
+SETTING_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+# ACCEPTANCE
+FLOOR_MARGIN_DB = 20.0
+FLOOR_BINS = (2, 3, 4, 5, 6, 7)
+PIN_TOLERANCE_DB = 0.5
 
 
 class MeasureError(ValueError):
     pass
+
+
+# SETTINGS
+
+def read_settings(folder, bench, keys):
+    """Values of the name = value lines that a bench deck prints beside its waveforms."""
+    path = Path(folder, f"{bench}.settings")
+    if not path.is_file():
+        raise MeasureError(f"{path}: no settings file; the bench deck did not write it")
+    values = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = SETTING_LINE.match(line)
+        if not match:
+            raise MeasureError(f"{path}, line {number}: not a name = number line: {line.strip()!r}")
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"{path}, line {number}: {name} is not a number: {text!r}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}, line {number}: {name} is not finite: {text!r}")
+        if name not in keys:
+            raise MeasureError(f"{path}, line {number}: {name} is not a setting of the {bench} bench")
+        if name in values:
+            raise MeasureError(f"{path}, line {number}: {name} is given twice")
+        values[name] = value
+    missing = [key for key in keys if key not in values]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return values
 
 
 # WAVEFORMS
@@ -67,19 +112,47 @@ def tone(time, values, frequency, start, stop):
     return 2 * np.sum(0.5 * (integrand[1:] + integrand[:-1]) * step) / (stop - start)
 
 
+def numerical_floor(time, values, frequency, start, stop):
+    """Median level of the DFT bins 2 to 7 bins either side of a tone, over the same window."""
+    length = stop - start
+    cycles = round(frequency * length)
+    levels = [abs(tone(time, values, frequency + offset / length, start, stop))
+              for distance in FLOOR_BINS for offset in (distance, -distance) if cycles + offset > 0]
+    return float(np.median(levels))
+
+
+def clear_tone(time, values, frequency, start, stop, name):
+    """A tone, refused when it stands less than FLOOR_MARGIN_DB above the numerical floor beside it."""
+    amplitude = tone(time, values, frequency, start, stop)
+    floor = numerical_floor(time, values, frequency, start, stop)
+    if abs(amplitude) == 0 or abs(amplitude) < floor * 10 ** (FLOOR_MARGIN_DB / 20):
+        raise MeasureError(f"the {name} tone at {frequency:.6g} Hz is {dbv(amplitude):.2f} dBV against a numerical floor of "
+                           f"{dbv(floor):.2f} dBV, less than the {FLOOR_MARGIN_DB:g} dB margin; the tone is absent or buried")
+    return amplitude
+
+
+def dbv(amplitude):
+    return 20 * math.log10(abs(amplitude)) if abs(amplitude) > 0 else -math.inf
+
+
 def dbm(amplitude):
     return 10 * math.log10((abs(amplitude) ** 2 / 2) / R_REFERENCE / 1e-3)
 
 
 # GAIN BENCH
 
-def gain_figures(folder, f_lo=2e9, f_if=1e6, start=GAIN_WINDOW[0], stop=GAIN_WINDOW[1]):
+def gain_figures(folder):
+    settings = read_settings(folder, "gain", BENCH_SETTINGS["gain"])
     time, waves = read_waves(Path(folder, "gain.txt"), ("rf", "out"))
-    rf = tone(time, waves["rf"], f_lo + f_if, start, stop)
-    out = tone(time, waves["out"], f_if, start, stop)
-    if abs(rf) == 0:
-        raise MeasureError("the RF input tone is zero")
-    return {"cg_db": 20 * math.log10(abs(out) / abs(rf)), "pin_dbm": dbm(rf)}
+    start, stop = settings["t_start"], settings["t_stop"]
+    rf = clear_tone(time, waves["rf"], settings["f_lo"] + settings["f_if"], start, stop, "RF input")
+    out = clear_tone(time, waves["out"], settings["f_if"], start, stop, "IF output")
+    pin = dbm(rf)
+    declared = settings["p_in_dbm"]
+    if abs(pin - declared) > PIN_TOLERANCE_DB:
+        raise MeasureError(f"the RF input measures {pin:.3f} dBm, {pin - declared:+.3f} dB from the {declared:g} dBm "
+                           f"that the bench declares, past the {PIN_TOLERANCE_DB:g} dB tolerance")
+    return {"cg_db": 20 * math.log10(abs(out) / abs(rf)), "pin_dbm": pin}
 
 
 # OP BENCH
@@ -114,15 +187,23 @@ def step_response(time, values, step_at, settle_band=0.02):
     return {"peak": peak, "final": final, "overshoot_pct": overshoot, "settle_s": settle}
 
 
-def op_figures(folder, f_lo=2e9, sense=OP_SENSE, step_at=OP_STEP_AT):
+def op_figures(folder):
+    settings = read_settings(folder, "op", BENCH_SETTINGS["op"])
     time, waves = read_waves(Path(folder, "op.txt"), ("supply", "ibias", "vdd", "outp", "outn"))
+    step_at, stop = settings["t_step"], settings["t_stop"]
+    sense = (step_at - OP_SENSE_SPAN, step_at)
+
+    # run must reach t_stop
+    window(time, time, sense[0], stop)
+
     t, current = window(time, waves["supply"] + waves["ibias"], *sense)
     supply = np.trapezoid(current, t) / (t[-1] - t[0])
     t, supply_voltage = window(time, waves["vdd"], *sense)
     vdd = np.mean(supply_voltage)
-    grid, vocm = smooth(time, 0.5 * (waves["outp"] + waves["outn"]), 1 / f_lo)
+    grid, vocm = smooth(time, 0.5 * (waves["outp"] + waves["outn"]), 1 / settings["f_lo"])
     g, level = window(grid, vocm, *sense)
-    response = step_response(grid, vocm, step_at)
+    kept = grid <= stop + 1e-15
+    response = step_response(grid[kept], vocm[kept], step_at)
     return {
         "core_ma": supply * 1e3,
         "vocm_err_mv": (np.mean(level) - VOCM_RATIO * vdd) * 1e3,
@@ -135,7 +216,7 @@ def op_figures(folder, f_lo=2e9, sense=OP_SENSE, step_at=OP_STEP_AT):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if not argv or argv[0] not in ("gain", "op"):
+    if not 1 <= len(argv) <= 2 or argv[0] not in BENCH_SETTINGS:
         print("usage: python3 -m gmid.measure gain|op [FOLDER]", file=sys.stderr)
         return 2
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")

@@ -1,4 +1,9 @@
 import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -7,11 +12,29 @@ from gmid import measure
 from gmid.measure import MeasureError
 
 F_LO = 2e9
+F_IF = 1e6
+P_IN_DBM = -40.0
+RF_AMPLITUDE = math.sqrt(2 * measure.R_REFERENCE * 1e-3 * 10 ** (P_IN_DBM / 10))
+OUT_AMPLITUDE = 14.1e-3
+PACKAGE_ROOT = Path(measure.__file__).resolve().parent.parent
 
 
 def write_waves(path, time, *columns):
     data = np.column_stack([value for column in columns for value in (time, column)])
     np.savetxt(path, data)
+
+
+def write_settings(folder, bench, **values):
+    lines = [f"{name} = {value:.12e}" for name, value in values.items()]
+    Path(folder, f"{bench}.settings").write_text("\n".join(lines) + "\n")
+
+
+def gain_settings(folder, f_lo=F_LO, p_in_dbm=P_IN_DBM, f_if=F_IF, start=measure.GAIN_WINDOW[0], stop=measure.GAIN_WINDOW[1]):
+    write_settings(folder, "gain", f_lo=f_lo, f_if=f_if, p_in_dbm=p_in_dbm, t_start=start, t_stop=stop)
+
+
+def op_settings(folder, step_at=measure.OP_STEP_AT, stop=measure.OP_STOP, f_lo=F_LO):
+    write_settings(folder, "op", f_lo=f_lo, t_step=step_at, t_stop=stop)
 
 
 # TONE LEVELS
@@ -56,19 +79,193 @@ def test_sampling_just_past_the_limit():
         measure.tone(sparse, np.sin(2 * math.pi * frequency * sparse), frequency, 0, 2e-6)
 
 
+# WHOLE PERIODS
+
+@pytest.mark.parametrize("cycles", [0.8, 1.8, 1.2, 0.4, 1 + 2e-6, 1 - 2e-6, 1000 + 2e-3])
+def test_window_of_broken_periods_is_refused(cycles):
+    assert not measure.whole_periods(1e6, cycles / 1e6)
+
+
+@pytest.mark.parametrize("cycles", [1, 2, 1 + 0.5e-6, 1 - 0.5e-6, 1000 + 0.5e-3])
+def test_window_of_whole_periods_is_taken(cycles):
+    assert measure.whole_periods(1e6, cycles / 1e6)
+
+
+@pytest.mark.parametrize("cycles", [0.8, 1.8])
+def test_tone_over_a_broken_period(cycles):
+    time = np.linspace(0, 2e-6, 20001)
+    values = np.sin(2 * math.pi * 1e6 * time)
+    with pytest.raises(MeasureError, match="whole periods"):
+        measure.tone(time, values, 1e6, 0, cycles * 1e-6)
+
+
+# NUMERICAL FLOOR
+
+def spurs(time, frequency, offsets, levels, scale):
+    return sum(scale * level * np.cos(2 * math.pi * (frequency + offset / 1e-6) * time + offset)
+               for offset, level in zip(offsets, levels))
+
+
+FLOOR_PATTERNS = {
+    "one_sided": (1e6, (2, 3, 4, 5, 6, 7), (1, 1, 2, 3, 8, 9), 2.5),
+    "dc_bin_left_out": (2e6, (2, 3, 4, 5, 6, 7), (1, 1, 2, 3, 8, 9), 2.5),
+    "both_sides": (20e6, (2, 3, 4, 5, 6, 7, -2, -3, -4, -5, -6, -7), (1, 1, 1, 2, 2, 3, 4, 5, 8, 9, 9, 9), 3.5),
+}
+
+
+@pytest.mark.parametrize("pattern", FLOOR_PATTERNS)
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+@pytest.mark.parametrize("margin_db, taken", [(20.05, True), (19.95, False)])
+def test_tone_against_the_floor_beside_it(pattern, order, margin_db, taken):
+    frequency, offsets, levels, median = FLOOR_PATTERNS[pattern]
+    scale = 1e-5
+    time = np.linspace(0, 1.5e-6, 60001)
+    floor = median * scale
+    amplitude = floor * 10 ** (margin_db / 20)
+    values = 0.3 + amplitude * np.sin(2 * math.pi * frequency * time) + spurs(time, frequency, offsets, levels[::order], scale)
+    assert measure.numerical_floor(time, values, frequency, 0.5e-6, 1.5e-6) == pytest.approx(floor, rel=1e-6)
+    if taken:
+        found = measure.clear_tone(time, values, frequency, 0.5e-6, 1.5e-6, "test")
+        assert abs(found) == pytest.approx(amplitude, rel=1e-6)
+    else:
+        with pytest.raises(MeasureError, match=re.escape(f"test tone at {frequency:g} Hz") + ".* numerical floor of .* 20 dB margin"):
+            measure.clear_tone(time, values, frequency, 0.5e-6, 1.5e-6, "test")
+
+
+def test_absent_tone_on_a_silent_waveform():
+    time = np.linspace(0, 1.5e-6, 15001)
+    with pytest.raises(MeasureError, match="-inf dBV"):
+        measure.clear_tone(time, np.zeros(time.shape), 1e6, 0.5e-6, 1.5e-6, "test")
+
+
+# BENCH SETTINGS
+
+def test_settings_as_ngspice_prints_them(tmp_path):
+    (tmp_path / "op.settings").write_text("f_lo = 2.400000000000e+09\n\nt_step = 8.000000000000e-07\n"
+                                         "t_stop = 1.100000000000e-06\n")
+    settings = measure.read_settings(tmp_path, "op", measure.BENCH_SETTINGS["op"])
+    assert settings == {"f_lo": 2.4e9, "t_step": 0.8e-6, "t_stop": 1.1e-6}
+
+
+GOOD_GAIN_SETTINGS = ["f_lo = 2.000000000000e+09", "f_if = 1.000000000000e+06", "p_in_dbm = -4.00000000000e+01",
+                      "t_start = 2.000000000000e-07", "t_stop = 1.200000000000e-06"]
+
+BAD_GAIN_SETTINGS = {
+    "no_equals": (["f_lo 2.000000000000e+09"] + GOOD_GAIN_SETTINGS[1:], "line 1: not a name = number"),
+    "unit_after_value": (GOOD_GAIN_SETTINGS[:1] + ["f_if = 1 MHz"] + GOOD_GAIN_SETTINGS[2:], "line 2: not a name = number"),
+    "word_for_value": (GOOD_GAIN_SETTINGS[:2] + ["p_in_dbm = low"] + GOOD_GAIN_SETTINGS[3:], "line 3: p_in_dbm is not a number"),
+    "empty_value": (GOOD_GAIN_SETTINGS[:3] + ["t_start ="] + GOOD_GAIN_SETTINGS[4:], "line 4: not a name = number"),
+    "not_a_number": (GOOD_GAIN_SETTINGS[:4] + ["t_stop = nan"], "line 5: t_stop is not finite"),
+    "infinite": (["f_lo = inf"] + GOOD_GAIN_SETTINGS[1:], "line 1: f_lo is not finite"),
+    "missing_key": (GOOD_GAIN_SETTINGS[:2] + GOOD_GAIN_SETTINGS[3:], "no p_in_dbm"),
+    "misspelt_key": (GOOD_GAIN_SETTINGS + ["f_rf = 2.001000000000e+09"], "line 6: f_rf is not a setting of the gain bench"),
+    "key_of_another_bench": (GOOD_GAIN_SETTINGS + ["t_step = 8.000000000000e-07"], "line 6: t_step is not a setting"),
+    "duplicate_key": (GOOD_GAIN_SETTINGS + ["f_lo = 2.400000000000e+09"], "line 6: f_lo is given twice"),
+    "empty_file": ([], "no f_lo, f_if, p_in_dbm, t_start, t_stop"),
+}
+
+
+@pytest.fixture(scope="module")
+def gain_waves_2g0(tmp_path_factory):
+    return gain_waves(tmp_path_factory.mktemp("gain_2g0"), F_LO)
+
+
+@pytest.fixture(scope="module")
+def gain_waves_2g4(tmp_path_factory):
+    return gain_waves(tmp_path_factory.mktemp("gain_2g4"), 2.4e9)
+
+
+def gain_waves(folder, f_lo, out_amplitude=OUT_AMPLITUDE, f_if=F_IF, stop=measure.GAIN_WINDOW[1]):
+    rng = np.random.default_rng(11)
+    time = np.linspace(0, stop, round(stop / 1e-11) + 1)
+    rf = RF_AMPLITUDE * np.sin(2 * math.pi * (f_lo + f_if) * time) + rng.normal(0, 1e-6, time.size)
+    out = out_amplitude * np.sin(2 * math.pi * f_if * time + 1.0) + rng.normal(0, 1e-6, time.size)
+    write_waves(folder / "gain.txt", time, rf, out)
+    return folder / "gain.txt"
+
+
+def bench_folder(folder, waves):
+    folder.mkdir(exist_ok=True)
+    (folder / waves.name).symlink_to(waves)
+    return folder
+
+
+@pytest.mark.parametrize("case", BAD_GAIN_SETTINGS)
+def test_gain_refuses_bad_settings(tmp_path, gain_waves_2g0, case):
+    lines, message = BAD_GAIN_SETTINGS[case]
+    folder = bench_folder(tmp_path / "run", gain_waves_2g0)
+    (folder / "gain.settings").write_text("".join(line + "\n" for line in lines))
+    with pytest.raises(MeasureError, match=f"gain.settings.*{message}"):
+        measure.gain_figures(folder)
+
+
+def test_gain_without_settings(tmp_path, gain_waves_2g0):
+    folder = bench_folder(tmp_path / "run", gain_waves_2g0)
+    with pytest.raises(MeasureError, match="gain.settings: no settings file"):
+        measure.gain_figures(folder)
+
+
+def test_op_refuses_a_setting_of_the_gain_bench(tmp_path):
+    (tmp_path / "op.settings").write_text("f_lo = 2e9\nt_step = 8e-7\nt_stop = 1.1e-6\nf_if = 1e6\n")
+    with pytest.raises(MeasureError, match="op.settings, line 4: f_if is not a setting of the op bench"):
+        measure.op_figures(tmp_path)
+
+
 # GAIN FIGURE
 
-def test_gain_against_hand_calculation(tmp_path):
-    time = np.linspace(0, 1.2e-6, 480001)
-    rf = 3.1623e-3 * np.sin(2 * math.pi * (F_LO + 1e6) * time)
-    out = 14.1e-3 * np.sin(2 * math.pi * 1e6 * time + 1.0)
-    write_waves(tmp_path / "gain.txt", time, rf, out)
-    figures = measure.gain_figures(tmp_path)
-    assert figures["cg_db"] == pytest.approx(20 * math.log10(14.1 / 3.1623), abs=0.02)
+@pytest.fixture(params=[F_LO, 2.4e9], ids=["lo_2g0", "lo_2g4"])
+def gain_run(request, tmp_path, gain_waves_2g0, gain_waves_2g4):
+    waves = gain_waves_2g0 if request.param == F_LO else gain_waves_2g4
+    folder = bench_folder(tmp_path / "run", waves)
+    gain_settings(folder, request.param)
+    return folder
+
+
+def test_gain_against_hand_calculation(gain_run):
+    figures = measure.gain_figures(gain_run)
+    assert figures["cg_db"] == pytest.approx(20 * math.log10(14.1 / 3.16228), abs=0.02)
     assert figures["pin_dbm"] == pytest.approx(-40, abs=0.02)
 
 
+@pytest.mark.parametrize("written, declared", [(2.4e9, F_LO), (F_LO, 2.4e9)])
+def test_gain_refuses_settings_of_another_lo(tmp_path, gain_waves_2g0, gain_waves_2g4, written, declared):
+    folder = bench_folder(tmp_path / "run", gain_waves_2g0 if written == F_LO else gain_waves_2g4)
+    gain_settings(folder, declared)
+    with pytest.raises(MeasureError, match=re.escape(f"RF input tone at {declared + F_IF:.6g} Hz") + ".* floor"):
+        measure.gain_figures(folder)
+
+
+def test_gain_takes_its_window_and_intermediate_frequency_from_the_settings(tmp_path):
+    gain_waves(tmp_path, 2.4e9, f_if=2e6, stop=1.1e-6)
+    gain_settings(tmp_path, 2.4e9, f_if=2e6, start=0.1e-6, stop=1.1e-6)
+    assert measure.gain_figures(tmp_path)["cg_db"] == pytest.approx(20 * math.log10(14.1 / 3.16228), abs=0.02)
+    gain_settings(tmp_path, 2.4e9, f_if=2e6, start=0.1e-6, stop=1.0995e-6)
+    with pytest.raises(MeasureError, match="whole periods"):
+        measure.gain_figures(tmp_path)
+
+
+def test_gain_refuses_an_absent_output_tone(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    gain_waves(folder, F_LO, out_amplitude=0.0)
+    gain_settings(folder)
+    with pytest.raises(MeasureError, match="IF output tone at 1e\\+06 Hz .* floor"):
+        measure.gain_figures(folder)
+
+
+@pytest.mark.parametrize("offset_db, taken", [(0.49, True), (-0.49, True), (0.51, False), (-0.51, False)])
+def test_gain_holds_the_declared_input_level(tmp_path, gain_waves_2g0, offset_db, taken):
+    folder = bench_folder(tmp_path / "run", gain_waves_2g0)
+    gain_settings(folder, p_in_dbm=P_IN_DBM + offset_db)
+    if taken:
+        assert measure.gain_figures(folder)["pin_dbm"] == pytest.approx(P_IN_DBM, abs=1e-3)
+    else:
+        with pytest.raises(MeasureError, match=re.escape(f"RF input measures -40.000 dBm, {-offset_db:+.3f} dB from")):
+            measure.gain_figures(folder)
+
+
 def test_gain_of_a_missing_or_garbled_file(tmp_path):
+    gain_settings(tmp_path)
     with pytest.raises(MeasureError, match="no waveform file"):
         measure.gain_figures(tmp_path)
     (tmp_path / "gain.txt").write_text("0 1 0 2\n0.5 x 0.5 3\n")
@@ -80,8 +277,9 @@ def test_gain_of_a_missing_or_garbled_file(tmp_path):
 
 
 def test_truncated_gain_waveform(tmp_path):
-    time = np.linspace(0, 1.1e-6, 440001)
-    write_waves(tmp_path / "gain.txt", time, np.sin(2 * math.pi * (F_LO + 1e6) * time), np.sin(2 * math.pi * 1e6 * time))
+    gain_settings(tmp_path)
+    time = np.linspace(0, 1.1e-6, 110001)
+    write_waves(tmp_path / "gain.txt", time, np.sin(2 * math.pi * (F_LO + F_IF) * time), np.sin(2 * math.pi * F_IF * time))
     with pytest.raises(MeasureError, match="short of the window"):
         measure.gain_figures(tmp_path)
 
@@ -127,24 +325,106 @@ def test_step_with_nothing_after_it():
 
 # OP FIGURES
 
-def op_waves(path, supply=3.2e-3, vocm=0.63, vdd=1.2):
-    time = np.linspace(0, measure.OP_STOP, 110001)
+def op_common_mode(time, vocm, step_at):
+    return vocm * np.clip(time / measure.OP_RAMP, 0, 1) + bump(time, 1, 0.3, step_at)
+
+
+def op_waves(path, supply=3.2e-3, vocm=0.63, vdd=1.2, step_at=measure.OP_STEP_AT, stop=measure.OP_STOP, f_lo=F_LO):
+    time = np.linspace(0, stop, round(stop / 1e-11) + 1)
     ramp = np.clip(time / measure.OP_RAMP, 0, 1)
-    ripple = 0.02 * np.sin(2 * math.pi * F_LO * time)
-    common = vocm * ramp + bump(time, 1, 0.3, measure.OP_STEP_AT)
+    ripple = 0.02 * np.sin(2 * math.pi * f_lo * time)
+    common = op_common_mode(time, vocm, step_at) + 0.005 * np.sin(2 * math.pi * 2 * f_lo * time)
     write_waves(path / "op.txt", time, (supply - 50e-6) * ramp, 50e-6 * ramp, vdd * ramp, common + ripple, common - ripple)
 
 
-def test_op_figures_against_hand_calculation(tmp_path):
-    op_waves(tmp_path, supply=3.2e-3, vocm=0.63)
+@pytest.mark.parametrize("f_lo, step_at", [(F_LO, measure.OP_STEP_AT), (F_LO, 0.7e-6), (2.4e9, measure.OP_STEP_AT)])
+def test_op_figures_against_hand_calculation(tmp_path, f_lo, step_at):
+    op_waves(tmp_path, supply=3.2e-3, vocm=0.63, step_at=step_at, f_lo=f_lo)
+    op_settings(tmp_path, step_at=step_at, f_lo=f_lo)
     figures = measure.op_figures(tmp_path)
     assert figures["core_ma"] == pytest.approx(3.2, abs=1e-6)
     assert figures["vocm_err_mv"] == pytest.approx((0.63 - 0.52 * 1.2) * 1e3, abs=0.05)
-    assert figures["overshoot_pct"] > 5
-    assert 50 < figures["settle_ns"] < 600
+
+    # ripple-free response
+    time = np.linspace(0, measure.OP_STOP, 110001)
+    expected = measure.step_response(time, op_common_mode(time, 0.63, step_at), step_at)
+    assert expected["overshoot_pct"] > 5
+    assert figures["overshoot_pct"] == pytest.approx(expected["overshoot_pct"], abs=0.1)
+    assert figures["settle_ns"] == pytest.approx(expected["settle_s"] * 1e9, abs=2)
+
+
+def test_op_run_short_of_its_stop_time(tmp_path):
+    op_waves(tmp_path)
+    op_settings(tmp_path, stop=measure.OP_STOP + 0.1e-6)
+    with pytest.raises(MeasureError, match="short of the window"):
+        measure.op_figures(tmp_path)
 
 
 def test_op_post_script_refuses_a_missing_file(tmp_path, capsys):
     assert measure.main(["op", str(tmp_path)]) == 1
+    assert "op.settings: no settings file" in capsys.readouterr().err
+    op_settings(tmp_path)
+    assert measure.main(["op", str(tmp_path)]) == 1
     assert "no waveform file" in capsys.readouterr().err
     assert measure.main(["noise", str(tmp_path)]) == 2
+
+
+# POST SCRIPTS AS SIGN-OFF RUNS THEM
+
+@pytest.fixture(scope="module")
+def run_folder(tmp_path_factory, gain_waves_2g0):
+    folder = bench_folder(tmp_path_factory.mktemp("run"), gain_waves_2g0)
+    gain_settings(folder)
+    op_waves(folder)
+    op_settings(folder)
+    return folder
+
+
+def post(arguments, cwd, signoff_dir=None):
+    environment = {key: value for key, value in os.environ.items() if key not in ("SIGNOFF_DIR", "PYTHONPATH")}
+    environment["PYTHONPATH"] = str(PACKAGE_ROOT)
+    if signoff_dir is not None:
+        environment["SIGNOFF_DIR"] = str(signoff_dir)
+    return subprocess.run([sys.executable, "-m", "gmid.measure", *arguments], cwd=cwd, env=environment,
+                          capture_output=True, text=True, timeout=120)
+
+
+def figures_printed(done):
+    assert done.returncode == 0, done.stderr
+    return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
+
+
+@pytest.mark.parametrize("bench", ["op", "gain"])
+def test_post_reads_the_run_folder_from_signoff(tmp_path, run_folder, bench):
+    done = post([bench], cwd=tmp_path, signoff_dir=run_folder)
+    printed = figures_printed(done)
+    expected = measure.op_figures(run_folder) if bench == "op" else measure.gain_figures(run_folder)
+    assert printed.keys() == expected.keys()
+    for name, value in expected.items():
+        assert printed[name] == pytest.approx(value, rel=1e-5), name
+
+
+@pytest.mark.parametrize("bench", ["op", "gain"])
+def test_post_folder_argument_wins_over_signoff(tmp_path, run_folder, bench):
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    done = post([bench, str(run_folder)], cwd=tmp_path, signoff_dir=empty)
+    assert set(figures_printed(done)) == {"op": {"core_ma", "vocm_err_mv", "overshoot_pct", "settle_ns"},
+                                          "gain": {"cg_db", "pin_dbm"}}[bench]
+
+
+@pytest.mark.parametrize("bench", ["op", "gain"])
+def test_post_without_a_run_folder(tmp_path, bench):
+    done = post([bench], cwd=tmp_path)
+    assert done.returncode == 1
+    assert done.stderr.startswith("error: ") and f"{bench}.settings: no settings file" in done.stderr
+    assert "Traceback" not in done.stderr
+    assert done.stdout == ""
+
+
+@pytest.mark.parametrize("arguments", [["noise"], [], ["gain", "a", "b"]], ids=["unknown", "none", "too_many"])
+def test_post_with_a_wrong_bench(tmp_path, run_folder, arguments):
+    done = post(arguments, cwd=tmp_path, signoff_dir=run_folder)
+    assert done.returncode == 2
+    assert done.stderr.startswith("usage: ") and "Traceback" not in done.stderr
+    assert done.stdout == ""

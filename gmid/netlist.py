@@ -20,24 +20,54 @@ def microns(value):
     return f"{value * 1e6:.4g}u"
 
 
+# Entries that every device of a design file carries, by model
+DEVICE_KEYS = {
+    "sg13_lv_nmos": ("w", "l", "ng"),
+    "sg13_lv_pmos": ("w", "l", "ng"),
+    "rppd": ("w", "l"),
+    "cap_cmim": ("w", "l"),
+}
+
+
 def load_design(path):
     path = Path(path)
+    if path.is_dir():
+        raise DesignError(f"{path} is a folder; give the design file, such as {path / 'mixer.json'}")
     if not path.is_file():
         raise DesignError(f"{path}: no such design file; run gmid size first")
     try:
         design = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise DesignError(f"{path}: not valid JSON ({error})") from None
+    if not isinstance(design, dict):
+        raise DesignError(f"{path}: the design is not a JSON object")
     for key in ("cell", "ports", "devices"):
         if key not in design:
             raise DesignError(f"{path}: the design has no {key!r}")
+    for index, device in enumerate(design["devices"]):
+        check_device(path, index, device)
     return design
+
+
+def check_device(path, index, device):
+    if not isinstance(device, dict) or not isinstance(device.get("name"), str):
+        raise DesignError(f"{path}: device {index + 1} has no name")
+    name, model = device["name"], device.get("model")
+    if model not in PIN_ORDER:
+        raise DesignError(f"{path}: device {name}: {model} is not a kit device this writer knows")
+    nets = device.get("nets")
+    if not isinstance(nets, dict) or any(not isinstance(nets.get(pin), str) for pin in PIN_ORDER[model]):
+        raise DesignError(f"{path}: device {name} lacks a net on one of its pins {', '.join(PIN_ORDER[model])}")
+    for key in DEVICE_KEYS[model]:
+        value = device.get(key)
+        if key not in device:
+            raise DesignError(f"{path}: device {name} has no {key!r}")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise DesignError(f"{path}: device {name} has {key} = {value!r}, which is not a positive number")
 
 
 def device_line(device):
     model = device["model"]
-    if model not in PIN_ORDER:
-        raise DesignError(f"device {device['name']}: {model} is not a kit device this writer knows")
     nets = " ".join(device["nets"][pin] for pin in PIN_ORDER[model])
     sizes = f"w={microns(device['w'])} l={microns(device['l'])}"
     if model.startswith("sg13_lv"):
@@ -60,10 +90,17 @@ def subcircuit(design, generator):
     return "\n".join(lines) + "\n"
 
 
-def write_cell(design_path, out_folder="cells"):
+def out_folder_of(folder):
+    folder = Path(folder)
+    if folder.exists() and not folder.is_dir():
+        raise DesignError(f"{folder} is a file; --out takes the folder to write into")
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def write_cell(design_path, out_folder="build/generated/cells"):
     design = load_design(design_path)
-    path = Path(out_folder, f"{design['cell']}.spice")
-    path.parent.mkdir(parents=True, exist_ok=True)
+    path = out_folder_of(out_folder) / f"{design['cell']}.spice"
     path.write_text(subcircuit(design, f"gmid netlist from {Path(design_path).name}"))
     return path
 
@@ -75,10 +112,28 @@ def tone_amplitude(power_dbm, reference=50.0):
     return math.sqrt(2 * reference * 1e-3 * 10 ** (power_dbm / 10)) / 2
 
 
-def bench_common(design, f_lo, edge):
+def bench_settings(design, path="design"):
+    """Frequencies, levels and steps of the benches, from the spec that the design was sized from."""
+    spec = design.get("spec")
+    if not isinstance(spec, dict):
+        raise DesignError(f"{path}: the design records no spec; size it again with gmid size")
+    try:
+        settings = {"f_lo": spec["f_lo"], "ibias": spec["ibias"], **{key: spec["bench"][key] for key in BENCH_KEYS}}
+    except (KeyError, TypeError) as error:
+        raise DesignError(f"{path}: the design's spec lacks {error}; size it again with gmid size") from None
+    for key, value in settings.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise DesignError(f"{path}: the design's spec holds {key} = {value!r}, which is not a number")
+    return settings
+
+
+BENCH_KEYS = ("f_if", "gain_tone_dbm", "lo_edge", "tran_step")
+
+
+def bench_common(design, settings):
     ports = " ".join("0" if port == "VSS" else port for port in design["ports"])
     return [
-        f".param flo={f_lo:g} tedge={edge:g}",
+        f".param flo={settings['f_lo']:.10g} tedge={settings['lo_edge']:g}",
         "",
         "* LO drive",
         "VLOP LOP 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/flo-tedge} {1/flo})",
@@ -91,13 +146,20 @@ def bench_common(design, f_lo, edge):
     ]
 
 
-def op_bench(design, mixer, generator):
+def settings_lines(bench, values):
+    """Constant vectors that the deck prints into BENCH.settings for its post script."""
+    lines = ["", "* SETTINGS FOR THE POST SCRIPT"]
+    lines += [f".csparam {name}={value}" for name, value in values.items()]
+    return lines, f"print {' '.join(values)} > {bench}.settings"
+
+
+def op_bench(design, settings, generator):
     lines = [f"{design['cell']} op bench, generated by {generator}"]
-    lines += bench_common(design, mixer["f_lo"], mixer["lo_edge"])
+    lines += bench_common(design, settings)
     lines += [
         "",
         "* SUPPLY RAMP AND BIAS",
-        f".param ibias={mixer['ibias']:g} tramp={measure.OP_RAMP:g} tstep={measure.OP_STEP_AT:g} istep=20u",
+        f".param ibias={settings['ibias']:g} tramp={measure.OP_RAMP:g} tstep={measure.OP_STEP_AT:g} istep=20u",
         "VDD VDD 0 pwl(0 0 {tramp} {vdd})",
         "IB 0 BIAS pwl(0 0 {tramp} {ibias})",
         "VBIAS BIAS IBIAS 0",
@@ -107,9 +169,15 @@ def op_bench(design, mixer, generator):
         "* COMMON-MODE CURRENT STEP",
         "ISTEPP 0 OUTP pwl(0 0 {tstep} 0 {tstep+1n} {istep})",
         "ISTEPN 0 OUTN pwl(0 0 {tstep} 0 {tstep+1n} {istep})",
+    ]
+    constants, printed = settings_lines("op", {"f_lo": "{flo}", "t_step": "{tstep}", "t_stop": f"{measure.OP_STOP:g}"})
+    lines += constants
+    lines += [
         "",
         ".control",
-        f"tran {mixer['tran_step']:g} {measure.OP_STOP:g}",
+        "set numdgt=12",
+        f"tran {settings['tran_step']:g} {measure.OP_STOP:g}",
+        printed,
         "let supply = -i(vdd)",
         "let bias = i(vbias)",
         "wrdata op.txt supply bias v(vdd) v(outp) v(outn)",
@@ -119,23 +187,31 @@ def op_bench(design, mixer, generator):
     return "\n".join(lines) + "\n"
 
 
-def gain_bench(design, mixer, generator):
-    amplitude = tone_amplitude(mixer["gain_tone_dbm"])
+def gain_bench(design, settings, generator):
+    amplitude = tone_amplitude(settings["gain_tone_dbm"])
     lines = [f"{design['cell']} gain bench, generated by {generator}"]
-    lines += bench_common(design, mixer["f_lo"], mixer["lo_edge"])
+    lines += bench_common(design, settings)
     lines += [
         "",
         "* SUPPLY AND BIAS",
-        f".param ibias={mixer['ibias']:g} frf={mixer['f_lo'] + mixer['f_if']:.10g} arf={amplitude:.6g}",
+        f".param ibias={settings['ibias']:g} fif={settings['f_if']:.10g} pin={settings['gain_tone_dbm']:g} arf={amplitude:.6g}",
         "VDD VDD 0 {vdd}",
         "IB 0 IBIAS {ibias}",
         "",
         "* RF TONE",
-        "VRFP RFP 0 sin(0 {arf} {frf})",
-        "VRFN RFN 0 sin(0 {-arf} {frf})",
+        "VRFP RFP 0 sin(0 {arf} {flo+fif})",
+        "VRFN RFN 0 sin(0 {-arf} {flo+fif})",
+    ]
+    start, stop = measure.GAIN_WINDOW
+    constants, printed = settings_lines("gain", {"f_lo": "{flo}", "f_if": "{fif}", "p_in_dbm": "{pin}",
+                                                 "t_start": f"{start:g}", "t_stop": f"{stop:g}"})
+    lines += constants
+    lines += [
         "",
         ".control",
-        f"tran {mixer['tran_step']:g} {measure.GAIN_WINDOW[1]:g}",
+        "set numdgt=12",
+        f"tran {settings['tran_step']:g} {stop:g}",
+        printed,
         "wrdata gain.txt v(rfp)-v(rfn) v(outp)-v(outn)",
         ".endc",
         ".end",
@@ -143,15 +219,15 @@ def gain_bench(design, mixer, generator):
     return "\n".join(lines) + "\n"
 
 
-def write_benches(design_path, mixer, out_folder="benches/mixer"):
+def write_benches(design_path, out_folder="build/generated/benches/mixer"):
     design = load_design(design_path)
-    folder = Path(out_folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    settings = bench_settings(design, design_path)
+    folder = out_folder_of(out_folder)
     generator = f"gmid bench from {Path(design_path).name}"
     written = []
     for name, writer in (("op", op_bench), ("gain", gain_bench)):
         path = folder / f"{name}.sp"
-        path.write_text(writer(design, mixer, generator))
+        path.write_text(writer(design, settings, generator))
         written.append(path)
     return written
 

@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import shutil
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -34,7 +35,7 @@ def test_table_matches_operating_point_of_sized_transconductor(design, tmp_path)
     device = mixer.device(design, "M1")
     bias = design["predicted"]["tt"]
     vgs, vds = bias["vgs_input_v"], bias["tail_v"]
-    nmos = table.load(TABLES / "sg13_lv_nmos_tt.npz")
+    nmos = table.load(TABLES / "sg13_lv_nmos_tt.npz", device="sg13_lv_nmos", corner="tt")
     looked_up = {name: table.lookup(nmos, name, L=device["l"], VGS=vgs, VDS=vds, VSB=0.0) for name in ("GM_ID", "ID_W", "FT")}
     instance = "@n.x1.nsg13_lv_nmos"
     text = "\n".join([
@@ -55,26 +56,55 @@ def test_table_matches_operating_point_of_sized_transconductor(design, tmp_path)
 
 # PREDICTED GAIN AGAINST THE GAIN BENCH ON THE SCHEMATIC
 
-def gain_on_schematic(corner_name, folder):
+def gain_on_schematic(corner_name, folder, cell=ROOT / "cells/mixer_core.spice", bench=ROOT / "benches/mixer/gain.sp"):
     corner = kit.corner(corner_name)
-    deck = netlist.corner_deck(ROOT / "benches/mixer/gain.sp", corner, [ROOT / "cells/mixer_core.spice"])
+    deck = netlist.corner_deck(bench, corner, [cell])
     run_deck(Path(folder), deck)
     return measure.gain_figures(folder)["cg_db"]
 
 
+# A second design with larger loads, on which the landed model put ss_hot above ff_cold
+LARGE_LOAD = CASES / "mixer_r_load_1200.toml"
+LARGE_LOAD_CORNERS = ["ss_hot", "ff_cold"]
+
+
 @pytest.fixture(scope="module")
-def simulated_gain(tmp_path_factory):
-    corners = ["tt", "ss_hot"]
-    folders = [tmp_path_factory.mktemp(f"gain_{name}") for name in corners]
-    with ProcessPoolExecutor(max_workers=2) as pool:
-        return dict(zip(corners, pool.map(gain_on_schematic, corners, folders)))
+def large_load_design(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("large_load")
+    design, _, path = mixer.write(LARGE_LOAD, folder / "design", TABLES)
+    cell = netlist.write_cell(path, folder / "cells")
+    bench = next(item for item in netlist.write_benches(path, folder / "benches") if item.name == "gain.sp")
+    return design, cell, bench
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+@pytest.fixture(scope="module")
+def simulated_gain(tmp_path_factory, large_load_design):
+    _, cell, bench = large_load_design
+    jobs = [("committed", name, ROOT / "cells/mixer_core.spice", ROOT / "benches/mixer/gain.sp") for name in kit.CORNERS]
+    jobs += [("large_load", name, cell, bench) for name in LARGE_LOAD_CORNERS]
+    folders = [tmp_path_factory.mktemp(f"gain_{design}_{name}") for design, name, _, _ in jobs]
+    with ProcessPoolExecutor(max_workers=len(jobs)) as pool:
+        gains = pool.map(gain_on_schematic, [name for _, name, _, _ in jobs], folders,
+                         [cell for _, _, cell, _ in jobs], [bench for _, _, _, bench in jobs])
+        return {(design, name): gain for (design, name, _, _), gain in zip(jobs, gains)}
+
+
+@pytest.mark.parametrize("corner", list(kit.CORNERS))
 def test_predicted_gain_within_1p5_db_of_the_bench(design, simulated_gain, corner):
     predicted = design["predicted"][corner]["cg_db"]
-    print(f"{corner}: predicted {predicted:.2f} dB, schematic bench {simulated_gain[corner]:.2f} dB")
-    assert abs(predicted - simulated_gain[corner]) <= 1.5
+    simulated = simulated_gain["committed", corner]
+    print(f"{corner}: predicted {predicted:.2f} dB, schematic bench {simulated:.2f} dB")
+    assert abs(predicted - simulated) <= 1.5
+
+
+def test_predicted_gain_of_large_loads_in_the_bench_corner_order(large_load_design, simulated_gain):
+    predicted = {name: large_load_design[0]["predicted"][name]["cg_db"] for name in LARGE_LOAD_CORNERS}
+    simulated = {name: simulated_gain["large_load", name] for name in LARGE_LOAD_CORNERS}
+    for name in LARGE_LOAD_CORNERS:
+        print(f"r_load 1200 ohm, {name}: predicted {predicted[name]:.2f} dB, schematic bench {simulated[name]:.2f} dB")
+        assert abs(predicted[name] - simulated[name]) <= 1.5
+    low, high = LARGE_LOAD_CORNERS
+    assert (predicted[low] < predicted[high]) == (simulated[low] < simulated[high])
 
 
 # PREDICTED CURRENT AND LOAD AGAINST AN OPERATING POINT
@@ -114,11 +144,25 @@ def test_rppd_model_against_operating_point(design, tmp_path, corner):
 
 # SPEC FILES THE SIZER REFUSES
 
-def spec_copy(tmp_path, change):
+def spec_copy(tmp_path, change, name="mixer.toml"):
     text = change(SPEC.read_text())
-    path = tmp_path / "mixer.toml"
+    path = tmp_path / name
     path.write_text(text)
     return path
+
+
+def set_key(text, section, key, value):
+    """The spec text with one key of one section set to a new TOML value."""
+    header = "[mixer]" if section == "mixer" else f"[mixer.{section}]"
+    lines = text.splitlines()
+    inside = False
+    for index, line in enumerate(lines):
+        if line.startswith("["):
+            inside = line.strip() == header
+        elif inside and line.split("=")[0].strip() == key:
+            lines[index] = f"{key} = {value}"
+            return "\n".join(lines) + "\n"
+    raise KeyError(f"{header} {key}")
 
 
 def test_missing_spec_file(tmp_path):
@@ -133,13 +177,63 @@ def test_garbled_spec_file():
 
 def test_spec_missing_a_key(tmp_path):
     path = spec_copy(tmp_path, lambda text: text.replace("r_load = 900\n", ""))
-    with pytest.raises(mixer.SpecError, match="r_load must be a number"):
+    with pytest.raises(mixer.SpecError, match=r"\[mixer.load\] r_load is missing$"):
+        mixer.read_spec(path)
+
+
+def test_spec_key_that_is_not_a_number(tmp_path):
+    path = spec_copy(tmp_path, lambda text: set_key(text, "load", "r_load", '"900"'))
+    with pytest.raises(mixer.SpecError, match=r"\[mixer.load\] r_load = '900' is not a number$"):
+        mixer.read_spec(path)
+
+
+def test_misspelt_key_is_refused_by_name():
+    with pytest.raises(mixer.SpecError, match=r"\[mixer.load\] has an unknown key r_laod; did you mean r_load\?"):
+        mixer.read_spec(CASES / "spec_misspelt_key.toml")
+
+
+def test_unknown_key_is_refused_by_name():
+    with pytest.raises(mixer.SpecError, match=r"\[mixer\] has an unknown key nf_max_db"):
+        mixer.read_spec(CASES / "spec_unknown_key.toml")
+
+
+def test_unknown_section_is_refused(tmp_path):
+    path = spec_copy(tmp_path, lambda text: text + "\n[mixer.noise]\nnf_max_db = 12\n")
+    with pytest.raises(mixer.SpecError, match=r"\[mixer\] has an unknown key noise"):
+        mixer.read_spec(path)
+
+
+SPEC_KEYS = [(section, key) for section, keys in mixer.SPEC_FORMAT.items() for key in keys]
+
+
+@pytest.mark.parametrize("section, key", SPEC_KEYS, ids=[f"{section}.{key.name}" for section, key in SPEC_KEYS])
+def test_each_key_just_past_its_range_is_refused_by_name(tmp_path, section, key):
+    header = "[mixer]" if section == "mixer" else f"[mixer.{section}]"
+    step = 1e-6 * max(abs(key.low), abs(key.high))
+    for value in (key.low - step, key.high + step):
+        path = spec_copy(tmp_path, lambda text: set_key(text, section, key.name, repr(value)))
+        with pytest.raises(mixer.SpecError, match=rf"{re.escape(header)} {key.name} = .* lies outside"):
+            mixer.read_spec(path)
+    for value in (key.low, key.high):
+        mixer.read_spec(spec_copy(tmp_path, lambda text: set_key(text, section, key.name, repr(value))))
+
+
+@pytest.mark.parametrize("change, message", [
+    (("load", "vocm_ratio", "1.5"), r"\[mixer.load\] vocm_ratio = 1.5 lies outside 0.35 to 0.7$"),
+    (("cmfb", "l", "3e-6"), r"\[mixer.cmfb\] l = 3e-06 m lies outside 1.3e-07 to 2e-06 m$"),
+    (("mixer", "f_lo", "2e3"), r"\[mixer\] f_lo = 2000 Hz lies outside 5e\+08 to 5e\+09 Hz$"),
+    (("mixer", "f_lo", "2.0005e9"), r"\[mixer\] f_lo = 2.0005e\+09 Hz is no whole multiple of 1e\+06 Hz"),
+    (("bench", "f_if", "1.5e6"), r"\[mixer.bench\] f_if = 1.5e\+06 Hz is no whole multiple"),
+])
+def test_range_errors_name_the_key(tmp_path, change, message):
+    path = spec_copy(tmp_path, lambda text: set_key(text, *change))
+    with pytest.raises(mixer.SpecError, match=message):
         mixer.read_spec(path)
 
 
 def test_spec_with_short_pmos_sources(tmp_path):
     path = spec_copy(tmp_path, lambda text: text.replace("l_source = 0.5e-6", "l_source = 0.49e-6"))
-    with pytest.raises(mixer.SpecError, match="l_source must be 0.5 um or more"):
+    with pytest.raises(mixer.SpecError, match=r"\[mixer.load\] l_source = 4.9e-07 m lies outside 5e-07"):
         mixer.read_spec(path)
 
 
@@ -156,7 +250,7 @@ def test_gain_limit_just_past_the_prediction(predicted, tmp_path):
     least = worst(predicted, "cg_db", min)
     spec = mixer.read_spec(SPEC)
     spec["gain_min_db"] = least + 0.01
-    with pytest.raises(mixer.SpecError, match="^conversion_gain: predicted"):
+    with pytest.raises(mixer.SpecError, match="^gain_min_db: predicted conversion gain"):
         mixer.refuse(spec, predicted)
     spec["gain_min_db"] = least - 0.01
     mixer.refuse(spec, predicted)
@@ -166,7 +260,7 @@ def test_current_limit_just_past_the_prediction(predicted):
     greatest = worst(predicted, "core_ma_nominal", max)
     spec = mixer.read_spec(SPEC)
     spec["core_current_max"] = (greatest - 0.001) / 1e3
-    with pytest.raises(mixer.SpecError, match="^core_current: predicted"):
+    with pytest.raises(mixer.SpecError, match="^core_current_max: predicted core current"):
         mixer.refuse(spec, predicted)
     spec["core_current_max"] = (greatest + 0.001) / 1e3
     mixer.refuse(spec, predicted)
@@ -176,7 +270,7 @@ def test_iip3_limit_just_past_the_prediction(predicted):
     least = worst(predicted, "iip3_dbm", min)
     spec = mixer.read_spec(SPEC)
     spec["iip3_min_dbm"] = least + 0.01
-    with pytest.raises(mixer.SpecError, match="^iip3: predicted"):
+    with pytest.raises(mixer.SpecError, match="^iip3_min_dbm: predicted IIP3"):
         mixer.refuse(spec, predicted)
 
 
@@ -192,14 +286,116 @@ def test_refusal_names_the_corner_that_misses(predicted, order):
 
 def test_sizer_refuses_an_unreachable_gain(tmp_path):
     path = spec_copy(tmp_path, lambda text: text.replace("gain_min_db = 10", "gain_min_db = 30"))
-    with pytest.raises(mixer.SpecError, match="^conversion_gain"):
-        mixer.write(path, tmp_path / "mixer.json", TABLES)
-    assert not (tmp_path / "mixer.json").exists()
+    with pytest.raises(mixer.SpecError, match="^gain_min_db"):
+        mixer.write(path, tmp_path / "design", TABLES)
+    assert not (tmp_path / "design" / "mixer.json").exists()
 
 
 def test_sizer_refuses_stale_or_missing_tables(tmp_path):
     with pytest.raises(table.TableError, match="no such table"):
         mixer.size(mixer.read_spec(SPEC), tmp_path)
+
+
+# SIZES THAT THE TABLES MUST REACH
+
+@pytest.mark.parametrize("current, gm_id, past_0p6_v", [
+    ("1.0e-3", "10", False), ("1.2e-3", "12", True), ("1.4e-3", "10", True), ("1.8e-3", "10", False)])
+def test_branch_currents_that_take_the_quad_source_past_0p6_v_size(tmp_path, current, gm_id, past_0p6_v):
+    path = spec_copy(tmp_path, lambda text: set_key(set_key(text, "transconductor", "branch_current", current),
+                                                    "transconductor", "gm_id", gm_id))
+    design, _, _ = mixer.write(path, tmp_path / "design", TABLES)
+    tail = design["predicted"]["ff_cold"]["tail_v"]
+    print(f"branch current {current} A at gm/ID {gm_id}: quad source at ff_cold {tail:.3f} V")
+    assert (tail > 0.6) is past_0p6_v
+
+
+def test_whole_fingers_that_cannot_hold_both_targets_are_refused_by_key(tmp_path):
+    path = spec_copy(tmp_path, lambda text: set_key(text, "transconductor", "branch_current", "1.2e-3"))
+    with pytest.raises(mixer.TargetError, match=r"^transconductor.gm_id: the sizer reached 12.\d+ S/A against the target 10"):
+        mixer.write(path, tmp_path / "design", TABLES)
+
+
+def test_refusal_names_spec_keys_device_and_corner(tmp_path):
+    path = spec_copy(tmp_path, lambda text: set_key(set_key(text, "mixer", "ibias", "200e-6"), "transconductor",
+                                                    "l_replica", "2e-6"))
+    with pytest.raises(mixer.SpecError, match=r"^ibias, transconductor.l_replica: replica MB at tt: ID_W = .* lies outside"):
+        mixer.write(path, tmp_path / "design", TABLES)
+
+
+def test_origin_passes_an_attributed_refusal_unchanged():
+    with pytest.raises(mixer.SizingError, match=r"^quad.gm_id: switches M3 to M6 at ff_cold: VSB = 0.95 lies outside"):
+        with mixer.origin("load.r_load", "loads RLP and RLN", "tt"):
+            with mixer.origin("quad.gm_id", "switches M3 to M6", "ff_cold"):
+                raise table.RangeError("VSB = 0.95 lies outside the table's range 0 to 0.9")
+
+
+# TARGETS
+
+def test_unreachable_gm_id_target_is_refused(tmp_path):
+    path = spec_copy(tmp_path, lambda text: set_key(text, "transconductor", "gm_id", "20"))
+    with pytest.raises(mixer.SpecError, match=r"^transconductor.gm_id: the sizer reached .* S/A against the target 20 S/A, "
+                                              r"more than the 15 % that the spec format allows"):
+        mixer.write(path, tmp_path / "design", TABLES)
+    assert not (tmp_path / "design" / "mixer.json").exists()
+
+
+def target_rows(section, key, reached):
+    spec = mixer.read_spec(SPEC)
+    return mixer.targets(spec, {f"{section}.{key}": reached})
+
+
+@pytest.mark.parametrize("reached, holds", [(8.51, True), (8.49, False), (11.49, True), (11.51, False)])
+def test_relative_tolerance_just_past_each_side(reached, holds):
+    (row,) = target_rows("transconductor", "gm_id", reached)
+    assert row["holds"] is holds
+    if not holds:
+        with pytest.raises(mixer.SpecError, match="^transconductor.gm_id: the sizer reached"):
+            mixer.refuse_targets([row])
+
+
+@pytest.mark.parametrize("reached, holds", [(0.69, True), (0.71, False), (0.31, True), (0.29, False)])
+def test_absolute_tolerance_just_past_each_side(reached, holds):
+    (row,) = target_rows("transconductor", "coupling_loss_db", reached)
+    assert row["holds"] is holds
+
+
+def test_assumed_bias_is_printed_but_not_held():
+    (row,) = target_rows("quad", "vds", 0.02)
+    assert row["holds"] is None
+    mixer.refuse_targets([row])
+
+
+def test_committed_design_meets_every_target(design):
+    rows = mixer.targets(design["spec"], design["achieved"])
+    assert {row["key"] for row in rows} == set(design["achieved"])
+    assert all(row["holds"] is not False for row in rows)
+
+
+# THE DESIGN FILE
+
+def test_design_records_the_spec_it_was_sized_from(design):
+    assert design["spec"] == mixer.read_spec(SPEC)
+
+
+def test_devices_are_drawn_in_whole_fingers_of_their_tables(design):
+    for entry in design["devices"]:
+        if entry["model"] not in (mixer.NMOS, mixer.PMOS):
+            continue
+        sweep = table.NARROW if entry["name"] in mixer.NARROW_DEVICES else table.SWEEP
+        assert entry["w"] / entry["ng"] == pytest.approx(sweep.finger, rel=1e-6), entry["name"]
+    assert mixer.device(design, "MB")["w"] / mixer.device(design, "MB")["ng"] == pytest.approx(2e-6)
+    assert mixer.device(design, "M1")["w"] / mixer.device(design, "M1")["ng"] == pytest.approx(12e-6)
+
+
+def test_narrow_tables_hold_the_finger_that_the_design_draws(design):
+    narrow = table.load(TABLES / "narrow/sg13_lv_nmos_tt.npz", device="sg13_lv_nmos", corner="tt", sweep=table.NARROW)
+    replica = mixer.device(design, "MB")
+    stored = narrow.meta["sweep"]
+    assert stored["width"] / stored["fingers"] == pytest.approx(replica["w"] / replica["ng"], rel=1e-6)
+
+
+def test_spec_format_note_is_the_generated_one():
+    assert (ROOT / "doc/spec_format.md").read_text() == mixer.spec_format()
 
 
 # WRITERS
@@ -216,16 +412,60 @@ def test_netlist_holds_kit_devices_only(tmp_path):
 def test_netlist_refuses_an_unknown_device(tmp_path, design):
     broken = dict(design, devices=[dict(design["devices"][0], model="nokit_nmos")])
     (tmp_path / "broken.json").write_text(json.dumps(broken))
-    with pytest.raises(netlist.DesignError, match="nokit_nmos is not a kit device"):
+    with pytest.raises(netlist.DesignError, match="device MB: nokit_nmos is not a kit device"):
+        netlist.write_cell(tmp_path / "broken.json", tmp_path)
+
+
+@pytest.mark.parametrize("key", ["w", "l", "ng"])
+def test_netlist_refuses_a_device_lacking_a_size(tmp_path, design, key):
+    devices = [dict(entry) for entry in design["devices"]]
+    del devices[1][key]
+    (tmp_path / "broken.json").write_text(json.dumps(dict(design, devices=devices)))
+    with pytest.raises(netlist.DesignError, match=f"device M1 has no '{key}'"):
         netlist.write_cell(tmp_path / "broken.json", tmp_path)
 
 
 def test_netlist_refuses_missing_and_garbled_designs(tmp_path):
     with pytest.raises(netlist.DesignError, match="no such design file"):
         netlist.load_design(tmp_path / "absent.json")
+    with pytest.raises(netlist.DesignError, match="is a folder"):
+        netlist.load_design(tmp_path)
     (tmp_path / "garbled.json").write_text('{"cell": "mixer_core", "ports": [')
     with pytest.raises(netlist.DesignError, match="not valid JSON"):
         netlist.load_design(tmp_path / "garbled.json")
+
+
+def test_benches_refuse_a_design_without_its_spec(tmp_path, design):
+    (tmp_path / "old.json").write_text(json.dumps({key: value for key, value in design.items() if key != "spec"}))
+    with pytest.raises(netlist.DesignError, match="records no spec"):
+        netlist.write_benches(tmp_path / "old.json", tmp_path)
+
+
+@pytest.fixture(scope="module")
+def design_at_2p4_ghz(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("lo_2p4")
+    path = spec_copy(folder, lambda text: set_key(text, "mixer", "f_lo", "2.4e9"))
+    design, _, design_path = mixer.write(path, folder / "design", TABLES)
+    return design, design_path, folder
+
+
+def test_benches_take_the_lo_of_the_design(design_at_2p4_ghz):
+    design, design_path, folder = design_at_2p4_ghz
+    assert design["spec"]["f_lo"] == 2.4e9
+    for bench in netlist.write_benches(design_path, folder / "benches"):
+        assert ".param flo=2400000000 " in bench.read_text(), bench.name
+
+
+def test_gain_deck_tells_its_post_the_frequencies(design_at_2p4_ghz, tmp_path):
+    _, design_path, folder = design_at_2p4_ghz
+    cell = netlist.write_cell(design_path, folder / "cells")
+    (bench,) = [path for path in netlist.write_benches(design_path, folder / "benches") if path.name == "gain.sp"]
+    deck = netlist.corner_deck(bench, kit.corner("tt"), [cell])
+    # A 5 ns run writes the settings as a full run would, at a fraction of its cost.
+    run_deck(tmp_path, re.sub(r"(?m)^tran (\S+) \S+$", r"tran \1 5e-09", deck))
+    settings = measure.read_settings(tmp_path, "gain", measure.BENCH_SETTINGS["gain"])
+    assert settings["f_lo"] == 2.4e9 and settings["f_if"] == 1e6 and settings["p_in_dbm"] == -40
+    assert (settings["t_start"], settings["t_stop"]) == measure.GAIN_WINDOW
 
 
 def test_tone_amplitude_against_hand_calculation():

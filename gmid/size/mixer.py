@@ -1,9 +1,12 @@
+import difflib
 import json
 import math
 import tomllib
+from contextlib import contextmanager
+from dataclasses import dataclass
 from pathlib import Path
 
-from gmid import kit
+from gmid import kit, measure
 from gmid import table as tables
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
@@ -21,16 +24,87 @@ class SpecError(ValueError):
     pass
 
 
-# SPEC FILE
+class SizingError(SpecError):
+    """A refusal that already names its spec keys, devices and corner."""
 
-SPEC_KEYS = {
-    "mixer": ("vdd", "f_lo", "core_current_max", "gain_min_db", "iip3_min_dbm", "ibias"),
-    "transconductor": ("gm_id", "l", "l_replica", "branch_current", "vds", "coupling_loss_db", "r_gate_bias"),
-    "quad": ("gm_id", "l", "vds"),
-    "load": ("gm_id_source", "l_source", "r_load", "r_width", "vocm_ratio"),
-    "cmfb": ("tail_current", "gm_id_input", "l", "gm_id_mirror", "unity_gain", "r_divider", "r_width"),
-    "bench": ("f_if", "gain_tone_dbm", "lo_edge", "tran_step"),
+
+class TargetError(SpecError):
+    """A target missed by more than its tolerance; carries every target row for the report."""
+
+    def __init__(self, message, rows):
+        super().__init__(message)
+        self.rows = rows
+
+
+# SPEC FORMAT
+
+@dataclass(frozen=True)
+class Key:
+    name: str
+    unit: str
+    low: float
+    high: float
+    meaning: str
+    tolerance: float = None
+    absolute: bool = False
+
+    def allowed(self):
+        """The tolerance as text, empty for a key that is no target."""
+        if self.tolerance is None:
+            return ""
+        return f"{self.tolerance:g} {self.unit}" if self.absolute else f"{self.tolerance * 100:g} %"
+
+
+SPEC_FORMAT = {
+    "mixer": (
+        Key("vdd", "V", 1.08, 1.32, "nominal supply, at which the core current is predicted; each corner keeps its own supply"),
+        Key("f_lo", "Hz", 0.5e9, 5e9, "LO frequency, a whole multiple of the gain window's 1 MHz bin"),
+        Key("core_current_max", "A", 0.5e-3, 20e-3, "largest predicted core current at vdd that the sizer accepts"),
+        Key("gain_min_db", "dB", 0, 40, "least predicted conversion gain at any corner that the sizer accepts"),
+        Key("iip3_min_dbm", "dBm", -30, 30, "least predicted IIP3 at any corner that the sizer accepts"),
+        Key("ibias", "A", 10e-6, 200e-6, "reference current sunk into IBIAS"),
+    ),
+    "transconductor": (
+        Key("gm_id", "S/A", 4, 25, "gm/ID of M1 and M2 at tt", 0.15),
+        Key("l", "m", 0.13e-6, 2e-6, "length of M1 and M2"),
+        Key("l_replica", "m", 0.13e-6, 2e-6, "length of the replica MB and the CMFB tail M13"),
+        Key("branch_current", "A", 0.2e-3, 5e-3, "drain current of M1 and of M2 at tt", 0.10),
+        Key("vds", "V", 0.15, 0.8, "VDS of M1 and M2 assumed while they are sized"),
+        Key("coupling_loss_db", "dB", 0.1, 3, "loss of the divider of the coupling capacitor and the gate capacitance at tt", 0.2, True),
+        Key("r_gate_bias", "ohm", 1e3, 100e3, "rppd from IBIAS to each transconductor gate", 0.02),
+    ),
+    "quad": (
+        Key("gm_id", "S/A", 3, 25, "gm/ID of an on switch at tt", 0.15),
+        Key("l", "m", 0.13e-6, 2e-6, "length of M3 to M6"),
+        Key("vds", "V", 0.05, 0.5, "VDS of an on switch assumed while the quad is sized"),
+    ),
+    "load": (
+        Key("gm_id_source", "S/A", 3, 20, "gm/ID of the PMOS sources M7 and M8 at tt", 0.15),
+        Key("l_source", "m", 0.5e-6, 2e-6, "length of M7 and M8, 0.5 um or more for their output resistance"),
+        Key("r_load", "ohm", 200, 5000, "rppd from each output to the sensed midpoint CM", 0.02),
+        Key("r_width", "m", 0.5e-6, 10e-6, "width of the load resistors"),
+        Key("vocm_ratio", "", 0.35, 0.7, "output common mode as a fraction of VDD, set by the reference divider", 0.02),
+    ),
+    "cmfb": (
+        Key("tail_current", "A", 5e-6, 200e-6, "tail current of the CMFB amplifier, mirrored from IBIAS in whole fingers", 0.10),
+        Key("gm_id_input", "S/A", 3, 25, "gm/ID of the CMFB input pair M9 and M10", 0.15),
+        Key("l", "m", 0.13e-6, 2e-6, "length of the CMFB pair and mirror"),
+        Key("gm_id_mirror", "S/A", 3, 25, "gm/ID of the CMFB mirror M11 and M12", 0.15),
+        Key("unity_gain", "Hz", 1e6, 500e6, "CMFB unity-gain frequency that sets the Miller capacitors CCP and CCN", 0.05),
+        Key("r_divider", "ohm", 5e3, 200e3, "total rppd of the reference divider RR1 and RR2", 0.02),
+        Key("r_width", "m", 0.5e-6, 10e-6, "width of the divider and gate bias resistors"),
+    ),
+    "bench": (
+        Key("f_if", "Hz", 1e6, 20e6, "IF of the gain bench's tone, a whole multiple of the gain window's 1 MHz bin"),
+        Key("gain_tone_dbm", "dBm", -70, -20, "differential power of the gain bench's RF tone into 50 ohm"),
+        Key("lo_edge", "s", 5e-12, 100e-12, "rise and fall time of the benches' pulse LO"),
+        Key("tran_step", "s", 1e-12, 50e-12, "largest time step of the benches' transients"),
+    ),
 }
+
+
+def section_name(section):
+    return "[mixer]" if section == "mixer" else f"[mixer.{section}]"
 
 
 def read_spec(path):
@@ -41,25 +115,60 @@ def read_spec(path):
         spec = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise SpecError(f"{path}: not valid TOML ({error})") from None
+    unknown = [name for name in spec if name != "mixer"]
+    if unknown:
+        raise SpecError(f"{path}: unknown section [{unknown[0]}]; the spec holds [mixer] and its subsections")
     if "mixer" not in spec:
         raise SpecError(f"{path}: the spec has no [mixer] section")
     mixer = spec["mixer"]
-    for section, keys in SPEC_KEYS.items():
+    for section, keys in SPEC_FORMAT.items():
         values = mixer if section == "mixer" else mixer.get(section)
         if not isinstance(values, dict):
-            raise SpecError(f"{path}: the spec has no [mixer.{section}] section")
+            raise SpecError(f"{path}: the spec has no {section_name(section)} section")
+        known = {key.name for key in keys} | (set(SPEC_FORMAT) - {"mixer"} if section == "mixer" else set())
+        for name in values:
+            if name not in known:
+                close = difflib.get_close_matches(name, sorted(known), n=1)
+                hint = f"; did you mean {close[0]}?" if close else ""
+                raise SpecError(f"{path}: {section_name(section)} has an unknown key {name}{hint}")
         for key in keys:
-            value = values.get(key)
-            if isinstance(value, bool) or not isinstance(value, (int, float)):
-                raise SpecError(f"{path}: [mixer{'' if section == 'mixer' else '.' + section}] {key} must be a number")
-            if key not in ("gain_min_db", "iip3_min_dbm", "gain_tone_dbm") and value <= 0:
-                raise SpecError(f"{path}: {section} {key} = {value} must be positive")
-    if mixer["load"]["l_source"] < 0.5e-6:
-        raise SpecError(f"{path}: load l_source must be 0.5 um or more for the sources' output resistance")
-    for section in ("transconductor", "quad", "cmfb"):
-        if mixer[section]["l"] < kit.L_MIN:
-            raise SpecError(f"{path}: {section} l is under the kit's {kit.L_MIN * 1e6:g} um")
+            where = f"{path}: {section_name(section)} {key.name}"
+            if key.name not in values:
+                raise SpecError(f"{where} is missing")
+            value = values[key.name]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise SpecError(f"{where} = {value!r} is not a number")
+            if not key.low <= value <= key.high:
+                unit = f" {key.unit}" if key.unit else ""
+                raise SpecError(f"{where} = {value:g}{unit} lies outside {key.low:g} to {key.high:g}{unit}")
+            values[key.name] = float(value)
+    bin_width = 1 / (measure.GAIN_WINDOW[1] - measure.GAIN_WINDOW[0])
+    for section, name in (("mixer", "f_lo"), ("bench", "f_if")):
+        value = mixer[name] if section == "mixer" else mixer[section][name]
+        if abs(value / bin_width - round(value / bin_width)) > 1e-9 * value / bin_width:
+            raise SpecError(f"{path}: {section_name(section)} {name} = {value:g} Hz is no whole multiple of "
+                            f"{bin_width:g} Hz, so the gain window would not hold whole periods")
     return mixer
+
+
+def spec_format():
+    lines = ["<!-- Generated by gmid spec-format from the key table of gmid/size/mixer.py; edit that table, not this file. -->",
+             "", "# Spec format", "",
+             "A spec file is TOML with a [mixer] section and one subsection for each part of the mixer. Every key below "
+             "must be given, as a number in the unit shown, within its range. The sizer refuses a missing key, an "
+             "unknown or misspelt key, a value that is not a number and a value out of its range, and names the key.",
+             "",
+             "Some keys are targets. After sizing, `gmid size` prints the figure it reached beside each target, at tt, "
+             "and refuses the design where the two differ by more than the tolerance shown. Whole fingers, the "
+             "resistor grid and the capacitor grid keep most figures a little off their targets.",
+             ""]
+    for section, keys in SPEC_FORMAT.items():
+        lines += [f"## {section_name(section)}", "", "| Key | Unit | Range | Tolerance | Meaning |", "|---|---|---|---|---|"]
+        for key in keys:
+            unit = key.unit or "ratio"
+            lines.append(f"| {key.name} | {unit} | {key.low:g} to {key.high:g} | {key.allowed()} | {key.meaning} |")
+        lines.append("")
+    return "\n".join(lines)
 
 
 # GEOMETRY
@@ -100,9 +209,10 @@ def open_tables(folder):
     found = {}
     for device in (NMOS, PMOS):
         for name in kit.CORNERS:
-            found[device, name] = tables.load(Path(folder, f"{device}_{name}.npz"))
+            found[device, name] = tables.load(Path(folder, f"{device}_{name}.npz"), device=device, corner=name)
             if device == NMOS:
-                found[device, name, "narrow"] = tables.load(Path(folder, "narrow", f"{device}_{name}.npz"), tables.NARROW)
+                found[device, name, "narrow"] = tables.load(Path(folder, "narrow", f"{device}_{name}.npz"), device=device,
+                                                            corner=name, sweep=tables.NARROW)
     return found
 
 
@@ -121,6 +231,17 @@ def replica_vgs(table, width, current, length):
     raise SpecError("the replica's operating point does not converge")
 
 
+@contextmanager
+def origin(keys, devices, corner):
+    """Name the spec keys, the devices and the corner behind a refusal from the tables or the geometry."""
+    try:
+        yield
+    except SizingError:
+        raise
+    except (SpecError, tables.RangeError) as error:
+        raise SizingError(f"{keys}: {devices} at {corner}: {error}") from None
+
+
 # SIZING
 
 def size(spec, tables_folder="build/tables"):
@@ -135,12 +256,14 @@ def size(spec, tables_folder="build/tables"):
     # drawn in fingers of the width that its table was swept with. The replica and the
     # transconductor are then both quantised, and we pick the pair that lands nearest the
     # branch current and the gm/ID.
-    wide, fine = tables.SWEEP.width / tables.SWEEP.fingers, tables.NARROW.width
+    wide, fine = tables.SWEEP.finger, tables.NARROW.finger
     best = None
     for replica_count in range(1, 9):
-        vgs = replica_vgs(narrow, replica_count * fine, spec["ibias"], gm_spec["l_replica"])
+        with origin("ibias, transconductor.l_replica", "replica MB", "tt"):
+            vgs = replica_vgs(narrow, replica_count * fine, spec["ibias"], gm_spec["l_replica"])
         bias = dict(L=gm_spec["l"], VGS=vgs, VDS=gm_spec["vds"], VSB=0.0)
-        density, ratio = tables.lookup(nmos, "ID_W", **bias), tables.lookup(nmos, "GM_ID", **bias)
+        with origin("transconductor.l, transconductor.vds", "transconductor M1 and M2", "tt"):
+            density, ratio = tables.lookup(nmos, "ID_W", **bias), tables.lookup(nmos, "GM_ID", **bias)
         for count in range(2, 41, 2):
             miss = 2 * abs(count * wide * density / current - 1) + abs(ratio / gm_spec["gm_id"] - 1)
             if best is None or miss < best[0]:
@@ -149,18 +272,21 @@ def size(spec, tables_folder="build/tables"):
     replica_width, input_width = replica_count * fine, input_fingers * wide
 
     # switching quad
-    tail = 0.45
-    for _ in range(30):
-        switch_density = tables.lookup(nmos, "ID_W", GM_ID=quad_spec["gm_id"], L=quad_spec["l"], VDS=quad_spec["vds"], VSB=tail)
-        vgs_switch = tables.vgs_for(nmos, GM_ID=quad_spec["gm_id"], L=quad_spec["l"], VDS=quad_spec["vds"], VSB=tail)
-        tail = vdd - vgs_switch
+    with origin("quad.gm_id, quad.l, quad.vds", "switches M3 to M6", "tt"):
+        tail = 0.45
+        for _ in range(30):
+            switch_density = tables.lookup(nmos, "ID_W", GM_ID=quad_spec["gm_id"], L=quad_spec["l"], VDS=quad_spec["vds"], VSB=tail)
+            vgs_switch = tables.vgs_for(nmos, GM_ID=quad_spec["gm_id"], L=quad_spec["l"], VDS=quad_spec["vds"], VSB=tail)
+            tail = vdd - vgs_switch
     switch_fingers, switch_width = fingers(current / switch_density, wide)
 
     # pmos sources and loads
     vocm = load_spec["vocm_ratio"] * vdd
-    source_density = tables.lookup(pmos, "ID_W", GM_ID=load_spec["gm_id_source"], L=load_spec["l_source"], VDS=vdd - vocm, VSB=0.0)
+    with origin("load.gm_id_source, load.l_source, load.vocm_ratio", "sources M7 and M8", "tt"):
+        source_density = tables.lookup(pmos, "ID_W", GM_ID=load_spec["gm_id_source"], L=load_spec["l_source"], VDS=vdd - vocm, VSB=0.0)
     source_fingers, source_width = fingers(current / source_density, wide)
-    load_length = rppd_length(load_spec["r_load"], load_spec["r_width"])
+    with origin("load.r_load, load.r_width", "loads RLP and RLN", "tt"):
+        load_length = rppd_length(load_spec["r_load"], load_spec["r_width"])
 
     # cmfb amplifier
     # The tail mirrors the replica in whole fingers, so its current is the nearest multiple of
@@ -168,18 +294,23 @@ def size(spec, tables_folder="build/tables"):
     tail_fingers = max(1, round(replica_count * cmfb_spec["tail_current"] / spec["ibias"]))
     tail_width = tail_fingers * fine
     half = spec["ibias"] * tail_fingers / replica_count / 2
-    ota_density = tables.lookup(narrow, "ID_W", GM_ID=cmfb_spec["gm_id_input"], L=cmfb_spec["l"], VDS=0.3, VSB=0.2)
-    ota_fingers, ota_width = fingers(half / ota_density, fine)
-    mirror_density = tables.lookup(pmos, "ID_W", GM_ID=cmfb_spec["gm_id_mirror"], L=cmfb_spec["l"], VDS=0.5, VSB=0.0)
+    with origin("cmfb.gm_id_input, cmfb.l", "CMFB pair M9 and M10", "tt"):
+        ota_density = tables.lookup(narrow, "ID_W", GM_ID=cmfb_spec["gm_id_input"], L=cmfb_spec["l"], VDS=OTA_VDS, VSB=OTA_VSB)
+        ota_fingers, ota_width = fingers(half / ota_density, fine)
+        gm_ota = tables.lookup(narrow, "GM_W", ID_W=half / ota_width, L=cmfb_spec["l"], VDS=OTA_VDS, VSB=OTA_VSB) * ota_width
+    with origin("cmfb.gm_id_mirror, cmfb.l", "CMFB mirror M11 and M12", "tt"):
+        mirror_density = tables.lookup(pmos, "ID_W", GM_ID=cmfb_spec["gm_id_mirror"], L=cmfb_spec["l"], VDS=MIRROR_VDS, VSB=0.0)
     mirror_fingers, mirror_width = fingers(half / mirror_density, wide)
-    gm_ota = tables.lookup(narrow, "GM_W", ID_W=half / ota_width, L=cmfb_spec["l"], VDS=0.3, VSB=0.2) * ota_width
     miller_side = cmim_side(gm_ota / (2 * math.pi * cmfb_spec["unity_gain"]) / 2)
 
     # divider and coupling
-    upper = rppd_length((1 - load_spec["vocm_ratio"]) * cmfb_spec["r_divider"], cmfb_spec["r_width"])
-    lower = rppd_length(load_spec["vocm_ratio"] * cmfb_spec["r_divider"], cmfb_spec["r_width"])
-    bias_length = rppd_length(gm_spec["r_gate_bias"], cmfb_spec["r_width"])
-    input_cap = tables.lookup(nmos, "CGG_W", L=gm_spec["l"], VGS=vgs_input, VDS=gm_spec["vds"], VSB=0.0) * input_width
+    with origin("cmfb.r_divider, cmfb.r_width, load.vocm_ratio", "divider RR1 and RR2", "tt"):
+        upper = rppd_length((1 - load_spec["vocm_ratio"]) * cmfb_spec["r_divider"], cmfb_spec["r_width"])
+        lower = rppd_length(load_spec["vocm_ratio"] * cmfb_spec["r_divider"], cmfb_spec["r_width"])
+    with origin("transconductor.r_gate_bias, cmfb.r_width", "gate bias RBP and RBN", "tt"):
+        bias_length = rppd_length(gm_spec["r_gate_bias"], cmfb_spec["r_width"])
+    with origin("transconductor.coupling_loss_db", "coupling CP and CN", "tt"):
+        input_cap = tables.lookup(nmos, "CGG_W", L=gm_spec["l"], VGS=vgs_input, VDS=gm_spec["vds"], VSB=0.0) * input_width
     kept = 10 ** (-gm_spec["coupling_loss_db"] / 20)
     coupling_side = cmim_side(input_cap * kept / (1 - kept))
 
@@ -203,8 +334,14 @@ def size(spec, tables_folder="build/tables"):
     for name, corner in kit.CORNERS.items():
         design["predicted"][name]["core_ma_nominal"] = predict(spec, design, found, corner, vdd=spec["vdd"])["core_ma"]
     design["predicted"]["ota_gm_s"] = gm_ota
-    refuse(spec, design["predicted"])
+    design["achieved"] = achieved(spec, design, found)
+    design["spec"] = spec
     return design
+
+
+# Bias that the CMFB pair and mirror are sized at
+OTA_VDS, OTA_VSB = 0.3, 0.2
+MIRROR_VDS = 0.5
 
 
 def devices(sizes):
@@ -249,6 +386,10 @@ def devices(sizes):
     ]
 
 
+# Devices drawn in fingers of the narrow tables' width; all others take the wide tables' fingers
+NARROW_DEVICES = ("MB", "M9", "M10", "M13")
+
+
 def device(design, name):
     return next(entry for entry in design["devices"] if entry["name"] == name)
 
@@ -262,20 +403,24 @@ def predict(spec, design, found, corner, vdd=None):
     replica, input_device = device(design, "MB"), device(design, "M1")
     switch, source = device(design, "M3"), device(design, "M7")
     vocm = spec["load"]["vocm_ratio"] * vdd
+    f_lo = spec["f_lo"]
 
     # bias point
-    vgs = replica_vgs(narrow, replica["w"], spec["ibias"], replica["l"])
-    tail = 0.45
-    for _ in range(40):
-        current = tables.lookup(nmos, "ID_W", L=input_device["l"], VGS=vgs, VDS=tail, VSB=0.0) * input_device["w"]
-        vgs_switch = tables.vgs_for(nmos, ID_W=current / switch["w"], L=switch["l"], VDS=max(vocm - tail, 0.03), VSB=tail)
-        new = vdd - vgs_switch
-        if abs(new - tail) < 1e-6:
-            break
-        tail = 0.5 * (tail + new)
+    with origin("ibias, transconductor.l_replica", "replica MB", corner.name):
+        vgs = replica_vgs(narrow, replica["w"], spec["ibias"], replica["l"])
+    with origin("transconductor.branch_current, quad.gm_id, quad.l", "transconductor M1 and switches M3 to M6", corner.name):
+        tail = 0.45
+        for _ in range(40):
+            current = tables.lookup(nmos, "ID_W", L=input_device["l"], VGS=vgs, VDS=tail, VSB=0.0) * input_device["w"]
+            vgs_switch = tables.vgs_for(nmos, ID_W=current / switch["w"], L=switch["l"], VDS=max(vocm - tail, 0.03), VSB=tail)
+            new = vdd - vgs_switch
+            if abs(new - tail) < 1e-6:
+                break
+            tail = 0.5 * (tail + new)
     bias = dict(L=input_device["l"], VGS=vgs, VDS=tail, VSB=0.0)
     switch_bias = dict(L=switch["l"], VGS=vgs_switch, VDS=max(vocm - tail, 0.03), VSB=tail)
-    vsg = tables.vgs_for(pmos, ID_W=current / source["w"], L=source["l"], VDS=vdd - vocm, VSB=0.0)
+    with origin("load.gm_id_source, load.l_source, load.vocm_ratio", "sources M7 and M8", corner.name):
+        vsg = tables.vgs_for(pmos, ID_W=current / source["w"], L=source["l"], VDS=vdd - vocm, VSB=0.0)
     source_bias = dict(L=source["l"], VGS=vsg, VDS=vdd - vocm, VSB=0.0)
 
     # small signal
@@ -288,21 +433,28 @@ def predict(spec, design, found, corner, vdd=None):
     input_cap = at(nmos, "CGG_W", input_device["w"], **bias)
     coupling = cmim_value(device(design, "CP")["w"], corner.cap)
 
-    # loading terms
+    # output resistance
+    # The LO commutates the output's IF voltage onto the tail as a square wave, which the tail's
+    # capacitance takes up as a switched-capacitor conductance 4 fLO Ctail beside gds of the
+    # transconductor. The on switch is a common-gate stage over that tail admittance.
     load = rppd_resistance(device(design, "RLP")["w"], device(design, "RLP")["l"], corner.res)
-    branch = (1 + gm_switch / gds_input) / gds_switch
-    # A saturated switch holds the tail still, so only the part of the output swing that
-    # leaks through its gds is commutated onto the tail capacitance.
-    isolation = (gm_switch + gds_switch) / gds_switch
-    commutated = isolation / (4 * spec["f_lo"] * tail_cap)
-    output = 1 / (1 / load + gds_source + 1 / branch + 1 / commutated)
+    tail_admittance = gds_input + 4 * f_lo * tail_cap
+    switched = gds_switch * tail_admittance / (tail_admittance + gm_switch + gds_switch)
+    output = 1 / (1 / load + gds_source + switched)
+
+    # conversion
+    # The RF current of the transconductor divides between the switch's source and the
+    # transconductor's own gds and the tail capacitance at fLO.
+    source_admittance = gm_switch + gds_switch
+    delivered = abs(source_admittance / (source_admittance + gds_input + 2j * math.pi * f_lo * tail_cap))
     divider = coupling / (coupling + input_cap)
-    gain = 2 / math.pi * divider * gm * output
+    gain = 2 / math.pi * divider * gm * delivered * output
 
     # third order
     g1, g2, g3 = (value * input_device["w"] for value in tables.taylor(nmos, input_device["l"], vgs, tail, 0.0))
     if g3 == 0:
-        raise SpecError("g3 is zero at the transconductor's bias, so the IIP3 estimate is undefined")
+        raise SizingError(f"transconductor.gm_id: transconductor M1 at {corner.name}: g3 is zero at its bias, "
+                          f"so the IIP3 estimate is undefined")
     gate_peak = math.sqrt(4 / 3 * abs(g1 / g3))
     pin_peak = 2 * gate_peak / divider
     iip3 = 10 * math.log10(pin_peak ** 2 / 2 / 50 / 1e-3)
@@ -314,8 +466,9 @@ def predict(spec, design, found, corner, vdd=None):
     return {
         "vgs_input_v": vgs, "tail_v": tail, "vgs_switch_v": vgs_switch, "vsg_source_v": vsg, "vocm_v": vocm,
         "branch_current_a": current, "gm_s": gm, "g2_a_v2": g2, "g3_a_v3": g3,
-        "r_load_ohm": load, "r_source_ohm": 1 / gds_source, "r_branch_ohm": branch, "r_commutated_ohm": commutated,
-        "r_output_ohm": output, "tail_cap_f": tail_cap, "input_divider": divider,
+        "r_load_ohm": load, "r_source_ohm": 1 / gds_source, "r_switched_ohm": 1 / switched,
+        "r_output_ohm": output, "tail_cap_f": tail_cap, "tail_admittance_s": tail_admittance,
+        "rf_delivered": delivered, "input_divider": divider,
         "cg_db": 20 * math.log10(gain), "iip3_dbm": iip3, "core_ma": core * 1e3,
     }
 
@@ -324,11 +477,73 @@ def refuse(spec, predicted):
     for name in kit.CORNERS:
         figures = predicted[name]
         if figures["cg_db"] < spec["gain_min_db"]:
-            raise SpecError(f"conversion_gain: predicted {figures['cg_db']:.2f} dB at {name} is under {spec['gain_min_db']} dB")
+            raise SpecError(f"gain_min_db: predicted conversion gain {figures['cg_db']:.2f} dB at {name} is under {spec['gain_min_db']:g} dB")
         if figures["iip3_dbm"] < spec["iip3_min_dbm"]:
-            raise SpecError(f"iip3: predicted {figures['iip3_dbm']:.2f} dBm at {name} is under {spec['iip3_min_dbm']} dBm")
+            raise SpecError(f"iip3_min_dbm: predicted IIP3 {figures['iip3_dbm']:.2f} dBm at {name} is under {spec['iip3_min_dbm']:g} dBm")
         if figures["core_ma_nominal"] > spec["core_current_max"] * 1e3:
-            raise SpecError(f"core_current: predicted {figures['core_ma_nominal']:.3f} mA at {name} is over {spec['core_current_max'] * 1e3:g} mA")
+            raise SpecError(f"core_current_max: predicted core current {figures['core_ma_nominal']:.3f} mA at {name} "
+                            f"is over {spec['core_current_max'] * 1e3:g} mA")
+
+
+# TARGETS
+
+def achieved(spec, design, found):
+    """The figure reached at tt for each target key of the spec, and for the assumed VDS of each stage."""
+    nmos, pmos, narrow = found[NMOS, "tt"], found[PMOS, "tt"], found[NMOS, "tt", "narrow"]
+    tt = design["predicted"]["tt"]
+    input_device, switch, source = device(design, "M1"), device(design, "M3"), device(design, "M7")
+    ota, mirror = device(design, "M9"), device(design, "M11")
+    switch_vds = max(tt["vocm_v"] - tt["tail_v"], 0.03)
+    half = spec["ibias"] * device(design, "M13")["ng"] / device(design, "MB")["ng"] / 2
+    upper, lower = (rppd_resistance(device(design, name)["w"], device(design, name)["l"]) for name in ("RR1", "RR2"))
+    gm_ota = tables.lookup(narrow, "GM_W", ID_W=half / ota["w"], L=ota["l"], VDS=OTA_VDS, VSB=OTA_VSB) * ota["w"]
+    figures = {
+        "transconductor.gm_id": tables.lookup(nmos, "GM_ID", L=input_device["l"], VGS=tt["vgs_input_v"], VDS=tt["tail_v"], VSB=0.0),
+        "transconductor.branch_current": tt["branch_current_a"],
+        "transconductor.vds": tt["tail_v"],
+        "transconductor.coupling_loss_db": -20 * math.log10(tt["input_divider"]),
+        "transconductor.r_gate_bias": rppd_resistance(device(design, "RBP")["w"], device(design, "RBP")["l"]),
+        "quad.gm_id": tables.lookup(nmos, "GM_ID", L=switch["l"], VGS=tt["vgs_switch_v"], VDS=switch_vds, VSB=tt["tail_v"]),
+        "quad.vds": switch_vds,
+        "load.gm_id_source": tables.lookup(pmos, "GM_ID", L=source["l"], VGS=tt["vsg_source_v"], VDS=spec["vdd"] - tt["vocm_v"], VSB=0.0),
+        "load.r_load": rppd_resistance(device(design, "RLP")["w"], device(design, "RLP")["l"]),
+        "load.vocm_ratio": lower / (upper + lower),
+        "cmfb.tail_current": 2 * half,
+        "cmfb.gm_id_input": gm_ota / half,
+        "cmfb.gm_id_mirror": tables.lookup(pmos, "GM_ID", ID_W=half / mirror["w"], L=mirror["l"], VDS=MIRROR_VDS, VSB=0.0),
+        "cmfb.unity_gain": gm_ota / (2 * math.pi * 2 * cmim_value(device(design, "CCP")["w"])),
+        "cmfb.r_divider": upper + lower,
+    }
+    return figures
+
+
+def targets(spec, figures):
+    """Rows of key, target, figure reached, tolerance and whether it holds, in the order of the spec format."""
+    rows = []
+    for section, keys in SPEC_FORMAT.items():
+        for key in keys:
+            name = f"{section}.{key.name}"
+            if name not in figures:
+                continue
+            target, reached = spec[section][key.name], float(figures[name])
+            if key.tolerance is None:
+                holds = None
+            elif key.absolute:
+                holds = bool(abs(reached - target) <= key.tolerance)
+            else:
+                holds = bool(abs(reached / target - 1) <= key.tolerance)
+            rows.append({"key": name, "unit": key.unit, "target": target, "reached": reached, "key_format": key, "holds": holds})
+    return rows
+
+
+def refuse_targets(rows):
+    for row in rows:
+        if row["holds"] is False:
+            key = row["key_format"]
+            allowed = key.allowed()
+            unit = f" {row['unit']}" if row["unit"] else ""
+            raise TargetError(f"{row['key']}: the sizer reached {row['reached']:.4g}{unit} against the target "
+                              f"{row['target']:.4g}{unit}, more than the {allowed} that the spec format allows", rows)
 
 
 # FILES
@@ -343,13 +558,21 @@ def rounded(value):
     return value
 
 
-def write(spec_path, out="design/mixer.json", tables_folder="build/tables"):
+def write(spec_path, out_folder="build/generated/design", tables_folder="build/tables"):
+    """Size the mixer from a spec file and write OUT_FOLDER/mixer.json; returns the design and its target rows."""
+    out = Path(out_folder)
+    if out.exists() and not out.is_dir():
+        raise SpecError(f"{out} is a file; --out takes the folder that mixer.json goes into")
     spec = read_spec(spec_path)
-    design = rounded(size(spec, tables_folder))
+    design = size(spec, tables_folder)
+    rows = targets(spec, design["achieved"])
+    refuse(spec, design["predicted"])
+    refuse_targets(rows)
+    design = rounded(design)
     design["generator"] = f"gmid size from {Path(spec_path).name}"
     body = json.dumps({key: value for key, value in design.items() if key != "generator"}, indent=1, sort_keys=False)
     text = '{"generator": ' + json.dumps(design["generator"]) + ",\n" + body[1:].lstrip("\n") + "\n"
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    Path(out).write_text(text)
-    json.loads(text)
-    return design
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / "mixer.json"
+    path.write_text(text)
+    return design, rows, path

@@ -1,0 +1,43 @@
+[mixer]
+vdd = 1.2
+f_lo = 2e9
+core_current_max = 4e-3
+gain_min_db = 10
+iip3_min_dbm = 0
+ibias = 50e-6
+
+[mixer.transconductor]
+gm_id = 10                 # S/A, moderate inversion
+l = 0.13e-6
+l_replica = 0.13e-6
+branch_current = 1.6e-3
+vds = 0.45
+coupling_loss_db = 0.5
+r_gate_bias = 10e3
+
+[mixer.quad]
+gm_id = 7
+l = 0.13e-6
+vds = 0.15
+
+[mixer.load]
+gm_id_source = 6
+l_source = 0.5e-6
+r_laod = 900
+r_width = 2e-6
+vocm_ratio = 0.52
+
+[mixer.cmfb]
+tail_current = 50e-6
+gm_id_input = 5
+l = 2e-6
+gm_id_mirror = 8
+unity_gain = 10e6
+r_divider = 40e3
+r_width = 0.5e-6
+
+[mixer.bench]
+f_if = 1e6
+gain_tone_dbm = -40
+lo_edge = 30e-12
+tran_step = 10e-12

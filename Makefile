@@ -15,8 +15,11 @@ GENERATED = build/generated
 
 all: install tables generated views
 
+# The project builds with the setuptools that it names, not in an isolated environment, so that
+# pip fetches nothing else.
 install:
-	$(PYTHON) -m pip install --quiet numpy scipy pytest
+	$(PYTHON) -m pip install --quiet "setuptools>=70.1" numpy scipy pytest
+	$(PYTHON) -m pip install --quiet --no-build-isolation --no-deps --editable .
 
 # TABLES
 tables: $(TABLES)
@@ -26,14 +29,16 @@ $(TABLES) &: gmid/sweep.py gmid/kit.py gmid/table.py
 
 # SIZES, NETLIST AND BENCHES FROM THE SPEC
 generated: $(TABLES)
-	$(GMID) size specs/mixer.toml --out $(GENERATED)/design/mixer.json
+	$(GMID) size specs/mixer.toml --out $(GENERATED)/design
 	$(GMID) netlist $(GENERATED)/design/mixer.json --out $(GENERATED)/cells
 	$(GMID) bench $(GENERATED)/design/mixer.json --out $(GENERATED)/benches/mixer
+	$(GMID) spec-format --out $(GENERATED)/doc
 
 update: generated
 	cp $(GENERATED)/design/mixer.json design/mixer.json
 	cp $(GENERATED)/cells/mixer_core.spice cells/mixer_core.spice
 	cp $(GENERATED)/benches/mixer/*.sp benches/mixer/
+	cp $(GENERATED)/doc/spec_format.md doc/spec_format.md
 
 # VIEWS FROM THE COMMITTED SIZES
 views: netlist layout

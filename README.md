@@ -11,7 +11,7 @@ make
 make check
 ```
 
-`make` installs the Python packages that the tool imports (NumPy, SciPy, pytest), builds the tables, sizes the core into build/generated/ and draws the layout from the committed sizes. `make check` runs the tests and the sign-off of the core. This is the test command that CI runs.
+`make` installs the package with the Python packages that it imports (NumPy, SciPy, pytest), which puts the `gmid` command on PATH. It then builds the tables, sizes the core into build/generated/ and draws the layout from the committed sizes. `make check` runs the tests and the sign-off of the core. This is the test command that CI runs.
 
 ## Tools the project needs
 
@@ -26,13 +26,28 @@ Only a run whose last line reads SIGNOFF PASS is signed off. Items that are not 
 
 ## Commands
 
-The tool runs from the repository root as `python3 -m gmid.cli COMMAND`.
+Every `--out` names the folder that a command writes into, and `gmid COMMAND --help` lists each argument.
 
 | Command | Does |
 |---|---|
 | `gmid tables` | sweeps both devices at the three corners into build/tables/ |
-| `gmid size specs/mixer.toml` | writes design/mixer.json with sizes and predicted figures |
-| `gmid netlist` | writes cells/mixer_core.spice from design/mixer.json |
-| `gmid bench` | writes the op and gain benches under benches/mixer/ |
-| `make update` | copies freshly generated sizes, netlist and benches over the committed ones |
+| `gmid size specs/mixer.toml` | writes build/generated/design/mixer.json with sizes, predicted figures and the spec's values, and prints each target beside the figure reached |
+| `gmid netlist` | writes build/generated/cells/mixer_core.spice from that design file |
+| `gmid bench` | writes the op and gain benches under build/generated/benches/mixer/, at the frequencies and levels of the design's spec |
+| `gmid spec-format` | writes the spec format note under build/generated/doc/ |
+| `make update` | regenerates all of the above and copies it over the committed design/, cells/, benches/ and doc/spec_format.md |
 | `make views` | rewrites the netlist and layout from the committed sizes only |
+
+The spec format, with every key, its unit, range and meaning, is in doc/spec_format.md.
+
+## Designing a changed mixer
+
+The committed views are the design that sign-off judges, and `make update` is the one way to replace them. To try a change, we edit specs/mixer.toml, then run from the repository root:
+
+```
+make update
+git diff --stat design cells benches
+signoff sim signoff/mixer.toml gain --schematic --corner ss_hot
+```
+
+`make update` prints the predicted gain, IIP3 and core current at each corner, and each target of the spec beside the figure that the sizer reached. It stops with the spec key, the device and the corner where a value cannot be met. `git diff` shows which views moved. `signoff sim` runs one bench on the schematic at one corner and prints its figures (`cg_db` and `pin_dbm` for the gain bench) and the row that they feed. The op bench gives the core current and the common-mode figures, and `--corner` takes tt, ss_hot or ff_cold. A schematic run is a design aid, not a sign-off. We keep the change by committing the spec and the views together, or drop it with `git checkout specs design cells benches doc/spec_format.md`.

@@ -38,8 +38,8 @@ Findings of the first review
    * - DR-5
      - Triode switches, short PMOS sources and small loads gave 4.0 dB at ss_hot.
      - high
-     - Switches in saturation, PMOS sources at L = 0.5 um or more, 900 ohm rppd loads, and a gain prediction with the source, branch and commutated-tail terms. The commutated term is scaled by the switch's isolation, since a saturated switch holds the tail still.
-     - ``tests/test_design.py::test_predicted_gain_within_1p5_db_of_the_bench`` at tt and ss_hot, ``test_spec_with_short_pmos_sources``, and the conversion_gain row of ``signoff run signoff/mixer.toml`` on the extracted core at every corner.
+     - Switches sized near saturation, PMOS sources at L = 0.5 um or more, 900 ohm rppd loads, and a gain prediction with all loading terms. The switch is a common-gate stage over the tail's admittance (gds of the transconductor and the commutated tail capacitance 4 fLO Ctail), and the RF current divides between the switch and the tail, which holds in saturation and in triode. The switches still sit in triode at ff_cold.
+     - ``tests/test_design.py::test_predicted_gain_within_1p5_db_of_the_bench`` at every corner, ``test_predicted_gain_of_large_loads_in_the_bench_corner_order`` on a design with 1200 ohm loads, ``tests/test_readme.py`` on one with 1.4 mA branches at ss_hot, the range test of ``l_source``, and the conversion_gain row of ``signoff run signoff/mixer.toml`` on the extracted core at every corner.
    * - DR-6
      - Doubling the transconductor's L raises its current through the reverse short-channel effect, so the gain row cannot catch the fault.
      - high

@@ -23,11 +23,13 @@ The tuner pins TUNE7 to TUNE0 come with the tuner in a later step.
 ## Sizing rules
 
 - The kit's current per width depends on the finger width, by about 10 % between 2 um and 12 um fingers in the listed miss of `tests/test_table.py`. The tables are therefore swept at two finger widths, 12 um for the large devices and 2 um for the small ones, and every device is drawn in whole fingers of its table's width.
-- The replica MB is a whole number of 2 um fingers, and the transconductor an even number of 12 um fingers. The sizer picks the pair that lands nearest the spec's branch current and gm/ID, so the gm/ID in design/mixer.json may differ from the spec's target.
-- The switches are sized at the spec's gm/ID with the tail near VDD less their gate-source voltage, so that they stay in saturation when on.
+- The replica MB is a whole number of 2 um fingers, and the transconductor an even number of 12 um fingers. The sizer picks the pair that lands nearest the spec's branch current and gm/ID.
+- The CMFB tail M13 mirrors the replica in whole fingers, so its current is a whole multiple of IBIAS over the replica's finger count. With one replica finger that is 50 uA, which the spec now asks for.
+- The switches are sized at the spec's gm/ID at an assumed VDS (quad.vds) and a tail near VDD less their gate-source voltage. At the predicted bias their VDS is 0.136 V at tt, and at ff_cold they are in triode, which the gain prediction covers.
 - The PMOS sources are at L = 0.5 um or more (the sizer refuses less), sized at the spec's gm/ID.
 - The coupling capacitors keep the loss of the capacitive divider with the gate capacitance under the spec's figure.
 - Wide fingers keep the number of devices in the extracted netlist small, which sets the cost of every transient (see the budget note).
+- Whole fingers and the grids of the resistors and capacitors keep most figures a little off the spec's targets. `gmid size` prints each target beside the figure reached at tt, records both in design/mixer.json, and refuses a design that misses a target by more than the tolerance of the spec format note. The committed core reaches gm/ID 8.86 S/A against the target of 10 and 1.671 mA against 1.6 mA in each branch.
 
 ## CMFB compensation
 
@@ -35,13 +37,24 @@ By a hand estimate (gm of both sources, about 26 mS, times the common-mode outpu
 
 ## Gain prediction
 
-The sizer predicts the conversion gain as (2/π) times the input divider, gm and the output resistance of each side. The output resistance is the rppd load in parallel with three loading terms from the tables.
+The sizer predicts the conversion gain as (2/π) times the input divider, gm, the share of the RF current that reaches the switches, and the output resistance of each side. All terms come from the tables at the predicted bias of each corner.
 
-- The PMOS source's output resistance.
-- The switch over the transconductor, a cascode whose resistance is (1 + gm,sw / gds,in) / gds,sw.
-- The commutated tail capacitance, 1 / (4 fLO Ctail), multiplied by (gm,sw + gds,sw) / gds,sw. A saturated switch holds the tail still, so only the part of the output swing that reaches the tail through gds,sw is commutated. Without this factor the prediction lay 2.9 dB under the schematic gain bench at ss_hot (`signoff sim signoff/mixer.toml gain --schematic` at an earlier size set with 2 um fingers, 10.38 dB predicted against 13.25 dB).
+- The output resistance is the rppd load in parallel with the PMOS source's output resistance and with the switched branch. The LO commutates the output's IF voltage onto the tail as a square wave. The tail capacitance takes it up as a switched-capacitor conductance of 4 fLO Ctail, beside gds of the transconductor. The on switch is a common-gate stage over that tail admittance Y, so the branch adds gds,sw Y / (Y + gm,sw + gmb,sw + gds,sw) at the output.
+- The RF current of the transconductor divides between the switch's source, with admittance gm,sw + gmb,sw + gds,sw, and the transconductor's own gds and the tail capacitance at fLO.
 
-`tests/test_design.py` holds the prediction within 1.5 dB of the gain bench on the schematic at tt and ss_hot.
+The switches are in triode at ff_cold (gds,sw 11.9 mS against gm,sw + gmb,sw of 11.8 mS in the tables), and the common-gate expression covers both regions. The model before this one scaled two separate terms, the cascode and the commutated capacitance, and kept no current division. It put ff_cold 1.26 dB under the bench and ss_hot 0.43 dB over it, and with 1200 ohm loads it ranked ss_hot above ff_cold.
+
+We checked the output resistance alone with a differential 10 uA current at 1 MHz into the outputs, with the LO running and no RF, on the schematic of the committed core. These were one-off runs of the gain bench with that change, and they are not kept. The model gives 554, 576 and 498 ohm at tt, ss_hot and ff_cold against 556, 579 and 506 ohm in those runs.
+
+| Design | Corner | Schematic bench | Predicted now | Predicted before |
+|---|---|---|---|---|
+| committed | tt | 13.32 dB | 13.45 dB | 13.22 dB |
+| committed | ss_hot | 12.36 dB | 12.50 dB | 12.78 dB |
+| committed | ff_cold | 13.52 dB | 13.53 dB | 12.26 dB |
+| r_load = 1200 ohm | ss_hot | 14.05 dB | 14.19 dB | 14.42 dB |
+| r_load = 1200 ohm | ff_cold | 14.73 dB | 14.71 dB | 13.23 dB |
+
+The schematic figures of the committed core come from `signoff sim signoff/mixer.toml gain --schematic --corner CORNER`. Those of the 1200 ohm design come from the same bench run with ngspice in the study that chose the model. `tests/test_design.py` runs both designs again in every CI run and holds each prediction within 1.5 dB of the bench, and the predicted order of ss_hot and ff_cold to the bench's order for the 1200 ohm loads. `tests/test_readme.py` adds a third design, with 1.4 mA branches, at ss_hot.
 
 ## Results
 

@@ -296,6 +296,17 @@ def test_sizer_refuses_stale_or_missing_tables(tmp_path):
         mixer.size(mixer.read_spec(SPEC), tmp_path)
 
 
+def test_sizer_refuses_the_ss_hot_table_renamed_as_tt(tmp_path):
+    (tmp_path / "narrow").mkdir()
+    for path in TABLES.rglob("*.npz"):
+        relative = path.relative_to(TABLES)
+        (tmp_path / relative).symlink_to(path)
+    (tmp_path / "sg13_lv_nmos_tt.npz").unlink()
+    (tmp_path / "sg13_lv_nmos_tt.npz").symlink_to(TABLES / "sg13_lv_nmos_ss_hot.npz")
+    with pytest.raises(table.TableError, match="sg13_lv_nmos_tt.npz: the table holds corner ss_hot where the caller asked for tt"):
+        mixer.size(mixer.read_spec(SPEC), tmp_path)
+
+
 # SIZES THAT THE TABLES MUST REACH
 
 @pytest.mark.parametrize("current, gm_id, past_0p6_v", [

@@ -6,7 +6,7 @@ The core is a CMOS Gilbert cell on the 1.2 V devices of SG13G2. A pseudo-differe
 
 The RF pins reach the transconductor gates through cap_cmim coupling capacitors (CP, CN). Each gate is biased through an rppd (RBP, RBN) from IBIAS, which is also the drain and gate of the diode-connected replica MB. The branch current is the mirror ratio of M1 to MB times IBIAS, and the replica's L is an entry of its own in the sizes.
 
-Every size comes from `gmid size specs/mixer.toml` into design/mixer.json, which feeds both the netlist writer and the layout generator. The netlist holds kit devices only.
+Every size comes from `gmid size specs/mixer.toml`, and `make update` copies the result into design/mixer.json, which feeds both the netlist writer and the layout generator. The netlist holds kit devices only.
 
 ## Ports
 

@@ -59,7 +59,7 @@ Findings of the first review
      - The first plan's transient time does not fit CI on two cores.
      - high
      - Merged benches, a 1 us gain window, bounded calibration, four CI samples, and a measured cost per simulated microsecond.
-     - ``python3 -m gmid.budget`` on the extracted core (314 s of CPU per simulated microsecond at the benches' settings, 0.027 dB from the tight reference), and ``.ci/run`` in a fresh clone held to two cores, which took 54.8 minutes. Both runs are in the budget note. Each later step adds benches and must measure again.
+     - ``python3 -m gmid.budget`` on the extracted core (314 s of CPU per simulated microsecond at the benches' settings, 0.027 dB from the tight reference), and ``.ci/run`` in a fresh clone, which took 25.3 minutes on 8 cores and 67.1 minutes held to two cores. The runs are in the budget note. Two cores no longer fit the hour, and the lean core of the next step must win the time back before any bench is added.
 
 Cases of the second review
 --------------------------

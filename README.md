@@ -11,7 +11,7 @@ make
 make check
 ```
 
-`make` installs the package with the Python packages that it imports (NumPy, SciPy, pytest), which puts the `gmid` command on PATH. It then builds the tables, sizes the core into build/generated/ and draws the layout from the committed sizes. `make check` runs the tests and the sign-off of the core. This is the test command that CI runs.
+`make` installs the package, which puts the `gmid` command on PATH, together with setuptools to build it and the Python packages that it imports (NumPy, SciPy, pytest). It then builds the tables, sizes the core into build/generated/ and draws the layout from the committed sizes. `make check` runs the tests and the sign-off of the core. This is the test command that CI runs.
 
 ## Tools the project needs
 

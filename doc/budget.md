@@ -32,12 +32,14 @@ The first extracted layout had 274 transistors, one per finger of 2 um. A one-of
 
 ## CI time
 
-CI simulates seven bench runs on the extracted core for the rows (op at 1.2 V at each corner, op at 1.08 V at ss_hot, gain at each corner) and three more op runs for the planted fault gm_l_doubled, 11.1 us in all.
+CI simulates seven bench runs on the extracted core for the rows (op at 1.2 V at each corner, op at 1.08 V at ss_hot, gain at each corner) and three more op runs for the planted fault gm_l_doubled, 11.1 us in all. The extracted core still has 64 transistors. The tests add seven schematic runs of the gain bench: the committed core at three corners, a design with 1200 ohm loads at two, the README's designer loop at one, and a 5 ns run that checks the settings that the deck prints.
 
-| Run | Cores | Wall time |
-|---|---|---|
-| `.ci/run` in a fresh clone on 2026-12-20, limited with `taskset -c 0,1` | 2 | 3,291 s (54.8 min) |
+| Run | Cores | Wall time | Build and tables | pytest | Sign-off rows | Planted faults |
+|---|---|---|---|---|---|---|
+| `.ci/run` in a fresh clone of 0f6ec6b on 2026-12-21, limited with `taskset -c 0,1` | 2 | 4,028 s (67.1 min) | about 190 s | 557 s | 1,894 s | 1,350 s |
+| `.ci/run` in a fresh clone of a338129 on 2026-12-21, all cores | 8 | 1,515 s (25.3 min) | about 110 s | 379 s | 550 s | 475 s |
+| `.ci/run` in a fresh clone on 2026-12-20, limited with `taskset -c 0,1` | 2 | 3,291 s (54.8 min) | about 420 s with pytest | | 1,677 s | 1,344 s |
 
-In that run the build and pytest took about 7 minutes, most of it the 72 table sweeps and the two schematic gain benches of the tests. Of sign-off, the rows took 1,677 s and the two planted faults 1,344 s. Each extracted bench run took 377 s to 494 s on its core. The budget study's tight run was busy on the other six cores at the same time, so the figure may be somewhat high. An earlier run of the same kind, on the size set before the CMFB mirror was resized, took 2,868 s.
+The 8-core run was made on a338129, which lacks one table test and one sentence of the design note that 0f6ec6b adds. Nothing else ran on the machine during the two runs of 2026-12-21. The earlier 2-core run shared the machine with the budget study's tight run.
 
-The run fits the hour on two cores with about 5 minutes to spare, which is thin. The tuner, the twotone bench and the calib bench will add runs, so the next step must win time first, by fewer fingers in the PMOS sources, shorter windows or fewer corner runs, and measure again before it adds a bench.
+On the 8 cores of the machine that CI runs on, the run ends in about 25 minutes. Held to two cores it now takes 67 minutes, over the hour. There the build and the tests took about 12.5 minutes against about 7 before, since the tables sweep seven VSB values instead of five and the tests add the runs above. The sign-off rows, whose simulations are the same as before, ran 217 s longer than in the earlier run. A move to a two-core machine needs the lean core of the next step first, and the tuner, the twotone bench and the calib bench must be counted against the 8-core hour before they are added.

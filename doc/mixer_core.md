@@ -58,7 +58,7 @@ The schematic figures of the committed core come from `signoff sim signoff/mixer
 
 ## Results
 
-The figures below are those of `signoff run signoff/mixer.toml` in the CI run of 2026-12-20 (`.ci/run` in a fresh clone on this machine), on the RC-extracted core. The limits are the specification's, and the project's own rows hold the common-mode loop.
+The figures below are those of `signoff run signoff/mixer.toml` in the CI run of 2026-12-20 (`.ci/run` in a fresh clone on this machine), on the RC-extracted core. The 8-core CI run of 2026-12-21 on a338129 gave the same figures to the digits shown in each row that the table holds, with the benches that now print their settings. The limits are the specification's, and the project's own rows hold the common-mode loop.
 
 | Corner | Supply | Conversion gain | Core current | Output common mode less 0.52 VDD | CM step overshoot | CM settling |
 |---|---|---|---|---|---|---|

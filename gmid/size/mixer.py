@@ -568,7 +568,8 @@ def write(spec_path, out_folder="build/generated/design", tables_folder="build/t
     rows = targets(spec, design["achieved"])
     refuse(spec, design["predicted"])
     refuse_targets(rows)
-    design = rounded(design)
+    # The spec is kept as read, so that the benches get its frequencies to the last digit.
+    design = dict(rounded(design), spec=spec)
     design["generator"] = f"gmid size from {Path(spec_path).name}"
     body = json.dumps({key: value for key, value in design.items() if key != "generator"}, indent=1, sort_keys=False)
     text = '{"generator": ' + json.dumps(design["generator"]) + ",\n" + body[1:].lstrip("\n") + "\n"

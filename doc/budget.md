@@ -37,9 +37,10 @@ CI simulates seven bench runs on the extracted core for the rows (op at 1.2 V at
 | Run | Cores | Wall time | Build and tables | pytest | Sign-off rows | Planted faults |
 |---|---|---|---|---|---|---|
 | `.ci/run` in a fresh clone of 0f6ec6b on 2026-12-21, limited with `taskset -c 0,1` | 2 | 4,028 s (67.1 min) | about 190 s | 557 s | 1,894 s | 1,350 s |
+| `.ci/run` in a fresh clone of 7e2cf92 on 2026-12-21, all cores | 8 | 1,510 s (25.2 min) | about 90 s | 419 s | 544 s | 450 s |
 | `.ci/run` in a fresh clone of a338129 on 2026-12-21, all cores | 8 | 1,515 s (25.3 min) | about 110 s | 379 s | 550 s | 475 s |
 | `.ci/run` in a fresh clone on 2026-12-20, limited with `taskset -c 0,1` | 2 | 3,291 s (54.8 min) | about 420 s with pytest | | 1,677 s | 1,344 s |
 
-The 8-core run was made on a338129, which lacks one table test and one sentence of the design note that 0f6ec6b adds. Nothing else ran on the machine during the two runs of 2026-12-21. The earlier 2-core run shared the machine with the budget study's tight run.
+The run on a338129 lacks one sizer test and one sentence of the design note that 0f6ec6b adds. 7e2cf92 adds to that only the unrounded spec in the design file, and the commit that records these runs changes notes alone. Nothing else ran on the machine during the two runs of 2026-12-21. The earlier 2-core run shared the machine with the budget study's tight run.
 
 On the 8 cores of the machine that CI runs on, the run ends in about 25 minutes. Held to two cores it now takes 67 minutes, over the hour. There the build and the tests took about 12.5 minutes against about 7 before, since the tables sweep seven VSB values instead of five and the tests add the runs above. The sign-off rows, whose simulations are the same as before, ran 217 s longer than in the earlier run. A move to a two-core machine needs the lean core of the next step first, and the tuner, the twotone bench and the calib bench must be counted against the 8-core hour before they are added.

@@ -42,7 +42,7 @@ The sizer predicts the conversion gain as (2/π) times the input divider, gm, th
 - The output resistance is the rppd load in parallel with the PMOS source's output resistance and with the switched branch. The LO commutates the output's IF voltage onto the tail as a square wave. The tail capacitance takes it up as a switched-capacitor conductance of 4 fLO Ctail, beside gds of the transconductor. The on switch is a common-gate stage over that tail admittance Y, so the branch adds gds,sw Y / (Y + gm,sw + gmb,sw + gds,sw) at the output.
 - The RF current of the transconductor divides between the switch's source, with admittance gm,sw + gmb,sw + gds,sw, and the transconductor's own gds and the tail capacitance at fLO.
 
-The switches are in triode at ff_cold (gds,sw 11.9 mS against gm,sw + gmb,sw of 11.8 mS in the tables), and the common-gate expression covers both regions. The model before this one scaled two separate terms, the cascode and the commutated capacitance, and kept no current division. It put ff_cold 1.26 dB under the bench and ss_hot 0.43 dB over it, and with 1200 ohm loads it ranked ss_hot above ff_cold.
+The switches are in triode at ff_cold (gds,sw 11.9 mS against gm,sw + gmb,sw of 11.8 mS, looked up in the tables at the bias that the sizer predicts for the committed core), and the common-gate expression covers both regions. The model before this one scaled two separate terms, the cascode and the commutated capacitance, and kept no current division. It put ff_cold 1.26 dB under the bench and ss_hot 0.43 dB over it, and with 1200 ohm loads it ranked ss_hot above ff_cold.
 
 We checked the output resistance alone with a differential 10 uA current at 1 MHz into the outputs, with the LO running and no RF, on the schematic of the committed core. These were one-off runs of the gain bench with that change, and they are not kept. The model gives 554, 576 and 498 ohm at tt, ss_hot and ff_cold against 556, 579 and 506 ohm in those runs.
 

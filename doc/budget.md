@@ -34,10 +34,10 @@ The first extracted layout had 274 transistors, one per finger of 2 um. A one-of
 
 CI simulates seven bench runs on the extracted core for the rows (op at 1.2 V at each corner, op at 1.08 V at ss_hot, gain at each corner) and three more op runs for the planted fault gm_l_doubled, 11.1 us in all. The extracted core still has 64 transistors. The tests add seven schematic runs of the gain bench: the committed core at three corners, a design with 1200 ohm loads at two, the README's designer loop at one, and a 5 ns run that checks the settings that the deck prints.
 
-| Run | Cores | Wall time | Build and tables | pytest | Sign-off rows | Planted faults |
+| Run | Cores | Wall time | Build, tables, DRC, LVS and extraction | pytest | Sign-off rows | Planted faults |
 |---|---|---|---|---|---|---|
 | `.ci/run` in a fresh clone of 0f6ec6b on 2026-12-21, limited with `taskset -c 0,1` | 2 | 4,028 s (67.1 min) | about 190 s | 557 s | 1,894 s | 1,350 s |
-| `.ci/run` in a fresh clone of 7e2cf92 on 2026-12-21, all cores | 8 | 1,510 s (25.2 min) | about 90 s | 419 s | 544 s | 450 s |
+| `.ci/run` in a fresh clone of 7e2cf92 on 2026-12-21, all cores | 8 | 1,510 s (25.2 min) | about 100 s | 419 s | 544 s | 450 s |
 | `.ci/run` in a fresh clone of a338129 on 2026-12-21, all cores | 8 | 1,515 s (25.3 min) | about 110 s | 379 s | 550 s | 475 s |
 | `.ci/run` in a fresh clone on 2026-12-20, limited with `taskset -c 0,1` | 2 | 3,291 s (54.8 min) | about 420 s with pytest | | 1,677 s | 1,344 s |
 

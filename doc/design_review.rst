@@ -38,13 +38,13 @@ Findings of the first review
    * - DR-5
      - Triode switches, short PMOS sources and small loads gave 4.0 dB at ss_hot.
      - high
-     - Switches sized near saturation, PMOS sources at L = 0.5 um or more, 900 ohm rppd loads, and a gain prediction with all loading terms. The switch is a common-gate stage over the tail's admittance (gds of the transconductor and the commutated tail capacitance 4 fLO Ctail), and the RF current divides between the switch and the tail, which holds in saturation and in triode. The switches still sit in triode at ff_cold.
-     - ``tests/test_design.py::test_predicted_gain_within_1p5_db_of_the_bench`` at every corner, ``test_predicted_gain_of_large_loads_in_the_bench_corner_order`` on a design with 1200 ohm loads, ``tests/test_readme.py`` on one with 1.4 mA branches at ss_hot, the range test of ``l_source``, and the conversion_gain row of ``signoff run signoff/mixer.toml`` on the extracted core at every corner.
+     - Switches sized near saturation, PMOS sources at L = 0.5 um or more, rppd loads sized with the branch current (2700 ohm at the lean core's 0.6 mA), and a gain prediction with all loading terms. The switch is a common-gate stage over the tail's admittance (gds of the transconductor and the commutated tail capacitance 4 fLO Ctail), and the RF current divides between the switch and the tail, which holds in saturation and in triode. The switches still sit in triode at ff_cold.
+     - ``tests/test_design.py::test_predicted_gain_within_1p5_db_of_the_bench`` at every corner, ``test_predicted_gain_of_large_loads_in_the_bench_corner_order`` on a design with 3600 ohm loads, ``tests/test_readme.py`` on one with 1.2 mA branches at ss_hot, the range test of ``l_source``, and the conversion_gain row of ``signoff run signoff/mixer.toml`` on the extracted core at every corner.
    * - DR-6
      - Doubling the transconductor's L raises its current through the reverse short-channel effect, so the gain row cannot catch the fault.
      - high
-     - The fault gm_l_doubled is caught by the core current row, and the replica's L is an entry of its own (``l_replica``).
-     - ``tests/test_table.py::test_id_grows_when_length_doubles``, and the gm_l_doubled entry of the faults check.
+     - The replica's L is an entry of its own (``l_replica``). On the first core the fault gm_l_doubled was caught by the core current row. The lean core runs 0.6 mA per branch, so the doubled length leaves the core current far under 4 mA, and the fault is caught where the extra current shows, in the output common mode at the low supply of ss_hot. The PMOS sources must carry the extra current, and the CMFB amplifier runs out of range to pull PG low enough.
+     - ``tests/test_table.py::test_id_grows_when_length_doubles``, and the gm_l_doubled entry of the faults check, which expects the row output_common_mode_low_supply to fail.
    * - DR-7
      - The ring's low end sits in deep subthreshold and the window sees no period.
      - high

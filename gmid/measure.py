@@ -11,6 +11,7 @@ VOCM_RATIO = 0.52
 
 # BENCH TIMING
 GAIN_WINDOW = (0.2e-6, 1.2e-6)
+TWOTONE_WINDOW = (1e-6, 11e-6)
 OP_RAMP = 0.3e-6
 OP_SENSE_SPAN = 0.2e-6
 OP_STEP_AT = 0.8e-6
@@ -20,6 +21,7 @@ OP_STOP = 1.1e-6
 BENCH_SETTINGS = {
     "gain": ("f_lo", "f_if", "p_in_dbm", "t_start", "t_stop"),
     "op": ("f_lo", "t_step", "t_stop"),
+    "twotone": ("f_lo", "f_if1", "f_if2", "p_in_dbm", "t_start", "t_stop"),
 }
 SETTING_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -27,6 +29,12 @@ SETTING_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 FLOOR_MARGIN_DB = 20.0
 FLOOR_BINS = (2, 3, 4, 5, 6, 7)
 PIN_TOLERANCE_DB = 0.5
+# Every bin of the twotone output near its tones holds an intermodulation product of some order, so
+# its output tones are held to the numerical floor of the symmetric schematic instead of the bins
+# beside them. That floor is the differential IM2 at 100 kHz, which moves by 40 dB with the step. We
+# take the highest of the step study's runs that hold the reference, the one at 15 ps.
+TWOTONE_FLOOR_DBV = -126.6
+TWOTONE_MARGIN_DB = 10.0
 
 
 class MeasureError(ValueError):
@@ -112,6 +120,14 @@ def tone(time, values, frequency, start, stop):
     return 2 * np.sum(0.5 * (integrand[1:] + integrand[:-1]) * step) / (stop - start)
 
 
+def tones(time, values, frequencies, start, stop):
+    """Complex peak amplitudes of several tones over one window, which must hold whole periods of each."""
+    for frequency in frequencies:
+        if not whole_periods(frequency, stop - start):
+            raise MeasureError(f"the window of {stop - start:.6g} s does not hold whole periods of {frequency:.6g} Hz")
+    return [tone(time, values, frequency, start, stop) for frequency in frequencies]
+
+
 def numerical_floor(time, values, frequency, start, stop):
     """Median level of the DFT bins 2 to 7 bins either side of a tone, over the same window."""
     length = stop - start
@@ -124,11 +140,15 @@ def numerical_floor(time, values, frequency, start, stop):
 def clear_tone(time, values, frequency, start, stop, name):
     """A tone, refused when it stands less than FLOOR_MARGIN_DB above the numerical floor beside it."""
     amplitude = tone(time, values, frequency, start, stop)
+    check_floor(amplitude, time, values, frequency, start, stop, name)
+    return amplitude
+
+
+def check_floor(amplitude, time, values, frequency, start, stop, name):
     floor = numerical_floor(time, values, frequency, start, stop)
     if abs(amplitude) == 0 or abs(amplitude) < floor * 10 ** (FLOOR_MARGIN_DB / 20):
         raise MeasureError(f"the {name} tone at {frequency:.6g} Hz is {dbv(amplitude):.2f} dBV against a numerical floor of "
                            f"{dbv(floor):.2f} dBV, less than the {FLOOR_MARGIN_DB:g} dB margin; the tone is absent or buried")
-    return amplitude
 
 
 def dbv(amplitude):
@@ -139,6 +159,14 @@ def dbm(amplitude):
     return 10 * math.log10((abs(amplitude) ** 2 / 2) / R_REFERENCE / 1e-3)
 
 
+def input_power(amplitude, declared, name):
+    power = dbm(amplitude)
+    if abs(power - declared) > PIN_TOLERANCE_DB:
+        raise MeasureError(f"the {name} measures {power:.3f} dBm, {power - declared:+.3f} dB from the {declared:g} dBm "
+                           f"that the bench declares, past the {PIN_TOLERANCE_DB:g} dB tolerance")
+    return power
+
+
 # GAIN BENCH
 
 def gain_figures(folder):
@@ -147,12 +175,73 @@ def gain_figures(folder):
     start, stop = settings["t_start"], settings["t_stop"]
     rf = clear_tone(time, waves["rf"], settings["f_lo"] + settings["f_if"], start, stop, "RF input")
     out = clear_tone(time, waves["out"], settings["f_if"], start, stop, "IF output")
-    pin = dbm(rf)
-    declared = settings["p_in_dbm"]
-    if abs(pin - declared) > PIN_TOLERANCE_DB:
-        raise MeasureError(f"the RF input measures {pin:.3f} dBm, {pin - declared:+.3f} dB from the {declared:g} dBm "
-                           f"that the bench declares, past the {PIN_TOLERANCE_DB:g} dB tolerance")
+    pin = input_power(rf, settings["p_in_dbm"], "RF input")
     return {"cg_db": 20 * math.log10(abs(out) / abs(rf)), "pin_dbm": pin}
+
+
+# TWOTONE BENCH
+
+def twotone_figures(folder, floor_check=True, notes=None):
+    """Intercept points of the two-tone run.
+
+    An IM2 that does not stand clear of TWOTONE_FLOOR_DBV is noise. The IIP3 and the gain stand without it,
+    so the IM2 and the IIP2 are then left out, and a line for NOTES says why and how high the IIP2 is at
+    least; a caller that passes no NOTES gets that line as a MeasureError. Without floor_check the IM2 is reported however low it lies and the IIP2 is left out, for the
+    study that sets TWOTONE_FLOOR_DBV on the symmetric schematic."""
+    settings = read_settings(folder, "twotone", BENCH_SETTINGS["twotone"])
+    time, waves = read_waves(Path(folder, "twotone.txt"), ("rf", "out"))
+    start, stop = settings["t_start"], settings["t_stop"]
+    f_lo, f_if1, f_if2 = settings["f_lo"], settings["f_if1"], settings["f_if2"]
+    inputs = {"first RF input": f_lo + f_if1, "second RF input": f_lo + f_if2}
+    outputs = {"first IF output": f_if1, "second IF output": f_if2, "2 f_if1 - f_if2 IM3": 2 * f_if1 - f_if2,
+               "2 f_if2 - f_if1 IM3": 2 * f_if2 - f_if1, "IM2": abs(f_if2 - f_if1)}
+    spacing = np.diff(sorted(outputs.values()))
+    if min(outputs.values()) <= 0 or spacing.min() < 0.5 / (stop - start):
+        raise MeasureError(f"intermediate frequencies of {f_if1:.6g} Hz and {f_if2:.6g} Hz do not give five separate "
+                           f"positive output tones over the window of {stop - start:.6g} s")
+
+    # amplitudes
+    amplitudes = dict(zip(inputs, tones(time, waves["rf"], list(inputs.values()), start, stop)))
+    amplitudes.update(zip(outputs, tones(time, waves["out"], list(outputs.values()), start, stop)))
+    for name in inputs:
+        check_floor(amplitudes[name], time, waves["rf"], inputs[name], start, stop, name)
+    least = 10 ** ((TWOTONE_FLOOR_DBV + TWOTONE_MARGIN_DB) / 20)
+    for name in outputs:
+        if name != "IM2" and abs(amplitudes[name]) < least:
+            raise MeasureError(f"the {name} tone at {outputs[name]:.6g} Hz is {dbv(amplitudes[name]):.2f} dBV, less than "
+                               f"{TWOTONE_MARGIN_DB:g} dB above the numerical floor of {TWOTONE_FLOOR_DBV:g} dBV of the "
+                               f"symmetric schematic; the tone is absent or buried")
+    if abs(amplitudes["IM2"]) == 0:
+        raise MeasureError(f"the output holds no IM2 at {outputs['IM2']:.6g} Hz at all")
+    rf1, rf2, out1, out2, im3_first, im3_second, im2 = amplitudes.values()
+
+    # input level
+    pin1 = input_power(rf1, settings["p_in_dbm"], "first RF input")
+    pin2 = input_power(rf2, settings["p_in_dbm"], "second RF input")
+    pin = 0.5 * (pin1 + pin2)
+
+    # intercepts
+    if abs(im3_first) >= abs(im3_second):
+        pin_beside, fundamental, im3 = pin1, out1, im3_first
+    else:
+        pin_beside, fundamental, im3 = pin2, out2, im3_second
+    gain = 0.5 * (20 * math.log10(abs(out1) / abs(rf1)) + 20 * math.log10(abs(out2) / abs(rf2)))
+    figures = {"iip3_dbm": pin_beside + 0.5 * (dbv(fundamental) - dbv(im3)), "cg2_db": gain}
+    if not floor_check:
+        return dict(figures, im2_dbv=dbv(im2), pin_dbm=pin)
+
+    # IM2 above the floor
+    if abs(im2) >= least:
+        figures.update(im2_dbv=dbv(im2), iip2_nominal_dbm=2 * pin - dbm(im2) + gain)
+    else:
+        note = (f"the IM2 at {outputs['IM2']:.6g} Hz is {dbv(im2):.2f} dBV, less than {TWOTONE_MARGIN_DB:g} dB above the "
+                f"numerical floor of {TWOTONE_FLOOR_DBV:g} dBV of the symmetric schematic, so the IIP2 is left out; "
+                f"it is at least {2 * pin - dbm(least) + gain:.1f} dBm")
+        if notes is None:
+            raise MeasureError(note)
+        notes.append(note)
+    figures["pin_dbm"] = pin
+    return figures
 
 
 # OP BENCH
@@ -217,17 +306,22 @@ def op_figures(folder):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if not 1 <= len(argv) <= 2 or argv[0] not in BENCH_SETTINGS:
-        print("usage: python3 -m gmid.measure gain|op [FOLDER]", file=sys.stderr)
+        print("usage: python3 -m gmid.measure gain|op|twotone [FOLDER]", file=sys.stderr)
         return 2
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    notes = []
     try:
         if argv[0] == "gain":
             figures = gain_figures(folder)
+        elif argv[0] == "twotone":
+            figures = twotone_figures(folder, notes=notes)
         else:
             figures = op_figures(folder)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    for note in notes:
+        print(f"note: {note}", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -53,8 +53,8 @@ class Sweep:
     vds: tuple = (0.0, 1.2, 0.025)
     vsb: tuple = (0.0, 0.15, 0.3, 0.45, 0.6, 0.75, 0.9)
     lengths: tuple = (0.13e-6, 0.18e-6, 0.26e-6, 0.36e-6, 0.5e-6, 0.75e-6, 1.0e-6, 2.0e-6)
-    width: float = 48e-6
-    fingers: int = 4
+    width: float = 16e-6
+    fingers: int = 1
 
     def __post_init__(self):
         for name in ("vgs", "vds"):
@@ -137,6 +137,9 @@ def biases(name, values):
                              f"corner supply")
 
 
+# The kit's current per width still changes with the finger width, by a fifth from 12 um to 24 um
+# NMOS fingers. Past 16 um the PMOS threshold rises steeply (0.37 V at 16 um, 0.57 V at 48 um,
+# L = 0.5 um, tt), so every wide device is drawn in fingers of 16 um.
 SWEEP = Sweep()
 
 # Narrow devices carry less current per width, so small single-finger devices get their own tables

@@ -29,20 +29,34 @@ BUS_GAP = 0.25
 STRAP_INSET = 0.05
 POLY_BAR = (0.18, 0.48)
 GATE_STRAP = (0.25, 0.55)
+GATE_PAD = 0.4
 UNIT_GAP = 0.6
+AXIS_GAP = 0.8
+RISER_GAP = 0.9
+RISER = 0.3
+LOP_AXIS = 0.44
+LO_FEED = 1.6
+PMOS_AXIS_GAP = 1.2
+BAR = 0.72
+BAR_GAP = 0.36
 SUPPLY_RING = 1.0
 TAP_RING = 0.5
 RING_CLEAR = 0.6
+CHANNEL_GAP = 0.8
+SIDE_GAP = 0.8
+SIDE_RISE = 2.5
 TRACK = 0.6
 TRACK_GAP = 0.5
 WIDE = 1.0
 NARROW = 0.5
 RES_GAP = 0.5
-SEGMENT = 12.0
 RES_HEADS = 1.22
-M3_GAP = 0.3
-MIN_STUB = 0.34
-MIN_RISER = 0.34
+PG_STACK = 1.64
+DIODE_PATCH = 1.4
+PG_PAD = 0.6
+CAP_AXIS_GAP = 0.5
+PG_AXIS_GAP = 2.0
+MIM_GAP = 0.6
 
 
 def snap(value):
@@ -213,7 +227,9 @@ class Chip:
 
 # DEVICE UNITS
 class Mos:
-    def __init__(self, chip, name, model, finger, length, fingers, bus):
+    # A narrow unit keeps its drain strap over the drain columns, so that it does not run beside
+    # its neighbour.
+    def __init__(self, chip, name, model, finger, length, fingers, bus, narrow=False):
         kind = "pmos" if model.endswith("pmos") else "nmos"
         device = chip.pcell(kind, w=microns(finger * fingers), l=microns(length), ng=fingers)
         self.cell = chip.layout.create_cell(name)
@@ -224,7 +240,7 @@ class Mos:
         columns = sorted({round(piece.center().x, 3) for piece in chip.pieces(device, "Metal1")})
         gates = chip.pieces(device, "GatPoly")
 
-        # S/D STRIPES
+        # S/D stripes
         for number, x in enumerate(columns):
             chip.rect("Metal1", box(x - STRIPE / 2, 0, x + STRIPE / 2, height), self.cell)
             if number % 2 == 0:
@@ -233,7 +249,7 @@ class Mos:
                 half = STRIPE / 2 if height > 0.75 else 0.145
                 chip.via("Metal1", "Metal2", box(x - half, STRAP_INSET, x + half, height - STRAP_INSET), self.cell)
 
-        # GATE BAR
+        # Gate bar
         middle = (gates[0].left + gates[-1].right) / 2
         bar = box(min(gates[0].left, middle - 0.15), height + POLY_BAR[0],
                   max(gates[-1].right, middle + 0.15), height + POLY_BAR[1])
@@ -241,11 +257,51 @@ class Mos:
         chip.via("GatPoly", "Metal1", bar, self.cell)
 
         self.body = hull([self.activ, bar])
+        drains = columns[1::2]
+        strap = box(0, STRAP_INSET, self.width, height - STRAP_INSET)
+        if narrow:
+            strap = span_x(strap, max(0, drains[0] - 0.3), min(self.width, drains[-1] + 0.3))
         self.pins = {
             "gate": chip.rect("Metal1", span_y(bar, height + GATE_STRAP[0], height + GATE_STRAP[1]), self.cell),
             "bus": chip.rect("Metal1", box(0, -BUS_GAP - bus, self.width, -BUS_GAP), self.cell),
-            "strap": chip.rect("Metal2", box(0, STRAP_INSET, self.width, height - STRAP_INSET), self.cell),
+            "strap": chip.rect("Metal2", strap, self.cell),
         }
+
+
+class Finger:
+    # Every S/D column gets its own Metal2 strap, and the gate is contacted at both ends of the poly.
+    def __init__(self, chip, name, finger, length, fingers):
+        device = chip.pcell("nmos", w=microns(finger * fingers), l=microns(length), ng=fingers)
+        self.cell = chip.layout.create_cell(name)
+        chip.insert(device, pya.DTrans(), self.cell)
+        self.activ = chip.extent(device, "Activ")
+        self.width = self.activ.width()
+        self.finger = height = self.activ.height()
+        gates = chip.pieces(device, "GatPoly")
+
+        # S/D columns
+        self.columns = []
+        for x in sorted({round(piece.center().x, 3) for piece in chip.pieces(device, "Metal1")}):
+            strap = box(x - STRIPE / 2, STRAP_INSET, x + STRIPE / 2, height - STRAP_INSET)
+            chip.rect("Metal1", box(x - STRIPE / 2, 0, x + STRIPE / 2, height), self.cell)
+            chip.via("Metal1", "Metal2", strap, self.cell)
+            self.columns.append(chip.rect("Metal2", strap, self.cell))
+
+        # Gate bars at both ends
+        middle = (gates[0].left + gates[-1].right) / 2
+        left = min(gates[0].left, middle - 0.15)
+        right = max(gates[-1].right, middle + 0.15)
+        bars = []
+        self.pins = {}
+        for end, poly, strap in (("top", (height + POLY_BAR[0], height + POLY_BAR[1]),
+                                  (height + GATE_STRAP[0], height + GATE_STRAP[1])),
+                                 ("bottom", (-POLY_BAR[1], -POLY_BAR[0]), (-GATE_STRAP[1], -GATE_STRAP[0]))):
+            bar = chip.rect("GatPoly", box(left, poly[0], right, poly[1]), self.cell)
+            chip.via("GatPoly", "Metal1", bar, self.cell)
+            bars.append(bar)
+            self.pins[end] = chip.rect("Metal1", box(min(left, middle - GATE_PAD / 2), strap[0],
+                                                     max(right, middle + GATE_PAD / 2), strap[1]), self.cell)
+        self.body = hull([self.activ] + bars)
 
 
 class Resistor:
@@ -322,58 +378,66 @@ def ring(chip, inner, width, substrate):
     return outer
 
 
+def mirror(area):
+    return box(-area.right, area.bottom, -area.left, area.top)
+
+
 def finger_width(device):
     # Round to 10 nm, as the kit's PCells leave out the contacts of narrow fingers off that grid.
     return round(device["w"] * 1e6 / device["ng"] / 0.01) * 0.01
 
 
-def halves(fingers):
-    return (fingers + 1) // 2, fingers // 2
+def segments(length, room, odd):
+    # The rppd heads and implant add RES_HEADS to each segment's outline.
+    if room <= RES_HEADS + 1.0:
+        raise RuntimeError(f"no room for a resistor segment in {room:.2f} um")
+    count = max(1, math.ceil(length / (room - RES_HEADS)))
+    if (count % 2 == 1) != odd:
+        count += 1
+    return count
 
 
-def free_span(wanted, blocked, margin, bounds=None):
-    # Moves away from the axis first, and towards it when that would leave bounds.
-    for outward in (True, False):
-        left, right = wanted
-        moved = True
-        while moved:
-            moved = False
-            for low, high in blocked:
-                if left < high + margin and right > low - margin:
-                    if (left + right < 0) == outward:
-                        left, right = low - margin - (right - left), low - margin
-                    else:
-                        left, right = high + margin, high + margin + (right - left)
-                    moved = True
-        if bounds is None or (left >= bounds[0] and right <= bounds[1]):
-            return left, right
-    raise RuntimeError(f"no free span of {wanted[1] - wanted[0]:.2f} um near x = {wanted[0]:.2f} um")
-
-
-def serpentine(chip, width, length, count, start, base, direction):
+def serpentine(chip, width, length, count, start, base, direction, first_join, head_level=None):
+    # Neighbouring segments are joined at their heads, first at first_join ("p" below or "n" above).
+    # With head_level the lower heads are centred on that height instead of the outline on base.
     unit = Resistor(chip, width, length / count)
     outline = unit.cell.dbbox()
+    if head_level is not None:
+        base = head_level - (unit.pins["p"].center().y - outline.bottom)
     parts = []
     edge = start
     for _ in range(count):
         left = edge if direction > 0 else edge - outline.width()
         parts.append(Part(chip, unit, pya.DTrans(snap(left - outline.left), snap(base - outline.bottom))))
         edge += direction * (outline.width() + RES_GAP)
+    other = "n" if first_join == "p" else "p"
     for number in range(count - 1):
-        head = "n" if number % 2 == 0 else "p"
+        head = first_join if number % 2 == 0 else other
         chip.rect("Metal1", hull([parts[number].pin(head), parts[number + 1].pin(head)]))
-    return parts, parts[0].pin("p"), parts[-1].pin("p" if count % 2 == 0 else "n")
-
-
-def segments(length, room):
-    # The rppd heads and implant add RES_HEADS to each segment's outline.
-    longest = min(SEGMENT, room - RES_HEADS)
-    return 2 * max(1, math.ceil(length / (2 * longest)))
+    last = first_join if count % 2 else other
+    return parts, parts[0].pin(other), parts[-1].pin(last)
 
 
 def drop_to(chip, head, level):
     chip.rect("Metal1", box(head.left, min(head.bottom, level[0]), head.right, max(head.top, level[1])))
     chip.via("Metal1", "Metal2", box(head.left, level[0], head.right, level[1]))
+
+
+def bar_classes(count, sinks):
+    # An OUTP bar at level i is matched by an OUTN bar at level count - 1 - i, so that both outputs
+    # reach their risers over the same mean length of drain strap. That holds for whole pairs of
+    # blocks, so the levels left over in each half go to TP and TN. Short fingers with room for less
+    # than a pair, or for no VSS bar in each half, get a partial pattern and a VSS bar in the middle.
+    blocks = [["T", "P", "N"] + sinks, ["T", "N", "P"] + sinks]
+    pattern = [name for block in blocks for name in block]
+    whole = count // 2 // len(pattern) * len(pattern)
+    if whole:
+        first = pattern * (whole // len(pattern)) + ["T"] * (count // 2 - whole)
+    else:
+        first = [pattern[number % len(pattern)] for number in range(count // 2)]
+    middle = ["V"] if sinks and "V" not in first else ["T"] if count % 2 else []
+    swap = {"P": "N", "N": "P"}
+    return first + middle + [swap.get(name, name) for name in reversed(first)]
 
 
 def build(design_path, out_path):
@@ -382,439 +446,434 @@ def build(design_path, out_path):
     chip = Chip(design["cell"])
     units = {}
 
-    def unit(name, fingers=None, bus=WIDE):
-        device = devices[name]
-        fingers = fingers or device["ng"]
-        key = (device["model"], finger_width(device), round(device["l"] * 1e6, 4), fingers, bus)
-        if key not in units:
-            units[key] = Mos(chip, f"{name.lower()}_{fingers}f", device["model"], key[1], key[2], fingers, bus)
-        return units[key]
-
-    def split(name):
-        first, second = halves(devices[name]["ng"])
-        return unit(name, first), unit(name, second)
-
     def size(name):
         return devices[name]["w"] * 1e6, devices[name]["l"] * 1e6
+
+    def key(name):
+        device = devices[name]
+        return (device["model"], finger_width(device), round(device["l"] * 1e6, 4), device["ng"])
+
+    def same(first, second):
+        measure = key if first.startswith("M") else size
+        if measure(first) != measure(second):
+            raise RuntimeError(f"{first} and {second} differ in size, so they cannot be drawn as mirror images")
+
+    def unit(name, bus=WIDE, narrow=False):
+        label = key(name) + (bus, narrow)
+        if label not in units:
+            units[label] = Mos(chip, f"{name.lower()}_{devices[name]['ng']}f", devices[name]["model"], *key(name)[1:],
+                               bus, narrow)
+        return units[label]
+
+    def finger(name):
+        label = ("core",) + key(name)
+        if devices[name]["model"] != "sg13_lv_nmos":
+            raise RuntimeError(f"{name} must be an sg13_lv_nmos to stand in the core row")
+        if label not in units:
+            units[label] = Finger(chip, f"core_{devices[name]['ng']}f", *key(name)[1:])
+        return units[label]
 
     def stub(part, width=0.6):
         gate = part.unit.pins["gate"]
         width = min(width, gate.width())
         return part.local(box(gate.right - width, gate.bottom, gate.right, gate.top))
 
-    def drain(part, clearance):
-        strap, gate = part.unit.pins["strap"], part.unit.pins["gate"]
-        return part.local(box(0, strap.bottom, min(gate.right - clearance, 2.0), strap.top))
+    for first, second in (("M1", "M2"), ("M3", "M5"), ("M4", "M6"), ("M7", "M8"), ("M9", "M10"),
+                          ("RBP", "RBN"), ("RLP", "RLN"), ("CP", "CN"), ("CCP", "CCN")):
+        same(first, second)
 
-    # TRANSCONDUCTOR AND QUAD
-    m1a, m1b = split("M1")
-    m2a, m2b = split("M2")
-    m3a, m3b = split("M3")
-    m4a, m4b = split("M4")
-    m5a, m5b = split("M5")
-    m6a, m6b = split("M6")
-    gm_units = [m1a, m2a, m2b, m1b]
-    gm_gates = ["GP", "GN", "GN", "GP"]
-    quad_units = [(m3a, m4a), (m5a, m6a), (m6b, m5b), (m4b, m3b)]
-    quad_nets = [(("LOP", "OUTN"), ("LON", "OUTP")), (("LOP", "OUTP"), ("LON", "OUTN")),
-                 (("LON", "OUTN"), ("LOP", "OUTP")), (("LON", "OUTP"), ("LOP", "OUTN"))]
+    # CORE ROW
+    # From the axis outwards the left half holds M3, M4 and M1, and the right half their mirror images
+    # M5, M6 and M2. Columns alternate from the inner edge of each unit, and the outer column of M1 is
+    # always its source, which a Metal1 sheet ties to the ring.
+    first = "d" if devices["M1"]["ng"] % 2 else "s"
+    inner = {"M3": "d", "M4": "s", "M1": first, "M5": "d", "M6": "s", "M2": first}
+    partner = {"M3": "M5", "M4": "M6", "M1": "M2"}
+    core, columns = {}, []
+    edge = 0.0
+    for name, gap in (("M3", AXIS_GAP / 2), ("M4", UNIT_GAP), ("M1", RISER_GAP)):
+        left_unit = finger(name)
+        left = -(edge + gap) - left_unit.width
+        core[name] = Part(chip, left_unit, pya.DTrans(snap(left), 0.0))
+        core[partner[name]] = Part(chip, finger(partner[name]), pya.DTrans(pya.DTrans.M90, snap(-left), 0.0))
+        edge = -left
+    for name, part in core.items():
+        nets = devices[name]["nets"]
+        other = "s" if inner[name] == "d" else "d"
+        placed = sorted((part.local(column) for column in part.unit.columns), key=lambda item: abs(item.center().x))
+        for number, column in enumerate(placed):
+            net = nets[inner[name] if number % 2 == 0 else other]
+            columns.append((net, column))
+            chip.mark(net, "Metal2", column)
+        for end in ("top", "bottom"):
+            chip.mark(nets["g"], "Metal1", part.pin(end))
+    top = {name: part.pin("top") for name, part in core.items()}
+    bottom = {name: part.pin("bottom") for name, part in core.items()}
+    activ = {name: part.local(part.unit.activ) for name, part in core.items()}
 
-    quad_origin = BUS_GAP + WIDE + UNIT_GAP + WIDE + BUS_GAP
-    slots = [max(gm_unit.width, pair[0].width + UNIT_GAP + pair[1].width)
-             for gm_unit, pair in zip(gm_units, quad_units)]
-    left = -(sum(slots) + UNIT_GAP * (len(slots) - 1)) / 2
-    gm, quad = [], []
-    for number, (width, gm_unit, pair) in enumerate(zip(slots, gm_units, quad_units)):
-        mirror = number >= 2
-        gm.append(place(chip, gm_unit, left + (width - gm_unit.width) / 2, 0, mirror=mirror, flip=True))
-        pair_left = left + (width - pair[0].width - UNIT_GAP - pair[1].width) / 2
-        quad.append([place(chip, pair[0], pair_left, quad_origin, mirror=mirror),
-                     place(chip, pair[1], pair_left + pair[0].width + UNIT_GAP, quad_origin, mirror=mirror)])
-        left += width + UNIT_GAP
+    # LOP on the axis
+    lop_via = box(-LO_FEED / 2, bottom["M3"].bottom - 0.25 - 0.6, LO_FEED / 2, bottom["M3"].bottom - 0.25)
+    for level in (top, bottom):
+        chip.rect("Metal1", box(level["M3"].left, level["M3"].bottom, level["M5"].right, level["M3"].top))
+    lop_axis = chip.rect("Metal1", box(-LOP_AXIS / 2, lop_via.bottom, LOP_AXIS / 2, top["M3"].top))
+    chip.via("Metal1", "Metal3", lop_via, pad=lop_via)
 
-    # Core ring and buses
-    core = ring(chip, grow(hull(part.extent for part in gm + sum(quad, [])), RING_CLEAR), SUPPLY_RING,
-                substrate=True)
-    core_inner = grow(core, -SUPPLY_RING)
-    vss_bus = chip.rect("Metal1", span_x(gm[0].pin("bus"), core_inner.left, core_inner.right))
-    for group in (quad[0], quad[1] + quad[2], quad[3]):
-        chip.rect("Metal1", hull(part.pin("bus") for part in group))
+    # LON frame
+    # LON enters on the axis like LOP, so that its port at one end of the bus favours neither side.
+    middle = (activ["M1"].right + activ["M4"].left) / 2
+    lon_riser = box(middle - RISER / 2, bottom["M4"].bottom, middle + RISER / 2, top["M4"].top)
+    lon_risers = [chip.rect("Metal2", lon_riser), chip.rect("Metal2", mirror(lon_riser))]
+    for level in (top, bottom):
+        chip.rect("Metal2", box(lon_riser.left, level["M4"].bottom, -lon_riser.left, level["M4"].top))
+        for name in ("M4", "M6"):
+            chip.via("Metal1", "Metal2", level[name])
+    lon_via = box(-LO_FEED / 2, bottom["M4"].bottom, LO_FEED / 2, bottom["M4"].top)
+    chip.via("Metal2", "Metal4", lon_via, pad=lon_via)
 
-    # TP and TN feeds
-    feeds = []
-    for gm_part, pair in zip(gm, quad):
-        strap = gm_part.pin("strap")
-        landing = hull(part.pin("bus") for part in pair)
-        low = max(strap.left, landing.left) + 0.1
-        high = min(strap.right, landing.right) - 0.1
-        feeds.append(chip.rect("Metal2", box(low, strap.bottom, high, landing.top)))
-        chip.via("Metal1", "Metal2", box(low, landing.bottom, high, landing.top))
-    tp_feeds = [feeds[0], feeds[-1]]
-    tp_bridge = chip.rect("Metal3", box(tp_feeds[0].left, vss_bus.bottom + 0.2, tp_feeds[1].right, vss_bus.top - 0.2))
-    for feed in tp_feeds:
-        chip.via("Metal2", "Metal3", span_x(tp_bridge, feed.left, feed.right))
+    # GP and GN risers
+    gp_riser = box(activ["M1"].left - 0.35 - RISER, bottom["M1"].bottom, activ["M1"].left - 0.35, top["M1"].top)
+    gate_risers = {"GP": chip.rect("Metal2", gp_riser), "GN": chip.rect("Metal2", mirror(gp_riser))}
+    for level in (top, bottom):
+        stub_area = box(gp_riser.left, level["M1"].bottom, level["M1"].right, level["M1"].top)
+        for area in (stub_area, mirror(stub_area)):
+            chip.rect("Metal2", area)
+        chip.via("Metal1", "Metal2", level["M1"])
+        chip.via("Metal1", "Metal2", level["M2"])
 
-    # GATE AND BIAS TRACKS
-    tracks = {}
-    level = core.bottom - 0.6
-    for name in ("IBIAS", "CM", "VREF", "GN", "GP"):
-        tracks[name] = (level - TRACK, level)
-        level -= TRACK + TRACK_GAP
-    taps = {name: [] for name in tracks}
-    crossings = []
+    # Core ring
+    content = hull([part.extent for part in core.values()] + list(top.values()) + list(bottom.values())
+                   + lon_risers + list(gate_risers.values()) + [lop_via])
+    core_ring = ring(chip, grow(content, RING_CLEAR), SUPPLY_RING, substrate=True)
+    core_inner = grow(core_ring, -SUPPLY_RING)
+    outer_vss = min((column for net, column in columns if net == "VSS"), key=lambda item: item.left)
+    sheet = box(core_inner.left, activ["M1"].bottom, outer_vss.right, activ["M1"].top)
+    for area in (sheet, mirror(sheet)):
+        chip.rect("Metal1", area)
 
-    # Transconductor gates
-    for part, net in zip(gm, gm_gates):
-        area = stub(part, 1.0)
-        chip.via("Metal1", "Metal3", area, pad=grow(area, 0.1, 0))
-        chip.rect("Metal3", box(area.left, tracks[net][0], area.right, area.top))
-        chip.via("Metal2", "Metal3", span_y(area, *tracks[net]))
-        taps[net].append(area)
-        crossings.append((area.left, area.right))
+    # Drain and source bars
+    # Horizontal Metal3 bars join the straps of one net across the row. The OUTP and OUTN bars
+    # cross the axis, so they take turns in height, while TP and TN share theirs.
+    common = box(max(area.left for area in activ.values()), max(area.bottom for area in activ.values()),
+                 min(area.right for area in activ.values()), min(area.top for area in activ.values()))
+    vss_columns = [column for net, column in columns if net == "VSS" and column.center().x < 0]
+    sinks = ["V"] if len(vss_columns) > 1 else []
+    low, high = common.bottom + 2 * STRAP_INSET, common.top - 2 * STRAP_INSET
+    classes = bar_classes(int((high - low + BAR_GAP) / (BAR + BAR_GAP) + 1e-6), sinks)
+    if classes.count("P") < 2:
+        raise RuntimeError(f"core fingers of {common.height():.2f} um leave too few bar levels for OUTP and OUTN")
+    pitch = (high - low - BAR) / (len(classes) - 1)
+    outp_riser_column = min((column for net, column in columns if net == "OUTP"), key=lambda item: item.left)
+    bar_groups = {"T": [["TP"], ["TN"]], "P": [["OUTP"]], "N": [["OUTN"]], "V": [["VSS"]]}
+    lowest_p = None
+    for number, name in enumerate(classes):
+        y = low + number * pitch
+        for nets in bar_groups[name]:
+            for side in ((-1, 1) if name == "V" else (0,)):
+                chosen = [column for net, column in columns if net in nets
+                          and (side == 0 or column.center().x * side > 0)]
+                if not chosen:
+                    continue
+                chip.rect("Metal3", box(min(item.left for item in chosen), y,
+                                        max(item.right for item in chosen), y + BAR))
+                for column in chosen:
+                    area = span_y(column, y, y + BAR)
+                    if column in (outp_riser_column, mirror(outp_riser_column)):
+                        chip.via("Metal2", "Metal4", area, pad=area)
+                    else:
+                        chip.via("Metal2", "Metal3", area)
+        if name == "P" and lowest_p is None:
+            lowest_p = y
 
-    # LOAD RESISTORS
+    # GATE BIAS RESISTORS
+    # RBP stands outside the core ring with its GP head level with the lower gate stubs of M1. It may
+    # rise SIDE_RISE above the ring, so that the sizes of today need no bend.
+    width, length = size("RBP")
+    level = bottom["M1"]
+    count = segments(length, core_ring.top + SIDE_RISE - level.bottom, odd=True)
+    gate_bias = {}
+    for name, net, sign in (("RBP", "GP", -1), ("RBN", "GN", 1)):
+        start = core_ring.left - SIDE_GAP if sign < 0 else core_ring.right + SIDE_GAP
+        gate_bias[name] = serpentine(chip, width, length, count, start, 0.0, sign, "n", head_level=level.center().y)
+        parts, gate_head, bias_head = gate_bias[name]
+        riser = gate_risers[net]
+        chip.rect("Metal2", hull([span_y(gate_head, level.bottom, level.top), span_y(riser, level.bottom, level.top)]))
+        chip.via("Metal1", "Metal2", span_y(gate_head, level.bottom, level.top))
+        chip.via("Metal1", "Metal3", bias_head, pad=grow(bias_head, 0.1, 0))
+        chip.mark(net, "Metal1", gate_head)
+        chip.mark("IBIAS", "Metal1", bias_head)
+    lower = hull([core_ring] + [part.extent for parts, _, _ in gate_bias.values() for part in parts])
+
+    # OUTPUT CHANNEL
+    # Both risers start at the lowest OUTP bar, so the OUTN riser hangs below its own lowest bar and
+    # stays the mirror image of the OUTP riser.
+    channel = (lower.top + CHANNEL_GAP, lower.top + CHANNEL_GAP + WIDE)
+    outp_riser = box(outp_riser_column.center().x - 0.2, lowest_p, outp_riser_column.center().x + 0.2, channel[1])
+    for area in (outp_riser, mirror(outp_riser)):
+        chip.rect("Metal4", area)
+        landing = span_y(area, *channel)
+        chip.via("Metal2", "Metal4", landing, pad=landing)
+
+    # PMOS BLOCK
+    m7, m8, m11, m12 = unit("M7"), unit("M8"), unit("M11", narrow=True), unit("M12", narrow=True)
+    source_inner = channel[1] + CHANNEL_GAP + SUPPLY_RING
+    source_origin = source_inner + WIDE + BUS_GAP
+    m11_left = -PMOS_AXIS_GAP / 2 - m11.width
+    m7_left = m11_left - UNIT_GAP - m7.width
+    m7p = place(chip, m7, m7_left, source_origin)
+    m11p = place(chip, m11, m11_left, source_origin)
+    m12p = place(chip, m12, PMOS_AXIS_GAP / 2, source_origin, mirror=True)
+    m8p = place(chip, m8, -m7_left - m8.width, source_origin, mirror=True)
+    sources = [m7p, m11p, m12p, m8p]
+
+    # D9 gates
+    # The diode patch of M11 and the PG riser of M12 are mirror images up to the gate straps, so M7
+    # and M8 see the same metal beside them.
+    d9_gate = m11p.pin("gate")
+    chip.rect("Metal1", box(d9_gate.right, d9_gate.bottom, m12p.pin("gate").left, d9_gate.top))
+    strap = m11p.pin("strap")
+    inner_edge = m11p.local(m11.activ).right
+    d9_patch = chip.rect("Metal2", box(min(strap.left, inner_edge - DIODE_PATCH), strap.top - 0.2, inner_edge,
+                                       d9_gate.top))
+    if d9_gate.right - d9_patch.left < 0.4:
+        raise RuntimeError("M11 is too narrow for its diode patch to reach its gate strap")
+    chip.via("Metal1", "Metal2", span_x(d9_gate, d9_patch.left, d9_gate.right))
+
+    # PG bar
+    pg_low = max(part.pin("gate").top for part in sources) + 0.35
+    pg_bar = chip.rect("Metal2", box(m7p.pin("gate").left, pg_low, m8p.pin("gate").right, pg_low + TRACK))
+    for part in (m7p, m8p):
+        gate = part.pin("gate")
+        chip.rect("Metal2", box(gate.left, gate.bottom, gate.right, pg_bar.top))
+        chip.via("Metal1", "Metal2", gate)
+    strap = m12p.pin("strap")
+    inner_edge = m12p.local(m12.activ).left
+    chip.rect("Metal2", box(inner_edge, strap.top - 0.2, max(strap.right, inner_edge + DIODE_PATCH), pg_bar.top))
+    # PG stack
+    # Only the TopMetal1 pad needs the full width, so the pads below it stay small and leave room
+    # for the D9 and PG risers close to the axis.
+    pg_stack = box(-PG_STACK / 2, pg_bar.bottom, PG_STACK / 2, pg_bar.bottom + PG_STACK)
+    pg_pad = box(-PG_PAD / 2, pg_stack.center().y - PG_PAD / 2, PG_PAD / 2, pg_stack.center().y + PG_PAD / 2)
+    chip.rect("Metal2", span_y(pg_pad, pg_bar.bottom, pg_pad.top))
+    chip.via("Metal2", "Metal5", pg_pad, pad=pg_pad)
+    chip.via("Metal5", "TopMetal1", pg_stack)
+
+    # Source ring and well
+    content = hull([part.extent for part in sources] + [pg_bar, pg_stack])
+    source_ring = ring(chip, box(content.left - RING_CLEAR, source_inner, content.right + RING_CLEAR,
+                                 content.top + RING_CLEAR), SUPPLY_RING, substrate=False)
+    nwell = chip.rect("NWell", grow(source_ring, 0.31))
+    for group in ([m7p, m11p], [m12p, m8p]):
+        area = hull(part.local(part.unit.activ) for part in group)
+        chip.rect("pSD", box(area.left - 0.18, area.bottom - 0.3, area.right + 0.18, area.top + 0.3))
+    # The source buses stand on the ring's bottom side, which joins them. We draw no Metal1 bar
+    # across them, as it would run beside that side and give the extracted VDD network a second
+    # path between any two taps, which ties every tap to every other with its own resistor.
+
+    # Source drains
+    for part in (m7p, m8p):
+        strap = part.unit.pins["strap"]
+        area = part.local(box(0.3, strap.bottom, 0.3 + min(2.0, part.unit.width - 0.6), strap.bottom + 2.0))
+        chip.via("Metal2", "Metal4", area, pad=area)
+        chip.rect("Metal4", box(area.left, channel[0], area.right, area.top))
+        landing = box(area.left, channel[0], area.right, channel[1])
+        chip.via("Metal2", "Metal4", landing, pad=landing)
+
+    # SIDE BANDS BESIDE THE PMOS BLOCK
+    band_base = channel[1] + CHANNEL_GAP
+    room = source_ring.top - band_base
+    width, length = size("RLP")
+    count = segments(length, room, odd=True)
     loads = {}
     for name, sign in (("RLP", -1), ("RLN", 1)):
-        resistor = Resistor(chip, *size(name))
-        outline = pya.DTrans(pya.DTrans.M0, 0.0, 0.0) * resistor.cell.dbbox()
-        x = core.left - 1.0 - outline.right if sign < 0 else core.right + 1.0 - outline.left
-        loads[name] = Part(chip, resistor, pya.DTrans(pya.DTrans.M0, snap(x), snap(core.top - outline.top)))
-        head = loads[name].pin("n")
-        drop_to(chip, head, tracks["CM"])
-        taps["CM"].append(head)
-
-    # SIDE BANDS
-    # The gate bias resistors, the divider and the bias block stand beside the core, outside the
-    # load resistors, with their heads down towards the tracks.
-    band_base = core.bottom
-    room = core.top - 0.6 - band_base
-    side = {sign: (loads["RLP"].extent.left if sign < 0 else loads["RLN"].extent.right) + sign * 0.8
-            for sign in (-1, 1)}
-
-    # Gate bias resistors
-    gate_bias, ends = {}, {}
-    for name, net, sign in (("RBP", "GP", -1), ("RBN", "GN", 1)):
+        start = nwell.left - SIDE_GAP if sign < 0 else nwell.right + SIDE_GAP
+        loads[name] = serpentine(chip, width, length, count, start, band_base, sign, "n")
+        drop_to(chip, loads[name][1], channel)
+    divider = {}
+    for name, sign in (("RR1", -1), ("RR2", 1)):
+        parts = loads["RLP" if sign < 0 else "RLN"][0]
+        start = (min(part.extent.left for part in parts) - SIDE_GAP if sign < 0
+                 else max(part.extent.right for part in parts) + SIDE_GAP)
         width, length = size(name)
-        parts, inner, outer = serpentine(chip, width, length, segments(length, room), side[sign], band_base, sign)
-        drop_to(chip, inner, tracks[net])
-        drop_to(chip, outer, tracks["IBIAS"])
-        taps[net].append(inner)
-        taps["IBIAS"].append(outer)
-        gate_bias[name] = parts
-        ends[name] = ((net, inner), ("IBIAS", outer))
-        side[sign] = (min(part.extent.left for part in parts) if sign < 0
-                      else max(part.extent.right for part in parts)) + sign * 1.0
+        divider[name] = serpentine(chip, width, length, segments(length, room, odd=False), start, band_base, sign, "p")
+    # VDD line
+    # RR1 reaches VDD through a Metal2 line over the top of the ntap ring, which spans both side bands
+    # alike, rather than through a stub over RLP alone.
+    vdd_head = divider["RR1"][2]
+    vdd_line = (source_ring.top - SUPPLY_RING + 0.1, source_ring.top - 0.1)
+    vdd_reach = -vdd_head.left + 0.3
+    chip.mark("VDD", "Metal2", chip.rect("Metal2", box(-vdd_reach, vdd_line[0], vdd_reach, vdd_line[1])))
+    chip.via("Metal1", "Metal2", box(source_ring.left + SUPPLY_RING, vdd_line[0], source_ring.right - SUPPLY_RING,
+                                     vdd_line[1]))
+    if vdd_head.top > vdd_line[0] - 0.3:
+        raise RuntimeError("RR1 stands too tall for its supply head to drop to the VDD line")
+    drop_to(chip, vdd_head, vdd_line)
+    side = hull([part.extent for parts, _, _ in list(loads.values()) + list(divider.values()) for part in parts]
+                + [part.extent for parts, _, _ in gate_bias.values() for part in parts])
 
-    # Bias mirror and CMFB input pair
-    bias_units = [unit(name, bus=NARROW) for name in ("MB", "M13", "M9", "M10")]
-    total = sum(item.width for item in bias_units) + UNIT_GAP * 3
-    bias_left = side[1] + TAP_RING + RING_CLEAR
-    bias_origin = band_base + TAP_RING + RING_CLEAR + max(item.finger + GATE_STRAP[1] for item in bias_units)
-    bias = row(chip, [(item, False) for item in bias_units], bias_left + total / 2, bias_origin, flip=True)
-    mb, m13, m9, m10 = bias
+    # IBIAS risers
+    ibias_x = side.left - SIDE_GAP - TRACK / 2
+
+    # LINES ABOVE THE PMOS BLOCK
+    lines = {}
+    base = source_ring.top + 0.6
+    for name in ("IBIAS", "CM", "VREF"):
+        lines[name] = (base, base + TRACK)
+        base += TRACK + TRACK_GAP
+    for name in ("RLP", "RLN"):
+        drop_to(chip, loads[name][2], lines["CM"])
+    for name in ("RR1", "RR2"):
+        drop_to(chip, divider[name][1], lines["VREF"])
+    for name in ("RBP", "RBN"):
+        head = gate_bias[name][2]
+        x = ibias_x if head.center().x < 0 else -ibias_x
+        chip.rect("Metal3", hull([head, box(x - TRACK / 2, head.bottom, x + TRACK / 2, head.top)]))
+        chip.rect("Metal3", box(x - TRACK / 2, head.bottom, x + TRACK / 2, lines["IBIAS"][1]))
+        chip.via("Metal2", "Metal3", box(x - TRACK / 2, lines["IBIAS"][0], x + TRACK / 2, lines["IBIAS"][1]))
+
+    # BIAS BLOCK
+    bias_units = [unit(name, bus=NARROW) for name in ("MB", "M9", "M10", "M13")]
+    bias_base = base - TRACK_GAP + 0.6
+    bias_origin = bias_base + TAP_RING + RING_CLEAR + max(item.finger + GATE_STRAP[1] for item in bias_units)
+    bias = row(chip, list(zip(bias_units, (False, False, True, True))), 0, bias_origin, flip=True)
+    mb, m9, m10, m13 = bias
     bias_ring = ring(chip, grow(hull(part.extent for part in bias), RING_CLEAR), TAP_RING, substrate=True)
     bias_inner = grow(bias_ring, -TAP_RING)
-    chip.rect("Metal1", box(bias_inner.left, mb.pin("bus").bottom, m13.pin("bus").right, mb.pin("bus").top))
-    # Ground tie to the core ring
-    # Metal2 passes over the Metal1 drops of RLN and RBN.
-    tie = box(core.right - SUPPLY_RING + 0.1, bias_ring.bottom + 1.0, bias_ring.left + TAP_RING - 0.05,
-              bias_ring.bottom + 1.0 + TRACK)
-    chip.rect("Metal2", tie)
-    chip.via("Metal1", "Metal2", span_x(tie, tie.left, core.right - 0.1))
-    chip.via("Metal1", "Metal2", span_x(tie, bias_ring.left + 0.05, tie.right))
+    chip.rect("Metal1", box(bias_inner.left, mb.pin("bus").bottom, mb.pin("bus").right, mb.pin("bus").top))
+    chip.rect("Metal1", box(m13.pin("bus").left, m13.pin("bus").bottom, bias_inner.right, m13.pin("bus").top))
+
     # Tail and replica diode
     tail_bus = chip.rect("Metal1", hull([m9.pin("bus"), m10.pin("bus")]))
     tail_strip = box(tail_bus.left, tail_bus.bottom + 0.05, tail_bus.right, tail_bus.top - 0.05)
     strap = m13.pin("strap")
     chip.rect("Metal2", hull([box(strap.left + 0.1, strap.bottom, strap.right - 0.1, strap.top),
                               span_x(tail_strip, strap.left + 0.1, strap.right - 0.1)]))
-    chip.rect("Metal2", span_x(tail_strip, strap.left + 0.1, tail_bus.right))
+    chip.rect("Metal2", span_x(tail_strip, tail_bus.left, strap.right - 0.1))
     chip.via("Metal1", "Metal2", tail_strip)
     gate, strap = mb.pin("gate"), mb.pin("strap")
     chip.rect("Metal2", hull([gate, span_y(gate, strap.center().y - 0.2, strap.center().y + 0.2)]))
     chip.via("Metal1", "Metal2", gate)
 
     # Bias gates
-    for part, net in zip(bias, ("IBIAS", "IBIAS", "CM", "VREF")):
+    for part, net in zip(bias, ("IBIAS", "CM", "VREF", "IBIAS")):
         area = stub(part)
         if part is mb:
             chip.via("Metal2", "Metal3", area)
         else:
             chip.via("Metal1", "Metal3", area, pad=grow(area, 0.1, 0))
-        chip.rect("Metal3", hull([area, span_y(area, *tracks[net])]))
-        chip.via("Metal2", "Metal3", span_y(area, *tracks[net]))
-        taps[net].append(area)
-        crossings.append((area.left, area.right))
-    d9_rise = drain(m9, 1.0)
-    pg_rise = drain(m10, 1.0)
-    for area in (d9_rise, pg_rise):
-        chip.via("Metal2", "Metal4", area)
+        chip.rect("Metal3", hull([area, span_y(area, *lines[net])]))
+        chip.via("Metal2", "Metal3", span_y(area, *lines[net]))
 
-    # Reference divider
-    # RR2 comes first, so that its ground end can reach the core ring over RBP on Metal2. The
-    # supply end of RR1 rises beside its last segment.
-    divider = {}
-    edge = side[-1]
-    for name in ("RR2", "RR1"):
-        width, length = size(name)
-        divider[name] = serpentine(chip, width, length, segments(length, room), edge, band_base, -1)
-        edge = min(part.extent.left for part in divider[name][0]) - RES_GAP
-    vss_head, vref_low = divider["RR2"][1:]
-    vref_high, vdd_head = divider["RR1"][1:]
-    chip.rect("Metal1", hull([vref_low, vref_high]))
-    drop_to(chip, vref_high, tracks["VREF"])
-    taps["VREF"].append(vref_high)
+    # D9 and PG down to the PMOS block
+    # Both risers run down to the diode patch, the PG one past its landing on the PG bar, so that
+    # they are mirror images beside the plates of CCP and CCN.
+    x = -(PG_PAD / 2 + 0.6)
+    for part, landing, net, sign in ((m9, d9_patch, "D9", 1), (m10, pg_bar, "PG", -1)):
+        strap = part.pin("strap")
+        if not (landing.left + 0.2 <= sign * x <= landing.right - 0.2 and strap.left <= sign * x - 0.2
+                and sign * x + 0.2 <= strap.right):
+            raise RuntimeError(f"the {net} riser from {part.unit.cell.name} misses its landing in the PMOS block")
+        source = box(sign * x - 0.2, strap.bottom, sign * x + 0.2, strap.top)
+        target = box(sign * x - 0.2, landing.bottom, sign * x + 0.2, landing.top)
+        chip.via("Metal2", "Metal4", source, pad=source)
+        chip.rect("Metal4", box(sign * x - 0.2, d9_patch.bottom, sign * x + 0.2, source.top))
+        chip.via("Metal2", "Metal4", target, pad=target)
+
+    # VSS FRAME
+    frame_x = ibias_x - TRACK / 2 - SIDE_GAP
+    frame = [box(frame_x - WIDE, core_ring.bottom, frame_x, bias_ring.top),
+             box(frame_x - WIDE, core_ring.bottom, core_ring.left, core_ring.bottom + SUPPLY_RING),
+             box(frame_x - WIDE, bias_ring.top - TAP_RING, bias_ring.left, bias_ring.top)]
+    for area in frame:
+        chip.rect("Metal1", area)
+        chip.rect("Metal1", mirror(area))
+    vss_head = divider["RR2"][2]
     chip.via("Metal1", "Metal2", vss_head)
-    chip.rect("Metal2", box(vss_head.left, vss_head.bottom, core.left + SUPPLY_RING - 0.1, vss_head.top))
-    chip.via("Metal1", "Metal2", box(core.left + 0.1, vss_head.bottom, core.left + SUPPLY_RING - 0.1, vss_head.top))
-    supply_foot = chip.rect("Metal1", box(edge - 0.3, vdd_head.bottom, vdd_head.right, vdd_head.top))
-
-    band = [part for parts in gate_bias.values() for part in parts]
-    band += [part for name in divider for part in divider[name][0]]
-    if max([part.extent.top for part in band] + [bias_ring.top]) > band_base + room + 1e-6:
-        raise RuntimeError("the side bands are taller than the core")
-
-    # LO AND OUTPUT CHANNEL
-    base = max(core.top, max(part.extent.top for part in loads.values())) + 0.8
-    track = {}
-    for name, width in (("LOP", TRACK), ("LON", TRACK), ("OUTP", WIDE), ("OUTN", WIDE)):
-        track[name] = (base, base + width)
-        base += width + TRACK_GAP + 0.1
-
-    # QUAD ROUTING
-    # Narrow quad units get a narrower LO stub, so that the drain riser still fits beside it. The
-    # riser grows outward over the gap to 0.6 um where the strap leaves less.
-    def lanes(part):
-        gate, strap = part.unit.pins["gate"], part.unit.pins["strap"]
-        width = snap(min(0.6, max(MIN_STUB, gate.right - M3_GAP - MIN_RISER)))
-        right = snap(min(gate.right - width - M3_GAP, 2.0))
-        if right < MIN_RISER:
-            raise RuntimeError(f"{part.unit.cell.name} is too narrow for a drain riser beside its LO stub")
-        gate_area = part.local(box(gate.right - width, gate.bottom, gate.right, gate.top))
-        via_area = part.local(box(0, strap.bottom, right, strap.top))
-        riser_area = part.local(box(min(0, right - 0.6), strap.bottom, right, strap.top))
-        return gate_area, via_area, riser_area
-
-    # LO gates
-    drains = {"OUTP": [], "OUTN": []}
-    for pair, nets in zip(quad, quad_nets):
-        for part, (lo, out) in zip(pair, nets):
-            area = lanes(part)[0]
-            chip.via("Metal1", "Metal3", area, pad=grow(area, 0.1, 0))
-            chip.rect("Metal3", box(area.left, area.bottom, area.right, track[lo][1]))
-            chip.via("Metal2", "Metal3", span_y(area, *track[lo]))
-            drains[out].append(part)
-    # Output risers
-    risers = {"OUTP": [], "OUTN": []}
-    for net, parts in drains.items():
-        for part in parts:
-            _, via_area, area = lanes(part)
-            chip.via("Metal2", "Metal3", via_area)
-            risers[net].append(chip.rect("Metal3", box(area.left, area.bottom, area.right, track[net][1])))
-            chip.via("Metal2", "Metal3", span_y(area, *track[net]))
-
-    # Load risers
-    for name, net in (("RLP", "OUTP"), ("RLN", "OUTN")):
-        head = loads[name].pin("p")
-        chip.via("Metal1", "Metal3", head, pad=grow(head, 0.1))
-        area = chip.rect("Metal3", box(head.left, head.bottom, head.right, track[net][1]))
-        chip.via("Metal2", "Metal3", span_y(area, *track[net]))
-        risers[net].append(area)
-
-    # CURRENT SOURCES AND CMFB MIRROR
-    # The mirror stands in the same row as the sources, on the side of the CMFB risers.
-    m7a, m7b = split("M7")
-    m8a, m8b = split("M8")
-    m11, m12 = unit("M11"), unit("M12")
-    source_inner = track["OUTN"][1] + 0.6 + SUPPLY_RING
-    source_origin = source_inner + WIDE + BUS_GAP
-    sources = row(chip, [(m7a, False), (m8a, False), (m8b, True), (m7b, True)], 0, source_origin)
-    source_nets = ["OUTP", "OUTN", "OUTN", "OUTP"]
-    mirror_left = sources[-1].local(sources[-1].unit.activ).right + 2 * UNIT_GAP
-    mirror_d9, mirror_pg = row(chip, [(m11, False), (m12, True)],
-                               mirror_left + (m11.width + m12.width) / 2 + UNIT_GAP, source_origin, gap=2 * UNIT_GAP)
-
-    # Mirror gates and drains
-    d9_gate = mirror_d9.pin("gate")
-    chip.rect("Metal2", hull([d9_gate, span_y(d9_gate, mirror_d9.pin("strap").top - 0.2, d9_gate.top)]))
-    chip.via("Metal1", "Metal2", d9_gate)
-    chip.rect("Metal1", box(d9_gate.right, d9_gate.bottom, mirror_pg.pin("gate").left, d9_gate.top))
-    middle = (mirror_d9.extent.right + mirror_pg.extent.left) / 2
-    d9_landing = box(middle - 0.3, d9_gate.bottom, middle + 0.3, d9_gate.top)
-    strap = mirror_pg.pin("strap")
-    if strap.right - max(strap.left, d9_landing.right + 0.45) < 0.3:
-        raise RuntimeError("M12 is too narrow for its drain to pass its gate strap")
-
-    # PG bus
-    pg_low = max(part.pin("gate").top for part in sources + [mirror_d9, mirror_pg]) + 0.35
-    pg_bus = chip.rect("Metal2", box(min(sources[0].pin("gate").left, pg_rise.left), pg_low,
-                                     max(strap.right, pg_rise.right), pg_low + TRACK))
-    for part in sources:
-        gate = part.pin("gate")
-        chip.rect("Metal2", box(gate.left, gate.bottom, gate.right, pg_bus.top))
-        chip.via("Metal1", "Metal2", gate)
-    pg_drain = max(strap.left, d9_landing.right + 0.45)
-    chip.rect("Metal2", box(pg_drain, strap.top - 0.2, min(strap.right, pg_drain + WIDE), pg_bus.top))
-
-    # Source ring and wells
-    content = hull([part.extent for part in sources + [mirror_d9, mirror_pg]] + [pg_bus])
-    source_ring = ring(chip, box(content.left - RING_CLEAR, source_inner, content.right + RING_CLEAR,
-                                 pg_bus.top + RING_CLEAR), SUPPLY_RING, substrate=False)
-    source_inner_ring = grow(source_ring, -SUPPLY_RING)
-    chip.rect("NWell", grow(source_ring, 0.31))
-    for group in (sources, [mirror_d9, mirror_pg]):
-        activ = hull(part.local(part.unit.activ) for part in group)
-        chip.rect("pSD", box(activ.left - 0.18, activ.bottom - 0.3, activ.right + 0.18, activ.top + 0.3))
-    chip.rect("Metal1", span_x(sources[0].pin("bus"), source_inner_ring.left, source_inner_ring.right))
-
-    # Divider supply
-    supply = box(supply_foot.left, supply_foot.bottom, supply_foot.left + NARROW, source_ring.bottom + SUPPLY_RING)
-    chip.rect("Metal1", supply)
-    chip.rect("Metal1", box(min(supply.left, source_inner_ring.left), source_ring.bottom,
-                            max(supply.right, source_inner_ring.left), source_ring.bottom + SUPPLY_RING))
-    if supply.right > loads["RLP"].extent.left - 0.6:
-        raise RuntimeError("the divider's supply riser runs into RLP")
-
-    # CMFB RISERS
-    pg_rise = chip.rect("Metal4", box(pg_rise.left, pg_rise.bottom, pg_rise.right, pg_bus.top))
-    chip.via("Metal2", "Metal4", span_y(pg_rise, pg_bus.bottom, pg_bus.top))
-    # D9 turns to Metal3 at the mirror's gates, so that it may cross the PG riser.
-    d9_rise = chip.rect("Metal4", box(d9_rise.left, d9_rise.bottom, d9_rise.right, d9_landing.top))
-    chip.via("Metal3", "Metal4", span_y(d9_rise, d9_landing.bottom, d9_landing.top))
-    chip.rect("Metal3", hull([d9_landing, span_y(d9_rise, d9_landing.bottom, d9_landing.top)]))
-    chip.via("Metal1", "Metal3", d9_landing, pad=grow(d9_landing, 0.1, 0))
-    cmfb = [(d9_rise.left, d9_rise.right), (pg_rise.left, pg_rise.right)]
-    crossings += cmfb
-
-    # SOURCE DRAINS
-    # Each stack on an output bus must clear the wires crossing that bus and the stacks and jogs
-    # already on it, or it shorts OUTP to OUTN.
-    spans = {net: [(area.left, area.right) for area in areas] for net, areas in risers.items()}
-    blocked = {"OUTP": spans["OUTP"] + spans["OUTN"] + cmfb, "OUTN": spans["OUTN"] + cmfb}
-    drops = []
-    for part, net in zip(sources, source_nets):
-        area = part.local(box(0.3, part.unit.pins["strap"].bottom, 0.3 + min(2.0, part.unit.width - 0.6),
-                              part.unit.pins["strap"].top))
-        low, high = free_span((area.left, area.right), cmfb, 0.6, (part.pin("strap").left, part.pin("strap").right))
-        drops.append((span_x(area, low, high), net))
-        if net == "OUTP":
-            blocked["OUTN"].append((low, high))
-    # A jog along a bus must also stay between the Metal4 columns that cross that bus.
-    columns = {"OUTP": cmfb, "OUTN": cmfb + [(area.left, area.right) for area, net in drops if net == "OUTP"]}
-    for area, net in drops:
-        chip.via("Metal2", "Metal4", area)
-        chip.rect("Metal4", box(area.left, track[net][0], area.right, area.top))
-        walls = (max([high for low, high in columns[net] if high <= area.left], default=-math.inf) + 0.6,
-                 min([low for low, high in columns[net] if low >= area.right], default=math.inf) - 0.6)
-        low, high = free_span((area.left, area.right), blocked[net], 0.6, walls)
-        jog = chip.rect("Metal4", box(min(low, area.left), track[net][0], max(high, area.right), track[net][1]))
-        chip.via("Metal2", "Metal4", box(low, track[net][0], high, track[net][1]))
-        blocked[net].append((jog.left, jog.right))
+    chip.rect("Metal2", box(vss_head.left, vss_head.bottom, -frame_x + WIDE - 0.1, vss_head.top))
+    chip.via("Metal1", "Metal2", box(-frame_x + 0.1, vss_head.bottom, -frame_x + WIDE - 0.1, vss_head.top))
 
     # CAPACITORS
-    # CP and CN lie over the core and CCP and CCN over the current sources, so all wiring under
-    # them stays on Metal4 and below.
+    # CP and CN lie over the NMOS core and CCP and CCN over the PMOS block, so all wiring under them
+    # stays on Metal4 and below.
     caps = {}
     for name, sign in (("CP", -1), ("CN", 1), ("CCP", -1), ("CCN", 1)):
         capacitor = Capacitor(chip, *size(name))
         plate = capacitor.pins["plate"]
+        gap = CAP_AXIS_GAP if name in ("CP", "CN") else PG_AXIS_GAP
+        x = -gap - plate.right if sign < 0 else gap - plate.left
         if name in ("CP", "CN"):
-            x = -0.5 - plate.right if sign < 0 else 0.5 - plate.left
-            y = core.top - plate.top
+            y = level.center().y - 0.9 - plate.bottom
         else:
-            x = -2.0 - plate.right if sign < 0 else 2.0 - plate.left
-            y = core.top + 1.0 - plate.bottom
+            y = caps["CP"].pin("plate").top + MIM_GAP - plate.bottom
         caps[name] = Part(chip, capacitor, pya.DTrans(snap(x), snap(y)))
 
-    # Gate tabs and RF pins
-    # A tab drops from the lower edge of its plate where the GP and GN tracks pass below the
-    # plates, and stands beside the plate where they run under it.
-    plates = {name: caps[name].pin("plate") for name in ("CP", "CN")}
-    edge = max(plates["CN"].right, -plates["CP"].left)
-    inner = min(plates["CN"].left, -plates["CP"].right)
-    under = max(tracks["GP"][1], tracks["GN"][1]) < min(plate.bottom for plate in plates.values()) - 0.6
-    either = crossings + [(-high, -low) for low, high in crossings]
-    if under:
-        low, high = free_span((edge - 2.4, edge - 0.4), either, 0.6, (inner + 0.4, edge - 0.4))
-    else:
-        low, high = free_span((edge + 0.4, edge + 2.4), either, 0.6)
-    rf_pins = {}
-    for name, net, port, sign in (("CP", "GP", "RFP", -1), ("CN", "GN", "RFN", 1)):
-        plate = plates[name]
-        edge = plate.left if sign < 0 else plate.right
-        stack = box(sign * low, tracks[net][0], sign * high, tracks[net][1])
-        if under:
-            chip.rect("Metal5", hull([stack, span_y(stack, tracks[net][0], plate.bottom + 0.1)]))
-        else:
-            chip.rect("Metal5", hull([stack, box(edge - sign * 0.1, tracks[net][0], edge, tracks[net][1])]))
-        chip.via("Metal2", "Metal5", stack)
-        taps[net].append(stack)
-        top = caps[name].pin("top")
-        rf_pins[port] = box(top.center().x - 1.0, top.bottom, top.center().x + 1.0, top.bottom + 2.0)
-
-    # Output tabs
-    tabs = {}
-    for name, net, sign in (("CCP", "OUTP", -1), ("CCN", "OUTN", 1)):
+    # Gate and output tabs
+    tab = box(core_ring.left - SIDE_GAP + 0.1, level.center().y - 0.8, core_ring.left - 0.1, level.center().y + 0.8)
+    strap = m7.pins["strap"]
+    out_tab = m7p.local(box(0.3, strap.top - 2.0, 0.3 + min(2.0, m7.width - 0.6), strap.top))
+    for area, name in ((tab, "CP"), (out_tab, "CCP")):
         plate = caps[name].pin("plate")
-        edge = plate.left if sign < 0 else plate.right
-        low, high = free_span((edge - 2.4, edge - 0.4) if sign < 0 else (edge + 0.4, edge + 2.4), blocked[net], 0.6)
-        tabs[net] = box(low, track[net][0], high, track[net][1])
-        chip.rect("Metal5", box(min(low, edge - 0.1), track[net][0], max(high, edge + 0.1), track[net][1]))
-        chip.via("Metal2", "Metal5", tabs[net])
+        if not plate.contains(area.p1) or not plate.contains(area.p2):
+            raise RuntimeError(f"the tab to {name} falls outside its plate")
+        for item in (area, mirror(area)):
+            chip.via("Metal2", "Metal5", item, pad=item)
+            chip.rect("Metal2", item)
 
     # PG to the top plates
-    middle = sources[1].pin("strap").center().y
-    stack = box(-1.0, middle - 1.0, 1.0, middle + 1.0)
-    chip.via("Metal2", "Metal3", box(-1.0, pg_bus.bottom, 1.0, pg_bus.top))
-    chip.rect("Metal3", hull([stack, box(-1.0, pg_bus.bottom, 1.0, pg_bus.top)]))
-    chip.via("Metal3", "TopMetal1", stack)
     plates = hull([caps["CCP"].pin("top"), caps["CCN"].pin("top")])
-    middle = min(max(middle, plates.bottom + 1.0), plates.top - 1.0)
+    middle = min(max(pg_stack.center().y, plates.bottom + 1.0), plates.top - 1.0)
     bar = chip.rect("TopMetal1", box(caps["CCP"].pin("top").right - 2.0, middle - 1.0,
                                      caps["CCN"].pin("top").left + 2.0, middle + 1.0))
-    chip.rect("TopMetal1", box(-1.0, min(stack.bottom, bar.bottom), 1.0, max(stack.top, bar.top)))
+    chip.rect("TopMetal1", box(pg_stack.left, min(pg_stack.bottom, bar.bottom), pg_stack.right,
+                               max(pg_stack.top, bar.top)))
 
-    # TRACKS AND BUSES
-    for name, level in tracks.items():
-        low = min(area.left for area in taps[name]) - 0.3
-        high = max(area.right for area in taps[name]) + 0.3
-        if name in ("GP", "GN"):
-            low, high = min(low, -high), max(high, -low)
-        chip.mark(name, "Metal2", chip.rect("Metal2", box(low, level[0], high, level[1])))
-    reach = max(-tabs["OUTP"].left, tabs["OUTN"].right, -loads["RLP"].extent.left, loads["RLN"].extent.right) + 1.6
-    for name, level in track.items():
-        chip.mark(name, "Metal2", chip.rect("Metal2", box(-reach, level[0], reach, level[1])))
+    # LINES, BUSES AND PORTS
+    reach = snap(max(-chip.top.dbbox().left, chip.top.dbbox().right) + 0.5)
+    lop_bus = (core_ring.bottom - 0.6 - TRACK, core_ring.bottom - 0.6)
+    lon_bus = (lop_bus[0] - TRACK_GAP - TRACK, lop_bus[0] - TRACK_GAP)
+    chip.rect("Metal3", box(lop_via.left, lop_bus[0], lop_via.right, lop_via.top))
+    chip.via("Metal2", "Metal3", span_y(lop_via, *lop_bus))
+    chip.rect("Metal4", box(lon_via.left, lon_bus[0], lon_via.right, lon_via.top))
+    chip.via("Metal2", "Metal4", span_y(lon_via, *lon_bus), pad=span_y(lon_via, *lon_bus))
+    wide = {"LOP": lop_bus, "LON": lon_bus, "IBIAS": lines["IBIAS"]}
+    for name, level_range in wide.items():
+        chip.mark(name, "Metal2", chip.rect("Metal2", box(-reach, level_range[0], reach, level_range[1])))
+    out = chip.rect("Metal2", box(-reach, channel[0], outp_riser.right, channel[1]))
+    chip.mark("OUTP", "Metal2", out)
+    chip.mark("OUTN", "Metal2", chip.rect("Metal2", mirror(out)))
+    cm_reach = max(-loads["RLP"][2].left, loads["RLN"][2].right)
+    chip.mark("CM", "Metal2", chip.rect("Metal2", box(-cm_reach, lines["CM"][0], cm_reach, lines["CM"][1])))
+    vref_reach = max(-divider["RR1"][1].left, divider["RR2"][1].right)
+    chip.mark("VREF", "Metal2", chip.rect("Metal2", box(-vref_reach, lines["VREF"][0], vref_reach, lines["VREF"][1])))
 
-    # PORTS
-    chip.port("LOP", "Metal2", box(-reach, track["LOP"][0], -reach + 1.0, track["LOP"][1]))
-    chip.port("LON", "Metal2", box(reach - 1.0, track["LON"][0], reach, track["LON"][1]))
-    chip.port("OUTP", "Metal2", box(-reach, track["OUTP"][0], -reach + 1.0, track["OUTP"][1]))
-    chip.port("OUTN", "Metal2", box(reach - 1.0, track["OUTN"][0], reach, track["OUTN"][1]))
-    chip.port("RFP", "TopMetal1", rf_pins["RFP"])
-    chip.port("RFN", "TopMetal1", rf_pins["RFN"])
-    ibias = min(area.left for area in taps["IBIAS"]) - 0.3
-    chip.port("IBIAS", "Metal2", box(ibias, tracks["IBIAS"][0], ibias + 0.6, tracks["IBIAS"][1]))
+    chip.port("LOP", "Metal2", box(-reach, lop_bus[0], -reach + 1.0, lop_bus[1]))
+    chip.port("LON", "Metal2", box(reach - 1.0, lon_bus[0], reach, lon_bus[1]))
+    chip.port("OUTP", "Metal2", box(-reach, channel[0], -reach + 1.0, channel[1]))
+    chip.port("OUTN", "Metal2", box(reach - 1.0, channel[0], reach, channel[1]))
+    chip.port("IBIAS", "Metal2", box(-reach, lines["IBIAS"][0], -reach + 1.0, lines["IBIAS"][1]))
+    for name, port in (("CP", "RFP"), ("CN", "RFN")):
+        top_plate = caps[name].pin("top")
+        chip.port(port, "TopMetal1", box(top_plate.center().x - 1.0, top_plate.bottom, top_plate.center().x + 1.0,
+                                          top_plate.bottom + 2.0))
     chip.port("VDD", "Metal1", box(source_ring.left, source_ring.top - SUPPLY_RING, source_ring.left + 2.0,
                                    source_ring.top))
-    chip.port("VSS", "Metal1", box(core.left, core.bottom, core.left + 2.0, core.bottom + SUPPLY_RING))
+    chip.port("VSS", "Metal1", box(core_ring.left, core_ring.bottom, core_ring.left + 2.0,
+                                   core_ring.bottom + SUPPLY_RING))
 
     # NET PROBES
-    named = list(zip(["M1", "M2", "M2", "M1"], gm)) + list(zip(["M7", "M8", "M8", "M7"], sources))
-    named += list(zip(["M3", "M4", "M5", "M6", "M6", "M5", "M4", "M3"], sum(quad, [])))
-    named += list(zip(["MB", "M13", "M9", "M10"], bias)) + [("M11", mirror_d9), ("M12", mirror_pg)]
-    for name, part in named:
+    for name, part in (("M7", m7p), ("M11", m11p), ("M12", m12p), ("M8", m8p), ("MB", mb), ("M9", m9),
+                       ("M10", m10), ("M13", m13)):
         chip.terminals(part, devices[name]["nets"])
-    for name, part in loads.items():
-        ends[name] = ((devices[name]["nets"]["p"], part.pin("p")), ("CM", part.pin("n")))
-    ends["RR2"] = (("VSS", vss_head), ("VREF", vref_low))
-    ends["RR1"] = (("VREF", vref_high), ("VDD", vdd_head))
-    for pair in ends.values():
-        for net, head in pair:
-            chip.mark(net, "Metal1", head)
+    for name, (parts, first, last) in loads.items():
+        chip.mark(devices[name]["nets"]["p"], "Metal1", first)
+        chip.mark("CM", "Metal1", last)
+    for name, (parts, first, last) in divider.items():
+        chip.mark("VREF", "Metal1", first)
+        chip.mark("VDD" if name == "RR1" else "VSS", "Metal1", last)
     for name, part in caps.items():
         chip.mark(devices[name]["nets"]["p"], "TopMetal1", part.pin("top"))
         chip.mark(devices[name]["nets"]["n"], "Metal5", part.pin("plate"))
-    for net, outer, width in (("VSS", core, SUPPLY_RING), ("VSS", bias_ring, TAP_RING),
+    chip.mark("LOP", "Metal1", lop_axis)
+    for net, outer, width in (("VSS", core_ring, SUPPLY_RING), ("VSS", bias_ring, TAP_RING),
                               ("VDD", source_ring, SUPPLY_RING)):
         chip.mark(net, "Metal1", box(outer.left, outer.bottom, outer.left + width, outer.top))
 

@@ -66,8 +66,8 @@ def test_size_netlist_and_bench_write_under_build_by_default(tmp_path):
         assert done.returncode == 0, done.stderr
     written = sorted(str(path.relative_to(tmp_path)) for path in (tmp_path / "build/generated").rglob("*") if path.is_file())
     assert written == ["build/generated/benches/mixer/gain.sp", "build/generated/benches/mixer/op.sp",
-                       "build/generated/cells/mixer_core.spice", "build/generated/design/mixer.json",
-                       "build/generated/doc/spec_format.md"]
+                       "build/generated/benches/mixer/twotone.sp", "build/generated/cells/mixer_core.spice",
+                       "build/generated/design/mixer.json", "build/generated/doc/spec_format.md"]
     assert not (tmp_path / "design").exists() and not (tmp_path / "cells").exists()
 
 
@@ -104,7 +104,9 @@ def test_missing_spec_is_refused():
 
 def test_target_miss_prints_every_target_before_the_refusal(tmp_path):
     spec = tmp_path / "mixer.toml"
-    spec.write_text(SPEC.read_text().replace("gm_id = 10 ", "gm_id = 20 "))
+    text = SPEC.read_text()
+    assert text.count("\ngm_id = 9 ") == 1
+    spec.write_text(text.replace("\ngm_id = 9 ", "\ngm_id = 20 "))
     done = gmid("size", spec, "--out", tmp_path / "design")
     refused(done, "transconductor.gm_id: the sizer reached")
     assert "missed" in done.stderr and "cmfb.r_divider" in done.stderr

@@ -63,8 +63,9 @@ def gain_on_schematic(corner_name, folder, cell=ROOT / "cells/mixer_core.spice",
     return measure.gain_figures(folder)["cg_db"]
 
 
-# A second design with larger loads, on which the landed model put ss_hot above ff_cold
-LARGE_LOAD = CASES / "mixer_r_load_1200.toml"
+# A second design with loads a third above the committed ones, on which the gain model must keep
+# the bench's order of ss_hot and ff_cold
+LARGE_LOAD = CASES / "mixer_r_load_3600.toml"
 LARGE_LOAD_CORNERS = ["ss_hot", "ff_cold"]
 
 
@@ -98,10 +99,13 @@ def test_predicted_gain_within_1p5_db_of_the_bench(design, simulated_gain, corne
 
 
 def test_predicted_gain_of_large_loads_in_the_bench_corner_order(large_load_design, simulated_gain):
-    predicted = {name: large_load_design[0]["predicted"][name]["cg_db"] for name in LARGE_LOAD_CORNERS}
+    design = large_load_design[0]
+    assert design["spec"]["load"]["r_load"] > mixer.read_spec(SPEC)["load"]["r_load"]
+    predicted = {name: design["predicted"][name]["cg_db"] for name in LARGE_LOAD_CORNERS}
     simulated = {name: simulated_gain["large_load", name] for name in LARGE_LOAD_CORNERS}
     for name in LARGE_LOAD_CORNERS:
-        print(f"r_load 1200 ohm, {name}: predicted {predicted[name]:.2f} dB, schematic bench {simulated[name]:.2f} dB")
+        print(f"r_load {design['spec']['load']['r_load']:g} ohm, {name}: predicted {predicted[name]:.2f} dB, "
+              f"schematic bench {simulated[name]:.2f} dB")
         assert abs(predicted[name] - simulated[name]) <= 1.5
     low, high = LARGE_LOAD_CORNERS
     assert (predicted[low] < predicted[high]) == (simulated[low] < simulated[high])
@@ -176,14 +180,14 @@ def test_garbled_spec_file():
 
 
 def test_spec_missing_a_key(tmp_path):
-    path = spec_copy(tmp_path, lambda text: text.replace("r_load = 900\n", ""))
+    path = spec_copy(tmp_path, lambda text: re.sub(r"(?m)^r_load = .*\n", "", text))
     with pytest.raises(mixer.SpecError, match=r"\[mixer.load\] r_load is missing$"):
         mixer.read_spec(path)
 
 
 def test_spec_key_that_is_not_a_number(tmp_path):
-    path = spec_copy(tmp_path, lambda text: set_key(text, "load", "r_load", '"900"'))
-    with pytest.raises(mixer.SpecError, match=r"\[mixer.load\] r_load = '900' is not a number$"):
+    path = spec_copy(tmp_path, lambda text: set_key(text, "load", "r_load", '"2700"'))
+    with pytest.raises(mixer.SpecError, match=r"\[mixer.load\] r_load = '2700' is not a number$"):
         mixer.read_spec(path)
 
 
@@ -214,8 +218,37 @@ def test_each_key_just_past_its_range_is_refused_by_name(tmp_path, section, key)
         path = spec_copy(tmp_path, lambda text: set_key(text, section, key.name, repr(value)))
         with pytest.raises(mixer.SpecError, match=rf"{re.escape(header)} {key.name} = .* lies outside"):
             mixer.read_spec(path)
-    for value in (key.low, key.high):
-        mixer.read_spec(spec_copy(tmp_path, lambda text: set_key(text, section, key.name, repr(value))))
+
+
+# f_if and f_if2 are checked against each other, so each of their edges is read beside the value
+# of the other that lets it pass, where there is one
+EDGE_COMPANIONS = {
+    ("f_if", "high"): ("f_if2", "20e6"),
+    ("f_if2", "low"): ("f_if", "1e6"),
+    ("f_if2", "high"): ("f_if", "11e6"),
+}
+UNREACHABLE_EDGES = {
+    ("f_if", "high"): "listed miss: f_if = 20 MHz, the top of its range, needs f_if2 above 20 MHz, past the top of "
+                      "f_if2's range",
+    ("f_if2", "low"): "listed miss: f_if2 = 1.05 MHz, the bottom of its range, is no whole multiple of the twotone "
+                      "window's 100 kHz bin",
+}
+SPEC_EDGES = [pytest.param(section, key, edge, id=f"{section}.{key.name}.{edge}",
+                           marks=[pytest.mark.xfail(reason=UNREACHABLE_EDGES[key.name, edge], raises=mixer.SpecError,
+                                                    strict=True)] if (key.name, edge) in UNREACHABLE_EDGES else [])
+              for section, key in SPEC_KEYS for edge in ("low", "high")]
+
+
+@pytest.mark.parametrize("section, key, edge", SPEC_EDGES)
+def test_each_key_at_its_range_edge_is_read(tmp_path, section, key, edge):
+    value = key.low if edge == "low" else key.high
+    text = set_key(SPEC.read_text(), section, key.name, repr(value))
+    if (key.name, edge) in EDGE_COMPANIONS:
+        text = set_key(text, section, *EDGE_COMPANIONS[key.name, edge])
+    path = tmp_path / "mixer.toml"
+    path.write_text(text)
+    spec = mixer.read_spec(path)
+    assert (spec if section == "mixer" else spec[section])[key.name] == value
 
 
 @pytest.mark.parametrize("change, message", [
@@ -229,6 +262,32 @@ def test_range_errors_name_the_key(tmp_path, change, message):
     path = spec_copy(tmp_path, lambda text: set_key(text, *change))
     with pytest.raises(mixer.SpecError, match=message):
         mixer.read_spec(path)
+
+
+# The lower IM3 tone 2 f_if - f_if2 falls to zero at twice f_if, and onto the IM2 at 1.5 f_if.
+@pytest.mark.parametrize("f_if, f_if2, message", [
+    ("1e6", "1.15e6", r"\[mixer.bench\] f_if2 = 1.15e\+06 Hz is no whole multiple of 100000 Hz"),
+    ("1e6", "1.1000001e6", r"\[mixer.bench\] f_if2 = 1.1e\+06 Hz is no whole multiple of 100000 Hz"),
+    ("1e6", "1.1e6", None),
+    ("1e6", "1.2e6", None),
+    ("2e6", "2e6", r"\[mixer.bench\] f_if2 = 2e\+06 Hz must lie"),
+    ("2e6", "1.9e6", r"\[mixer.bench\] f_if2 = 1.9e\+06 Hz must lie"),
+    ("2e6", "2.1e6", None),
+    ("1e6", "2e6", r"\[mixer.bench\] f_if2 = 2e\+06 Hz must lie"),
+    ("1e6", "1.9e6", None),
+    ("10e6", "20e6", r"\[mixer.bench\] f_if2 = 2e\+07 Hz must lie"),
+    ("10e6", "19.9e6", None),
+    ("1e6", "1.5e6", r"\[mixer.bench\] f_if2 = 1.5e\+06 Hz must lie"),
+    ("1e6", "1.4e6", None),
+    ("1e6", "1.6e6", None),
+])
+def test_second_tone_on_the_twotone_bin_clear_of_the_other_tones(tmp_path, f_if, f_if2, message):
+    path = spec_copy(tmp_path, lambda text: set_key(set_key(text, "bench", "f_if", f_if), "bench", "f_if2", f_if2))
+    if message is None:
+        assert mixer.read_spec(path)["bench"]["f_if2"] == float(f_if2)
+    else:
+        with pytest.raises(mixer.SpecError, match=message):
+            mixer.read_spec(path)
 
 
 def test_spec_with_short_pmos_sources(tmp_path):
@@ -310,7 +369,7 @@ def test_sizer_refuses_the_ss_hot_table_renamed_as_tt(tmp_path):
 # SIZES THAT THE TABLES MUST REACH
 
 @pytest.mark.parametrize("current, gm_id, past_0p6_v", [
-    ("1.0e-3", "10", False), ("1.2e-3", "12", True), ("1.4e-3", "10", True), ("1.8e-3", "10", False)])
+    ("0.5e-3", "12", True), ("1.0e-3", "10", True), ("0.6e-3", "9", False), ("1.2e-3", "12", False)])
 def test_branch_currents_that_take_the_quad_source_past_0p6_v_size(tmp_path, current, gm_id, past_0p6_v):
     path = spec_copy(tmp_path, lambda text: set_key(set_key(text, "transconductor", "branch_current", current),
                                                     "transconductor", "gm_id", gm_id))
@@ -320,10 +379,54 @@ def test_branch_currents_that_take_the_quad_source_past_0p6_v_size(tmp_path, cur
     assert (tail > 0.6) is past_0p6_v
 
 
-def test_whole_fingers_that_cannot_hold_both_targets_are_refused_by_key(tmp_path):
-    path = spec_copy(tmp_path, lambda text: set_key(text, "transconductor", "branch_current", "1.2e-3"))
-    with pytest.raises(mixer.TargetError, match=r"^transconductor.gm_id: the sizer reached 12.\d+ S/A against the target 10"):
+@pytest.mark.parametrize("current, gm_id, message", [
+    ("1.0e-3", "9", r"^transconductor.gm_id: the sizer reached 10.7\d S/A against the target 9 S/A"),
+    ("0.7e-3", "9", r"^transconductor.branch_current: the sizer reached 0.000594\d A against the target 0.0007 A"),
+])
+def test_whole_fingers_that_cannot_hold_both_targets_are_refused_by_key(tmp_path, current, gm_id, message):
+    path = spec_copy(tmp_path, lambda text: set_key(set_key(text, "transconductor", "branch_current", current),
+                                                    "transconductor", "gm_id", gm_id))
+    with pytest.raises(mixer.TargetError, match=message):
         mixer.write(path, tmp_path / "design", TABLES)
+
+
+# At 1.2 mA and 10 S/A, one replica finger with two input fingers holds both targets, and two with
+# four lie nearer the gm/ID.
+@pytest.mark.parametrize("current, gm_id, counts", [
+    ("0.6e-3", "9", (1, 1)), ("0.6e-3", "12", (2, 2)), ("1.2e-3", "10", (1, 2))])
+def test_replica_and_transconductor_take_the_fewest_fingers_that_hold_both_targets(tmp_path, current, gm_id, counts):
+    path = spec_copy(tmp_path, lambda text: set_key(set_key(text, "transconductor", "branch_current", current),
+                                                    "transconductor", "gm_id", gm_id))
+    design, _, _ = mixer.write(path, tmp_path / "design", TABLES)
+    assert (mixer.device(design, "MB")["ng"], mixer.device(design, "M1")["ng"]) == counts
+
+    # smaller pairs miss a tolerance
+    spec = design["spec"]
+    gm_spec = spec["transconductor"]
+    current_tolerance = mixer.key_format("transconductor", "branch_current").tolerance
+    ratio_tolerance = mixer.key_format("transconductor", "gm_id").tolerance
+    nmos = table.load(TABLES / "sg13_lv_nmos_tt.npz", device="sg13_lv_nmos", corner="tt")
+    narrow = table.load(TABLES / "narrow/sg13_lv_nmos_tt.npz", device="sg13_lv_nmos", corner="tt", sweep=table.NARROW)
+    for replica in range(1, sum(counts)):
+        vgs = mixer.replica_vgs(narrow, replica * table.NARROW.finger, spec["ibias"], gm_spec["l_replica"])
+        bias = dict(L=gm_spec["l"], VGS=vgs, VDS=gm_spec["vds"], VSB=0.0)
+        density, ratio = table.lookup(nmos, "ID_W", **bias), table.lookup(nmos, "GM_ID", **bias)
+        for count in range(1, sum(counts) - replica):
+            current_holds = abs(count * table.SWEEP.finger * density / gm_spec["branch_current"] - 1) <= current_tolerance
+            ratio_holds = abs(ratio / gm_spec["gm_id"] - 1) <= ratio_tolerance
+            assert not (current_holds and ratio_holds), (replica, count)
+
+
+@pytest.mark.xfail(reason="listed miss: the sizer holds the pair to the branch current at the assumed VDS of 0.45 V, "
+                          "where one replica and three input fingers give 1.751 mA, 9.4 % over 1.6 mA. At the predicted "
+                          "quad source of 0.488 V they give 1.785 mA, 11.6 % over, and the target check refuses them, "
+                          "while two and five fingers would reach 1.646 mA and 10.73 S/A there", raises=mixer.TargetError,
+                   strict=True)
+def test_branch_current_that_more_fingers_hold_at_the_predicted_bias_sizes(tmp_path):
+    path = spec_copy(tmp_path, lambda text: set_key(set_key(text, "transconductor", "branch_current", "1.6e-3"),
+                                                    "transconductor", "gm_id", "10"))
+    _, rows, _ = mixer.write(path, tmp_path / "design", TABLES)
+    assert all(row["holds"] is not False for row in rows)
 
 
 def test_refusal_names_spec_keys_device_and_corner(tmp_path):
@@ -355,7 +458,7 @@ def target_rows(section, key, reached):
     return mixer.targets(spec, {f"{section}.{key}": reached})
 
 
-@pytest.mark.parametrize("reached, holds", [(8.51, True), (8.49, False), (11.49, True), (11.51, False)])
+@pytest.mark.parametrize("reached, holds", [(7.66, True), (7.64, False), (10.34, True), (10.36, False)])
 def test_relative_tolerance_just_past_each_side(reached, holds):
     (row,) = target_rows("transconductor", "gm_id", reached)
     assert row["holds"] is holds
@@ -395,7 +498,7 @@ def test_devices_are_drawn_in_whole_fingers_of_their_tables(design):
         sweep = table.NARROW if entry["name"] in mixer.NARROW_DEVICES else table.SWEEP
         assert entry["w"] / entry["ng"] == pytest.approx(sweep.finger, rel=1e-6), entry["name"]
     assert mixer.device(design, "MB")["w"] / mixer.device(design, "MB")["ng"] == pytest.approx(2e-6)
-    assert mixer.device(design, "M1")["w"] / mixer.device(design, "M1")["ng"] == pytest.approx(12e-6)
+    assert mixer.device(design, "M1")["w"] / mixer.device(design, "M1")["ng"] == pytest.approx(16e-6)
 
 
 def test_narrow_tables_hold_the_finger_that_the_design_draws(design):

@@ -21,10 +21,12 @@ def planted(tmp_path, patch):
 @pytest.mark.parametrize("patch, test", [
     ("gain_inverted.patch", "test_gain_against_hand_calculation"),
     ("step_peak_signed.patch", "test_step_picks_the_larger_excursion_in_either_sense[-1]"),
+    ("im3_smaller.patch", "test_twotone_against_hand_calculation[first_larger]"),
+    ("im3_smaller.patch", "test_twotone_against_hand_calculation[second_larger]"),
 ])
 def test_measurement_tests_catch_the_planted_bug(tmp_path, patch, test):
     copy = planted(tmp_path, patch)
-    done = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests/test_measure.py"],
+    done = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", f"tests/test_measure.py::{test}"],
                           cwd=copy, capture_output=True, text=True, env={"PYTHONPATH": str(copy), "PATH": "/usr/bin:/bin"})
     assert done.returncode != 0
     assert f"FAILED tests/test_measure.py::{test}" in done.stdout

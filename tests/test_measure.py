@@ -284,6 +284,226 @@ def test_truncated_gain_waveform(tmp_path):
         measure.gain_figures(tmp_path)
 
 
+# TWOTONE TONES
+
+F_IF2 = 1.1e6
+TWOTONE_DBM = -25.0
+
+
+def level(dbv):
+    return 10 ** (dbv / 20)
+
+
+def uneven_grid(stop, shortest, longest, seed):
+    """Random steps with a sample on each edge of the window, where ngspice has an LO breakpoint."""
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(shortest, longest, round(1.2 * stop / (0.5 * (shortest + longest))))
+    time = np.concatenate([[0], np.cumsum(steps)])
+    return np.union1d(time[time < stop - shortest], [measure.TWOTONE_WINDOW[0], stop])
+
+
+def tone_sum(time, tones, noise, seed):
+    """Cosines of (frequency, level in dBV, phase in rad) plus white noise of the given deviation."""
+    values = sum(level(dbv) * np.cos(2 * math.pi * frequency * time + phase) for frequency, dbv, phase in tones)
+    return values + np.random.default_rng(seed).normal(0, noise, time.size)
+
+
+def rf_tones(f_lo, first_dbm=TWOTONE_DBM, second_dbm=TWOTONE_DBM - 0.3):
+    # dBV of a peak amplitude is dBm into 50 ohm less 10 dB
+    return [(f_lo + F_IF, first_dbm - 10, 0.4), (f_lo + F_IF2, second_dbm - 10, -1.0)]
+
+
+def out_tones(first_im3=-60.0, second_im3=-70.0, im2=-80.0):
+    return [(F_IF, -20.0, 0.3), (F_IF2, -22.0, -0.8), (2 * F_IF - F_IF2, first_im3, 1.2),
+            (2 * F_IF2 - F_IF, second_im3, 2.0), (F_IF2 - F_IF, im2, -2.0)]
+
+
+def test_twotone_levels_and_phases_on_uneven_samples():
+    start, stop = measure.TWOTONE_WINDOW
+    time = uneven_grid(stop, 25e-12, 55e-12, seed=5)
+    for tones in (rf_tones(F_LO), out_tones()):
+        values = tone_sum(time, tones, 1e-6, seed=6)
+        found = measure.tones(time, values, [frequency for frequency, _, _ in tones], start, stop)
+        for (frequency, dbv, phase), amplitude in zip(tones, found):
+            assert measure.dbv(amplitude) == pytest.approx(dbv, abs=0.1), frequency
+            assert math.degrees(np.angle(amplitude * np.exp(-1j * phase))) == pytest.approx(0, abs=1), frequency
+
+
+def test_twotone_window_must_hold_whole_periods_of_every_tone():
+    time = np.linspace(0, 11e-6, 110001)
+    values = np.cos(2 * math.pi * F_IF * time) + np.cos(2 * math.pi * F_IF2 * time)
+    assert len(measure.tones(time, values, [F_IF, F_IF2], 1e-6, 11e-6)) == 2
+    with pytest.raises(MeasureError, match=re.escape("whole periods of 1.1e+06 Hz")):
+        measure.tones(time, values, [F_IF, F_IF2], 1e-6, 6e-6)
+
+
+# TWOTONE FIGURES
+
+# A 100 MHz LO keeps these waveform files small; the figures do not depend on the LO.
+TWOTONE_LO = 100e6
+
+
+def twotone_settings(folder, p_in_dbm=TWOTONE_DBM, f_if2=F_IF2, start=measure.TWOTONE_WINDOW[0],
+                     stop=measure.TWOTONE_WINDOW[1], **values):
+    values = {"f_lo": TWOTONE_LO, "f_if1": F_IF, "f_if2": f_if2, "p_in_dbm": p_in_dbm, "t_start": start, "t_stop": stop,
+              **values}
+    write_settings(folder, "twotone", **{name: value for name, value in values.items() if value is not None})
+
+
+def twotone_run(folder, outputs=None, stop=measure.TWOTONE_WINDOW[1], **settings):
+    folder.mkdir(exist_ok=True)
+    time = uneven_grid(stop, 0.2e-9, 0.6e-9, seed=9)
+    rf = tone_sum(time, rf_tones(TWOTONE_LO), 1e-7, seed=10)
+    out = tone_sum(time, out_tones() if outputs is None else outputs, 1e-7, seed=11)
+    write_waves(folder / "twotone.txt", time, rf, out)
+    twotone_settings(folder, **settings)
+    return folder
+
+
+@pytest.fixture(scope="module")
+def twotone_waves(tmp_path_factory):
+    return twotone_run(tmp_path_factory.mktemp("twotone")) / "twotone.txt"
+
+
+@pytest.mark.parametrize("order", ["first_larger", "second_larger"])
+def test_twotone_against_hand_calculation(tmp_path, order):
+    first, second = (-60.0, -70.0) if order == "first_larger" else (-70.0, -60.0)
+    figures = measure.twotone_figures(twotone_run(tmp_path, out_tones(first_im3=first, second_im3=second)))
+
+    # The larger IM3 at 0.9 MHz sits beside the -20 dBV output of the -25 dBm input,
+    # IIP3 = -25 + (-20 + 60) / 2 = -5 dBm. At 1.2 MHz it sits beside the -22 dBV output
+    # of the -25.3 dBm input, IIP3 = -25.3 + (-22 + 60) / 2 = -6.3 dBm.
+    assert figures["iip3_dbm"] == pytest.approx(-5.0 if order == "first_larger" else -6.3, abs=0.02)
+
+    # CG = ((-20 + 35) + (-22 + 35.3)) / 2 = 14.15 dB. The -80 dBV IM2 is -70 dBm into 50 ohm,
+    # IIP2 = 2 * -25.15 + 70 + 14.15 = 33.85 dBm.
+    assert figures["cg2_db"] == pytest.approx(14.15, abs=0.02)
+    assert figures["im2_dbv"] == pytest.approx(-80.0, abs=0.02)
+    assert figures["iip2_nominal_dbm"] == pytest.approx(33.85, abs=0.05)
+    assert figures["pin_dbm"] == pytest.approx(-25.15, abs=0.02)
+    assert list(figures) == ["iip3_dbm", "cg2_db", "im2_dbv", "iip2_nominal_dbm", "pin_dbm"]
+
+
+@pytest.mark.parametrize("declared, refused", [(-24.81, None), (-24.79, "second"), (-25.49, None), (-25.51, "first")])
+def test_twotone_holds_the_declared_input_level(tmp_path, twotone_waves, declared, refused):
+    folder = bench_folder(tmp_path / "run", twotone_waves)
+    twotone_settings(folder, p_in_dbm=declared)
+    if refused is None:
+        assert measure.twotone_figures(folder)["pin_dbm"] == pytest.approx(-25.15, abs=0.02)
+    else:
+        with pytest.raises(MeasureError, match=f"{refused} RF input measures .* dB from the {declared:g} dBm"):
+            measure.twotone_figures(folder)
+
+
+@pytest.mark.parametrize("which", ["first", "second"])
+@pytest.mark.parametrize("margin_db, taken", [(10.05, True), (9.95, False)])
+def test_twotone_im3_against_the_floor_of_the_symmetric_schematic(tmp_path, which, margin_db, taken):
+    level = measure.TWOTONE_FLOOR_DBV + margin_db
+    tones = out_tones(first_im3=level, second_im3=level + 10) if which == "first" else out_tones(first_im3=level + 10, second_im3=level)
+    folder = twotone_run(tmp_path, tones)
+    if taken:
+        measure.twotone_figures(folder)
+        return
+    name, frequency = ("2 f_if1 - f_if2", "900000") if which == "first" else ("2 f_if2 - f_if1", "1.2e+06")
+    with pytest.raises(MeasureError, match=re.escape(f"the {name} IM3 tone at {frequency} Hz is {level:.1f}") + r"\d" +
+                       re.escape(f" dBV, less than 10 dB above the numerical floor of {measure.TWOTONE_FLOOR_DBV:g} dBV")):
+        measure.twotone_figures(folder)
+
+
+def test_twotone_ignores_intermodulation_in_the_bins_beside_its_tones(tmp_path):
+    # Fifth- and seventh-order products beside the IM3 tones, as a strongly driven core makes them.
+    products = [(8e5, -75.0, 0.3), (1.3e6, -76.0, 0.4), (7e5, -82.0, 0.5), (1.4e6, -83.0, 0.6)]
+    figures = measure.twotone_figures(twotone_run(tmp_path, out_tones() + products))
+    assert figures["iip3_dbm"] == pytest.approx(-5.0, abs=0.02)
+
+
+@pytest.mark.parametrize("margin_db, taken", [(10.05, True), (9.95, False)])
+def test_twotone_im2_above_the_floor_of_the_symmetric_schematic(tmp_path, margin_db, taken):
+    im2 = measure.TWOTONE_FLOOR_DBV + margin_db
+    folder = twotone_run(tmp_path, out_tones(im2=im2))
+    notes = []
+    figures = measure.twotone_figures(folder, notes=notes)
+    assert figures["iip3_dbm"] == pytest.approx(-5.0, abs=0.02)
+    if taken:
+        assert figures["im2_dbv"] == pytest.approx(im2, abs=0.02) and not notes
+    else:
+        assert "im2_dbv" not in figures and "iip2_nominal_dbm" not in figures
+        assert len(notes) == 1 and f"the IM2 at 100000 Hz is {im2:.2f} dBV, less than 10 dB above the numerical floor of " \
+            f"{measure.TWOTONE_FLOOR_DBV:g} dBV" in notes[0]
+        # The bound is the IIP2 of an IM2 just 10 dB above the floor, against the hand figure of 33.85 dBm at -80 dBV.
+        assert f"it is at least {33.85 - (measure.TWOTONE_FLOOR_DBV + 10 + 80):.1f} dBm" in notes[0]
+    figures = measure.twotone_figures(folder, floor_check=False)
+    assert figures["im2_dbv"] == pytest.approx(im2, abs=0.02)
+    assert "iip2_nominal_dbm" not in figures
+
+
+def test_buried_im2_without_a_list_for_notes_is_refused(tmp_path):
+    folder = twotone_run(tmp_path, out_tones(im2=measure.TWOTONE_FLOOR_DBV))
+    with pytest.raises(MeasureError, match="so the IIP2 is left out"):
+        measure.twotone_figures(folder)
+
+
+def test_twotone_post_notes_a_buried_im2_and_still_prints_the_iip3(tmp_path):
+    folder = twotone_run(tmp_path, out_tones(im2=measure.TWOTONE_FLOOR_DBV))
+    done = subprocess.run([sys.executable, "-m", "gmid.measure", "twotone", str(folder)], capture_output=True, text=True,
+                          cwd=PACKAGE_ROOT)
+    assert done.returncode == 0
+    assert "iip3_dbm = " in done.stdout and "iip2_nominal_dbm" not in done.stdout
+    assert "note: the IM2 at 100000 Hz" in done.stderr
+
+
+def twotone_broken(folder, waves, case):
+    if case == "missing_file":
+        twotone_settings(folder)
+    elif case == "garbled_file":
+        twotone_settings(folder)
+        (folder / "twotone.txt").write_text("0 1 0 2\n0.5 x 0.5 3\n")
+    elif case == "truncated_waveform":
+        twotone_run(folder, stop=10.5e-6)
+        twotone_settings(folder)
+    elif case == "broken_periods":
+        (folder / "twotone.txt").symlink_to(waves)
+        twotone_settings(folder, stop=6e-6)
+    elif case == "no_f_if2":
+        (folder / "twotone.txt").symlink_to(waves)
+        twotone_settings(folder, f_if2=None)
+    elif case == "tones_collide":
+        (folder / "twotone.txt").symlink_to(waves)
+        twotone_settings(folder, f_if2=1.5e6)
+
+
+TWOTONE_FAULTS = {
+    "missing_file": "no waveform file",
+    "garbled_file": "garbled",
+    "truncated_waveform": "short of the window",
+    "broken_periods": re.escape("whole periods of 1.011e+08 Hz"),
+    "no_f_if2": "twotone.settings: no f_if2",
+    "tones_collide": "do not give five separate positive output tones",
+}
+
+
+@pytest.mark.parametrize("case", TWOTONE_FAULTS)
+def test_twotone_refuses_a_broken_run(tmp_path, twotone_waves, capsys, case):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    twotone_broken(folder, twotone_waves, case)
+    with pytest.raises(MeasureError, match=TWOTONE_FAULTS[case]):
+        measure.twotone_figures(folder)
+    assert measure.main(["twotone", str(folder)]) == 1
+    assert re.search(TWOTONE_FAULTS[case], capsys.readouterr().err)
+
+
+def test_twotone_post_script(tmp_path, twotone_waves, capsys):
+    folder = bench_folder(tmp_path / "run", twotone_waves)
+    twotone_settings(folder)
+    assert measure.main(["twotone", str(folder)]) == 0
+    printed = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert printed == pytest.approx({"iip3_dbm": -5.0, "cg2_db": 14.15, "im2_dbv": -80.0, "iip2_nominal_dbm": 33.85,
+                                     "pin_dbm": -25.15}, abs=0.05)
+    assert measure.main(["noise", str(folder)]) == 2
+    assert "gain|op|twotone" in capsys.readouterr().err
+
+
 # STEP RESPONSE
 
 def bump(time, sign, ring, at=2e-6):

@@ -53,9 +53,17 @@ def project_copy(tmp_path_factory):
     return copy
 
 
+# Twice the branch current with loads a third smaller
+CHANGES = {"branch_current = 0.6e-3": "branch_current = 1.2e-3", "r_load = 2700": "r_load = 1800"}
+
+
 def test_designer_loop_as_written_on_a_changed_spec(project_copy):
     spec = project_copy / "specs/mixer.toml"
-    spec.write_text(spec.read_text().replace("branch_current = 1.6e-3", "branch_current = 1.4e-3"))
+    text = spec.read_text()
+    for old, new in CHANGES.items():
+        assert text.count(f"\n{old}\n") == 1, old
+        text = text.replace(f"\n{old}\n", f"\n{new}\n")
+    spec.write_text(text)
     printed = []
     for command in designer_loop():
         done = subprocess.run(["bash", "-c", command], cwd=project_copy, capture_output=True, text=True)
@@ -70,7 +78,7 @@ def test_designer_loop_as_written_on_a_changed_spec(project_copy):
     assert corner in kit.CORNERS
     gain = float(re.search(rf"gain {corner}: cg_db=(\S+?),", sim).group(1))
     design = json.loads((project_copy / "design/mixer.json").read_text())
-    assert design["spec"]["transconductor"]["branch_current"] == 1.4e-3
+    assert design["spec"]["transconductor"]["branch_current"] == 1.2e-3 and design["spec"]["load"]["r_load"] == 1800
     predicted = design["predicted"][corner]["cg_db"]
-    print(f"branch current 1.4 mA, {corner}: predicted {predicted:.2f} dB, schematic bench {gain:.2f} dB")
+    print(f"branch current 1.2 mA, r_load 1800 ohm, {corner}: predicted {predicted:.2f} dB, schematic bench {gain:.2f} dB")
     assert abs(predicted - gain) <= 1.5

@@ -25,7 +25,7 @@ def test_nmos_deck_holds_models_temperature_and_sweep():
     for line in kit.model_lines(kit.corner("ss_hot")):
         assert line in text
     assert ".temp 85" in text
-    assert "X1 d g 0 b sg13_lv_nmos w=48u l=0.26u ng=4" in text
+    assert "X1 d g 0 b sg13_lv_nmos w=16u l=0.26u ng=1" in text
     assert "vb 0 b 0" in text
     assert "foreach vsb 0 0.15 0.3 0.45 0.6 0.75 0.9" in text.splitlines()
     assert "dc vg 0 1.2 0.01 vd 0 1.2 0.025" in text
@@ -197,7 +197,9 @@ def test_failed_run_in_the_pool_names_deck_and_log_line(tmp_path, monkeypatch):
     made = sweep.deck
 
     def no_fingers(*args):
-        return made(*args).replace(" ng=4", " ng=0")
+        text = made(*args)
+        assert " ng=1\n" in text
+        return text.replace(" ng=1\n", " ng=0\n")
 
     # The patched deck reaches the workers only because the pool forks them from this process.
     monkeypatch.setattr(sweep, "deck", no_fingers)

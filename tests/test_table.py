@@ -61,10 +61,12 @@ def test_id_grows_when_length_doubles(table):
     assert 1.3 < ratio < 2.5
 
 
-NARROW_FINGER_MISS = pytest.mark.xfail(reason="listed miss: the table holds one finger width (12 um), and 2 um fingers "
-                                              "carry about 10 % less current per width", strict=True)
-FINGER_COUNT_MISS = pytest.mark.xfail(reason="listed miss: the gate capacitance per width changes with the finger count, so "
-                                             "fT of 3 or 8 fingers lies 2.5 % to 3.7 % from the four-finger table", strict=True)
+NARROW_FINGER_MISS = pytest.mark.xfail(reason="listed miss: the table holds one 16 um finger, and 2 um fingers carry less "
+                                              "current per width at a higher gm/ID (table against ngspice ID_W +65.9 %, "
+                                              "GM_ID -12.0 %)", strict=True)
+FINGER_COUNT_MISS = pytest.mark.xfail(reason="listed miss: the overlap capacitance per width falls with the finger count, so "
+                                             "the one-finger table gives fT 16.1 % under that of 3 fingers of 16 um and "
+                                             "21.1 % under that of 8", strict=True)
 
 
 def operating_point(tmp_path, length, vgs, vds, width, fingers):
@@ -84,9 +86,9 @@ def compare(table, direct, length, vgs, vds):
 
 
 @pytest.mark.parametrize("length, vgs, vds, width, fingers", [
-    (0.13e-6, 0.6, 0.35, 96e-6, 8),
-    (0.13e-6, 0.613, 0.33, 36e-6, 3),
-    (0.22e-6, 0.55, 0.3, 96e-6, 8),
+    (0.13e-6, 0.6, 0.35, 128e-6, 8),
+    (0.13e-6, 0.613, 0.33, 48e-6, 3),
+    (0.22e-6, 0.55, 0.3, 128e-6, 8),
     pytest.param(0.13e-6, 0.6, 0.35, 32e-6, 16, marks=NARROW_FINGER_MISS),
 ])
 def test_table_current_matches_operating_point(table, tmp_path, length, vgs, vds, width, fingers):
@@ -95,10 +97,10 @@ def test_table_current_matches_operating_point(table, tmp_path, length, vgs, vds
 
 
 @pytest.mark.parametrize("length, vgs, vds, width, fingers", [
-    (0.13e-6, 0.613, 0.33, 48e-6, 4),
-    (0.22e-6, 0.55, 0.3, 48e-6, 4),
-    pytest.param(0.13e-6, 0.6, 0.35, 96e-6, 8, marks=FINGER_COUNT_MISS),
-    pytest.param(0.13e-6, 0.6, 0.35, 36e-6, 3, marks=FINGER_COUNT_MISS),
+    (0.13e-6, 0.613, 0.33, 16e-6, 1),
+    (0.22e-6, 0.55, 0.3, 16e-6, 1),
+    pytest.param(0.13e-6, 0.6, 0.35, 128e-6, 8, marks=FINGER_COUNT_MISS),
+    pytest.param(0.13e-6, 0.6, 0.35, 48e-6, 3, marks=FINGER_COUNT_MISS),
 ])
 def test_table_ft_matches_operating_point(table, tmp_path, length, vgs, vds, width, fingers):
     direct = operating_point(tmp_path, length, vgs, vds, width, fingers)
@@ -109,11 +111,11 @@ def test_table_ft_matches_operating_point(table, tmp_path, length, vgs, vds, wid
 def test_taylor_matches_fine_sweep(table, tmp_path, vgs, vds):
     half = 0.03
     fine = ngspice(tmp_path, "fine", ([f"vg g 0 {vgs}", f"vd d 0 {vds}", "vb b 0 0",
-                                       "X1 d g 0 b sg13_lv_nmos w=48u l=0.13u ng=4"],
+                                       "X1 d g 0 b sg13_lv_nmos w=16u l=0.13u ng=1"],
                                       [f"dc vg {vgs - half:.4f} {vgs + half:.4f} 0.001"]),
                    ["v(g)", "@n.x1.nsg13_lv_nmos[ids]"])
     assert fine["v(g)"].size == 61
-    fit = np.polynomial.polynomial.polyfit(fine["v(g)"] - vgs, fine["ids"] / 48e-6, 5)
+    fit = np.polynomial.polynomial.polyfit(fine["v(g)"] - vgs, fine["ids"] / 16e-6, 5)
     g1, g2, g3 = taylor(table, 0.13e-6, vgs, vds, 0)
     print(f"VGS {vgs} VDS {vds}: g1 {g1:.5g}/{fit[1]:.5g}, g2 {g2:.5g}/{fit[2]:.5g}, g3 {g3:.5g}/{fit[3]:.5g} "
           f"(table/fine sweep)")
@@ -295,7 +297,7 @@ def test_table_metadata(table):
     assert meta["format"] == FORMAT
     assert meta["fingerprint"] == kit.fingerprint()
     assert meta["device"] == DEVICE and meta["corner"] == "tt" and meta["temp"] == 27
-    assert meta["sweep"]["width"] == 48e-6 and meta["sweep"]["fingers"] == 4
+    assert meta["sweep"]["width"] == 16e-6 and meta["sweep"]["fingers"] == 1
     assert table["ID"].shape == (3, 121, 25, 2)
 
 
@@ -429,23 +431,26 @@ def test_table_of_another_device_is_refused(tmp_path, held, asked):
 def test_narrow_table_loaded_as_a_wide_one_is_refused(tmp_path):
     path = write(tmp_path / "sg13_lv_nmos_tt.npz", DEVICE, "tt", TINY_NARROW)
     with pytest.raises(TableError, match=r"sg13_lv_nmos_tt\.npz: the table holds 1 finger of 2 um where the caller "
-                                         r"asked for 4 fingers of 12 um$"):
+                                         r"asked for 1 finger of 16 um$"):
         load(path, device=DEVICE, corner="tt", sweep=TINY_WIDE)
 
 
 def test_wide_table_loaded_as_a_narrow_one_is_refused(tmp_path):
     path = write(tmp_path / "sg13_lv_nmos_tt.npz", DEVICE, "tt", TINY_WIDE)
-    with pytest.raises(TableError, match=r"sg13_lv_nmos_tt\.npz: the table holds 4 fingers of 12 um where the "
+    with pytest.raises(TableError, match=r"sg13_lv_nmos_tt\.npz: the table holds 1 finger of 16 um where the "
                                          r"caller asked for 1 finger of 2 um$"):
         load(path, device=DEVICE, corner="tt", sweep=TINY_NARROW)
 
 
-@pytest.mark.parametrize("held, asked", [(TINY_WIDE, replace(TINY_WIDE, width=24e-6, fingers=2)),
-                                         (replace(TINY_WIDE, width=24e-6, fingers=2), TINY_WIDE)])
-def test_same_finger_width_in_another_count_is_refused(tmp_path, held, asked):
+@pytest.mark.parametrize("held, asked, message", [
+    (TINY_WIDE, replace(TINY_WIDE, width=32e-6, fingers=2),
+     "holds 1 finger of 16 um where the caller asked for 2 fingers of 16 um$"),
+    (replace(TINY_WIDE, width=32e-6, fingers=2), TINY_WIDE,
+     "holds 2 fingers of 16 um where the caller asked for 1 finger of 16 um$"),
+])
+def test_same_finger_width_in_another_count_is_refused(tmp_path, held, asked, message):
     path = write(tmp_path / "sg13_lv_nmos_tt.npz", DEVICE, "tt", held)
-    with pytest.raises(TableError, match=rf"holds {held.fingers} fingers of 12 um where the caller asked for "
-                                         rf"{asked.fingers} fingers of 12 um$"):
+    with pytest.raises(TableError, match=message):
         load(path, device=DEVICE, corner="tt", sweep=asked)
 
 
@@ -485,10 +490,10 @@ def test_unknown_device_or_corner_asked_for_is_refused(tmp_path):
 
 # SWEEP SETTINGS
 
-def test_sizer_and_layout_get_narrow_tables_of_one_2um_finger_and_wide_tables_of_four_12um_fingers():
+def test_sizer_and_layout_get_narrow_tables_of_one_2um_finger_and_wide_tables_of_one_16um_finger():
     assert (NARROW.width, NARROW.fingers) == (2e-6, 1)
-    assert (SWEEP.width, SWEEP.fingers) == (48e-6, 4)
-    assert NARROW.finger == 2e-6 and SWEEP.finger == 12e-6
+    assert (SWEEP.width, SWEEP.fingers) == (16e-6, 1)
+    assert NARROW.finger == 2e-6 and SWEEP.finger == 16e-6
 
 
 def test_default_sweeps_pass_their_own_checks():
@@ -519,7 +524,7 @@ def test_sweep_at_its_limits_passes():
     (dict(width=0.5996e-6, fingers=4), "sweep finger width 0.1499 um lies under"),
     (dict(fingers=0), "sweep fingers must be a whole number of at least 1, got 0"),
     (dict(fingers=4.0), "sweep fingers must be a whole number of at least 1, got 4.0"),
-    (dict(width="48u"), "sweep width must be a finite number, got '48u'"),
+    (dict(width="16u"), "sweep width must be a finite number, got '16u'"),
     (dict(vgs=(0.0, 1.321, 0.001)), "sweep vgs value 1.321 V lies outside 0 to 1.32 V, the highest corner supply"),
     (dict(vgs=(-0.01, 1.2, 0.01)), "sweep vgs value -0.01 V lies outside"),
     (dict(vgs=(1.2, 0.0, -0.01)), "sweep vgs from 1.2 to 0 V in steps of -0.01 V does not ascend"),

@@ -97,10 +97,16 @@ SPEC_FORMAT = {
     "bench": (
         Key("f_if", "Hz", 1e6, 20e6, "IF of the gain bench's tone, a whole multiple of the gain window's 1 MHz bin"),
         Key("gain_tone_dbm", "dBm", -70, -20, "differential power of the gain bench's RF tone into 50 ohm"),
+        Key("f_if2", "Hz", 1.05e6, 20e6, "IF of the twotone bench's second tone, a whole multiple of the twotone window's 100 kHz bin above f_if, which keeps both IM3 tones and the IM2 at positive frequencies apart from each other and from the fundamentals"),
+        Key("twotone_tone_dbm", "dBm", -50, -10, "differential power of each twotone RF tone into 50 ohm"),
         Key("lo_edge", "s", 5e-12, 100e-12, "rise and fall time of the benches' pulse LO"),
         Key("tran_step", "s", 1e-12, 50e-12, "largest time step of the benches' transients"),
     ),
 }
+
+
+def key_format(section, name):
+    return next(key for key in SPEC_FORMAT[section] if key.name == name)
 
 
 def section_name(section):
@@ -148,6 +154,16 @@ def read_spec(path):
         if abs(value / bin_width - round(value / bin_width)) > 1e-9 * value / bin_width:
             raise SpecError(f"{path}: {section_name(section)} {name} = {value:g} Hz is no whole multiple of "
                             f"{bin_width:g} Hz, so the gain window would not hold whole periods")
+    twotone_bin = 1 / (measure.TWOTONE_WINDOW[1] - measure.TWOTONE_WINDOW[0])
+    f_if2, f_if = mixer["bench"]["f_if2"], mixer["bench"]["f_if"]
+    if abs(f_if2 / twotone_bin - round(f_if2 / twotone_bin)) > 1e-9 * f_if2 / twotone_bin:
+        raise SpecError(f"{path}: [mixer.bench] f_if2 = {f_if2:g} Hz is no whole multiple of {twotone_bin:g} Hz, "
+                        f"so the twotone window would not hold whole periods")
+    outputs = sorted((f_if, f_if2, 2 * f_if - f_if2, 2 * f_if2 - f_if, f_if2 - f_if))
+    closest = min(higher - lower for lower, higher in zip(outputs, outputs[1:]))
+    if not f_if < f_if2 or min(outputs[0], closest) < twotone_bin * (1 - 1e-9):
+        raise SpecError(f"{path}: [mixer.bench] f_if2 = {f_if2:g} Hz must lie above f_if = {f_if:g} Hz and keep the "
+                        f"fundamentals, both IM3 tones and the IM2 at positive frequencies at least {twotone_bin:g} Hz apart")
     return mixer
 
 
@@ -178,9 +194,8 @@ def snap(value):
 
 
 def fingers(width, finger):
-    """Whole fingers of the tables' width, an even count where there are several, so that the layout can split the device in mirrored halves."""
-    count = round(width / finger)
-    count = 1 if count <= 1 else 2 * max(1, round(count / 2))
+    """Whole fingers of the tables' width, at least one."""
+    count = max(1, round(width / finger))
     return count, count * finger
 
 
@@ -254,21 +269,27 @@ def size(spec, tables_folder="build/tables"):
     # transconductor and replica
     # The current per width of the kit's devices depends on the finger width, so every device is
     # drawn in fingers of the width that its table was swept with. The replica and the
-    # transconductor are then both quantised, and we pick the pair that lands nearest the
-    # branch current and the gm/ID.
+    # transconductor are then both quantised. Every finger is a transistor of the extracted
+    # netlist and sets the cost of its transients, so we take the pair with the fewest fingers
+    # that holds the branch current and the gm/ID within their tolerances, and the pair nearest
+    # both where none does.
     wide, fine = tables.SWEEP.finger, tables.NARROW.finger
-    best = None
+    current_tolerance = key_format("transconductor", "branch_current").tolerance
+    ratio_tolerance = key_format("transconductor", "gm_id").tolerance
+    candidates = []
     for replica_count in range(1, 9):
         with origin("ibias, transconductor.l_replica", "replica MB", "tt"):
             vgs = replica_vgs(narrow, replica_count * fine, spec["ibias"], gm_spec["l_replica"])
         bias = dict(L=gm_spec["l"], VGS=vgs, VDS=gm_spec["vds"], VSB=0.0)
         with origin("transconductor.l, transconductor.vds", "transconductor M1 and M2", "tt"):
             density, ratio = tables.lookup(nmos, "ID_W", **bias), tables.lookup(nmos, "GM_ID", **bias)
-        for count in range(2, 41, 2):
-            miss = 2 * abs(count * wide * density / current - 1) + abs(ratio / gm_spec["gm_id"] - 1)
-            if best is None or miss < best[0]:
-                best = (miss, replica_count, count, vgs)
-    _, replica_count, input_fingers, vgs_input = best
+        for count in range(1, 41):
+            current_miss = abs(count * wide * density / current - 1)
+            ratio_miss = abs(ratio / gm_spec["gm_id"] - 1)
+            holds = current_miss <= current_tolerance and ratio_miss <= ratio_tolerance
+            candidates.append((not holds, replica_count + count if holds else 0, 2 * current_miss + ratio_miss,
+                               replica_count, count, vgs))
+    _, _, _, replica_count, input_fingers, vgs_input = min(candidates)
     replica_width, input_width = replica_count * fine, input_fingers * wide
 
     # switching quad

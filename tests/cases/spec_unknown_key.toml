@@ -8,10 +8,10 @@ iip3_min_dbm = 0
 ibias = 50e-6
 
 [mixer.transconductor]
-gm_id = 10                 # S/A, moderate inversion
+gm_id = 9                  # S/A, moderate inversion
 l = 0.13e-6
 l_replica = 0.13e-6
-branch_current = 1.6e-3
+branch_current = 0.6e-3
 vds = 0.45
 coupling_loss_db = 0.5
 r_gate_bias = 10e3
@@ -22,9 +22,9 @@ l = 0.13e-6
 vds = 0.15
 
 [mixer.load]
-gm_id_source = 6
+gm_id_source = 4.5
 l_source = 0.5e-6
-r_load = 900
+r_load = 2700
 r_width = 2e-6
 vocm_ratio = 0.52
 
@@ -32,7 +32,7 @@ vocm_ratio = 0.52
 tail_current = 50e-6
 gm_id_input = 5
 l = 2e-6
-gm_id_mirror = 8
+gm_id_mirror = 7
 unity_gain = 10e6
 r_divider = 40e3
 r_width = 0.5e-6
@@ -40,5 +40,7 @@ r_width = 0.5e-6
 [mixer.bench]
 f_if = 1e6
 gain_tone_dbm = -40
+f_if2 = 1.1e6
+twotone_tone_dbm = -25
 lo_edge = 30e-12
 tran_step = 10e-12

@@ -1,0 +1,77 @@
+import json
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gmid import kit, measure, netlist
+from gmid.sweep import simulate
+
+ROOT = Path(__file__).resolve().parent.parent
+F_LO = 2.4e9
+
+
+@pytest.fixture(scope="module")
+def benches(tmp_path_factory):
+    # The test sets the twotone keys itself rather than rely on those of the committed design.
+    design = json.loads((ROOT / "design/mixer.json").read_text())
+    design["spec"]["f_lo"] = F_LO
+    design["spec"]["bench"].update(f_if2=1.1e6, twotone_tone_dbm=-25.0)
+    folder = tmp_path_factory.mktemp("lo_2p4")
+    (folder / "mixer.json").write_text(json.dumps(design))
+    return {path.stem: path for path in netlist.write_benches(folder / "mixer.json", folder / "benches")}
+
+
+def test_benches_written(benches):
+    assert list(benches) == ["op", "gain", "twotone"]
+
+
+def test_twotone_deck_takes_the_lo_and_both_tones(benches):
+    text = benches["twotone"].read_text()
+    assert ".param flo=2400000000 " in text
+    assert re.search(r"(?m)^\.param .*fif1=1000000 fif2=1100000$", text)
+
+    # -25 dBm into 50 ohm is 17.78 mV peak differential, 8.891 mV on each pin
+    assert re.search(r"(?m)^\.param pin=-25 arf=0\.0088914$", text)
+    for pin, sign in (("P", ""), ("N", "-")):
+        assert f"VRF{pin}1 RF{pin} RF{pin}_MID sin(0 {{{sign}arf}} {{flo+fif1}})" in text
+        assert f"VRF{pin}2 RF{pin}_MID 0 sin(0 {{{sign}arf}} {{flo+fif2}})" in text
+
+
+@pytest.mark.parametrize("bench, saved", [("op", "i(vdd) i(vbias) v(vdd) v(outp) v(outn)"),
+                                          ("gain", "v(rfp) v(rfn) v(outp) v(outn)"),
+                                          ("twotone", "v(rfp) v(rfn) v(outp) v(outn)")])
+def test_deck_saves_only_what_its_post_reads(benches, bench, saved):
+    lines = benches[bench].read_text().splitlines()
+    control = lines.index(".control")
+    (save,) = [index for index, line in enumerate(lines) if line.startswith("save ")]
+    (tran,) = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    assert control < save < tran
+    assert lines[save] == f"save {saved}"
+
+
+def short_run(folder, text):
+    folder.mkdir()
+    # A 5 ns run writes the settings and the waveforms as a full run would, at a fraction of its cost.
+    (folder / "deck.sp").write_text(re.sub(r"(?m)^tran (\S+) \S+$", r"tran \1 5e-09", text))
+    simulate(folder / "deck.sp")
+    return folder
+
+
+def test_twotone_deck_on_the_schematic(benches, tmp_path):
+    deck = netlist.corner_deck(benches["twotone"], kit.corner("tt"), [ROOT / "cells/mixer_core.spice"])
+    folder = short_run(tmp_path / "saved", deck)
+    settings = measure.read_settings(folder, "twotone", measure.BENCH_SETTINGS["twotone"])
+    assert settings == {"f_lo": F_LO, "f_if1": 1e6, "f_if2": 1.1e6, "p_in_dbm": -25,
+                        "t_start": measure.TWOTONE_WINDOW[0], "t_stop": measure.TWOTONE_WINDOW[1]}
+
+    # pins in antiphase, each with both tones
+    time, waves = measure.read_waves(folder / "twotone.txt", ("rf", "out"))
+    expected = 2 * netlist.tone_amplitude(-25) * sum(np.sin(2 * math.pi * (F_LO + f_if) * time) for f_if in (1e6, 1.1e6))
+    assert np.max(np.abs(waves["rf"] - expected)) < 1e-6
+
+    # The save line leaves the written waveforms as they were.
+    plain = short_run(tmp_path / "plain", re.sub(r"(?m)^save .*\n", "", deck))
+    assert (plain / "twotone.txt").read_text() == (folder / "twotone.txt").read_text()

@@ -33,7 +33,7 @@ Every `--out` names the folder that a command writes into, and `gmid COMMAND --h
 | `gmid tables` | sweeps both devices at the three corners into build/tables/ |
 | `gmid size specs/mixer.toml` | writes build/generated/design/mixer.json with sizes, predicted figures and the spec's values, and prints each target beside the figure reached |
 | `gmid netlist` | writes build/generated/cells/mixer_core.spice from that design file |
-| `gmid bench` | writes the op and gain benches under build/generated/benches/mixer/, at the frequencies and levels of the design's spec |
+| `gmid bench` | writes the op, gain and twotone benches under build/generated/benches/mixer/, at the frequencies and levels of the design's spec |
 | `gmid spec-format` | writes the spec format note under build/generated/doc/ |
 | `make update` | regenerates all of the above and copies it over the committed design/, cells/, benches/ and doc/spec_format.md |
 | `make views` | rewrites the netlist and layout from the committed sizes only |
@@ -50,4 +50,14 @@ git diff --stat design cells benches
 signoff sim signoff/mixer.toml gain --schematic --corner ss_hot
 ```
 
-`make update` prints the predicted gain, IIP3 and core current at each corner, and each target of the spec beside the figure that the sizer reached. It stops with the spec key, the device and the corner where a value cannot be met. `git diff` shows which views moved. `signoff sim` runs one bench on the schematic at one corner and prints its figures (`cg_db` and `pin_dbm` for the gain bench) and the row that they feed. The op bench gives the core current and the common-mode figures, and `--corner` takes tt, ss_hot or ff_cold. A schematic run is a design aid, not a sign-off. We keep the change by committing the spec and the views together, or drop it with `git checkout specs design cells benches doc/spec_format.md`.
+`make update` prints the predicted gain, IIP3 and core current at each corner, and each target of the spec beside the figure that the sizer reached. It stops with the spec key, the device and the corner where a value cannot be met. The transconductor and its replica are drawn in whole fingers, and the sizer takes the pair with the fewest fingers that holds both the branch current and the gm/ID within their tolerances. Where no pair holds a new branch current at the spec's gm/ID, the sizer refuses it by key, and the gm/ID has to move with it. `git diff` shows which views moved.
+
+`signoff sim` runs one bench on the schematic at one corner and prints its figures and the row that they feed. `--corner` takes tt, ss_hot or ff_cold.
+
+| Bench | Figures |
+|---|---|
+| op | `core_ma`, `vocm_err_mv`, `overshoot_pct`, `settle_ns` |
+| gain | `cg_db`, `pin_dbm` |
+| twotone | `iip3_dbm`, `cg2_db`, `im2_dbv`, `iip2_nominal_dbm`, `pin_dbm` |
+
+On the symmetric schematic the IM2 lies under the numerical floor, so the twotone post leaves out `im2_dbv` and `iip2_nominal_dbm` there and says so in a note, while the IIP3 and the gain stand. A twotone run takes about ten minutes on the schematic. A schematic run is a design aid, not a sign-off. We keep the change by committing the spec and the views together, or drop it with `git checkout specs design cells benches doc/spec_format.md`.

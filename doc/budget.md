@@ -1,46 +1,36 @@
 # Simulation budget
 
-## Cost of a simulated microsecond
+## Design
 
-The sign-off benches run on the RC-extracted mixer core with a 2 GHz LO, so their cost sets the CI time. We measured it with `python3 -m gmid.budget`, which runs the gain bench at tt twice on one netlist, once at the benches' settings and once at a tight reference, one thread each, and compares the conversion gain of the two runs.
+The sign-off benches run on the RC-extracted mixer core with a 2 GHz LO, so the cost of a simulated microsecond of that netlist sets the CI time. Nearly all of it is spent in the PSP devices and in the wiring network that extraction adds around them. Every finger of the layout is a transistor of the extracted netlist, so the core is drawn lean: 18 transistors, one finger for every device but the PMOS sources, which have three. The design note of the mixer core gives the reasons for the finger widths and the branch current.
 
-| Setting | Benches | Tight reference |
-|---|---|---|
-| Solver | KLU | Sparse 1.3 |
-| reltol | 1e-3 | 1e-4 |
-| vntol, abstol | ngspice defaults | 1e-7 V, 1e-13 A |
-| Largest step | 10 ps | 2 ps |
+We measure the cost with `python3 -m gmid.budget`, which runs a bench at tt on any netlist of mixer_core, one thread per ngspice run, and reports the CPU time per simulated microsecond with the bench's figures. It has two commands.
 
-Both runs below were made on this machine (8 cores) on 2026-12-20, on the extracted netlist of the core as it is committed, with 64 transistors after extraction (one per finger), 491 wiring resistors and 398 fF of wiring capacitance. The simulated time is 1.2 us.
+| Command | Does |
+|---|---|
+| `python3 -m gmid.budget steps` | runs a bench (twotone by default) on the committed schematic at several largest time steps and at the tight reference, and names the largest step that holds the reference's figures |
+| `python3 -m gmid.budget cost NETLIST...` | runs a bench (gain by default) on each netlist at each largest step |
 
-| Run | Netlist | CPU time per simulated us | Conversion gain |
-|---|---|---|---|
-| `python3 -m gmid.budget` on a copy of build/signoff/mixer/netlists/mixer_core.spice, the netlist that the pex check wrote, benches' settings | extracted | 314 s | 12.262 dB |
-| the same, tight reference | extracted | 2,707 s | 12.234 dB |
-| `python3 -m gmid.budget cells/mixer_core.spice`, benches' settings | schematic | 68.5 s | 15.646 dB |
-| the same, tight reference | schematic | 208.8 s | 15.639 dB |
+Both add the options of signoff/mixer.toml (`klu`), as the sign-off runs do. The reference adds `reltol=1e-4` and a 5 ps largest step.
 
-The gains at the two settings differ by 0.027 dB on the extracted core and 0.007 dB on the schematic, far inside the 0.1 dB that would matter to the rows. The schematic pair was run on an earlier size set of the core, before the fingers were widened, and serves only as the second tolerance point.
+## Transient settings
 
-## What set the cost
+The benches keep the pulse LO, whose breakpoints restart the step at the same phase of every half period. We chose the largest time step by the twotone bench at tt on the schematic, against the tight reference with the same LO. A step holds when its gain is within 0.05 dB of the reference, its IIP3 within 0.3 dB, and its differential IM2 at 100 kHz below -120 dBV.
 
-The first extracted layout had 274 transistors, one per finger of 2 um. A one-off run of the gain bench on it at tt, stopped after 0.37 us of simulated time in 10 minutes, puts its cost near 1,600 s per simulated microsecond. Neither that netlist nor the run is kept. Almost all of that time goes into evaluating the PSP devices, so the cost follows the finger count. We took three steps.
+`python3 -m gmid.budget steps` on the committed schematic gave the rows at 10, 20, 30 and 40 ps and the reference. Its five runs ran at once, one thread each, on this machine (8 cores), each over 11 us. The rows at 15 and 25 ps came afterwards from two more runs of the same deck with the same functions of gmid.budget, held to the first invocation's reference run. That one-off script is not kept.
 
-- Fingers of 12 um for the transconductor, the quad and the PMOS sources. The tables are swept at that finger width, since the kit's current per width depends on it.
-- KLU, which halved the time of a step in one-off 20 ns and 60 ns runs of the gain bench on an intermediate extracted netlist (113 transistors), 1,340 s against 680 s per simulated microsecond. Those runs are not kept either.
-- Shorter windows. The op bench ramps the supply in 0.3 us and ends at 1.1 us, and the gain bench measures 1 us after 0.2 us of settling.
+| Largest step | reltol | Gain | IIP3 | IM2 at 100 kHz | CPU time | CPU per simulated us | Holds |
+|---|---|---|---|---|---|---|---|
+| 10 ps | 1e-3 | 12.932 dB | +0.155 dBm | -151.7 dBV | 663 s | 60.2 s | yes |
+| 15 ps | 1e-3 | 12.930 dB | +0.161 dBm | -126.6 dBV | 658 s | 59.8 s | yes |
+| 20 ps | 1e-3 | 12.912 dB | -0.033 dBm | -112.5 dBV | 559 s | 50.8 s | no, IM2 |
+| 25 ps | 1e-3 | 12.900 dB | +0.100 dBm | -129.5 dBV | 512 s | 46.6 s | yes |
+| 30 ps | 1e-3 | 12.871 dB | +0.121 dBm | -125.0 dBV | 501 s | 45.5 s | no, gain |
+| 40 ps | 1e-3 | 12.818 dB | +0.090 dBm | -109.0 dBV | 490 s | 44.5 s | no, gain and IM2 |
+| 5 ps (reference) | 1e-4 | 12.925 dB | +0.109 dBm | -128.0 dBV | 1,501 s | 136.5 s | |
 
-## CI time
+The gain falls steadily with the step and crosses the 0.05 dB bound between 25 and 30 ps. The IM2 of the symmetric schematic is numerical noise and does not follow the step: it moves by 40 dB between neighbouring steps, and 20 ps fails where 25 ps holds. We take 25 ps, the largest step that holds (`tran_step` of the spec), for every bench. Its IM2 is one sample of that noise, so we hold the IIP2 of the extracted core at 25 ps against a run at 10 ps (below).
 
-CI simulates seven bench runs on the extracted core for the rows (op at 1.2 V at each corner, op at 1.08 V at ss_hot, gain at each corner) and three more op runs for the planted fault gm_l_doubled, 11.1 us in all. The extracted core still has 64 transistors. The tests add seven schematic runs of the gain bench: the committed core at three corners, a design with 1200 ohm loads at two, the README's designer loop at one, and a 5 ns run that checks the settings that the deck prints.
+The twotone post holds its output tones to that noise. It takes the highest IM2 of the runs that hold the reference, -126.6 dBV at 15 ps, as the numerical floor, and a tone must stand 10 dB above it. An IM2 under that level leaves the IIP2 out of the post's figures with a note that gives the least IIP2 it allows, while the IIP3 and the gain stand.
 
-| Run | Cores | Wall time | Build, tables, DRC, LVS and extraction | pytest | Sign-off rows | Planted faults |
-|---|---|---|---|---|---|---|
-| `.ci/run` in a fresh clone of 0f6ec6b on 2026-12-21, limited with `taskset -c 0,1` | 2 | 4,028 s (67.1 min) | about 190 s | 557 s | 1,894 s | 1,350 s |
-| `.ci/run` in a fresh clone of 7e2cf92 on 2026-12-21, all cores | 8 | 1,510 s (25.2 min) | about 100 s | 419 s | 544 s | 450 s |
-| `.ci/run` in a fresh clone of a338129 on 2026-12-21, all cores | 8 | 1,515 s (25.3 min) | about 110 s | 379 s | 550 s | 475 s |
-| `.ci/run` in a fresh clone on 2026-12-20, limited with `taskset -c 0,1` | 2 | 3,291 s (54.8 min) | about 420 s with pytest | | 1,677 s | 1,344 s |
-
-The run on a338129 lacks one sizer test and one sentence of the design note that 0f6ec6b adds. 7e2cf92 adds to that only the unrounded spec in the design file, and the commit that records these runs changes notes alone. Nothing else ran on the machine during the two runs of 2026-12-21. The earlier 2-core run shared the machine with the budget study's tight run.
-
-On the 8 cores of the machine that CI runs on, the run ends in about 25 minutes. Held to two cores it now takes 67 minutes, over the hour. There the build and the tests took about 12.5 minutes against about 7 before, since the tables sweep seven VSB values instead of five and the tests add the runs above. The sign-off rows, whose simulations are the same as before, ran 217 s longer than in the earlier run. A move to a two-core machine needs the lean core of the next step first, and the tuner, the twotone bench and the calib bench must be counted against the 8-core hour before they are added.
+The twotone and gain benches of one core differ in their input level, and they agree on the gain. At tt on the schematic the twotone gives 12.93 dB at -25 dBm per tone and the gain bench 13.01 dB at -40 dBm.

@@ -22,18 +22,29 @@ The tuner pins TUNE7 to TUNE0 come with the tuner in a later step.
 
 ## Sizing rules
 
-- The kit's current per width depends on the finger width, by about 10 % between 2 um and 12 um fingers in the listed miss of `tests/test_table.py`. The tables are therefore swept at two finger widths, 12 um for the large devices and 2 um for the small ones, and every device is drawn in whole fingers of its table's width.
-- The replica MB is a whole number of 2 um fingers, and the transconductor an even number of 12 um fingers. The sizer picks the pair that lands nearest the spec's branch current and gm/ID.
-- The CMFB tail M13 mirrors the replica in whole fingers, so its current is a whole multiple of IBIAS over the replica's finger count. With one replica finger that is 50 uA, which the spec now asks for.
-- The switches are sized at the spec's gm/ID at an assumed VDS (quad.vds) and a tail near VDD less their gate-source voltage. At the predicted bias their VDS is 0.136 V at tt, and at ff_cold they are in triode, which the gain prediction covers.
+- Every finger of the layout is a transistor of the extracted netlist and nearly all of a transient's cost, so the core is drawn in as few fingers as the devices allow. The extracted core has 18 transistors.
+- The kit's current per width depends on the finger width. For the NMOS it rises from 28.5 uA/um in 12 um fingers to 33.7 uA/um in 24 um and 39.0 uA/um in 48 um fingers (VGS 0.6 V, VDS 0.4 V, L 0.13 um, tt). For the PMOS at L = 0.5 um the threshold holds near 0.37 V up to 16 um fingers and then rises steeply, to 0.44 V at 24 um and 0.57 V at 48 um. These figures come from one-off ngspice operating points of single devices, which are not kept. The wide tables are therefore swept in one finger of 16 um, the small devices have tables of one 2 um finger, and every device is drawn in whole fingers of its table's width.
+- A PMOS source in few wide fingers would need 1.0 V or more of VSG for the old 1.6 mA branches, so the sources set the branch current. Three 16 um fingers per source carry 0.6 mA at gm/ID 4.7 with a VSG of 0.77 V at tt and 0.81 V at ss_hot. The load resistors carry no DC current, so the gain depends on gm R and not on the current, and 2700 ohm loads keep it near the old figure at a third of the current.
+- The replica MB is a whole number of 2 um fingers and the transconductor a whole number of 16 um fingers. The sizer takes the pair with the fewest fingers that holds the spec's branch current and gm/ID within their tolerances. One finger of each gives 0.595 mA at gm/ID 8.70 S/A against the targets of 0.6 mA and 9 S/A.
+- The CMFB tail M13 mirrors the replica in whole fingers, so its current is a whole multiple of IBIAS over the replica's finger count. With one replica finger that is 50 uA.
+- The switches are sized at the spec's gm/ID at an assumed VDS (quad.vds) and a tail near VDD less their gate-source voltage. One 16 um finger each reaches gm/ID 6.88 S/A at a VDS of 0.136 V at tt.
 - The PMOS sources are at L = 0.5 um or more (the sizer refuses less), sized at the spec's gm/ID.
 - The coupling capacitors keep the loss of the capacitive divider with the gate capacitance under the spec's figure.
-- Wide fingers keep the number of devices in the extracted netlist small, which sets the cost of every transient (see the budget note).
-- Whole fingers and the grids of the resistors and capacitors keep most figures a little off the spec's targets. `gmid size` prints each target beside the figure reached at tt, records both in design/mixer.json, and refuses a design that misses a target by more than the tolerance of the spec format note. The committed core reaches gm/ID 8.86 S/A against the target of 10 and 1.671 mA against 1.6 mA in each branch.
+- Whole fingers and the grids of the resistors and capacitors keep most figures a little off the spec's targets. `gmid size` prints each target beside the figure reached at tt, records both in design/mixer.json, and refuses a design that misses a target by more than the tolerance of the spec format note.
+
+| Device | Role | W / L | Fingers |
+|---|---|---|---|
+| M1, M2 | transconductor | 16 um / 0.13 um | 1 |
+| M3 to M6 | switching quad | 16 um / 0.13 um | 1 |
+| M7, M8 | PMOS sources | 48 um / 0.5 um | 3 |
+| MB | replica | 2 um / 0.13 um | 1 |
+| M9, M10 | CMFB input pair | 2 um / 2 um | 1 |
+| M11, M12 | CMFB mirror | 16 um / 2 um | 1 |
+| M13 | CMFB tail | 2 um / 0.13 um | 1 |
 
 ## CMFB compensation
 
-By a hand estimate (gm of both sources, about 26 mS, times the common-mode output resistance, about 5 kohm), the common-mode loop has about 40 dB of gain in the PMOS sources alone, so a grounded capacitor at PG that made PG dominant at 10 MHz would be hundreds of picofarads. We split the poles instead. Two cap_cmim (CCP, CCN) from PG to the outputs act as a Miller capacitor around the PMOS sources. The unity-gain frequency is then near gm of the OTA over the total Miller capacitance, and the output pole moves out to gm of the sources over the output capacitance. To the differential signal, PG is a quiet node, so each capacitor only adds to the output load.
+By a hand estimate (gm of both sources, about 5.6 mS, times the common-mode output resistance, about 6 kohm), the common-mode loop has about 30 dB of gain in the PMOS sources alone, so a grounded capacitor at PG that made PG dominant at 10 MHz would be tens of picofarads. We split the poles instead. Two cap_cmim (CCP, CCN) from PG to the outputs act as a Miller capacitor around the PMOS sources. The unity-gain frequency is then near gm of the OTA over the total Miller capacitance, and the output pole moves out to gm of the sources over the output capacitance. To the differential signal, PG is a quiet node, so each capacitor only adds to the output load.
 
 ## Gain prediction
 
@@ -42,19 +53,19 @@ The sizer predicts the conversion gain as (2/π) times the input divider, gm, th
 - The output resistance is the rppd load in parallel with the PMOS source's output resistance and with the switched branch. The LO commutates the output's IF voltage onto the tail as a square wave. The tail capacitance takes it up as a switched-capacitor conductance of 4 fLO Ctail, beside gds of the transconductor. The on switch is a common-gate stage over that tail admittance Y, so the branch adds gds,sw Y / (Y + gm,sw + gmb,sw + gds,sw) at the output.
 - The RF current of the transconductor divides between the switch's source, with admittance gm,sw + gmb,sw + gds,sw, and the transconductor's own gds and the tail capacitance at fLO.
 
-The switches are in triode at ff_cold (gds,sw 11.9 mS against gm,sw + gmb,sw of 11.8 mS, looked up in the tables at the bias that the sizer predicts for the committed core), and the common-gate expression covers both regions. The model before this one scaled two separate terms, the cascode and the commutated capacitance, and kept no current division. It put ff_cold 1.26 dB under the bench and ss_hot 0.43 dB over it, and with 1200 ohm loads it ranked ss_hot above ff_cold.
+The switches are in triode at ff_cold (gds,sw 4.26 mS against gm,sw 3.70 mS, looked up in the tables at the bias that the sizer predicts for the committed core, with a VDS of 0.096 V) and near its edge at tt (2.06 mS against 4.09 mS), and the common-gate expression covers both regions.
 
-We checked the output resistance alone with a differential 10 uA current at 1 MHz into the outputs, with the LO running and no RF, on the schematic of the committed core. These were one-off runs of the gain bench with that change, and they are not kept. The model gives 554, 576 and 498 ohm at tt, ss_hot and ff_cold against 556, 579 and 506 ohm in those runs.
+We checked the output resistance alone on the first core, with 1.6 mA branches, by a differential 10 uA current at 1 MHz into the outputs with the LO running and no RF. Those one-off runs are not kept. The model gave 554, 576 and 498 ohm at tt, ss_hot and ff_cold against 556, 579 and 506 ohm in the runs.
 
-| Design | Corner | Schematic bench | Predicted now | Predicted before |
-|---|---|---|---|---|
-| committed | tt | 13.32 dB | 13.45 dB | 13.22 dB |
-| committed | ss_hot | 12.36 dB | 12.50 dB | 12.78 dB |
-| committed | ff_cold | 13.52 dB | 13.53 dB | 12.26 dB |
-| r_load = 1200 ohm | ss_hot | 14.05 dB | 14.19 dB | 14.42 dB |
-| r_load = 1200 ohm | ff_cold | 14.73 dB | 14.71 dB | 13.23 dB |
+| Design | Corner | Schematic bench | Predicted |
+|---|---|---|---|
+| committed | tt | 13.01 dB | 13.31 dB |
+| committed | ss_hot | 12.04 dB | 12.30 dB |
+| committed | ff_cold | 13.14 dB | 13.39 dB |
+| r_load = 3600 ohm | ss_hot | 13.59 dB | 13.88 dB |
+| r_load = 3600 ohm | ff_cold | 14.24 dB | 14.48 dB |
 
-The schematic figures of the committed core come from `signoff sim signoff/mixer.toml gain --schematic --corner CORNER`. Those of the 1200 ohm design come from the same bench run with ngspice in the study that chose the model. `tests/test_design.py` runs both designs again in every CI run and holds each prediction within 1.5 dB of the bench, and the predicted order of ss_hot and ff_cold to the bench's order for the 1200 ohm loads. `tests/test_readme.py` adds a third design, with 1.4 mA branches, at ss_hot.
+The model reads 0.24 dB to 0.30 dB high on the lean core. The schematic figures of the committed core come from `signoff sim signoff/mixer.toml gain --schematic --corner CORNER`, and those of the 3600 ohm design from `tests/test_design.py`, which runs both designs again in every CI run and holds each prediction within 1.5 dB of the bench, and the predicted order of ss_hot and ff_cold to the bench's order. `tests/test_readme.py` adds a third design, with 1.2 mA branches and 1800 ohm loads, at ss_hot (13.89 dB predicted against 13.90 dB).
 
 ## Results
 

@@ -65,5 +65,7 @@ Some keys are targets. After sizing, `gmid size` prints the figure it reached be
 |---|---|---|---|---|
 | f_if | Hz | 1e+06 to 2e+07 |  | IF of the gain bench's tone, a whole multiple of the gain window's 1 MHz bin |
 | gain_tone_dbm | dBm | -70 to -20 |  | differential power of the gain bench's RF tone into 50 ohm |
+| f_if2 | Hz | 1.05e+06 to 2e+07 |  | IF of the twotone bench's second tone, a whole multiple of the twotone window's 100 kHz bin above f_if, which keeps both IM3 tones and the IM2 at positive frequencies apart from each other and from the fundamentals |
+| twotone_tone_dbm | dBm | -50 to -10 |  | differential power of each twotone RF tone into 50 ohm |
 | lo_edge | s | 5e-12 to 1e-10 |  | rise and fall time of the benches' pulse LO |
 | tran_step | s | 1e-12 to 5e-11 |  | largest time step of the benches' transients |

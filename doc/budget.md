@@ -29,8 +29,72 @@ The benches keep the pulse LO, whose breakpoints restart the step at the same ph
 | 40 ps | 1e-3 | 12.818 dB | +0.090 dBm | -109.0 dBV | 490 s | 44.5 s | no, gain and IM2 |
 | 5 ps (reference) | 1e-4 | 12.925 dB | +0.109 dBm | -128.0 dBV | 1,501 s | 136.5 s | |
 
-The gain falls steadily with the step and crosses the 0.05 dB bound between 25 and 30 ps. The IM2 of the symmetric schematic is numerical noise and does not follow the step: it moves by 40 dB between neighbouring steps, and 20 ps fails where 25 ps holds. We take 25 ps, the largest step that holds (`tran_step` of the spec), for every bench. Its IM2 is one sample of that noise, so we hold the IIP2 of the extracted core at 25 ps against a run at 10 ps (below).
+The gain falls steadily with the step and crosses the 0.05 dB bound between 25 and 30 ps. The IM2 of the symmetric schematic is numerical noise and does not follow the step: it moves by 40 dB between neighbouring steps, and 20 ps fails where 25 ps holds. By the study's rule, 25 ps is the largest step that holds.
 
 The twotone post holds its output tones to that noise. It takes the highest IM2 of the runs that hold the reference, -126.6 dBV at 15 ps, as the numerical floor, and a tone must stand 10 dB above it. An IM2 under that level leaves the IIP2 out of the post's figures with a note that gives the least IIP2 it allows, while the IIP3 and the gain stand.
 
 The twotone and gain benches of one core differ in their input level, and they agree on the gain. At tt on the schematic the twotone gives 12.93 dB at -25 dBm per tone and the gain bench 13.01 dB at -40 dBm.
+
+### The extracted core at 25 ps
+
+The study runs at tt on the schematic, and the extracted core at the other corners did not bear it out. The sign-off run of the CI run on b86fdff used 25 ps, and the CI run on 1bc3ded, on the same layout, 10 ps (both in the CI time table below). At tt we also ran both steps on the extracted netlist with the functions of gmid.budget, in a one-off script that is not kept.
+
+| Corner | Largest step | Gain | IIP3 | IM2 at 100 kHz | Nominal IIP2 | Run |
+|---|---|---|---|---|---|---|
+| tt | 10 ps | 12.064 dB | +0.985 dBm | -114.8 dBV | +66.9 dBm | one-off, and the same in CI on 1bc3ded |
+| tt | 25 ps | 12.089 dB | +0.830 dBm | -108.8 dBV | +60.9 dBm | one-off, and the same in CI on b86fdff |
+| ss_hot | 10 ps | 11.272 dB | -0.922 dBm | -131.0 dBV | left out, +67.9 dBm or more | CI on 1bc3ded |
+| ss_hot | 25 ps | 11.243 dB | -1.201 dBm | -106.6 dBV | +57.9 dBm | CI on b86fdff |
+| ff_cold | 10 ps | 12.104 dB | +7.114 dBm | -107.7 dBV | +59.8 dBm | CI on 1bc3ded |
+| ff_cold | 25 ps | 12.056 dB | +9.284 dBm | -82.3 dBV | +34.4 dBm | CI on b86fdff |
+
+At 25 ps the extracted core's IM2 rises by 6 dB at tt, 24 dB at ss_hot and 25 dB at ff_cold against 10 ps, and its IIP3 moves by 0.16 dB, 0.28 dB and 2.17 dB. The gains agree within 0.05 dB. A step that moves the figures of the signed-off netlist that far is no sign-off setting, so every bench keeps the 10 ps step (`tran_step` of the spec). The rule of the study needs a check on the extracted core at every corner, since a smooth schematic at tt is where the step matters least.
+
+## Cost of a simulated microsecond
+
+We compared the extracted lean core with the extracted netlist of the first core, which had 64 transistors (one per 12 um finger), 505 resistors and 555 capacitors. The lean core's netlist, as the pex check writes it, has 18 transistors, 229 resistors and 435 capacitors. Both ran the gain bench at tt over 1.2 us, at 10 ps and at 25 ps, in one invocation of `python3 -m gmid.budget cost` with four runs at once on this machine (8 cores).
+
+| Netlist | Transistors | Largest step | Gain | CPU time | CPU per simulated us |
+|---|---|---|---|---|---|
+| first core, extracted | 64 | 10 ps | 12.262 dB | 491 s | 408.8 s |
+| first core, extracted | 64 | 25 ps | 12.282 dB | 352 s | 293.1 s |
+| lean core, extracted | 18 | 10 ps | 12.129 dB | 173 s | 144.2 s |
+| lean core, extracted | 18 | 25 ps | 12.158 dB | 108 s | 89.8 s |
+
+At the 10 ps step that the benches keep, the lean core costs 2.83 times less than the first core. That misses the factor of 4 that we aimed for. Three changes were tried and measured.
+
+- Fewer fingers, 64 transistors down to 18, which alone would give 3.6 times. The first lean layout gave 2.6 times in a 50 ns probe of both netlists with ngspice's `rusage all` (8.27 s against 21.5 s of analysis time).
+- A simpler VDD network, which took the resistors from 319 to 229 and the probe's time to 5.6 s. Two more changes to the supply networks gained nothing (the layout note lists them).
+- A larger step. 25 ps gives 4.55 times against the first core at 10 ps, and 20 ps gave 4.0 times in an earlier invocation, but the extracted core's figures do not hold at 25 ps (above).
+
+The wiring network costs the lean core relatively more, because its 18 transistors leave the capacitors and the resistors a larger share of each Newton iteration. In the probe the schematic of the lean core took 3.43 s, so even a netlist with no wiring at all would be only 6.3 times cheaper than the first extracted core. Merging each net's nodes into one in a scratch copy of the first lean layout's netlist (a diagnosis only) left 4.0 s, so most of what remains is the extraction's coupling capacitance, which signoff spreads over up to four nodes of each net.
+
+This machine's speed moves between invocations. An earlier invocation of the same command with the 10 ps and 20 ps steps gave 286.1 s and 104.5 s at 10 ps for the first and the lean core, 2.74 times apart, and 70.9 s for the lean core at 20 ps. We compare only runs of one invocation. Per transistor the lean core costs 8.0 s per simulated microsecond at 10 ps in the invocation above and 5.8 s in the quicker one.
+
+## CI time
+
+CI builds the tables and the views, draws and checks the layout, runs pytest, and then the sign-off rows and the planted faults on the extracted core. The rows simulate the op bench four times (1.1 us each), the gain bench three times (1.2 us) and the twotone bench three times (11 us), 41.0 us in all. The fault gm_l_doubled simulates one op run at ss_hot and 1.08 V, and quad_short stops at LVS. The tests add schematic runs of the gain bench and short deck checks.
+
+| Run | Step | Cores | Wall time | pytest | Sign-off spec rows | Planted faults |
+|---|---|---|---|---|---|---|
+| `.ci/run` in a fresh clone of 1bc3ded, `taskset -c 0,1` | 10 ps | 2 | 3,625 s (60.4 min) | 458 s | 2,796 s | 145 s |
+| `.ci/run` in a fresh clone of 1bc3ded, `taskset -c 2-7` | 10 ps | 6 | 1,912 s (31.9 min) | 338 s | 1,309 s | 150 s |
+| `.ci/run` in a fresh clone of b86fdff, all cores | 25 ps | 8 | 1,530 s (25.5 min) | 336 s | 1,014 s | 85 s |
+
+The two runs of 1bc3ded ran at the same time, each held to its own cores, and printed the same figures. The run on six cores bounds the time on all eight from above, and the run on two cores ends 25 s past the hour. The twotone bench is 33 of the 41 simulated microseconds, and at 10 ps each of its runs took 22 to 24 minutes of one core in the run on two cores. b86fdff differs from 1bc3ded only in the step of the three benches. The extracted core has 18 transistors in all three runs.
+
+## The whole mixer
+
+The mixer still lacks the tuner, the calib bench with its four mismatch samples, and the fault cal_sign_flip. We project its CI time from the cost per transistor measured above, 5.8 s to 8.0 s per transistor and simulated microsecond at 10 ps, for a whole mixer of 50 transistors (the core's 18 and about 32 in the tuner).
+
+| Item | Simulated time | CPU at 5.8 s | CPU at 8.0 s |
+|---|---|---|---|
+| op, 4 runs | 4.4 us | 21 min | 29 min |
+| gain, 3 runs | 3.6 us | 17 min | 24 min |
+| twotone, 3 runs | 33 us | 160 min | 220 min |
+| calib, 4 samples of 18 us | 72 us | 348 min | 480 min |
+| gm_l_doubled, 1 op run | 1.1 us | 5 min | 7 min |
+| all | 114.1 us | 9.2 h | 12.7 h |
+
+On eight cores one calib sample alone runs 87 to 120 minutes, so CI would take about two hours. On two cores the simulations alone would take 4.6 to 6.3 hours. The hour holds for a whole mixer only if a calib sample ends within about 40 minutes, which at 10 ps allows 17 to 23 transistors in the whole mixer, the core included. The tuner and calibration steps therefore cannot add a 32-transistor tuner to the extracted core and keep the four calibrated samples in CI as planned.
+

@@ -57,6 +57,8 @@ With no device mismatch, the IIP2 of the extracted core is set by the parasitics
 
 GP and GN, and RFP and RFN, extract identically. Via arrays are centred on their areas and snapped to the 5 nm grid, so mirrored areas carry mirrored arrays.
 
+The twotone bench prints this IIP2 as the stretch row iip2_nominal. In the CI run on 1bc3ded it read +66.9 dBm at tt and +59.8 dBm at ff_cold, where the IM2 at 100 kHz was -114.8 dBV and -107.7 dBV. At ss_hot the IM2 was -131.0 dBV, under the numerical floor of the symmetric schematic, so the run bounds the IIP2 at +67.9 dBm or more. The first lean layout, before the supply change below, gave the same figures within 0.1 dB, so the supply networks do not set it. The budget note shows that a larger time step raises this IM2 by up to 25 dB, which is why the benches keep 10 ps.
+
 ## Routing
 
 Every S/D column of the core row has its own Metal2 strap over the full finger. Horizontal Metal3 bars across the row join the straps of one net, at 14 levels over the 16 um fingers. The PMOS and bias units keep the scheme of the earlier layout. A Metal1 bus below the active area joins the sources, a Metal2 strap over it joins the drains, and a poly bar above it joins the gates.

@@ -24,7 +24,7 @@ The tuner pins TUNE7 to TUNE0 come with the tuner in a later step.
 
 - Every finger of the layout is a transistor of the extracted netlist and nearly all of a transient's cost, so the core is drawn in as few fingers as the devices allow. The extracted core has 18 transistors.
 - The kit's current per width depends on the finger width. For the NMOS it rises from 28.5 uA/um in 12 um fingers to 33.7 uA/um in 24 um and 39.0 uA/um in 48 um fingers (VGS 0.6 V, VDS 0.4 V, L 0.13 um, tt). For the PMOS at L = 0.5 um the threshold holds near 0.37 V up to 16 um fingers and then rises steeply, to 0.44 V at 24 um and 0.57 V at 48 um. These figures come from one-off ngspice operating points of single devices, which are not kept. The wide tables are therefore swept in one finger of 16 um, the small devices have tables of one 2 um finger, and every device is drawn in whole fingers of its table's width.
-- A PMOS source in few wide fingers would need 1.0 V or more of VSG for the old 1.6 mA branches, so the sources set the branch current. Three 16 um fingers per source carry 0.6 mA at gm/ID 4.7 with a VSG of 0.77 V at tt and 0.81 V at ss_hot. The load resistors carry no DC current, so the gain depends on gm R and not on the current, and 2700 ohm loads keep it near the old figure at a third of the current.
+- A PMOS source in three or four fingers would need 0.94 V to 1.03 V of VSG for the old 1.6 mA branches at tt, and three fingers of up to 32 um could not carry them at all at ss_hot within 1.08 V (one-off ngspice sweeps of single devices at L = 0.5 um, not kept). The sources therefore set the branch current. Three 16 um fingers per source carry 0.6 mA at gm/ID 4.7 with a VSG of 0.77 V at tt and 0.81 V at ss_hot. The load resistors carry no DC current, so the gain depends on gm R and not on the current, and 2700 ohm loads keep it near the old figure at a third of the current.
 - The replica MB is a whole number of 2 um fingers and the transconductor a whole number of 16 um fingers. The sizer takes the pair with the fewest fingers that holds the spec's branch current and gm/ID within their tolerances. One finger of each gives 0.595 mA at gm/ID 8.70 S/A against the targets of 0.6 mA and 9 S/A.
 - The CMFB tail M13 mirrors the replica in whole fingers, so its current is a whole multiple of IBIAS over the replica's finger count. With one replica finger that is 50 uA.
 - The switches are sized at the spec's gm/ID at an assumed VDS (quad.vds) and a tail near VDD less their gate-source voltage. One 16 um finger each reaches gm/ID 6.88 S/A at a VDS of 0.136 V at tt.
@@ -69,18 +69,20 @@ The model reads 0.24 dB to 0.30 dB high on the lean core. The schematic figures 
 
 ## Results
 
-The figures below are those of `signoff run signoff/mixer.toml` in the CI run of 2026-12-20 (`.ci/run` in a fresh clone on this machine), on the RC-extracted core. The 8-core CI run of 2026-12-21 on a338129 gave the same figures to the digits shown in each row that the table holds, with the benches that now print their settings. The limits are the specification's, and the project's own rows hold the common-mode loop.
+The figures below are those of `signoff run signoff/mixer.toml` in the CI run on 1bc3ded held to six cores (`.ci/run` in a fresh clone on this machine), on the RC-extracted core with 18 transistors. The limits are the specification's, and the project's own rows hold the common-mode loop.
 
-| Corner | Supply | Conversion gain | Core current | Output common mode less 0.52 VDD | CM step overshoot | CM settling |
-|---|---|---|---|---|---|---|
-| tt | 1.2 V | 12.26 dB | 3.416 mA | -8.0 mV | 0.000 % | 78 ns |
-| ss_hot | 1.08 V | 11.62 dB | | -11.0 mV | 0.009 % | 135 ns |
-| ss_hot | 1.2 V | | 3.324 mA | -9.7 mV | 0.002 % | 117 ns |
-| ff_cold | 1.32 V | 12.16 dB | | | | |
-| ff_cold | 1.2 V | | 3.496 mA | -6.5 mV | 0.026 % | 50 ns |
+| Corner | Supply | Conversion gain | IIP3 | Core current | Output common mode less 0.52 VDD | CM step overshoot | CM settling |
+|---|---|---|---|---|---|---|---|
+| tt | 1.2 V | 12.13 dB | +0.99 dBm | 1.296 mA | -8.8 mV | 0.001 % | 73 ns |
+| ss_hot | 1.08 V | 11.37 dB | -0.92 dBm | | -16.6 mV | | 130 ns |
+| ss_hot | 1.2 V | | | 1.258 mA | -11.5 mV | 0.002 % | 111 ns |
+| ff_cold | 1.32 V | 12.09 dB | +7.11 dBm | | | | |
+| ff_cold | 1.2 V | | | 1.328 mA | -6.8 mV | 0.000 % | 45 ns |
 
-The gain bench runs at each corner's own supply, and the core current row at 1.2 V. The schematic gives 13.32 dB at tt and 12.36 dB at ss_hot in `tests/test_design.py`, so extraction costs about 1 dB.
+The gain and twotone benches run at each corner's own supply, and the core current row at 1.2 V. The schematic gives 13.01 dB at tt and 12.04 dB at ss_hot, so extraction costs about 0.7 dB. The IIP3 misses 0 dBm at ss_hot, and the row stays open for the next step. The twotone's own gain, at -25 dBm per tone, is 12.06 dB, 11.27 dB and 12.10 dB at tt, ss_hot and ff_cold.
 
-Drawn and extracted, the core is 4067 um² and passes the kit's DRC deck and LVS. In the same run the faults check planted gm_l_doubled, which raised the core current at 1.2 V to 5.05 mA at tt, 4.35 mA at ss_hot and 5.97 mA at ff_cold, so the core current row caught it. It also planted quad_short, a Metal2 bar from TP to OUTP, which LVS caught.
+The stretch row iip2_nominal, the IIP2 of the extracted core with no mismatch, reads +66.9 dBm at tt and +59.8 dBm at ff_cold. At ss_hot the IM2 lies at -131.0 dBV, under the numerical floor, and the post leaves the figure out with a bound of +67.9 dBm or more. The layout note says what sets it.
 
-Not yet built or run: the twotone, calib and noise benches, the tuner and its pins, and mismatch.
+Drawn and extracted, the core is 3377.6 um² and passes the kit's DRC deck and LVS. In the same run the faults check planted gm_l_doubled, which took the output common mode at 1.08 V and ss_hot to -34.5 mV with a core current of 1.51 mA there, so the row output_common_mode_low_supply caught it. It also planted quad_short, a Metal2 bar from TP to OUTP, which LVS caught.
+
+Not yet built or run: the calib and noise benches, the tuner and its pins, and mismatch.

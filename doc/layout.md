@@ -137,7 +137,7 @@ These were one-off probe runs, not kept. The times vary by about 1 s from run to
 
 The schematic cells/mixer_core.spice and the layout both come from design/mixer.json. After a change we rerun the netlist writer and this script.
 
-We ran the generator on copies of the project with other sizes, with the netlist written again from each, and each passed drc and lvs.
+We ran the generator on copies of the project with other sizes, with the netlist written again from each, and each passed drc and lvs. These were one-off runs of the drc and lvs checks on the script as it stood before the supply change above, and their copies are not kept.
 
 - Quad fingers of 8 um in pairs, M1 and M2 in two fingers of 12 um, M7 and M8 in four fingers of 12 um, and M11 and M12 in two fingers of 8 um, at 3092.5 um2.
 - Every resistor 1.5 times longer and every capacitor side 1.3 times larger, at 4397.3 um2. RLP, RLN, RBP and RBN then bend into three segments each.

@@ -38,7 +38,7 @@ Findings of the first review
    * - DR-5
      - Triode switches, short PMOS sources and small loads gave 4.0 dB at ss_hot.
      - high
-     - Switches sized near saturation, PMOS sources at L = 0.5 um or more, rppd loads sized with the branch current (2700 ohm at the lean core's 0.6 mA), and a gain prediction with all loading terms. The switch is a common-gate stage over the tail's admittance (gds of the transconductor and the commutated tail capacitance 4 fLO Ctail), and the RF current divides between the switch and the tail, which holds in saturation and in triode. The switches still sit in triode at ff_cold.
+     - PMOS sources at L = 0.5 um or more, rppd loads sized with the branch current (3300 ohm at the lean core's 0.6 mA and 0.44 VDD output common mode), and a gain prediction with all loading terms. The switch is a common-gate stage over the tail's admittance (gds of the transconductor and the commutated tail capacitance 4 fLO Ctail), and the RF current divides between the switch and the tail, which holds in saturation and in triode. The switches now sit in triode at every corner on purpose, for the IIP3 (finding IIP3-2 below), and the larger loads pay for the gain that the switched branch takes.
      - ``tests/test_design.py::test_predicted_gain_within_1p5_db_of_the_bench`` at every corner, ``test_predicted_gain_of_large_loads_in_the_bench_corner_order`` on a design with 3600 ohm loads, ``tests/test_readme.py`` on one with 1.2 mA branches at ss_hot, the range test of ``l_source``, and the conversion_gain row of ``signoff run signoff/mixer.toml`` on the extracted core at every corner.
    * - DR-6
      - Doubling the transconductor's L raises its current through the reverse short-channel effect, so the gain row cannot catch the fault.
@@ -60,6 +60,39 @@ Findings of the first review
      - high
      - Merged benches, a 1 us gain window, bounded calibration, four CI samples, a measured cost per simulated microsecond, and a lean core of 18 transistors. The benches' step comes from a study against a tight reference and is held on the extracted core at every corner.
      - ``python3 -m gmid.budget steps`` on the schematic and the sign-off runs of two CI runs on the extracted core, which keep the step at 10 ps. ``python3 -m gmid.budget cost``, in which the lean extracted core is 2.83 times cheaper than the first one at that step, short of the factor of 4 that we aimed for. ``.ci/run`` in fresh clones of 1bc3ded, which took 31.9 minutes held to six cores and 60.4 minutes held to two. The runs are in the budget note. Its projection puts a whole mixer with a 32-transistor tuner and four calibrated samples at about two hours on eight cores, so the tuner and calibration steps must change that plan before they draw.
+
+Findings of the linearity review
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - IIP3-1
+     - The sizer's IIP3 came from the transconductor's g3 alone, which sits near its null at this bias, and predicted about +19 dBm for a core that reached 0 dBm.
+     - high
+     - The prediction follows the mechanism that the study found: the tail voltage of the on switch against the output voltage and the RF current, solved from the tables and turned into output current by the transconductor and the switched tail capacitance, the PMOS sources' third-order output conductance, and the transconductor's g3. design/mixer.json holds each term's IIP3 and the total beside the gain.
+     - ``tests/test_design.py::test_predicted_iip3_within_3_db_of_the_bench`` at tt and ss_hot on the schematic, ``test_sizer_predicts_the_lowest_iip3_at_the_corner_that_the_bench_is_run_at``, ``test_tail_surface_against_a_dc_sweep_of_switch_and_transconductor``, and the comparison over eleven size sets in the design note. At tt the model reads 6.2 dB low on the committed core, where the quad's and the load's IM3 nearly cancel, and that case stays a listed miss.
+   * - IIP3-2
+     - The on switches sat in triode at every corner while the design note said saturation, and raising VREF to 0.63 VDD made the IIP3 worse.
+     - high
+     - ``python3 -m gmid.study iip3`` separated the parts: the IM3 comes from the output swing, through the triode switches' tail curve and the PMOS sources, not from the transconductor. The core now runs its output common mode at 0.44 VDD with 3300 ohm loads, which puts the switches deep in triode and gives the sources headroom. The design note tables each device's region from ``gmid op-points``.
+     - The iip3 row of ``signoff run signoff/mixer.toml`` on the extracted core at every corner, the study's tables in the design note, and ``tests/test_oppoint.py``, which also holds the transconductor's entry against a single-device run at its bias.
+   * - IIP3-3
+     - The CMFB tail M13 sat in triode at every corner, and the OTA ran on 17 to 36 uA instead of 50 uA.
+     - medium
+     - The pair works in weak inversion in one 16 um finger at L = 1 um, so M13 is in saturation at tt and ff_cold. At ss_hot and 1.08 V it stays 35 mV into triode with 34.2 uA, which we accept because the common-mode rows hold there with margin. The loop aims at 40 MHz.
+     - The operating-point table of the design note, and the common-mode rows of ``signoff run signoff/mixer.toml`` at 1.2 V at every corner and at 1.08 V at ss_hot.
+   * - IIP3-4
+     - The initial operating point reported a singular matrix and needed gmin stepping.
+     - low
+     - The gain and twotone benches start IBIAS 40 mV above the highest predicted replica voltage and the outputs at their common mode, with a node set on the ports alone, so the direct Newton step converges on the schematic and on the extracted core.
+     - ``tests/test_netlist_twotone.py::test_operating_point_converges_without_gmin_stepping`` for both benches at every corner on the schematic, and the logs of the sign-off runs on the extracted core.
 
 Cases of the second review
 --------------------------

@@ -7,7 +7,6 @@ from pathlib import Path
 import numpy as np
 
 R_REFERENCE = 50.0
-VOCM_RATIO = 0.52
 
 # BENCH TIMING
 GAIN_WINDOW = (0.2e-6, 1.2e-6)
@@ -20,7 +19,7 @@ OP_STOP = 1.1e-6
 # BENCH SETTINGS
 BENCH_SETTINGS = {
     "gain": ("f_lo", "f_if", "p_in_dbm", "t_start", "t_stop"),
-    "op": ("f_lo", "t_step", "t_stop"),
+    "op": ("f_lo", "t_step", "t_stop", "vocm_ratio"),
     "twotone": ("f_lo", "f_if1", "f_if2", "p_in_dbm", "t_start", "t_stop"),
 }
 SETTING_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -295,7 +294,7 @@ def op_figures(folder):
     response = step_response(grid[kept], vocm[kept], step_at)
     return {
         "core_ma": supply * 1e3,
-        "vocm_err_mv": (np.mean(level) - VOCM_RATIO * vdd) * 1e3,
+        "vocm_err_mv": (np.mean(level) - settings["vocm_ratio"] * vdd) * 1e3,
         "overshoot_pct": response["overshoot_pct"],
         "settle_ns": response["settle_s"] * 1e9,
     }

@@ -500,3 +500,19 @@ def taylor(table, L, VGS, VDS, VSB=0.0, points=7, degree=4):
     curvature = fit.deriv(2)(0.0)
     g1 = float(evaluate(table, "GM_W", L, VGS, VDS, VSB))
     return g1, slope / 2, curvature / 6
+
+
+def drain_taylor(table, L, VGS, VDS, VSB=0.0, points=7, degree=4):
+    """Coefficients d1, d2, d3 of ID(VDS) per unit width around one bias point, as taylor() does for VGS.
+
+    d1 is the interpolated GDS, and d2 and d3 come from a polynomial fitted to the GDS values over the
+    `points` grid points of VDS nearest the bias."""
+    vds = table.axes["VDS"]
+    check(vds, VDS, "VDS")
+    check(table.axes["VGS"], VGS, "VGS")
+    first = int(np.clip(np.searchsorted(vds, VDS) - points // 2, 0, len(vds) - points))
+    grid = vds[first:first + points]
+    gds = evaluate(table, "GDS_W", np.full(grid.shape, float(L)), float(VGS), grid, float(VSB))
+    fit = np.polynomial.Polynomial.fit(grid - VDS, gds, degree)
+    d1 = float(evaluate(table, "GDS_W", L, VGS, VDS, VSB))
+    return d1, fit.deriv(1)(0.0) / 2, fit.deriv(2)(0.0) / 6

@@ -5,6 +5,7 @@ import shutil
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from gmid import kit, measure, netlist, table
@@ -65,7 +66,7 @@ def gain_on_schematic(corner_name, folder, cell=ROOT / "cells/mixer_core.spice",
 
 # A second design with loads a third above the committed ones, on which the gain model must keep
 # the bench's order of ss_hot and ff_cold
-LARGE_LOAD = CASES / "mixer_r_load_3600.toml"
+LARGE_LOAD = CASES / "mixer_r_load_4400.toml"
 LARGE_LOAD_CORNERS = ["ss_hot", "ff_cold"]
 
 
@@ -109,6 +110,119 @@ def test_predicted_gain_of_large_loads_in_the_bench_corner_order(large_load_desi
         assert abs(predicted[name] - simulated[name]) <= 1.5
     low, high = LARGE_LOAD_CORNERS
     assert (predicted[low] < predicted[high]) == (simulated[low] < simulated[high])
+
+
+# PREDICTED IIP3 AGAINST THE TWOTONE BENCH ON THE SCHEMATIC
+
+# The sign-off runs of the extracted core and the sizer both put the lowest IIP3 at ss_hot.
+LOWEST_IIP3_CORNER = "ss_hot"
+
+
+def twotone_on_schematic(corner_name, folder):
+    deck = netlist.corner_deck(ROOT / "benches/mixer/twotone.sp", kit.corner(corner_name), [ROOT / "cells/mixer_core.spice"])
+    run_deck(Path(folder), deck)
+    return measure.twotone_figures(folder, floor_check=False)
+
+
+@pytest.fixture(scope="module")
+def simulated_twotone(tmp_path_factory):
+    names = ["tt", LOWEST_IIP3_CORNER]
+    folders = [tmp_path_factory.mktemp(f"twotone_{name}") for name in names]
+    with ProcessPoolExecutor(max_workers=len(names)) as pool:
+        return dict(zip(names, pool.map(twotone_on_schematic, names, folders)))
+
+
+def test_sizer_predicts_the_lowest_iip3_at_the_corner_that_the_bench_is_run_at(design):
+    predicted = {name: design["predicted"][name]["iip3_dbm"] for name in kit.CORNERS}
+    assert min(predicted, key=predicted.get) == LOWEST_IIP3_CORNER
+
+
+TT_IIP3_MISS = pytest.mark.xfail(
+    reason="listed miss: at tt the switch term and the PMOS sources' term of the IM3 nearly cancel on the committed "
+           "core, and the quasi-static tail curve of the model catches less of that cancellation than the bench "
+           "shows, so the model reads about 6 dB low there (+5.15 dBm against +11.36 dBm)",
+    raises=AssertionError, strict=True)
+
+
+@pytest.mark.parametrize("corner", [pytest.param("tt", marks=TT_IIP3_MISS), LOWEST_IIP3_CORNER])
+def test_predicted_iip3_within_3_db_of_the_bench(design, simulated_twotone, corner):
+    predicted = design["predicted"][corner]["iip3_dbm"]
+    simulated = simulated_twotone[corner]["iip3_dbm"]
+    print(f"{corner}: predicted {predicted:.2f} dBm, schematic bench {simulated:.2f} dBm")
+    assert abs(predicted - simulated) <= 3.0
+
+
+def test_bench_iip3_is_lower_at_the_lowest_corner_than_at_tt(simulated_twotone):
+    assert simulated_twotone[LOWEST_IIP3_CORNER]["iip3_dbm"] < simulated_twotone["tt"]["iip3_dbm"]
+
+
+def test_source_bend_against_a_dc_sweep_of_the_pmos_source(design, tmp_path):
+    """The PMOS source's third-order output conductance from the tables against a second simulation,
+    at the source's predicted bias at tt."""
+    corner = kit.corner("tt")
+    bias = design["predicted"]["tt"]
+    source = mixer.device(design, "M7")
+    vsd = corner.vdd - bias["vocm_v"]
+    text = "\n".join([
+        "* PMOS source over its drain voltage", *kit.model_lines(corner), ".temp 27",
+        f"VS s 0 {corner.vdd}", f"VG g 0 {corner.vdd - bias['vsg_source_v']:.6f}", "VD d 0 0.5",
+        f"X1 d g s s sg13_lv_pmos w={source['w']} l={source['l']} ng={source['ng']}",
+        ".control", "set filetype=ascii", f"dc VD {bias['vocm_v'] - 0.075:.5f} {bias['vocm_v'] + 0.075:.5f} 0.0025",
+        "write out.raw v(d) i(VD)", ".endc", ".end"]) + "\n"
+    run_deck(tmp_path, text)
+    (plot,) = read_raw(tmp_path / "out.raw")
+    drop = corner.vdd - np.asarray(plot["v(d)"], dtype=float)
+    fit = np.polynomial.Polynomial.fit(drop - vsd, np.asarray(plot["i(vd)"], dtype=float), 5)
+    found = mixer.open_tables(TABLES)
+    _, _, bend = table.drain_taylor(found[mixer.PMOS, "tt"], source["l"], bias["vsg_source_v"], vsd)
+    print(f"d3 {bend * source['w']:.4g} A/V^3 against {fit.deriv(3)(0.0) / 6:.4g} A/V^3")
+    assert bend * source["w"] == pytest.approx(fit.deriv(3)(0.0) / 6, rel=0.1)
+
+
+def test_gate_term_gives_the_closed_form_of_the_transconductor_alone():
+    # g3/g1 = 0.5 per V^2 and an input divider of 0.944: the gate intercept is sqrt(4/3 / 0.5) = 1.633 V,
+    # 3.460 V differential at the pins, 119.7 mW into 50 ohm, +20.78 dBm.
+    ratio = 0.75 * 0.5 * (0.944 / 2) ** 2
+    assert mixer.intercept(ratio, "tt") == pytest.approx(20.78, abs=0.01)
+
+
+def test_output_term_gives_the_hand_intercept():
+    # c3 = 1e-3 A/V^3 into 1500 ohm: the output intercept per side is sqrt(4 / 3 / 1.5) = 0.943 V. At a
+    # differential gain of 4 that is 0.471 V differential at the pins, 2.22 mW into 50 ohm, +3.47 dBm.
+    ratio = -0.75 * 1500 * 1e-3 * (4 / 2) ** 2
+    assert mixer.intercept(ratio, "tt") == pytest.approx(3.47, abs=0.01)
+    assert mixer.intercept(-ratio, "tt") == mixer.intercept(ratio, "tt")
+
+
+def test_terms_that_cancel_exactly_are_refused():
+    with pytest.raises(mixer.SizingError, match="cancel exactly"):
+        mixer.intercept(0.0, "ss_hot")
+
+
+def test_tail_surface_against_a_dc_sweep_of_switch_and_transconductor(design, tmp_path):
+    """The tail's slope and bend from the tables against a second simulation of the on switch over the
+    transconductor, with the output swept and the gate at VDD."""
+    corner = kit.corner("tt")
+    bias = design["predicted"]["tt"]
+    switch, input_device = mixer.device(design, "M3"), mixer.device(design, "M1")
+    vocm = bias["vocm_v"]
+    text = "\n".join([
+        "* on switch over the transconductor", *kit.model_lines(corner), ".temp 27",
+        f"VG g 0 {corner.vdd}", f"VI i 0 {bias['vgs_input_v']}", "VD d 0 0.5",
+        f"X1 d g t 0 sg13_lv_nmos w={switch['w']} l={switch['l']} ng={switch['ng']}",
+        f"X2 t i 0 0 sg13_lv_nmos w={input_device['w']} l={input_device['l']} ng={input_device['ng']}",
+        ".control", "set filetype=ascii", f"dc VD {vocm - 0.06:.5f} {vocm + 0.06:.5f} 0.002",
+        "write out.raw v(d) v(t)", ".endc", ".end"]) + "\n"
+    run_deck(tmp_path, text)
+    (plot,) = read_raw(tmp_path / "out.raw")
+    out, tail = (np.asarray(plot[name], dtype=float) for name in ("v(d)", "v(t)"))
+    fit = np.polynomial.Polynomial.fit(out - vocm, tail, 5)
+    found = mixer.open_tables(TABLES)
+    surface = mixer.tail_surface(found[mixer.NMOS, "tt"], switch, input_device, bias["vgs_input_v"], corner.vdd, vocm)
+    print(f"slope {surface['slope']:.4f} against {fit.deriv(1)(0.0):.4f}, bend {surface['bend']:.4f} V^-2 "
+          f"against {fit.deriv(3)(0.0) / 6:.4f} V^-2")
+    assert surface["slope"] == pytest.approx(fit.deriv(1)(0.0), rel=0.03)
+    assert surface["bend"] == pytest.approx(fit.deriv(3)(0.0) / 6, rel=0.15)
 
 
 # PREDICTED CURRENT AND LOAD AGAINST AN OPERATING POINT
@@ -167,6 +281,16 @@ def set_key(text, section, key, value):
             lines[index] = f"{key} = {value}"
             return "\n".join(lines) + "\n"
     raise KeyError(f"{header} {key}")
+
+
+def any_iip3(text):
+    """The spec text with the sizer's IIP3 bar at the bottom of its range, for cases about fingers and targets."""
+    return set_key(text, "mixer", "iip3_min_dbm", "-30")
+
+
+def first_core_bias(text):
+    """The spec text at the output common mode and switch gm/ID of the first lean core, with any IIP3."""
+    return any_iip3(set_key(set_key(text, "load", "vocm_ratio", "0.52"), "quad", "gm_id", "7"))
 
 
 def test_missing_spec_file(tmp_path):
@@ -371,8 +495,9 @@ def test_sizer_refuses_the_ss_hot_table_renamed_as_tt(tmp_path):
 @pytest.mark.parametrize("current, gm_id, past_0p6_v", [
     ("0.5e-3", "12", True), ("1.0e-3", "10", True), ("0.6e-3", "9", False), ("1.2e-3", "12", False)])
 def test_branch_currents_that_take_the_quad_source_past_0p6_v_size(tmp_path, current, gm_id, past_0p6_v):
-    path = spec_copy(tmp_path, lambda text: set_key(set_key(text, "transconductor", "branch_current", current),
-                                                    "transconductor", "gm_id", gm_id))
+    # The quad source passes 0.6 V only at the first lean core's output common mode of 0.52 VDD.
+    path = spec_copy(tmp_path, lambda text: first_core_bias(set_key(set_key(text, "transconductor", "branch_current",
+                                                                            current), "transconductor", "gm_id", gm_id)))
     design, _, _ = mixer.write(path, tmp_path / "design", TABLES)
     tail = design["predicted"]["ff_cold"]["tail_v"]
     print(f"branch current {current} A at gm/ID {gm_id}: quad source at ff_cold {tail:.3f} V")
@@ -380,23 +505,25 @@ def test_branch_currents_that_take_the_quad_source_past_0p6_v_size(tmp_path, cur
 
 
 @pytest.mark.parametrize("current, gm_id, message", [
-    ("1.0e-3", "9", r"^transconductor.gm_id: the sizer reached 10.7\d S/A against the target 9 S/A"),
-    ("0.7e-3", "9", r"^transconductor.branch_current: the sizer reached 0.000594\d A against the target 0.0007 A"),
+    ("1.0e-3", "9", r"^transconductor.gm_id: the sizer reached 10.9\d S/A against the target 9 S/A"),
+    ("0.7e-3", "9", r"^transconductor.branch_current: the sizer reached 0.000582\d A against the target 0.0007 A"),
 ])
 def test_whole_fingers_that_cannot_hold_both_targets_are_refused_by_key(tmp_path, current, gm_id, message):
-    path = spec_copy(tmp_path, lambda text: set_key(set_key(text, "transconductor", "branch_current", current),
-                                                    "transconductor", "gm_id", gm_id))
+    path = spec_copy(tmp_path, lambda text: any_iip3(set_key(set_key(text, "transconductor", "branch_current", current),
+                                                             "transconductor", "gm_id", gm_id)))
     with pytest.raises(mixer.TargetError, match=message):
         mixer.write(path, tmp_path / "design", TABLES)
 
 
 # At 1.2 mA and 10 S/A, one replica finger with two input fingers holds both targets, and two with
 # four lie nearer the gm/ID.
-@pytest.mark.parametrize("current, gm_id, counts", [
-    ("0.6e-3", "9", (1, 1)), ("0.6e-3", "12", (2, 2)), ("1.2e-3", "10", (1, 2))])
-def test_replica_and_transconductor_take_the_fewest_fingers_that_hold_both_targets(tmp_path, current, gm_id, counts):
-    path = spec_copy(tmp_path, lambda text: set_key(set_key(text, "transconductor", "branch_current", current),
-                                                    "transconductor", "gm_id", gm_id))
+# The switches of the 1.2 mA case need more gate drive, so their gm/ID target moves with the current.
+@pytest.mark.parametrize("current, gm_id, counts, switch_gm_id", [
+    ("0.6e-3", "9", (1, 1), "5.6"), ("0.6e-3", "12", (2, 2), "5.6"), ("1.2e-3", "10", (1, 2), "4.5")])
+def test_replica_and_transconductor_take_the_fewest_fingers_that_hold_both_targets(tmp_path, current, gm_id, counts,
+                                                                                   switch_gm_id):
+    path = spec_copy(tmp_path, lambda text: any_iip3(set_key(set_key(set_key(text, "transconductor", "branch_current", current),
+                                                                     "transconductor", "gm_id", gm_id), "quad", "gm_id", switch_gm_id)))
     design, _, _ = mixer.write(path, tmp_path / "design", TABLES)
     assert (mixer.device(design, "MB")["ng"], mixer.device(design, "M1")["ng"]) == counts
 
@@ -417,14 +544,9 @@ def test_replica_and_transconductor_take_the_fewest_fingers_that_hold_both_targe
             assert not (current_holds and ratio_holds), (replica, count)
 
 
-@pytest.mark.xfail(reason="listed miss: the sizer holds the pair to the branch current at the assumed VDS of 0.45 V, "
-                          "where one replica and three input fingers give 1.751 mA, 9.4 % over 1.6 mA. At the predicted "
-                          "quad source of 0.488 V they give 1.785 mA, 11.6 % over, and the target check refuses them, "
-                          "while two and five fingers would reach 1.646 mA and 10.73 S/A there", raises=mixer.TargetError,
-                   strict=True)
 def test_branch_current_that_more_fingers_hold_at_the_predicted_bias_sizes(tmp_path):
-    path = spec_copy(tmp_path, lambda text: set_key(set_key(text, "transconductor", "branch_current", "1.6e-3"),
-                                                    "transconductor", "gm_id", "10"))
+    path = spec_copy(tmp_path, lambda text: any_iip3(set_key(set_key(text, "transconductor", "branch_current", "1.6e-3"),
+                                                             "transconductor", "gm_id", "10")))
     _, rows, _ = mixer.write(path, tmp_path / "design", TABLES)
     assert all(row["holds"] is not False for row in rows)
 

@@ -33,8 +33,8 @@ def gain_settings(folder, f_lo=F_LO, p_in_dbm=P_IN_DBM, f_if=F_IF, start=measure
     write_settings(folder, "gain", f_lo=f_lo, f_if=f_if, p_in_dbm=p_in_dbm, t_start=start, t_stop=stop)
 
 
-def op_settings(folder, step_at=measure.OP_STEP_AT, stop=measure.OP_STOP, f_lo=F_LO):
-    write_settings(folder, "op", f_lo=f_lo, t_step=step_at, t_stop=stop)
+def op_settings(folder, step_at=measure.OP_STEP_AT, stop=measure.OP_STOP, f_lo=F_LO, vocm_ratio=0.52):
+    write_settings(folder, "op", f_lo=f_lo, t_step=step_at, t_stop=stop, vocm_ratio=vocm_ratio)
 
 
 # TONE LEVELS
@@ -142,9 +142,9 @@ def test_absent_tone_on_a_silent_waveform():
 
 def test_settings_as_ngspice_prints_them(tmp_path):
     (tmp_path / "op.settings").write_text("f_lo = 2.400000000000e+09\n\nt_step = 8.000000000000e-07\n"
-                                         "t_stop = 1.100000000000e-06\n")
+                                         "t_stop = 1.100000000000e-06\nvocm_ratio = 4.500000000000e-01\n")
     settings = measure.read_settings(tmp_path, "op", measure.BENCH_SETTINGS["op"])
-    assert settings == {"f_lo": 2.4e9, "t_step": 0.8e-6, "t_stop": 1.1e-6}
+    assert settings == {"f_lo": 2.4e9, "t_step": 0.8e-6, "t_stop": 1.1e-6, "vocm_ratio": 0.45}
 
 
 GOOD_GAIN_SETTINGS = ["f_lo = 2.000000000000e+09", "f_if = 1.000000000000e+06", "p_in_dbm = -4.00000000000e+01",
@@ -560,10 +560,10 @@ def op_waves(path, supply=3.2e-3, vocm=0.63, vdd=1.2, step_at=measure.OP_STEP_AT
 @pytest.mark.parametrize("f_lo, step_at", [(F_LO, measure.OP_STEP_AT), (F_LO, 0.7e-6), (2.4e9, measure.OP_STEP_AT)])
 def test_op_figures_against_hand_calculation(tmp_path, f_lo, step_at):
     op_waves(tmp_path, supply=3.2e-3, vocm=0.63, step_at=step_at, f_lo=f_lo)
-    op_settings(tmp_path, step_at=step_at, f_lo=f_lo)
+    op_settings(tmp_path, step_at=step_at, f_lo=f_lo, vocm_ratio=0.45)
     figures = measure.op_figures(tmp_path)
     assert figures["core_ma"] == pytest.approx(3.2, abs=1e-6)
-    assert figures["vocm_err_mv"] == pytest.approx((0.63 - 0.52 * 1.2) * 1e3, abs=0.05)
+    assert figures["vocm_err_mv"] == pytest.approx((0.63 - 0.45 * 1.2) * 1e3, abs=0.05)
 
     # ripple-free response
     time = np.linspace(0, measure.OP_STOP, 110001)

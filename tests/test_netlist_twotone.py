@@ -75,3 +75,40 @@ def test_twotone_deck_on_the_schematic(benches, tmp_path):
     # The save line leaves the written waveforms as they were.
     plain = short_run(tmp_path / "plain", re.sub(r"(?m)^save .*\n", "", deck))
     assert (plain / "twotone.txt").read_text() == (folder / "twotone.txt").read_text()
+
+
+# OPERATING POINT OF THE RF BENCHES
+
+@pytest.mark.parametrize("bench", ["gain", "twotone"])
+@pytest.mark.parametrize("corner", list(kit.CORNERS))
+def test_operating_point_converges_without_gmin_stepping(bench, corner, tmp_path):
+    deck = netlist.corner_deck(ROOT / f"benches/mixer/{bench}.sp", kit.corner(corner), [ROOT / "cells/mixer_core.spice"])
+    deck = deck.replace("\n.control\n", "\n.option klu\n.control\n", 1)
+    deck = re.sub(r"(?m)^tran .*$", "op", deck)
+    deck = re.sub(r"(?m)^(print|wrdata) .*\n", "", deck)
+    (tmp_path / "deck.sp").write_text(deck)
+    log = simulate(tmp_path / "deck.sp")
+    assert not re.search(r"singular matrix|gmin stepping|source stepping", log, re.IGNORECASE)
+
+
+def test_starting_guess_holds_the_ports_at_the_predicted_bias(benches):
+    design = json.loads((ROOT / "design/mixer.json").read_text())
+    vgs = max(design["predicted"][name]["vgs_input_v"] for name in kit.CORNERS) + netlist.GUESS_ABOVE
+    ratio = design["spec"]["load"]["vocm_ratio"]
+    for bench in ("gain", "twotone"):
+        text = benches[bench].read_text()
+        assert f".nodeset v(IBIAS)={vgs:.4g} v(OUTP)={{{ratio:g}*vdd}} v(OUTN)={{{ratio:g}*vdd}}" in text
+    assert ".nodeset" not in benches["op"].read_text()
+
+
+def test_starting_guess_refuses_a_design_without_its_bias():
+    with pytest.raises(netlist.DesignError, match="predicted bias of a corner"):
+        netlist.starting_guess({"spec": {"load": {"vocm_ratio": 0.44}}})
+
+
+@pytest.mark.parametrize("highest", ["tt", "ss_hot"])
+def test_starting_guess_takes_the_highest_replica_voltage_of_the_corners(highest):
+    predicted = {name: {"vgs_input_v": 0.6} for name in kit.CORNERS}
+    predicted[highest]["vgs_input_v"] = 0.65
+    lines = netlist.starting_guess({"predicted": predicted, "spec": {"load": {"vocm_ratio": 0.44}}})
+    assert lines[-1] == ".nodeset v(IBIAS)=0.69 v(OUTP)={0.44*vdd} v(OUTN)={0.44*vdd}"

@@ -53,8 +53,10 @@ def project_copy(tmp_path_factory):
     return copy
 
 
-# Twice the branch current with loads a third smaller
-CHANGES = {"branch_current = 0.6e-3": "branch_current = 1.2e-3", "r_load = 2700": "r_load = 1800"}
+# Twice the branch current with loads a third smaller. The switches then need more gate drive, so
+# their gm/ID target moves with it, and the design gives up IIP3 at ss_hot, so the sizer's IIP3 bar does.
+CHANGES = {"branch_current = 0.6e-3": "branch_current = 1.2e-3", "r_load = 3300": "r_load = 2200",
+           "gm_id = 5.6": "gm_id = 4.5", "iip3_min_dbm = 0": "iip3_min_dbm = -5"}
 
 
 def test_designer_loop_as_written_on_a_changed_spec(project_copy):
@@ -78,7 +80,7 @@ def test_designer_loop_as_written_on_a_changed_spec(project_copy):
     assert corner in kit.CORNERS
     gain = float(re.search(rf"gain {corner}: cg_db=(\S+?),", sim).group(1))
     design = json.loads((project_copy / "design/mixer.json").read_text())
-    assert design["spec"]["transconductor"]["branch_current"] == 1.2e-3 and design["spec"]["load"]["r_load"] == 1800
+    assert design["spec"]["transconductor"]["branch_current"] == 1.2e-3 and design["spec"]["load"]["r_load"] == 2200
     predicted = design["predicted"][corner]["cg_db"]
-    print(f"branch current 1.2 mA, r_load 1800 ohm, {corner}: predicted {predicted:.2f} dB, schematic bench {gain:.2f} dB")
+    print(f"branch current 1.2 mA, r_load 2200 ohm, {corner}: predicted {predicted:.2f} dB, schematic bench {gain:.2f} dB")
     assert abs(predicted - gain) <= 1.5

@@ -6,6 +6,9 @@ from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+from scipy.optimize import brentq
+
 from gmid import kit, measure
 from gmid import table as tables
 
@@ -315,10 +318,12 @@ def size(spec, tables_folder="build/tables"):
     tail_fingers = max(1, round(replica_count * cmfb_spec["tail_current"] / spec["ibias"]))
     tail_width = tail_fingers * fine
     half = spec["ibias"] * tail_fingers / replica_count / 2
+    # The pair works in weak inversion in wide fingers, so that its gate-source voltage leaves the
+    # tail M13 in saturation under VREF at every corner.
     with origin("cmfb.gm_id_input, cmfb.l", "CMFB pair M9 and M10", "tt"):
-        ota_density = tables.lookup(narrow, "ID_W", GM_ID=cmfb_spec["gm_id_input"], L=cmfb_spec["l"], VDS=OTA_VDS, VSB=OTA_VSB)
-        ota_fingers, ota_width = fingers(half / ota_density, fine)
-        gm_ota = tables.lookup(narrow, "GM_W", ID_W=half / ota_width, L=cmfb_spec["l"], VDS=OTA_VDS, VSB=OTA_VSB) * ota_width
+        ota_density = tables.lookup(nmos, "ID_W", GM_ID=cmfb_spec["gm_id_input"], L=cmfb_spec["l"], VDS=OTA_VDS, VSB=OTA_VSB)
+        ota_fingers, ota_width = fingers(half / ota_density, wide)
+        gm_ota = tables.lookup(nmos, "GM_W", ID_W=half / ota_width, L=cmfb_spec["l"], VDS=OTA_VDS, VSB=OTA_VSB) * ota_width
     with origin("cmfb.gm_id_mirror, cmfb.l", "CMFB mirror M11 and M12", "tt"):
         mirror_density = tables.lookup(pmos, "ID_W", GM_ID=cmfb_spec["gm_id_mirror"], L=cmfb_spec["l"], VDS=MIRROR_VDS, VSB=0.0)
     mirror_fingers, mirror_width = fingers(half / mirror_density, wide)
@@ -408,7 +413,7 @@ def devices(sizes):
 
 
 # Devices drawn in fingers of the narrow tables' width; all others take the wide tables' fingers
-NARROW_DEVICES = ("MB", "M9", "M10", "M13")
+NARROW_DEVICES = ("MB", "M13")
 
 
 def device(design, name):
@@ -429,8 +434,10 @@ def predict(spec, design, found, corner, vdd=None):
     # bias point
     with origin("ibias, transconductor.l_replica", "replica MB", corner.name):
         vgs = replica_vgs(narrow, replica["w"], spec["ibias"], replica["l"])
+    # The search starts 0.1 V under the output, so that a low output common mode does not start
+    # the switches at the floor of 30 mV of VDS, where no table holds their current.
     with origin("transconductor.branch_current, quad.gm_id, quad.l", "transconductor M1 and switches M3 to M6", corner.name):
-        tail = 0.45
+        tail = min(0.45, vocm - 0.1)
         for _ in range(40):
             current = tables.lookup(nmos, "ID_W", L=input_device["l"], VGS=vgs, VDS=tail, VSB=0.0) * input_device["w"]
             vgs_switch = tables.vgs_for(nmos, ID_W=current / switch["w"], L=switch["l"], VDS=max(vocm - tail, 0.03), VSB=tail)
@@ -472,13 +479,24 @@ def predict(spec, design, found, corner, vdd=None):
     gain = 2 / math.pi * divider * gm * delivered * output
 
     # third order
+    # The on switches work in triode, so the tail follows the output's IF voltage, and the RF
+    # current, along a bent surface. The transconductor's drain current along that surface, and
+    # the switched tail capacitance, turn its third-order parts into output current, and the PMOS
+    # sources add their own third-order conductance. These act on the output swing and the RF
+    # current, and the transconductor's g3 acts on the gate swing.
+    surface = tail_surface(nmos, switch, input_device, vgs, vdd, vocm)
+    sampled = 4 * f_lo * tail_cap
+    c3_switch = surface["current_bend"] + sampled * surface["bend"]
+    cross = surface["current_cross"] + sampled * surface["cross"]
+    c3_source = tables.drain_taylor(pmos, source["l"], vsg, vdd - vocm, 0.0)[2] * source["w"]
     g1, g2, g3 = (value * input_device["w"] for value in tables.taylor(nmos, input_device["l"], vgs, tail, 0.0))
-    if g3 == 0:
-        raise SizingError(f"transconductor.gm_id: transconductor M1 at {corner.name}: g3 is zero at its bias, "
-                          f"so the IIP3 estimate is undefined")
-    gate_peak = math.sqrt(4 / 3 * abs(g1 / g3))
-    pin_peak = 2 * gate_peak / divider
-    iip3 = 10 * math.log10(pin_peak ** 2 / 2 / 50 / 1e-3)
+    swing, rf_current = gain / 2, gm * divider * delivered / 2
+    terms = {
+        "transconductor": 0.75 * g3 / g1 * (divider / 2) ** 2,
+        "switch": -0.75 * output * c3_switch * swing ** 2 - 0.5 * output * cross * rf_current ** 2,
+        "source": -0.75 * output * c3_source * swing ** 2,
+    }
+    iip3 = intercept(sum(terms.values()), corner.name)
 
     # current
     divider_current = vdd / rppd_resistance(device(design, "RR1")["w"], device(design, "RR1")["l"] + device(design, "RR2")["l"], corner.res)
@@ -490,8 +508,55 @@ def predict(spec, design, found, corner, vdd=None):
         "r_load_ohm": load, "r_source_ohm": 1 / gds_source, "r_switched_ohm": 1 / switched,
         "r_output_ohm": output, "tail_cap_f": tail_cap, "tail_admittance_s": tail_admittance,
         "rf_delivered": delivered, "input_divider": divider,
-        "cg_db": 20 * math.log10(gain), "iip3_dbm": iip3, "core_ma": core * 1e3,
+        "cg_db": 20 * math.log10(gain), "core_ma": core * 1e3,
+        "tail_slope": surface["slope"], "c3_switch_a_v3": c3_switch, "c3_source_a_v3": c3_source,
+        **{f"iip3_{name}_dbm": intercept(term, corner.name) for name, term in terms.items()},
+        "iip3_dbm": iip3,
     }
+
+
+def tail_surface(nmos, switch, input_device, vgs, vdd, vocm, step=0.02, share=0.05, points=7):
+    """Third-order coefficients of the tail voltage and of the transconductor's current against the output
+    voltage and the RF current of the on switch.
+
+    The LO holds the switch's gate at VDD. For each output voltage and added RF current near the bias,
+    the tail settles where the switch carries the transconductor's current at that tail voltage plus
+    the RF current. Returns the tail's slope dVt/dVo, and for the tail and for the transconductor's
+    current the coefficients of Vo^3 (bend) and of Vo I^2 (cross)."""
+    low = max(vdd - nmos.axes["VGS"][-1], nmos.axes["VSB"][0]) + 1e-6
+
+    def transconductor(source):
+        return float(tables.evaluate(nmos, "ID_W", input_device["l"], vgs, source, 0.0)) * input_device["w"]
+
+    def tail_at(out, added):
+        def miss(source):
+            drain = float(tables.evaluate(nmos, "ID_W", switch["l"], vdd - source, out - source, source)) * switch["w"]
+            return drain - transconductor(source) - added
+        try:
+            return brentq(miss, low, out - 1e-6, xtol=1e-10)
+        except ValueError:
+            raise SizingError(f"quad.l, load.vocm_ratio: switches M3 to M6 cannot carry the transconductor's current "
+                              f"with an output at {out:.3f} V and the gate at {vdd:.3f} V") from None
+
+    current = transconductor(tail_at(vocm, 0.0))
+    offsets = np.arange(points) - points // 2
+    outputs, added = np.meshgrid(step * offsets, share * current * offsets)
+    tails = np.vectorize(lambda out, extra: tail_at(vocm + out, extra))(outputs, added)
+    currents = np.vectorize(transconductor)(tails)
+    powers = [(j, k) for j in range(5) for k in range(5) if j + k <= 4]
+    basis = np.stack([outputs.ravel() ** j * added.ravel() ** k for j, k in powers], axis=1)
+    tail = dict(zip(powers, np.linalg.lstsq(basis, tails.ravel(), rcond=None)[0]))
+    drawn = dict(zip(powers, np.linalg.lstsq(basis, currents.ravel(), rcond=None)[0]))
+    return {"slope": float(tail[1, 0]), "bend": float(tail[3, 0]), "cross": float(tail[1, 2]),
+            "current_bend": float(drawn[3, 0]), "current_cross": float(drawn[1, 2])}
+
+
+def intercept(ratio, corner_name):
+    """IIP3 in dBm for an IM3-to-fundamental ratio of RATIO times the square of the differential input amplitude."""
+    if ratio == 0:
+        raise SizingError(f"transconductor.gm_id, load.vocm_ratio: at {corner_name} the third-order terms cancel "
+                          f"exactly, so the IIP3 estimate is undefined")
+    return 10 * math.log10(1 / abs(ratio) / 2 / measure.R_REFERENCE / 1e-3)
 
 
 def refuse(spec, predicted):
@@ -510,14 +575,14 @@ def refuse(spec, predicted):
 
 def achieved(spec, design, found):
     """The figure reached at tt for each target key of the spec, and for the assumed VDS of each stage."""
-    nmos, pmos, narrow = found[NMOS, "tt"], found[PMOS, "tt"], found[NMOS, "tt", "narrow"]
+    nmos, pmos = found[NMOS, "tt"], found[PMOS, "tt"]
     tt = design["predicted"]["tt"]
     input_device, switch, source = device(design, "M1"), device(design, "M3"), device(design, "M7")
     ota, mirror = device(design, "M9"), device(design, "M11")
     switch_vds = max(tt["vocm_v"] - tt["tail_v"], 0.03)
     half = spec["ibias"] * device(design, "M13")["ng"] / device(design, "MB")["ng"] / 2
     upper, lower = (rppd_resistance(device(design, name)["w"], device(design, name)["l"]) for name in ("RR1", "RR2"))
-    gm_ota = tables.lookup(narrow, "GM_W", ID_W=half / ota["w"], L=ota["l"], VDS=OTA_VDS, VSB=OTA_VSB) * ota["w"]
+    gm_ota = tables.lookup(nmos, "GM_W", ID_W=half / ota["w"], L=ota["l"], VDS=OTA_VDS, VSB=OTA_VSB) * ota["w"]
     figures = {
         "transconductor.gm_id": tables.lookup(nmos, "GM_ID", L=input_device["l"], VGS=tt["vgs_input_v"], VDS=tt["tail_v"], VSB=0.0),
         "transconductor.branch_current": tt["branch_current_a"],
@@ -587,8 +652,8 @@ def write(spec_path, out_folder="build/generated/design", tables_folder="build/t
     spec = read_spec(spec_path)
     design = size(spec, tables_folder)
     rows = targets(spec, design["achieved"])
-    refuse(spec, design["predicted"])
     refuse_targets(rows)
+    refuse(spec, design["predicted"])
     # The spec is kept as read, so that the benches get its frequencies to the last digit.
     design = dict(rounded(design), spec=spec)
     design["generator"] = f"gmid size from {Path(spec_path).name}"

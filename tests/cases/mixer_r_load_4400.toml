@@ -3,7 +3,7 @@ vdd = 1.2
 f_lo = 2e9
 core_current_max = 4e-3
 gain_min_db = 10
-iip3_min_dbm = 0
+iip3_min_dbm = -5        # the larger loads give up IIP3 at ss_hot
 ibias = 50e-6
 
 [mixer.transconductor]
@@ -12,27 +12,27 @@ l = 0.13e-6
 l_replica = 0.13e-6
 branch_current = 0.6e-3
 vds = 0.45
-coupling_loss_db = 0.5
+coupling_loss_db = 0.3
 r_gate_bias = 10e3
 
 [mixer.quad]
-gm_id = 7
+gm_id = 5.6
 l = 0.13e-6
 vds = 0.15
 
 [mixer.load]
 gm_id_source = 4.5
 l_source = 0.5e-6
-r_load = 3600
+r_load = 4400
 r_width = 2e-6
-vocm_ratio = 0.52
+vocm_ratio = 0.44
 
 [mixer.cmfb]
 tail_current = 50e-6
-gm_id_input = 5
-l = 2e-6
-gm_id_mirror = 7
-unity_gain = 10e6
+gm_id_input = 16
+l = 1e-6
+gm_id_mirror = 9.2
+unity_gain = 40e6
 r_divider = 40e3
 r_width = 0.5e-6
 

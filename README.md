@@ -35,6 +35,8 @@ Every `--out` names the folder that a command writes into, and `gmid COMMAND --h
 | `gmid netlist` | writes build/generated/cells/mixer_core.spice from that design file |
 | `gmid bench` | writes the op, gain and twotone benches under build/generated/benches/mixer/, at the frequencies and levels of the design's spec |
 | `gmid spec-format` | writes the spec format note under build/generated/doc/ |
+| `gmid op-points` | runs the committed schematic at each corner with the LO running and writes a table of each transistor's region, VDS less VDSAT and gm/ID, in each LO state for the switches, to build/op-points/operating_points.md |
+| `python3 -m gmid.study iip3` | runs the twotone bench on the schematic at tt and ss_hot with each choice of the transconductor, the quad and the load replaced by study elements, and prints the gain, IIP3 and IM3 of each |
 | `make update` | regenerates all of the above and copies it over the committed design/, cells/, benches/ and doc/spec_format.md |
 | `make views` | rewrites the netlist and layout from the committed sizes only |
 

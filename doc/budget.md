@@ -73,7 +73,7 @@ This machine's speed moves between invocations. An earlier invocation of the sam
 
 ## CI time
 
-CI builds the tables and the views, draws and checks the layout, runs pytest, and then the sign-off rows and the planted faults on the extracted core. The rows simulate the op bench four times (1.1 us each), the gain bench three times (1.2 us) and the twotone bench three times (11 us), 41.0 us in all. The fault gm_l_doubled simulates one op run at ss_hot and 1.08 V, and quad_short stops at LVS. The tests add schematic runs of the gain bench and short deck checks.
+CI builds the tables and the views, draws and checks the layout, runs pytest, and then the sign-off rows and the planted faults on the extracted core. The rows simulate the op bench four times (1.1 us each), the gain bench three times (1.2 us) and the twotone bench three times (11 us), 41.0 us in all. The fault gm_l_doubled simulates one op run at ss_hot and 1.08 V, and quad_short stops at LVS. The tests add schematic runs of the gain bench, two schematic runs of the twotone bench at tt and ss_hot for the IIP3 prediction, and short deck checks. A twotone run of the extracted core takes 22 to 24 minutes of one core, so the twotone bench of signoff/mixer.toml sets its time-out to 60 minutes in place of the default 30. A loaded machine ran past 30 minutes while this step was designed.
 
 | Run | Step | Cores | Wall time | pytest | Sign-off spec rows | Planted faults |
 |---|---|---|---|---|---|---|

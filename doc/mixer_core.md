@@ -2,7 +2,9 @@
 
 ## Design
 
-The core is a CMOS Gilbert cell on the 1.2 V devices of SG13G2. A pseudo-differential NMOS transconductor (M1, M2) without a tail source feeds an NMOS switching quad (M3 to M6) that the LO drives rail to rail. The load is a pair of PMOS current sources (M7, M8) with a series pair of rppd resistors (RLP, RLN) between the outputs. A five-transistor OTA (M9 to M13) senses the resistor midpoint CM against VREF, 0.52 VDD from an rppd divider (RR1, RR2), and drives the PMOS gates PG. The resistors therefore carry no DC current, as in the thesis's Fig. 4.15b.
+The core is a CMOS Gilbert cell on the 1.2 V devices of SG13G2. A pseudo-differential NMOS transconductor (M1, M2) without a tail source feeds an NMOS switching quad (M3 to M6) that the LO drives rail to rail. The load is a pair of PMOS current sources (M7, M8) with a series pair of rppd resistors (RLP, RLN) between the outputs. A five-transistor OTA (M9 to M13) senses the resistor midpoint CM against VREF, 0.44 VDD from an rppd divider (RR1, RR2), and drives the PMOS gates PG. The resistors therefore carry no DC current, as in the thesis's Fig. 4.15b.
+
+The output common mode is low on purpose. It keeps the on switches well into triode at every corner and leaves the PMOS sources 0.27 V to 0.46 V of headroom, which is what sets the IIP3 (see Third-order distortion).
 
 The RF pins reach the transconductor gates through cap_cmim coupling capacitors (CP, CN). Each gate is biased through an rppd (RBP, RBN) from IBIAS, which is also the drain and gate of the diode-connected replica MB. The branch current is the mirror ratio of M1 to MB times IBIAS, and the replica's L is an entry of its own in the sizes.
 
@@ -24,10 +26,11 @@ The tuner pins TUNE7 to TUNE0 come with the tuner in a later step.
 
 - Every finger of the layout is a transistor of the extracted netlist and nearly all of a transient's cost, so the core is drawn in as few fingers as the devices allow. The extracted core has 18 transistors.
 - The kit's current per width depends on the finger width. For the NMOS it rises from 28.5 uA/um in 12 um fingers to 33.7 uA/um in 24 um and 39.0 uA/um in 48 um fingers (VGS 0.6 V, VDS 0.4 V, L 0.13 um, tt). For the PMOS at L = 0.5 um the threshold holds near 0.37 V up to 16 um fingers and then rises steeply, to 0.44 V at 24 um and 0.57 V at 48 um. These figures come from one-off ngspice operating points of single devices, which are not kept. The wide tables are therefore swept in one finger of 16 um, the small devices have tables of one 2 um finger, and every device is drawn in whole fingers of its table's width.
-- A PMOS source in three or four fingers would need 0.94 V to 1.03 V of VSG for the old 1.6 mA branches at tt, and three fingers of up to 32 um could not carry them at all at ss_hot within 1.08 V (one-off ngspice sweeps of single devices at L = 0.5 um, not kept). The sources therefore set the branch current. Three 16 um fingers per source carry 0.6 mA at gm/ID 4.7 with a VSG of 0.77 V at tt and 0.81 V at ss_hot. The load resistors carry no DC current, so the gain depends on gm R and not on the current, and 2700 ohm loads keep it near the old figure at 0.6 mA instead of 1.6 mA.
-- The replica MB is a whole number of 2 um fingers and the transconductor a whole number of 16 um fingers. The sizer takes the pair with the fewest fingers that holds the spec's branch current and gm/ID within their tolerances. One finger of each gives 0.595 mA at gm/ID 8.70 S/A against the targets of 0.6 mA and 9 S/A.
-- The CMFB tail M13 mirrors the replica in whole fingers, so its current is a whole multiple of IBIAS over the replica's finger count. With one replica finger that is 50 uA.
-- The switches are sized at the spec's gm/ID at an assumed VDS (quad.vds) and a tail near VDD less their gate-source voltage. One 16 um finger each reaches gm/ID 6.88 S/A at a VDS of 0.136 V at tt.
+- A PMOS source in three or four fingers would need 0.94 V to 1.03 V of VSG for the old 1.6 mA branches at tt, and three fingers of up to 32 um could not carry them at all at ss_hot within 1.08 V (one-off ngspice sweeps of single devices at L = 0.5 um, not kept). The sources therefore set the branch current. Three 16 um fingers per source carry 0.6 mA at gm/ID 4.8 with a VSG of 0.77 V at tt and 0.80 V at ss_hot. The load resistors carry no DC current, so the gain depends on gm R and not on the current, and larger loads (3300 ohm at the present output common mode) keep it near the old figure at 0.6 mA instead of 1.6 mA.
+- The replica MB is a whole number of 2 um fingers and the transconductor a whole number of 16 um fingers. The sizer takes the pair with the fewest fingers that holds the spec's branch current and gm/ID within their tolerances. One finger of each gives 0.582 mA at gm/ID 8.76 S/A against the targets of 0.6 mA and 9 S/A.
+- The CMFB tail M13 mirrors the replica in whole fingers, so its current is a whole multiple of IBIAS over the replica's finger count. With one replica finger that is 50 uA. M13 sits at a much lower VDS than the replica, so it carries 34 to 41 uA in the runs of the operating-point table.
+- The CMFB pair M9 and M10 works in weak inversion, in one 16 um finger each at L = 1 um (gm/ID 15.9 S/A at tt). Its low gate-source voltage leaves room for M13 under VREF.
+- The switches are sized at the spec's gm/ID at an assumed VDS (quad.vds) and a tail near VDD less their gate-source voltage. One 16 um finger each reaches gm/ID 5.21 S/A at a VDS of 0.082 V at tt, in triode.
 - The PMOS sources are at L = 0.5 um or more (the sizer refuses less), sized at the spec's gm/ID.
 - The coupling capacitors keep the loss of the capacitive divider with the gate capacitance under the spec's figure.
 - Whole fingers and the grids of the resistors and capacitors keep most figures a little off the spec's targets. `gmid size` prints each target beside the figure reached at tt, records both in design/mixer.json, and refuses a design that misses a target by more than the tolerance of the spec format note.
@@ -38,13 +41,45 @@ The tuner pins TUNE7 to TUNE0 come with the tuner in a later step.
 | M3 to M6 | switching quad | 16 um / 0.13 um | 1 |
 | M7, M8 | PMOS sources | 48 um / 0.5 um | 3 |
 | MB | replica | 2 um / 0.13 um | 1 |
-| M9, M10 | CMFB input pair | 2 um / 2 um | 1 |
-| M11, M12 | CMFB mirror | 16 um / 2 um | 1 |
+| M9, M10 | CMFB input pair | 16 um / 1 um | 1 |
+| M11, M12 | CMFB mirror | 16 um / 1 um | 1 |
 | M13 | CMFB tail | 2 um / 0.13 um | 1 |
+
+## Operating points
+
+`gmid op-points` runs the committed schematic at each corner and its own supply (1.08 V at ss_hot, 1.32 V at ff_cold) with the LO running and no RF. It reads every transistor's PSP operating point in the middle of each LO state of the last LO period of a 400 ns run. A device is off where its gate overdrive is more than 0.2 V under the threshold, in saturation where VDS reaches the model's VDSAT, and in triode where it does not. Each cell gives the region, VDS less VDSAT and gm/ID. The table below is that command's output for the sizes of this version, run on this machine.
+
+| Device | Role | LO state | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| MB | replica |  | saturation, +421 mV, 9.5 S/A | saturation, +442 mV, 8.9 S/A | saturation, +409 mV, 10.2 S/A |
+| M1 | transconductor |  | saturation, +222 mV, 8.8 S/A | saturation, +121 mV, 8.2 S/A | saturation, +310 mV, 9.3 S/A |
+| M2 | transconductor |  | saturation, +222 mV, 8.8 S/A | saturation, +121 mV, 8.2 S/A | saturation, +310 mV, 9.3 S/A |
+| M3 | switch | LOP high | triode, -198 mV, 5.0 S/A | triode, -141 mV, 6.0 S/A | triode, -257 mV, 3.9 S/A |
+| M3 | switch | LOP low | off | off | off |
+| M4 | switch | LOP high | off | off | off |
+| M4 | switch | LOP low | triode, -198 mV, 5.0 S/A | triode, -141 mV, 6.0 S/A | triode, -257 mV, 3.9 S/A |
+| M5 | switch | LOP high | triode, -198 mV, 5.0 S/A | triode, -141 mV, 6.0 S/A | triode, -257 mV, 3.9 S/A |
+| M5 | switch | LOP low | off | off | off |
+| M6 | switch | LOP high | off | off | off |
+| M6 | switch | LOP low | triode, -198 mV, 5.0 S/A | triode, -141 mV, 6.0 S/A | triode, -257 mV, 3.9 S/A |
+| M7 | source |  | saturation, +353 mV, 4.8 S/A | saturation, +266 mV, 4.5 S/A | saturation, +455 mV, 5.4 S/A |
+| M8 | source |  | saturation, +353 mV, 4.8 S/A | saturation, +266 mV, 4.5 S/A | saturation, +455 mV, 5.4 S/A |
+| M9 | cmfb_input |  | saturation, +326 mV, 17.4 S/A | saturation, +228 mV, 15.0 S/A | saturation, +442 mV, 21.4 S/A |
+| M10 | cmfb_input |  | saturation, +74 mV, 17.3 S/A | triode, -47 mV, 14.1 S/A | saturation, +218 mV, 21.1 S/A |
+| M11 | cmfb_mirror |  | saturation, +337 mV, 10.4 S/A | saturation, +334 mV, 9.7 S/A | saturation, +335 mV, 11.7 S/A |
+| M12 | cmfb_mirror |  | saturation, +585 mV, 10.4 S/A | saturation, +602 mV, 9.7 S/A | saturation, +556 mV, 11.7 S/A |
+| M13 | cmfb_tail |  | saturation, +32 mV, 10.3 S/A | triode, -35 mV, 9.6 S/A | saturation, +98 mV, 10.8 S/A |
+
+- The on switches are in triode at every corner, by 0.14 V to 0.26 V. They are meant to be. The IIP3 is set where the tail follows the output, and deep triode keeps that curve nearly straight (see Third-order distortion).
+- The transconductor keeps 0.12 V of VDS over VDSAT at ss_hot, the least of the three corners.
+- The PMOS sources keep 0.27 V to 0.46 V over VDSAT, which the output swing of about 70 mV per side does not use up.
+- The CMFB tail M13 is in saturation at tt and ff_cold and 35 mV into triode at ss_hot, where it carries 34.2 uA against 37.9 uA at tt. M10 is 47 mV into triode there, since PG must sit low at 1.08 V to drive the PMOS sources. We accept both, because the loop keeps its gain and the common-mode rows hold at 1.08 V at ss_hot with margin (see Results). A tail that stayed in saturation there would need a replica and tail in more fingers at a lower current density.
 
 ## CMFB compensation
 
 By a hand estimate (gm of both sources, about 5.6 mS, times the common-mode output resistance, about 6 kohm), the common-mode loop has about 30 dB of gain in the PMOS sources alone, so a grounded capacitor at PG that made PG dominant at 10 MHz would be tens of picofarads. We split the poles instead. Two cap_cmim (CCP, CCN) from PG to the outputs act as a Miller capacitor around the PMOS sources. The unity-gain frequency is then near gm of the OTA over the total Miller capacitance, and the output pole moves out to gm of the sources over the output capacitance. To the differential signal, PG is a quiet node, so each capacitor only adds to the output load.
+
+The weak-inversion pair has about three times the gm of the first core's pair at the same current, so the sizer aims the loop at 40 MHz, which the calibration loop will need, and CCP and CCN come out at 22.95 um square, near their old size. The mirror at L = 1 um keeps its pole well above that. The sign-off rows of overshoot and settling hold the loop on the extracted core (see Results).
 
 ## Gain prediction
 
@@ -53,19 +88,108 @@ The sizer predicts the conversion gain as (2/π) times the input divider, gm, th
 - The output resistance is the rppd load in parallel with the PMOS source's output resistance and with the switched branch. The LO commutates the output's IF voltage onto the tail as a square wave. The tail capacitance takes it up as a switched-capacitor conductance of 4 fLO Ctail, beside gds of the transconductor. The on switch is a common-gate stage over that tail admittance Y, so the branch adds gds,sw Y / (Y + gm,sw + gmb,sw + gds,sw) at the output.
 - The RF current of the transconductor divides between the switch's source, with admittance gm,sw + gmb,sw + gds,sw, and the transconductor's own gds and the tail capacitance at fLO.
 
-The switches are in triode at ff_cold (gds,sw 4.26 mS against gm,sw 3.70 mS, looked up in the tables at the bias that the sizer predicts for the committed core, with a VDS of 0.096 V) and near its edge at tt (2.06 mS against 4.09 mS), and the common-gate expression covers both regions.
+The switches are in triode at every corner, deepest at ff_cold (gds,sw 11.85 mS against gm,sw 5.22 mS, looked up in the tables at the bias that the sizer predicts for the committed core, with a VDS of 0.123 V) and least at ss_hot (2.28 mS against 3.42 mS), and the common-gate expression covers both regions. In deep triode the switched branch comes near 1/Y, 2.3 kohm at ff_cold, and it takes more of the gain than the loads do.
 
 We checked the output resistance alone on the first core, with 1.6 mA branches, by a differential 10 uA current at 1 MHz into the outputs with the LO running and no RF. Those one-off runs are not kept. The model gave 554, 576 and 498 ohm at tt, ss_hot and ff_cold against 556, 579 and 506 ohm in the runs.
 
 | Design | Corner | Schematic bench | Predicted |
 |---|---|---|---|
-| committed | tt | 13.01 dB | 13.31 dB |
-| committed | ss_hot | 12.04 dB | 12.30 dB |
-| committed | ff_cold | 13.14 dB | 13.39 dB |
-| r_load = 3600 ohm | ss_hot | 13.59 dB | 13.88 dB |
-| r_load = 3600 ohm | ff_cold | 14.24 dB | 14.48 dB |
+| committed | tt | 12.28 dB | 12.20 dB |
+| committed | ss_hot | 11.80 dB | 12.05 dB |
+| committed | ff_cold | 12.80 dB | 12.72 dB |
+| r_load = 4400 ohm | ss_hot | 12.99 dB | 13.26 dB |
+| r_load = 4400 ohm | ff_cold | 13.63 dB | 13.53 dB |
 
-The model reads 0.24 dB to 0.30 dB high on the lean core. The schematic figures of the committed core come from `signoff sim signoff/mixer.toml gain --schematic --corner CORNER`, and those of the 3600 ohm design from `tests/test_design.py`, which runs both designs again in every CI run and holds each prediction within 1.5 dB of the bench, and the predicted order of ss_hot and ff_cold to the bench's order. `tests/test_readme.py` adds a third design, with 1.2 mA branches and 1800 ohm loads, at ss_hot (13.89 dB predicted against 13.90 dB).
+The model reads between 0.08 dB low and 0.25 dB high on the committed core. The schematic figures of the committed core come from `signoff sim signoff/mixer.toml gain --schematic --corner CORNER`, and those of the 4400 ohm design from `tests/test_design.py`, which runs both designs again in every CI run and holds each prediction within 1.5 dB of the bench, and the predicted order of ss_hot and ff_cold to the bench's order. `tests/test_readme.py` adds a third design, with 1.2 mA branches and 2200 ohm loads, at ss_hot (13.96 dB predicted against 13.97 dB).
+
+## Third-order distortion
+
+### What sets it
+
+We separated the parts of the core with `python3 -m gmid.study iip3`. It runs the twotone bench on the schematic with each choice of three parts replaced by study elements: the transconductor by a linear transconductance around its bias, the quad by a commutator that holds both tails at their mean voltage and steers their currents with the LO, and the load (PMOS sources and CMFB) by fixed source currents with the resistor midpoint held at the output common mode. The study elements stay in the study's netlists and never enter the block. Both runs below used a 20 ps largest step, at which the step study holds the IIP3 within 0.3 dB, and the op-point averages of the same command for the study elements' values.
+
+First lean core (0.52 VDD output common mode, 2700 ohm loads), from a run of the command on the sizes of 1bc3ded:
+
+| Real parts | tt gain | tt IIP3 | ss_hot gain | ss_hot IIP3 |
+|---|---|---|---|---|
+| all | 12.91 dB | -0.03 dBm | 11.90 dB | -0.85 dBm |
+| transconductor and quad | 14.20 dB | 0.00 dBm | 13.43 dB | -1.15 dBm |
+| transconductor and load | 16.69 dB | +1.45 dBm | 14.62 dB | +0.99 dBm |
+| quad and load | 16.17 dB | +0.77 dBm | 14.39 dB | -0.06 dBm |
+| transconductor | 18.34 dB | +21.35 dBm | 16.34 dB | +15.46 dBm |
+| quad | 17.54 dB | +4.35 dBm | 15.95 dB | +2.10 dBm |
+| load | 17.19 dB | +1.17 dBm | 15.06 dB | +0.86 dBm |
+| none | 18.85 dB | +17.21 dBm | 16.79 dB | +15.41 dBm |
+
+Every part made ideal raises the gain, so we compare output intercepts (IIP3 plus gain). At tt the transconductor alone reaches +39.7 dBm, so its own g3 plays no part. The quad with the real transconductor reaches +14.2 dBm, the load alone +18.4 dBm, and the quad alone, with an ideal transconductor, +21.9 dBm. Leaving out the transconductor alone, the IM3 of these runs lies within 35 degrees of one phase, so the parts add, and +14.2 dBm and +18.4 dBm together give the +12.8 dBm of the whole core within 0.1 dB. At ss_hot the pattern is the same, 1.8 dB to 3.9 dB lower.
+
+The mechanism is therefore at the output, and it works on the output swing, not on the gate swing.
+
+- The on switch is in triode, so the tail follows the output's IF voltage, along a curve that bends most near the edge of saturation. The transconductor's output conductance and the tail capacitance, switched at 2 fLO, draw a current from that tail voltage, and its third-order part reaches the output. An ideal transconductor removes its gds and its drain capacitance, 61 % of the tail admittance by the tables at tt, and the quad's share drops by 7.7 dB.
+- The PMOS sources at 0.52 VDD kept only 0.17 V to 0.34 V over VDSAT, and their output characteristic bends over the output swing.
+
+The review's run with VREF at 0.63 VDD fits this picture. It brought the switches to the edge of saturation, where the tail curve bends most, and took headroom from the PMOS sources, so the IIP3 fell.
+
+### The design
+
+The output common mode moves the switches along the tail curve and gives or takes the PMOS headroom at once. Lowering it takes the switches into deep triode, where the tail curve is nearly straight, and gives the PMOS sources headroom. It also lowers the gain, since in deep triode the switched branch loads the output with about the tail admittance, so larger loads bring the gain back. We ran the twotone bench on the schematic at 20 ps for a series of size sets from the sizer, in a one-off script with the functions of gmid.budget that is not kept. Each set differs from the first lean core only in the keys named, except that the sets of 0.43 VDD and below also carry the CMFB of the committed core.
+
+| Size set | tt gain | tt IIP3 | ss_hot gain | ss_hot IIP3 | ff_cold gain | ff_cold IIP3 |
+|---|---|---|---|---|---|---|
+| first lean core | 12.91 dB | -0.03 dBm | 11.90 dB | -0.85 dBm | | |
+| transconductor L 0.26 um | 14.24 dB | -1.36 dBm | 12.60 dB | -1.78 dBm | | |
+| PMOS source L 1 um | 13.22 dB | -0.44 dBm | 12.15 dB | -1.36 dBm | | |
+| vocm 0.46 VDD | 11.52 dB | +10.99 dBm | 10.99 dB | +1.36 dBm | | |
+| vocm 0.46 VDD, 2900 ohm | 11.82 dB | +10.74 dBm | 11.34 dB | +0.93 dBm | 12.14 dB | +6.14 dBm |
+| vocm 0.45 VDD, 2900 ohm | 11.59 dB | +9.88 dBm | 11.12 dB | +1.63 dBm | 11.97 dB | +8.42 dBm |
+| vocm 0.45 VDD, 3100 ohm | 11.85 dB | +9.48 dBm | 11.44 dB | +1.26 dBm | 12.19 dB | +9.22 dBm |
+| vocm 0.44 VDD, 3100 ohm | 11.62 dB | +8.53 dBm | 11.20 dB | +2.07 dBm | 12.02 dB | +8.53 dBm |
+| vocm 0.43 VDD, 3200 ohm | 11.38 dB | +8.07 dBm | 10.88 dB | +3.32 dBm | 11.91 dB | +6.15 dBm |
+| vocm 0.42 VDD, 3400 ohm | 11.38 dB | +7.61 dBm | 10.88 dB | +3.64 dBm | 11.94 dB | +3.50 dBm |
+| vocm 0.40 VDD, 3600 ohm | 11.17 dB | +9.48 dBm | 10.59 dB | +4.01 dBm | 11.81 dB | +3.51 dBm |
+
+A 20 ps step reads small IM3 less well. For the set of 0.44 VDD with 3100 ohm loads the bench at 10 ps gives +11.59 dBm at tt, 3.1 dB above the 20 ps run, and +1.82 dBm at ss_hot, within 0.3 dB of it. The sets from 0.46 VDD down also take the switch gm/ID target of the spec down with the switches' VDS (5.6 S/A from 0.46 to 0.44 VDD, 5 S/A at 0.43 and 0.42 VDD, 4.5 S/A at 0.40 VDD), since that target only checks the assumed bias. A longer transconductor or longer PMOS sources made the IIP3 worse. The longer transconductor raises the tail capacitance with its width, and the longer sources need more fingers for the same current and headroom. Below 0.44 VDD the ss_hot IIP3 still rises, but the schematic gain at ss_hot falls under 10.9 dB, which leaves the gain row too little margin after extraction. We took 0.44 VDD with 3100 ohm loads. The gain bench on its extracted core (`signoff sim signoff/mixer.toml gain --corner CORNER`) gave 10.49 dB at tt, 10.21 dB at ss_hot and 10.82 dB at ff_cold, so extraction took 1.0 dB to 1.2 dB, more than on the first lean core. For margin we raised the loads to 3300 ohm and cut the coupling loss to 0.3 dB, which trades about 0.6 dB of IIP3 for 0.5 dB of gain by the sizer's figures. These are the committed sizes. COMMITTED_RUNS
+
+Our goal of +8 dBm at every corner holds at tt and ff_cold and misses at ss_hot by about 6 dB. At ss_hot the low supply and the slow threshold put the switches nearest the edge of saturation, where the tail curve bends most, and no output common mode that is a fixed fraction of VDD puts them deep in triode at ss_hot without costing the gain at the other corners. The same command on the size set of 0.44 VDD with 3100 ohm loads, before the last trim below:
+
+| Real parts | tt gain | tt IIP3 | ss_hot gain | ss_hot IIP3 |
+|---|---|---|---|---|
+| all | 11.57 dB | +8.62 dBm | 11.10 dB | +2.45 dBm |
+| transconductor and quad | 12.42 dB | +3.03 dBm | 12.30 dB | +5.40 dBm |
+| transconductor and load | 18.01 dB | +3.66 dBm | 16.05 dB | +3.18 dBm |
+| quad and load | 16.64 dB | +7.28 dBm | 15.11 dB | +4.54 dBm |
+| transconductor | 19.40 dB | +20.73 dBm | 17.43 dB | +15.03 dBm |
+| quad | 17.70 dB | +2.41 dBm | 16.25 dB | +9.57 dBm |
+| load | 18.51 dB | +3.44 dBm | 16.50 dB | +3.14 dBm |
+| none | 19.90 dB | +17.17 dBm | 17.88 dB | +15.12 dBm |
+
+At tt the share of the quad with the real transconductor and that of the load now lie 173 degrees apart and largely cancel, which gives the +8.6 dBm. At ss_hot they lie 80 degrees apart and add. Their output intercepts there are +17.7 dBm for the quad with the real transconductor and +19.6 dBm for the load alone, so a clear gain at ss_hot needs both. An output common-mode reference that tracks VDD less the switches' threshold, rather than a fraction of VDD, would hold the switches at the same depth in triode at every corner. It costs a transistor and a change of the divider's layout, and it is the next step toward the goal.
+
+### The prediction
+
+The sizer predicts the IIP3 from three terms, each from the tables at the predicted bias of each corner, added with their signs as IM3-to-fundamental ratios.
+
+- The transconductor's own g3 on the gate swing.
+- The switch term. For output voltages and added RF currents around the bias, the sizer solves the tail voltage at which the on switch, with its gate at VDD, carries the transconductor's current at that tail voltage plus the added current. It fits a polynomial surface to the tail voltage and to the transconductor's current over that grid. The third-order coefficients in the output voltage, and in the output voltage times the RF current squared, give the current that the transconductor and the tail capacitance (as 4 fLO Ctail) draw from the output.
+- The PMOS sources' third-order output conductance, d3 ID / dVDS3 / 6 from the tables.
+
+The two output terms act on the output swing at the predicted gain and output resistance. A DC sweep of the on switch over the transconductor in ngspice gives the tail curve's slope within 0.1 % and its bend within 10 % of the tables' figures at tt (`tests/test_design.py::test_tail_surface_against_a_dc_sweep_of_switch_and_transconductor`).
+
+| Size set | tt predicted | tt schematic | ss_hot predicted | ss_hot schematic | ff_cold predicted | ff_cold schematic |
+|---|---|---|---|---|---|---|
+| first lean core | -1.33 dBm | -0.03 dBm | -1.70 dBm | -0.85 dBm | | |
+| transconductor L 0.26 um | -2.83 dBm | -1.36 dBm | -2.47 dBm | -1.78 dBm | | |
+| PMOS source L 1 um | -1.86 dBm | -0.44 dBm | -2.41 dBm | -1.36 dBm | | |
+| vocm 0.46 VDD | +11.35 dBm | +10.99 dBm | +0.18 dBm | +1.36 dBm | | |
+| vocm 0.46 VDD, 2900 ohm | +10.71 dBm | +10.74 dBm | -0.34 dBm | +0.93 dBm | +3.38 dBm | +6.14 dBm |
+| vocm 0.45 VDD, 2900 ohm | +7.36 dBm | +9.88 dBm | +0.49 dBm | +1.63 dBm | +3.55 dBm | +8.42 dBm |
+| vocm 0.45 VDD, 3100 ohm | +6.90 dBm | +9.48 dBm | +0.03 dBm | +1.26 dBm | +3.22 dBm | +9.22 dBm |
+| vocm 0.44 VDD, 3100 ohm | +5.73 dBm | +8.53 dBm | +1.05 dBm | +2.07 dBm | +3.62 dBm | +8.53 dBm |
+| vocm 0.43 VDD, 3200 ohm | +5.10 dBm | +8.07 dBm | +2.09 dBm | +3.32 dBm | +4.01 dBm | +6.15 dBm |
+| vocm 0.42 VDD, 3400 ohm | +4.73 dBm | +7.61 dBm | +3.19 dBm | +3.64 dBm | +4.47 dBm | +3.50 dBm |
+| vocm 0.40 VDD, 3600 ohm | +5.07 dBm | +9.48 dBm | +6.69 dBm | +4.01 dBm | | +3.51 dBm |
+
+The schematic figures are those of the size-set table above (20 ps), and the predictions those of the sizer of this version on the same spec files. At ss_hot, the lowest corner of every set above 0.42 VDD, the model reads 0.45 dB to 1.3 dB low, and 2.7 dB high for the 0.40 VDD set. At tt it reads up to 3 dB low, and 4.4 dB low for the 0.40 VDD set. At ff_cold, where the switches lie deepest in triode, it reads up to 6 dB low. There the terms cancel in the runs more than in the model, and the quasi-static tail curve misses what shapes that cancellation. The model is therefore a safe screen for the lowest corner and a pessimistic one elsewhere. `tests/test_design.py` runs the twotone bench at 10 ps on the committed schematic at tt and at ss_hot in every CI run and holds the prediction within 3 dB of it. At ss_hot, the lowest corner, the sizer predicts +0.48 dBm against +1.16 dBm in the bench (`signoff sim signoff/mixer.toml twotone --schematic --corner ss_hot` on this version). At tt it predicts +5.15 dBm against +11.36 dBm, 6.2 dB low, and that case stays in the tests as a listed miss. The study puts the quad's and the load's IM3 at tt 173 degrees apart, and the bench shows more of that cancellation than the model.
 
 ## Results
 

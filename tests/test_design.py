@@ -589,9 +589,11 @@ def test_relative_tolerance_just_past_each_side(reached, holds):
             mixer.refuse_targets([row])
 
 
-@pytest.mark.parametrize("reached, holds", [(0.69, True), (0.71, False), (0.31, True), (0.29, False)])
-def test_absolute_tolerance_just_past_each_side(reached, holds):
-    (row,) = target_rows("transconductor", "coupling_loss_db", reached)
+@pytest.mark.parametrize("offset, holds", [(0.19, True), (0.21, False), (-0.19, True), (-0.21, False)])
+def test_absolute_tolerance_just_past_each_side(offset, holds):
+    # The coupling loss is held to 0.2 dB either side of the spec's target.
+    target = mixer.read_spec(SPEC)["transconductor"]["coupling_loss_db"]
+    (row,) = target_rows("transconductor", "coupling_loss_db", target + offset)
     assert row["holds"] is holds
 
 

@@ -59,7 +59,7 @@ Findings of the first review
      - The first plan's transient time does not fit CI on two cores.
      - high
      - Merged benches, a 1 us gain window, bounded calibration, four CI samples, a measured cost per simulated microsecond, and a lean core of 18 transistors. The benches' step comes from a study against a tight reference and is held on the extracted core at every corner.
-     - ``python3 -m gmid.budget steps`` on the schematic and the sign-off runs of two CI runs on the extracted core, which keep the step at 10 ps. ``python3 -m gmid.budget cost``, in which the lean extracted core is 2.83 times cheaper than the first one at that step, short of the factor of 4 that we aimed for. ``.ci/run`` in fresh clones of 1bc3ded, which took 31.9 minutes held to six cores and 60.4 minutes held to two. The runs are in the budget note. Its projection puts a whole mixer with a 32-transistor tuner and four calibrated samples at about two hours on eight cores, so the tuner and calibration steps must change that plan before they draw.
+     - ``python3 -m gmid.budget steps`` on the schematic and the sign-off runs of two CI runs on the extracted core, which keep the step at 10 ps. ``python3 -m gmid.budget cost``, in which the lean extracted core is 2.83 times cheaper than the first one at that step, short of the factor of 4 that we aimed for. ``.ci/run`` in fresh clones of 801f324, which took 34.7 minutes held to six cores and 57.2 minutes held to two. The runs are in the budget note. Its projection puts a whole mixer with a 32-transistor tuner and four calibrated samples at about two hours on eight cores, so the tuner and calibration steps must change that plan before they draw.
 
 Findings of the linearity review
 --------------------------------

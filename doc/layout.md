@@ -46,7 +46,7 @@ The nmos PCell has no gate contact option, so we draw a poly head with a contact
 
 ### What stays asymmetric
 
-With no device mismatch, the IIP2 of the extracted core is set by the parasitics that differ between the two halves. These remain, with their values in the extracted netlist. The values come from the extraction of the layout at 1bc3ded. The sizes of the present version (3100 ohm loads, the CMFB pair and mirror in 16 um fingers at L = 1 um, smaller Miller capacitors) move the resistor and capacitor outlines, and we have not measured these values again.
+With no device mismatch, the IIP2 of the extracted core is set by the parasitics that differ between the two halves. These remain, with their values in the extracted netlist. The values come from the extraction of the layout at 1bc3ded. The sizes of the present version (3300 ohm loads, the CMFB pair and mirror in 16 um fingers at L = 1 um, smaller Miller capacitors) move the resistor and capacitor outlines, and we have not measured these values again.
 
 - **Crossing outputs.** OUTP joins M4 on the left to M5 on the right, and OUTN joins M6 on the right to M3 on the left. Two nets that are mirror images of each other cannot cross the axis at the same height on the same layer, so the Metal3 bars that cross it take turns in height. An OUTP bar at level i is matched by an OUTN bar at level count - 1 - i, which gives both outputs the same mean height on the drain straps. The quad drains then see 17.548 and 17.456 ohm from the OUTP port against 17.502 and 17.410 ohm from the OUTN port, and the wiring capacitance is 48.82 fF on OUTP against 48.83 fF on OUTN.
 - **LON feed.** The LON via on the axis is nearer the lowest crossing bar, which belongs to OUTP. LON couples 2.696 fF to OUTP and 2.660 fF to OUTN. LOP couples 3.265 fF to each.

@@ -70,7 +70,7 @@ The tuner pins TUNE7 to TUNE0 come with the tuner in a later step.
 | M12 | cmfb_mirror |  | saturation, +585 mV, 10.4 S/A | saturation, +602 mV, 9.7 S/A | saturation, +556 mV, 11.7 S/A |
 | M13 | cmfb_tail |  | saturation, +32 mV, 10.3 S/A | triode, -35 mV, 9.6 S/A | saturation, +98 mV, 10.8 S/A |
 
-- The on switches are in triode at every corner, by 0.14 V to 0.26 V. They are meant to be. The IIP3 is set where the tail follows the output, and deep triode keeps that curve nearly straight (see Third-order distortion).
+- The on switches are in triode at every corner, by 0.14 V to 0.26 V. They are meant to be. The IIP3 is set where the tail follows the output, and that curve bends most near the edge of saturation (see Third-order distortion).
 - The transconductor keeps 0.12 V of VDS over VDSAT at ss_hot, the least of the three corners.
 - The PMOS sources keep 0.27 V to 0.46 V over VDSAT, which the output swing of about 70 mV per side does not use up.
 - The CMFB tail M13 is in saturation at tt and ff_cold and 35 mV into triode at ss_hot, where it carries 34.2 uA against 37.9 uA at tt. M10 is 47 mV into triode there, since PG must sit low at 1.08 V to drive the PMOS sources. We accept both, because the loop keeps its gain and the common-mode rows hold at 1.08 V at ss_hot with margin (see Results). A tail that stayed in saturation there would need a replica and tail in more fingers at a lower current density.
@@ -106,7 +106,7 @@ The model reads between 0.08 dB low and 0.25 dB high on the committed core. The 
 
 ### What sets it
 
-We separated the parts of the core with `python3 -m gmid.study iip3`. It runs the twotone bench on the schematic with each choice of three parts replaced by study elements: the transconductor by a linear transconductance around its bias, the quad by a commutator that holds both tails at their mean voltage and steers their currents with the LO, and the load (PMOS sources and CMFB) by fixed source currents with the resistor midpoint held at the output common mode. The study elements stay in the study's netlists and never enter the block. Both runs below used a 20 ps largest step, at which the step study holds the IIP3 within 0.3 dB, and the op-point averages of the same command for the study elements' values.
+We separated the parts of the core with `python3 -m gmid.study iip3`. It runs the twotone bench on the schematic with each choice of three parts replaced by study elements: the transconductor by a linear transconductance around its bias, the quad by a commutator that holds both tails at their mean voltage and steers their currents with the LO, and the load (PMOS sources and CMFB) by fixed source currents with the resistor midpoint held at the output common mode. The study elements stay in the study's netlists and never enter the block. The study elements take their values from an operating-point run of the same command, averaged over both LO states. Both runs below used a 20 ps largest step, at which the step study held the first lean core's IIP3 within 0.3 dB. Where the IM3 is small, as on the committed core at tt, 20 ps reads up to 3 dB low (see The design).
 
 First lean core (0.52 VDD output common mode, 2700 ohm loads), from a run of the command on the sizes of 1bc3ded:
 
@@ -125,14 +125,14 @@ Every part made ideal raises the gain, so we compare output intercepts (IIP3 plu
 
 The mechanism is therefore at the output, and it works on the output swing, not on the gate swing.
 
-- The on switch is in triode, so the tail follows the output's IF voltage, along a curve that bends most near the edge of saturation. The transconductor's output conductance and the tail capacitance, switched at 2 fLO, draw a current from that tail voltage, and its third-order part reaches the output. An ideal transconductor removes its gds and its drain capacitance, 61 % of the tail admittance by the tables at tt, and the quad's share drops by 7.7 dB.
+- The on switch is in triode, so the tail follows the output's IF voltage, along a curve that bends most near the edge of saturation. The transconductor's output conductance and the tail capacitance, recharged at every LO edge, draw a current from that tail voltage, and its third-order part reaches the output. An ideal transconductor removes its gds and its drain capacitance, 61 % of the tail admittance by the tables at tt, and the quad's share drops by 7.7 dB.
 - The PMOS sources at 0.52 VDD kept only 0.17 V to 0.34 V over VDSAT, and their output characteristic bends over the output swing.
 
 The review's run with VREF at 0.63 VDD fits this picture. It brought the switches to the edge of saturation, where the tail curve bends most, and took headroom from the PMOS sources, so the IIP3 fell.
 
 ### The design
 
-The output common mode moves the switches along the tail curve and gives or takes the PMOS headroom at once. Lowering it takes the switches into deep triode, where the tail curve is nearly straight, and gives the PMOS sources headroom. It also lowers the gain, since in deep triode the switched branch loads the output with about the tail admittance, so larger loads bring the gain back. We ran the twotone bench on the schematic at 20 ps for a series of size sets from the sizer, in a one-off script with the functions of gmid.budget that is not kept. Each set differs from the first lean core only in the keys named, except that the sets of 0.43 VDD and below also carry the CMFB of the committed core.
+The output common mode moves the switches along the tail curve and gives or takes the PMOS headroom at once. Lowering it takes the switches deeper into triode, away from the bend of the tail curve near the edge of saturation, and gives the PMOS sources headroom. It also lowers the gain, since in deep triode the switched branch loads the output with about the tail admittance, so larger loads bring the gain back. We ran the twotone bench on the schematic at 20 ps for a series of size sets from the sizer, in a one-off script with the functions of gmid.budget that is not kept. Each set differs from the first lean core only in the keys named, except that the sets of 0.43 VDD and below also carry the CMFB of the committed core.
 
 | Size set | tt gain | tt IIP3 | ss_hot gain | ss_hot IIP3 | ff_cold gain | ff_cold IIP3 |
 |---|---|---|---|---|---|---|
@@ -147,10 +147,11 @@ The output common mode moves the switches along the tail curve and gives or take
 | vocm 0.43 VDD, 3200 ohm | 11.38 dB | +8.07 dBm | 10.88 dB | +3.32 dBm | 11.91 dB | +6.15 dBm |
 | vocm 0.42 VDD, 3400 ohm | 11.38 dB | +7.61 dBm | 10.88 dB | +3.64 dBm | 11.94 dB | +3.50 dBm |
 | vocm 0.40 VDD, 3600 ohm | 11.17 dB | +9.48 dBm | 10.59 dB | +4.01 dBm | 11.81 dB | +3.51 dBm |
+| committed: vocm 0.44 VDD, 3300 ohm, 0.3 dB coupling loss, at 10 ps | 12.29 dB | +11.36 dBm | 11.74 dB | +1.16 dBm | | |
 
-A 20 ps step reads small IM3 less well. For the set of 0.44 VDD with 3100 ohm loads the bench at 10 ps gives +11.59 dBm at tt, 3.1 dB above the 20 ps run, and +1.82 dBm at ss_hot, within 0.3 dB of it. The sets from 0.46 VDD down also take the switch gm/ID target of the spec down with the switches' VDS (5.6 S/A from 0.46 to 0.44 VDD, 5 S/A at 0.43 and 0.42 VDD, 4.5 S/A at 0.40 VDD), since that target only checks the assumed bias. A longer transconductor or longer PMOS sources made the IIP3 worse. The longer transconductor raises the tail capacitance with its width, and the longer sources need more fingers for the same current and headroom. Below 0.44 VDD the ss_hot IIP3 still rises, but the schematic gain at ss_hot falls under 10.9 dB, which leaves the gain row too little margin after extraction. We took 0.44 VDD with 3100 ohm loads. The gain bench on its extracted core (`signoff sim signoff/mixer.toml gain --corner CORNER`) gave 10.49 dB at tt, 10.21 dB at ss_hot and 10.82 dB at ff_cold, so extraction took 1.0 dB to 1.2 dB, more than on the first lean core. For margin we raised the loads to 3300 ohm and cut the coupling loss to 0.3 dB, which trades about 0.6 dB of IIP3 for 0.5 dB of gain by the sizer's figures. These are the committed sizes. COMMITTED_RUNS
+A 20 ps step reads small IM3 less well. For the set of 0.44 VDD with 3100 ohm loads the bench at 10 ps gives +11.59 dBm at tt, 3.1 dB above the 20 ps run, and +1.82 dBm at ss_hot, within 0.3 dB of it. The sets from 0.46 VDD down also take the switch gm/ID target of the spec down with the switches' VDS (5.6 S/A from 0.46 to 0.44 VDD, 5 S/A at 0.43 and 0.42 VDD, 4.5 S/A at 0.40 VDD), since that target only checks the assumed bias. A longer transconductor or longer PMOS sources made the IIP3 worse. The longer transconductor raises the tail capacitance with its width, and the longer sources need more fingers for the same current and headroom. Below 0.44 VDD the ss_hot IIP3 still rises, but the schematic gain at ss_hot falls under 10.9 dB, which leaves the gain row too little margin after extraction. We took 0.44 VDD with 3100 ohm loads. The gain bench on its extracted core (`signoff sim signoff/mixer.toml gain --corner CORNER`) gave 10.49 dB at tt, 10.21 dB at ss_hot and 10.82 dB at ff_cold, so extraction took 1.0 dB to 1.2 dB, more than on the first lean core. For margin we raised the loads to 3300 ohm and cut the coupling loss to 0.3 dB, which trades about 0.6 dB of IIP3 for 0.5 dB of gain by the sizer's figures. These are the committed sizes. On them the twotone bench at 10 ps gives +11.36 dBm at tt and +1.16 dBm at ss_hot on the schematic, and +9.67 dBm, +2.15 dBm and +9.58 dBm at tt, ss_hot and ff_cold on the extracted core (see Results).
 
-Our goal of +8 dBm at every corner holds at tt and ff_cold and misses at ss_hot by about 6 dB. At ss_hot the low supply and the slow threshold put the switches nearest the edge of saturation, where the tail curve bends most, and no output common mode that is a fixed fraction of VDD puts them deep in triode at ss_hot without costing the gain at the other corners. The same command on the size set of 0.44 VDD with 3100 ohm loads, before the last trim below:
+Our goal of +8 dBm at every corner holds at tt and ff_cold on the extracted core and misses at ss_hot by 5.9 dB. At ss_hot the low supply and the slow threshold put the switches nearest the edge of saturation, where the tail curve bends most, and no output common mode that is a fixed fraction of VDD puts them deep in triode at ss_hot without costing the gain at the other corners. The same command on the size set of 0.44 VDD with 3100 ohm loads, before that trim:
 
 | Real parts | tt gain | tt IIP3 | ss_hot gain | ss_hot IIP3 |
 |---|---|---|---|---|
@@ -188,25 +189,30 @@ The two output terms act on the output swing at the predicted gain and output re
 | vocm 0.43 VDD, 3200 ohm | +5.10 dBm | +8.07 dBm | +2.09 dBm | +3.32 dBm | +4.01 dBm | +6.15 dBm |
 | vocm 0.42 VDD, 3400 ohm | +4.73 dBm | +7.61 dBm | +3.19 dBm | +3.64 dBm | +4.47 dBm | +3.50 dBm |
 | vocm 0.40 VDD, 3600 ohm | +5.07 dBm | +9.48 dBm | +6.69 dBm | +4.01 dBm | | +3.51 dBm |
+| committed, bench at 10 ps | +5.15 dBm | +11.36 dBm | +0.48 dBm | +1.16 dBm | +3.09 dBm | |
 
-The schematic figures are those of the size-set table above (20 ps), and the predictions those of the sizer of this version on the same spec files. At ss_hot, the lowest corner of every set above 0.42 VDD, the model reads 0.45 dB to 1.3 dB low, and 2.7 dB high for the 0.40 VDD set. At tt it reads up to 3 dB low, and 4.4 dB low for the 0.40 VDD set. At ff_cold, where the switches lie deepest in triode, it reads up to 6 dB low. There the terms cancel in the runs more than in the model, and the quasi-static tail curve misses what shapes that cancellation. The model is therefore a safe screen for the lowest corner and a pessimistic one elsewhere. `tests/test_design.py` runs the twotone bench at 10 ps on the committed schematic at tt and at ss_hot in every CI run and holds the prediction within 3 dB of it. At ss_hot, the lowest corner, the sizer predicts +0.48 dBm against +1.16 dBm in the bench (`signoff sim signoff/mixer.toml twotone --schematic --corner ss_hot` on this version). At tt it predicts +5.15 dBm against +11.36 dBm, 6.2 dB low, and that case stays in the tests as a listed miss. The study puts the quad's and the load's IM3 at tt 173 degrees apart, and the bench shows more of that cancellation than the model.
+The schematic figures are those of the size-set table above (20 ps but for the committed row), and the predictions those of the sizer of this version on the same spec files. At ss_hot, the lowest corner of every set above 0.42 VDD, the model reads 0.45 dB to 1.3 dB low, and 2.7 dB high for the 0.40 VDD set. At tt it reads up to 3 dB low, and 4.4 dB low for the 0.40 VDD set. At ff_cold, where the switches lie deepest in triode, it reads up to 6 dB low. There the terms cancel in the runs more than in the model, and the quasi-static tail curve misses what shapes that cancellation. The model is therefore a safe screen for the lowest corner and a pessimistic one elsewhere. `tests/test_design.py` runs the twotone bench at 10 ps on the committed schematic at tt and at ss_hot in every CI run and holds the prediction within 3 dB of it. At ss_hot, the lowest corner, the sizer predicts +0.48 dBm against +1.16 dBm in the bench (`signoff sim signoff/mixer.toml twotone --schematic --corner ss_hot` on this version). At tt it predicts +5.15 dBm against +11.36 dBm, 6.2 dB low, and that case stays in the tests as a listed miss. The study puts the quad's and the load's IM3 at tt 173 degrees apart, and the bench shows more of that cancellation than the model.
 
 ## Results
 
-The figures below are those of `signoff run signoff/mixer.toml` in the CI run on 1bc3ded held to six cores (`.ci/run` in a fresh clone on this machine), on the RC-extracted core with 18 transistors. The limits are the specification's, and the project's own rows hold the common-mode loop.
+The figures below are those of `signoff run signoff/mixer.toml` in the CI run on 801f324 held to six cores (`.ci/run` in a fresh clone on this machine), on the RC-extracted core with 18 transistors. The limits are the specification's, and the project's own rows hold the common-mode loop.
 
-| Corner | Supply | Conversion gain | IIP3 | Core current | Output common mode less 0.52 VDD | CM step overshoot | CM settling |
+| Corner | Supply | Conversion gain | IIP3 | Core current | Common-mode error | CM step overshoot | CM settling |
 |---|---|---|---|---|---|---|---|
-| tt | 1.2 V | 12.13 dB | +0.99 dBm | 1.296 mA | -8.8 mV | 0.001 % | 73 ns |
-| ss_hot | 1.08 V | 11.37 dB | -0.92 dBm | | -16.6 mV | | 130 ns |
-| ss_hot | 1.2 V | | | 1.258 mA | -11.5 mV | 0.002 % | 111 ns |
-| ff_cold | 1.32 V | 12.09 dB | +7.11 dBm | | | | |
-| ff_cold | 1.2 V | | | 1.328 mA | -6.8 mV | 0.000 % | 45 ns |
+| tt | 1.2 V | 11.10 dB | +9.67 dBm | 1.281 mA | -14.1 mV | 0.51 % | 15.2 ns |
+| ss_hot | 1.08 V | 10.77 dB | +2.15 dBm | | -20.3 mV | | 24.1 ns |
+| ss_hot | 1.2 V | | | 1.250 mA | -17.0 mV | 0.08 % | 22.8 ns |
+| ff_cold | 1.32 V | 11.51 dB | +9.58 dBm | | | | |
+| ff_cold | 1.2 V | | | 1.309 mA | -11.4 mV | 4.30 % | 16.6 ns |
 
-The gain and twotone benches run at each corner's own supply, and the core current row at 1.2 V. The schematic gives 13.01 dB at tt and 12.04 dB at ss_hot, so extraction costs about 0.7 dB. The IIP3 misses 0 dBm at ss_hot, and the row stays open for the next step. The twotone's own gain, at -25 dBm per tone, is 12.06 dB, 11.27 dB and 12.10 dB at tt, ss_hot and ff_cold.
+The common-mode error is the output common mode less load.vocm_ratio times VDD.
 
-The stretch row iip2_nominal, the IIP2 of the extracted core with no mismatch, reads +66.9 dBm at tt and +59.8 dBm at ff_cold. At ss_hot the IM2 lies at -131.0 dBV, under the numerical floor, and the post leaves the figure out with a bound of +67.9 dBm or more. The layout note says what sets it.
+The gain and twotone benches run at each corner's own supply, and the core current row at 1.2 V. The gain bench on the schematic of the same sizes (`signoff sim signoff/mixer.toml gain --schematic --corner CORNER`) gives 12.28 dB, 11.80 dB and 12.80 dB at tt, ss_hot and ff_cold, so extraction costs 1.0 dB to 1.3 dB. The twotone's own gain, at -25 dBm per tone, is 11.11 dB, 10.73 dB and 11.52 dB at tt, ss_hot and ff_cold.
 
-Drawn and extracted, the core is 3377.6 um² and passes the kit's DRC deck and LVS. In the same run the faults check planted gm_l_doubled, which took the output common mode at 1.08 V and ss_hot to -34.5 mV with a core current of 1.51 mA there, so the row output_common_mode_low_supply caught it. It also planted quad_short, a Metal2 bar from TP to OUTP, which LVS caught.
+The IIP3 holds 0 dBm at every corner, with 2.15 dBm of margin at ss_hot, and the row is no longer open. Our goal of +8 dBm holds at tt and ff_cold.
+
+The stretch row iip2_nominal, the IIP2 of the extracted core with no mismatch, reads +60.2 dBm at tt and +45.0 dBm at ff_cold, where the IM2 is -109.1 dBV and -93.5 dBV. At ss_hot the IM2 lies at -123.0 dBV, less than 10 dB above the numerical floor, and the post leaves the figure out with a bound of +67.3 dBm or more. The layout note says what sets it, and its values of the asymmetric parasitics are those of the layout at 1bc3ded.
+
+Drawn and extracted, the core is 3921.3 um² and passes the kit's DRC deck and LVS. In the same run the faults check planted gm_l_doubled, which took the output common mode at 1.08 V and ss_hot to -39.2 mV with a core current of 1.50 mA there, so the row output_common_mode_low_supply caught it. It also planted quad_short, a Metal2 bar from TP to OUTP, which LVS caught.
 
 Not yet built or run: the calib and noise benches, the tuner and its pins, and mismatch.

@@ -80,11 +80,12 @@ CI builds the tables and the views, draws and checks the layout, runs pytest, an
 | `.ci/run` in a fresh clone of 801f324, `taskset -c 0,1` | 10 ps | 2 | 3,432 s (57.2 min) | 812 s | 2,338 s | 119 s |
 | `.ci/run` in a fresh clone of 801f324, `taskset -c 2-7` | 10 ps | 6 | 2,084 s (34.7 min) | 760 s | 1,117 s | 110 s |
 | `.ci/run` in a fresh clone of 9a24afa, `taskset -c 2-7` | 10 ps | 6 | 1,960 s (32.7 min) | 743 s | 1,054 s | 94 s |
+| `.ci/run` in a fresh clone of ed3ac71, all cores | 10 ps | 8 | 1,849 s (30.8 min) | 720 s | 978 s | 85 s |
 | `.ci/run` in a fresh clone of 1bc3ded, `taskset -c 0,1` | 10 ps | 2 | 3,625 s (60.4 min) | 458 s | 2,796 s | 145 s |
 | `.ci/run` in a fresh clone of 1bc3ded, `taskset -c 2-7` | 10 ps | 6 | 1,912 s (31.9 min) | 338 s | 1,309 s | 150 s |
 | `.ci/run` in a fresh clone of b86fdff, all cores | 25 ps | 8 | 1,530 s (25.5 min) | 336 s | 1,014 s | 85 s |
 
-The two runs of 801f324 ran at the same time, each held to its own cores, and printed the same figures. So did the two runs of 1bc3ded. A run on six cores bounds the time on all eight from above. On two cores 801f324 ends 2.8 minutes inside the hour, and 1bc3ded ended 25 s past it. Against 1bc3ded, pytest takes 6 to 7 minutes more for its two schematic twotone runs, and the sign-off rows take about 8 minutes less on two cores with the cheaper twotone runs of the present core. The twotone bench is 33 of the 41 simulated microseconds. b86fdff differs from 1bc3ded only in the step of the three benches. A first run of 1af0bca on six cores stopped after 1,238 s with one failing test, which 801f324 mends. 9a24afa changes only the description of two common-mode rows, and its run printed the same figures as those of 801f324. The extracted core has 18 transistors in every run of the table.
+The two runs of 801f324 ran at the same time, each held to its own cores, and printed the same figures. So did the two runs of 1bc3ded. A run on six cores bounds the time on all eight from above. On two cores 801f324 ends 2.8 minutes inside the hour, and 1bc3ded ended 25 s past it. Against 1bc3ded, pytest takes 6 to 7 minutes more for its two schematic twotone runs, and the sign-off rows take about 8 minutes less on two cores with the cheaper twotone runs of the present core. The twotone bench is 33 of the 41 simulated microseconds. b86fdff differs from 1bc3ded only in the step of the three benches. A first run of 1af0bca on six cores stopped after 1,238 s with one failing test, which 801f324 mends. 9a24afa changes only the description of two common-mode rows, and ed3ac71 documents and one comment. Their runs printed the same figures as those of 801f324. The extracted core has 18 transistors in every run of the table.
 
 ## The whole mixer
 

@@ -11,14 +11,14 @@ TABLES = $(foreach device,sg13_lv_nmos sg13_lv_pmos,$(foreach corner,$(CORNERS),
 	$(foreach corner,$(CORNERS),build/tables/narrow/sg13_lv_nmos_$(corner).npz)
 GENERATED = build/generated
 
-.PHONY: all install tables generated views netlist layout update check test signoff clean
+.PHONY: all install tables generated views netlist layout update check test signoff clean plots
 
-all: install tables generated views
+all: install tables generated views plots
 
 # The project builds with the setuptools that it names, not in an isolated environment, so that
 # pip fetches nothing else.
 install:
-	$(PYTHON) -m pip install --quiet "setuptools>=70.1" numpy scipy pytest
+	$(PYTHON) -m pip install --quiet "setuptools>=70.1" numpy scipy pytest matplotlib
 	$(PYTHON) -m pip install --quiet --no-build-isolation --no-deps --editable .
 
 # TABLES
@@ -39,6 +39,10 @@ update: generated
 	cp $(GENERATED)/cells/mixer_core.spice cells/mixer_core.spice
 	cp $(GENERATED)/benches/mixer/*.sp benches/mixer/
 	cp $(GENERATED)/doc/spec_format.md doc/spec_format.md
+
+# GM/ID CHARTS
+plots: $(TABLES)
+	$(GMID) plot
 
 # VIEWS FROM THE COMMITTED SIZES
 views: netlist layout

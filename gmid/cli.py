@@ -3,7 +3,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from gmid import kit, netlist, oppoint, sweep, table
+from gmid import kit, netlist, oppoint, plot, sweep, table
 from gmid.size import mixer
 
 GENERATED = "build/generated"
@@ -90,6 +90,14 @@ def op_points_command(args):
     print(f"wrote {path}")
 
 
+def plot_command(args):
+    out = Path(args.out)
+    if out.exists() and not out.is_dir():
+        raise UsageError(f"{out} is a file; --out takes the folder that the plots go into")
+    for path in plot.write(args.tables, out, vds=args.vds, vsb=args.vsb):
+        print(f"wrote {path}")
+
+
 def build_parser():
     parser = argparse.ArgumentParser(prog="gmid", description="gm/ID sizing of downconversion mixers on IHP SG13G2. "
                                      "Every --out names the folder that a command writes into.")
@@ -135,6 +143,15 @@ def build_parser():
     points.add_argument("--workers", type=int, default=3, help="ngspice runs at once, one thread each (default 3)")
     points.add_argument("--out", default="build/op-points", help="folder of the runs and the table (default build/op-points)")
     points.set_defaults(run=op_points_command)
+
+    charts = commands.add_parser("plot", help="draw the gm/ID charts of both devices at each corner as PNG files")
+    charts.add_argument("--tables", default="build/tables", help="folder of the wide tables (default build/tables)")
+    charts.add_argument("--out", default="build/plots", help="folder of the PNG files (default build/plots)")
+    charts.add_argument("--vds", type=float, default=plot.VDS,
+                        help=f"drain-source voltage in V, VSD for the PMOS (default {plot.VDS:g})")
+    charts.add_argument("--vsb", type=float, default=plot.VSB,
+                        help=f"source-bulk voltage in V, VBS for the PMOS (default {plot.VSB:g})")
+    charts.set_defaults(run=plot_command)
     return parser
 
 

@@ -23,8 +23,8 @@ Findings of the first review
    * - DR-2
      - The rule for +70 dBm asked for a tenth of the right mismatch.
      - high
-     - IIP2 moves 20 dB per decade of effective mismatch, and the constant is derived from eq. 4.65 in our notation.
-     - Nothing yet. The IIP2 theory step brings the constant and the known-mismatch test against the twotone bench.
+     - IIP2 moves 20 dB per decade of effective mismatch. gmid/imd2.py holds eq. 4.65 in our notation, IIP2 = K - 20 log10 of the effective mismatch, with K from the input devices' gm and g2, the coupling divider and the share of RF current that reaches the switches. K is +9.5, +10.5 and +8.9 dBm at tt, ss_hot and ff_cold, so +50 dBm needs about 1 % and +70 dBm about 0.1 %. The known-offset runs show that this constant, which takes the input devices' g2, does not hold for our core (findings IIP2-1 and IIP2-2 below).
+     - ``tests/test_imd2.py``: ``test_constant_against_hand_calculation``, ``test_constant_agrees_with_the_thesis_form_of_eq_4_65``, ``test_iip2_falls_20_db_per_decade_and_6_db_per_doubling`` and ``test_mismatch_for_50_and_70_dbm_lies_a_decade_apart`` for the constant and the rule, and ``test_iip2_falls_20_db_over_the_decade_of_offset``, which holds the simulated slope to 20 dB within 1 dB for the switch and the source offsets at every corner but the switch at ss_hot, a listed miss at 21.2 dB. The runs are tabled in the IIP2 note.
    * - DR-3
      - The calibration walks one LSB per outer step and cannot reach a distant null in the window.
      - high
@@ -93,6 +93,36 @@ Findings of the linearity review
      - low
      - The gain and twotone benches start IBIAS 40 mV above the highest predicted replica voltage and the outputs at their common mode, with a node set on the ports alone, so the direct Newton step converges on the schematic and on the extracted core.
      - ``tests/test_netlist_twotone.py::test_operating_point_converges_without_gmin_stepping`` for both benches at every corner on the schematic, and the logs of the sign-off runs on the extracted core.
+
+Findings of the IIP2 study
+--------------------------
+
+These come from the known-offset runs of ``python3 -m gmid.study imd2`` and the current probes of ``python3 -m gmid.study imd2-parts`` on the schematic, which the IIP2 note tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - IIP2-1
+     - The behavioural model takes the common-mode IMD2 at the load to be g2 A^2 of the input devices, about 1 uA per side at -25 dBm. The probes find the core drawing 0.12, -0.20 and 0.44 uA at tt, ss_hot and ff_cold, and with linear input devices, whose g2 A^2 is zero, the source offset's IIP2 at tt moved by 1.6 dB only. The model's IIP2 for a switch offset lies 25 to 28 dB above the simulated one, and for a source offset it holds at tt only.
+     - high
+     - The model and its check stay as the thesis states them, with every miss listed. The tuner step sizes the IP2 half from the common-mode IMD2 current that PG carries, which the probes measure at each corner, and not from g2 A^2.
+     - ``tests/test_imd2.py::test_model_iip2_within_2_db_of_the_run_with_its_sign``, which holds the source offset at tt and lists the other five cases as misses with their reasons, and the tables of the IIP2 note.
+   * - IIP2-2
+     - The core's common-mode IMD2 and the IMD2 current through PG change sign at ss_hot, and so does the IMD2 of every offset whose IMD2 the runs resolved, while the model keeps one sign at every corner.
+     - high
+     - The calibration logic must not assume the sign of the IMD2 against the tuner code. The measured-step search of the plan measures that slope in each run, and the tuner step checks the sign of its transfer at every corner.
+     - The sign columns of the IIP2 note's tables, and ``test_model_iip2_within_2_db_of_the_run_with_its_sign[ss_hot-M7]``, a listed miss.
+   * - IIP2-3
+     - The twotone post held every run to the IM2 of the symmetric schematic at a 15 ps step, -126.6 dBV. At the benches' own 10 ps step the symmetric schematic's IM2 lies at -142.6 to -154.4 dBV, under its own high-order bins at tt and ff_cold, and the extracted core's high-order bins stood at -100 to -134 dBV in the CI run of 74a90bb, so a buried tone could pass as a figure.
+     - high
+     - Each twotone run measures its own floor, the highest of its output bins at three, four and five times the tone spacing, and an IM3 or IM2 counts as a figure only 20 dB or more above it. Below that the post prints the intercept of a tone at the margin, which the true figure can only exceed, and a note.
+     - ``tests/test_measure.py``: the floor in both orders of its bins, a tone just over and just under the margin for each IM3 tone and the IM2, a floor bin that a lower-order product reaches, a buried IF output, and the planted bug ``tests/faults/floor_lowest_bin.patch``, which ``tests/test_faults.py`` plants and the floor tests catch.
 
 Cases of the second review
 --------------------------

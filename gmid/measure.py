@@ -28,12 +28,14 @@ SETTING_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 FLOOR_MARGIN_DB = 20.0
 FLOOR_BINS = (2, 3, 4, 5, 6, 7)
 PIN_TOLERANCE_DB = 0.5
-# Every bin of the twotone output near its tones holds an intermodulation product of some order, so
-# its output tones are held to the numerical floor of the symmetric schematic instead of the bins
-# beside them. That floor is the differential IM2 at 100 kHz, which moves by 40 dB with the step. We
-# take the highest of the step study's runs that hold the reference, the one at 15 ps.
-TWOTONE_FLOOR_DBV = -126.6
-TWOTONE_MARGIN_DB = 10.0
+
+# A two-tone run measures its own numerical floor in the bins at 3, 4 and 5 times the tone spacing,
+# which only products of order six, eight and ten reach. Every bin nearer its tones holds an
+# intermodulation product of lower order. An output tone counts as a figure only where it stands
+# TWOTONE_MARGIN_DB over the highest of those bins.
+TWOTONE_FLOOR_MULTIPLES = (3, 4, 5)
+TWOTONE_FLOOR_ORDER = 6
+TWOTONE_MARGIN_DB = 20.0
 
 
 class MeasureError(ValueError):
@@ -180,13 +182,31 @@ def gain_figures(folder):
 
 # TWOTONE BENCH
 
-def twotone_figures(folder, floor_check=True, notes=None):
-    """Intercept points of the two-tone run.
+def floor_frequencies(f_if1, f_if2, length):
+    """Bins of the run's own floor, refused where a product of lower order than TWOTONE_FLOOR_ORDER lands."""
+    spacing = abs(f_if2 - f_if1)
+    bins = [multiple * spacing for multiple in TWOTONE_FLOOR_MULTIPLES]
+    reach = TWOTONE_FLOOR_ORDER - 1
+    products = sorted(((first, second) for first in range(-reach, reach + 1) for second in range(-reach, reach + 1)
+                       if 0 < abs(first) + abs(second) <= reach), key=lambda pair: (abs(pair[0]) + abs(pair[1]), -pair[0]))
+    for first, second in products:
+        product = abs(first * f_if1 + second * f_if2)
+        for frequency in bins:
+            if abs(product - frequency) < 0.5 / length:
+                raise MeasureError(f"the floor bin at {frequency:.6g} Hz holds the product {first} f_if1 {second:+d} "
+                                   f"f_if2 of order {abs(first) + abs(second)}, under {TWOTONE_FLOOR_ORDER}; choose "
+                                   f"intermediate frequencies further apart from their spacing")
+    return bins
 
-    An IM2 that does not stand clear of TWOTONE_FLOOR_DBV is noise. The IIP3 and the gain stand without it,
-    so the IM2 and the IIP2 are then left out, and a line for NOTES says why and how high the IIP2 is at
-    least; a caller that passes no NOTES gets that line as a MeasureError. Without floor_check the IM2 is reported however low it lies and the IIP2 is left out, for the
-    study that sets TWOTONE_FLOOR_DBV on the symmetric schematic."""
+
+def twotone_figures(folder, floor_check=True, notes=None):
+    """Intercept points of the two-tone run, each held to the run's own numerical floor.
+
+    The floor is the highest of the bins that floor_frequencies names. An IM3 or IM2 tone less than
+    TWOTONE_MARGIN_DB over it is not resolved. The intercept is then printed as the bound that a tone just
+    at that margin would give, which the true figure can only exceed, and a line for NOTES says so; a
+    caller that passes no NOTES gets that line as a MeasureError. Without floor_check every tone is
+    reported however low it lies, for the studies that compare runs with each other."""
     settings = read_settings(folder, "twotone", BENCH_SETTINGS["twotone"])
     time, waves = read_waves(Path(folder, "twotone.txt"), ("rf", "out"))
     start, stop = settings["t_start"], settings["t_stop"]
@@ -198,48 +218,61 @@ def twotone_figures(folder, floor_check=True, notes=None):
     if min(outputs.values()) <= 0 or spacing.min() < 0.5 / (stop - start):
         raise MeasureError(f"intermediate frequencies of {f_if1:.6g} Hz and {f_if2:.6g} Hz do not give five separate "
                            f"positive output tones over the window of {stop - start:.6g} s")
+    bins = floor_frequencies(f_if1, f_if2, stop - start)
 
     # amplitudes
     amplitudes = dict(zip(inputs, tones(time, waves["rf"], list(inputs.values()), start, stop)))
     amplitudes.update(zip(outputs, tones(time, waves["out"], list(outputs.values()), start, stop)))
+    floor = max(abs(value) for value in tones(time, waves["out"], bins, start, stop))
     for name in inputs:
         check_floor(amplitudes[name], time, waves["rf"], inputs[name], start, stop, name)
-    least = 10 ** ((TWOTONE_FLOOR_DBV + TWOTONE_MARGIN_DB) / 20)
-    for name in outputs:
-        if name != "IM2" and abs(amplitudes[name]) < least:
-            raise MeasureError(f"the {name} tone at {outputs[name]:.6g} Hz is {dbv(amplitudes[name]):.2f} dBV, less than "
-                               f"{TWOTONE_MARGIN_DB:g} dB above the numerical floor of {TWOTONE_FLOOR_DBV:g} dBV of the "
-                               f"symmetric schematic; the tone is absent or buried")
-    if abs(amplitudes["IM2"]) == 0:
-        raise MeasureError(f"the output holds no IM2 at {outputs['IM2']:.6g} Hz at all")
     rf1, rf2, out1, out2, im3_first, im3_second, im2 = amplitudes.values()
 
-    # input level
+    # input level and gain
     pin1 = input_power(rf1, settings["p_in_dbm"], "first RF input")
     pin2 = input_power(rf2, settings["p_in_dbm"], "second RF input")
     pin = 0.5 * (pin1 + pin2)
-
-    # intercepts
-    if abs(im3_first) >= abs(im3_second):
-        pin_beside, fundamental, im3 = pin1, out1, im3_first
-    else:
-        pin_beside, fundamental, im3 = pin2, out2, im3_second
     gain = 0.5 * (20 * math.log10(abs(out1) / abs(rf1)) + 20 * math.log10(abs(out2) / abs(rf2)))
-    figures = {"iip3_dbm": pin_beside + 0.5 * (dbv(fundamental) - dbv(im3)), "cg2_db": gain}
-    if not floor_check:
-        return dict(figures, im2_dbv=dbv(im2), pin_dbm=pin)
+    beside = {"2 f_if1 - f_if2 IM3": (pin1, out1), "2 f_if2 - f_if1 IM3": (pin2, out2)}
+    larger = "2 f_if1 - f_if2 IM3" if abs(im3_first) >= abs(im3_second) else "2 f_if2 - f_if1 IM3"
 
-    # IM2 above the floor
+    def iip3(name, level):
+        pin_beside, fundamental = beside[name]
+        return pin_beside + 0.5 * (dbv(fundamental) - dbv(level))
+
+    if not floor_check:
+        return {"iip3_dbm": iip3(larger, amplitudes[larger]), "cg2_db": gain, "im2_dbv": dbv(im2), "pin_dbm": pin,
+                "floor_dbv": dbv(floor)}
+
+    # tones against the run's own floor
+    least = floor * 10 ** (TWOTONE_MARGIN_DB / 20)
+    for name in ("first IF output", "second IF output"):
+        if abs(amplitudes[name]) < least:
+            raise MeasureError(f"the {name} tone at {outputs[name]:.6g} Hz is {dbv(amplitudes[name]):.2f} dBV, less than "
+                               f"{TWOTONE_MARGIN_DB:g} dB above the run's numerical floor of {dbv(floor):.2f} dBV; the "
+                               f"tone is absent or buried")
+    unresolved = []
+    if abs(amplitudes[larger]) >= least:
+        figures = {"iip3_dbm": iip3(larger, amplitudes[larger])}
+    else:
+        figures = {"iip3_dbm": min(iip3(name, least) for name in beside)}
+        unresolved.append(f"both IM3 tones lie less than {TWOTONE_MARGIN_DB:g} dB above the run's numerical floor of "
+                          f"{dbv(floor):.2f} dBV (the larger is {dbv(amplitudes[larger]):.2f} dBV at "
+                          f"{outputs[larger]:.6g} Hz), so iip3_dbm is a bound: the IIP3 is at least "
+                          f"{figures['iip3_dbm']:.2f} dBm")
+    figures["cg2_db"] = gain
     if abs(im2) >= least:
         figures.update(im2_dbv=dbv(im2), iip2_nominal_dbm=2 * pin - dbm(im2) + gain)
     else:
-        note = (f"the IM2 at {outputs['IM2']:.6g} Hz is {dbv(im2):.2f} dBV, less than {TWOTONE_MARGIN_DB:g} dB above the "
-                f"numerical floor of {TWOTONE_FLOOR_DBV:g} dBV of the symmetric schematic, so the IIP2 is left out; "
-                f"it is at least {2 * pin - dbm(least) + gain:.1f} dBm")
-        if notes is None:
-            raise MeasureError(note)
-        notes.append(note)
-    figures["pin_dbm"] = pin
+        figures["iip2_nominal_dbm"] = 2 * pin - dbm(least) + gain
+        unresolved.append(f"the IM2 at {outputs['IM2']:.6g} Hz is {dbv(im2):.2f} dBV, less than {TWOTONE_MARGIN_DB:g} dB "
+                          f"above the run's numerical floor of {dbv(floor):.2f} dBV, so iip2_nominal_dbm is a bound: "
+                          f"the IIP2 is at least {figures['iip2_nominal_dbm']:.1f} dBm")
+    if unresolved and notes is None:
+        raise MeasureError("; ".join(unresolved))
+    if notes is not None:
+        notes.extend(unresolved)
+    figures.update(pin_dbm=pin, floor_dbv=dbv(floor))
     return figures
 
 

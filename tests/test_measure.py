@@ -381,7 +381,7 @@ def test_twotone_against_hand_calculation(tmp_path, order):
     assert figures["im2_dbv"] == pytest.approx(-80.0, abs=0.02)
     assert figures["iip2_nominal_dbm"] == pytest.approx(33.85, abs=0.05)
     assert figures["pin_dbm"] == pytest.approx(-25.15, abs=0.02)
-    assert list(figures) == ["iip3_dbm", "cg2_db", "im2_dbv", "iip2_nominal_dbm", "pin_dbm"]
+    assert list(figures) == ["iip3_dbm", "cg2_db", "im2_dbv", "iip2_nominal_dbm", "pin_dbm", "floor_dbv"]
 
 
 @pytest.mark.parametrize("declared, refused", [(-24.81, None), (-24.79, "second"), (-25.49, None), (-25.51, "first")])
@@ -395,19 +395,98 @@ def test_twotone_holds_the_declared_input_level(tmp_path, twotone_waves, declare
             measure.twotone_figures(folder)
 
 
+# Content planted in the floor bins at 300, 400 and 500 kHz, the highest at 300 kHz
+FLOOR_DBV = -120.0
+FLOOR_TONES = [(3e5, FLOOR_DBV, 0.1), (4e5, FLOOR_DBV - 6, 0.7), (5e5, FLOOR_DBV - 12, -0.4)]
+
+
+def test_twotone_floor_is_the_highest_of_its_bins_in_either_order(tmp_path):
+    low_first = [(3e5, -131.0, 0.1), (4e5, -127.0, 0.7), (5e5, -123.0, -0.4)]
+    high_first = [(3e5, -123.0, 0.1), (4e5, -127.0, 0.7), (5e5, -131.0, -0.4)]
+    for name, planted in (("low_first", low_first), ("high_first", high_first)):
+        folder = twotone_run(tmp_path / name, out_tones() + planted)
+        assert measure.twotone_figures(folder)["floor_dbv"] == pytest.approx(-123.0, abs=0.02)
+
+
 @pytest.mark.parametrize("which", ["first", "second"])
-@pytest.mark.parametrize("margin_db, taken", [(10.05, True), (9.95, False)])
-def test_twotone_im3_against_the_floor_of_the_symmetric_schematic(tmp_path, which, margin_db, taken):
-    level = measure.TWOTONE_FLOOR_DBV + margin_db
-    tones = out_tones(first_im3=level, second_im3=level + 10) if which == "first" else out_tones(first_im3=level + 10, second_im3=level)
-    folder = twotone_run(tmp_path, tones)
+@pytest.mark.parametrize("margin_db, taken", [(20.05, True), (19.95, False)])
+def test_twotone_im3_against_the_runs_own_floor(tmp_path, which, margin_db, taken):
+    level = FLOOR_DBV + margin_db
+    tones = out_tones(first_im3=level, second_im3=level - 3) if which == "first" else out_tones(first_im3=level - 3, second_im3=level)
+    notes = []
+    figures = measure.twotone_figures(twotone_run(tmp_path, tones + FLOOR_TONES), notes=notes)
+
+    # The larger IM3 sits beside the -20 dBV output of the -25 dBm input or the -22 dBV output of the
+    # -25.3 dBm input, IIP3 = Pin + (Pout - PIM3) / 2.
+    first = -25.0 + (-20.0 - level) / 2
+    second = -25.3 + (-22.0 - level) / 2
+    assert figures["floor_dbv"] == pytest.approx(FLOOR_DBV, abs=0.02)
     if taken:
+        assert figures["iip3_dbm"] == pytest.approx(first if which == "first" else second, abs=0.02)
+        assert not notes
+    else:
+        # Both tones are held at the margin, and the lower of their intercepts is the bound.
+        bound = min(-25.0 + (-20.0 - FLOOR_DBV - 20) / 2, -25.3 + (-22.0 - FLOOR_DBV - 20) / 2)
+        assert figures["iip3_dbm"] == pytest.approx(bound, abs=0.02)
+        assert figures["iip3_dbm"] <= (first if which == "first" else second)
+        assert len(notes) == 1 and "iip3_dbm is a bound: the IIP3 is at least" in notes[0]
+
+
+@pytest.mark.parametrize("margin_db, taken", [(20.05, True), (19.95, False)])
+def test_twotone_im2_against_the_runs_own_floor(tmp_path, margin_db, taken):
+    im2 = FLOOR_DBV + margin_db
+    folder = twotone_run(tmp_path, out_tones(im2=im2) + FLOOR_TONES)
+    notes = []
+    figures = measure.twotone_figures(folder, notes=notes)
+    assert figures["iip3_dbm"] == pytest.approx(-5.0, abs=0.02)
+
+    # The hand figure is 33.85 dBm at an IM2 of -80 dBV, and the IIP2 falls 1 dB for each dB of IM2.
+    if taken:
+        assert figures["im2_dbv"] == pytest.approx(im2, abs=0.02) and not notes
+        assert figures["iip2_nominal_dbm"] == pytest.approx(33.85 - (im2 + 80), abs=0.05)
+    else:
+        bound = 33.85 - (FLOOR_DBV + 20 + 80)
+        assert "im2_dbv" not in figures
+        assert figures["iip2_nominal_dbm"] == pytest.approx(bound, abs=0.05)
+        assert figures["iip2_nominal_dbm"] < 33.85 - (im2 + 80)
+        assert len(notes) == 1 and f"the IM2 at 100000 Hz is {im2:.2f} dBV, less than 20 dB above the run's numerical " \
+            f"floor of {FLOOR_DBV:.1f}" in notes[0]
+        assert f"the IIP2 is at least {bound:.1f} dBm" in notes[0]
+    figures = measure.twotone_figures(folder, floor_check=False)
+    assert figures["im2_dbv"] == pytest.approx(im2, abs=0.02)
+    assert "iip2_nominal_dbm" not in figures
+
+
+@pytest.mark.parametrize("margin_db", [-10.0, 5.0, 19.9, 20.1, 30.0])
+def test_twotone_never_prints_an_iip2_above_the_bound_of_its_floor(tmp_path, margin_db):
+    folder = twotone_run(tmp_path, out_tones(im2=FLOOR_DBV + margin_db) + FLOOR_TONES)
+    figures = measure.twotone_figures(folder, notes=[])
+    bound = 33.85 - (figures["floor_dbv"] + 20 + 80)
+    assert figures["iip2_nominal_dbm"] <= bound + 1e-9
+
+
+def test_bound_without_a_list_for_notes_is_refused(tmp_path):
+    folder = twotone_run(tmp_path, out_tones(im2=FLOOR_DBV) + FLOOR_TONES)
+    with pytest.raises(MeasureError, match="iip2_nominal_dbm is a bound"):
         measure.twotone_figures(folder)
-        return
-    name, frequency = ("2 f_if1 - f_if2", "900000") if which == "first" else ("2 f_if2 - f_if1", "1.2e+06")
-    with pytest.raises(MeasureError, match=re.escape(f"the {name} IM3 tone at {frequency} Hz is {level:.1f}") + r"\d" +
-                       re.escape(f" dBV, less than 10 dB above the numerical floor of {measure.TWOTONE_FLOOR_DBV:g} dBV")):
-        measure.twotone_figures(folder)
+
+
+def test_twotone_post_prints_the_bound_with_a_note(tmp_path):
+    folder = twotone_run(tmp_path, out_tones(im2=FLOOR_DBV) + FLOOR_TONES)
+    done = subprocess.run([sys.executable, "-m", "gmid.measure", "twotone", str(folder)], capture_output=True, text=True,
+                          cwd=PACKAGE_ROOT)
+    assert done.returncode == 0
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert "im2_dbv" not in printed
+    assert float(printed["iip2_nominal_dbm"]) == pytest.approx(33.85 - (FLOOR_DBV + 20 + 80), abs=0.05)
+    assert float(printed["floor_dbv"]) == pytest.approx(FLOOR_DBV, abs=0.02)
+    assert "note: the IM2 at 100000 Hz" in done.stderr and "at least" in done.stderr
+
+
+def test_twotone_refuses_an_if_output_under_its_floor(tmp_path):
+    tones = [(F_IF, FLOOR_DBV + 19.9, 0.3)] + out_tones()[1:] + FLOOR_TONES
+    with pytest.raises(MeasureError, match="first IF output tone at 1e\\+06 Hz .* run's numerical floor .* absent or buried"):
+        measure.twotone_figures(twotone_run(tmp_path, tones))
 
 
 def test_twotone_ignores_intermodulation_in_the_bins_beside_its_tones(tmp_path):
@@ -417,39 +496,21 @@ def test_twotone_ignores_intermodulation_in_the_bins_beside_its_tones(tmp_path):
     assert figures["iip3_dbm"] == pytest.approx(-5.0, abs=0.02)
 
 
-@pytest.mark.parametrize("margin_db, taken", [(10.05, True), (9.95, False)])
-def test_twotone_im2_above_the_floor_of_the_symmetric_schematic(tmp_path, margin_db, taken):
-    im2 = measure.TWOTONE_FLOOR_DBV + margin_db
-    folder = twotone_run(tmp_path, out_tones(im2=im2))
-    notes = []
-    figures = measure.twotone_figures(folder, notes=notes)
-    assert figures["iip3_dbm"] == pytest.approx(-5.0, abs=0.02)
-    if taken:
-        assert figures["im2_dbv"] == pytest.approx(im2, abs=0.02) and not notes
-    else:
-        assert "im2_dbv" not in figures and "iip2_nominal_dbm" not in figures
-        assert len(notes) == 1 and f"the IM2 at 100000 Hz is {im2:.2f} dBV, less than 10 dB above the numerical floor of " \
-            f"{measure.TWOTONE_FLOOR_DBV:g} dBV" in notes[0]
-        # The bound is the IIP2 of an IM2 just 10 dB above the floor, against the hand figure of 33.85 dBm at -80 dBV.
-        assert f"it is at least {33.85 - (measure.TWOTONE_FLOOR_DBV + 10 + 80):.1f} dBm" in notes[0]
-    figures = measure.twotone_figures(folder, floor_check=False)
-    assert figures["im2_dbv"] == pytest.approx(im2, abs=0.02)
-    assert "iip2_nominal_dbm" not in figures
+# With tones n and n + 1 spacings up, 3 f_if1 - 2 f_if2 reaches the 500 kHz bin at n = 7, and no
+# product under order six reaches a floor bin from n = 8.
+@pytest.mark.parametrize("f_if1, f_if2, product", [(0.5e6, 0.6e6, "500000 Hz holds the product 1 f_if1 +0 f_if2 of order 1"),
+                                                    (0.6e6, 0.7e6, "500000 Hz holds the product 2 f_if1 -1 f_if2 of order 3"),
+                                                    (0.7e6, 0.8e6, "500000 Hz holds the product 3 f_if1 -2 f_if2 of order 5")])
+def test_floor_bin_reached_by_a_low_order_product_is_refused(f_if1, f_if2, product):
+    with pytest.raises(MeasureError, match=re.escape(product)):
+        measure.floor_frequencies(f_if1, f_if2, 10e-6)
 
 
-def test_buried_im2_without_a_list_for_notes_is_refused(tmp_path):
-    folder = twotone_run(tmp_path, out_tones(im2=measure.TWOTONE_FLOOR_DBV))
-    with pytest.raises(MeasureError, match="so the IIP2 is left out"):
-        measure.twotone_figures(folder)
-
-
-def test_twotone_post_notes_a_buried_im2_and_still_prints_the_iip3(tmp_path):
-    folder = twotone_run(tmp_path, out_tones(im2=measure.TWOTONE_FLOOR_DBV))
-    done = subprocess.run([sys.executable, "-m", "gmid.measure", "twotone", str(folder)], capture_output=True, text=True,
-                          cwd=PACKAGE_ROOT)
-    assert done.returncode == 0
-    assert "iip3_dbm = " in done.stdout and "iip2_nominal_dbm" not in done.stdout
-    assert "note: the IM2 at 100000 Hz" in done.stderr
+@pytest.mark.parametrize("f_if1, f_if2, length, bins", [(0.8e6, 0.9e6, 10e-6, [3e5, 4e5, 5e5]),
+                                                         (1.0e6, 1.1e6, 10e-6, [3e5, 4e5, 5e5]),
+                                                         (10e6, 11e6, 1e-6, [3e6, 4e6, 5e6])])
+def test_floor_bins_reached_only_from_order_six(f_if1, f_if2, length, bins):
+    assert measure.floor_frequencies(f_if1, f_if2, length) == pytest.approx(bins)
 
 
 def twotone_broken(folder, waves, case):
@@ -498,8 +559,10 @@ def test_twotone_post_script(tmp_path, twotone_waves, capsys):
     twotone_settings(folder)
     assert measure.main(["twotone", str(folder)]) == 0
     printed = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    floor = printed.pop("floor_dbv")
     assert printed == pytest.approx({"iip3_dbm": -5.0, "cg2_db": 14.15, "im2_dbv": -80.0, "iip2_nominal_dbm": 33.85,
                                      "pin_dbm": -25.15}, abs=0.05)
+    assert floor < -130
     assert measure.main(["noise", str(folder)]) == 2
     assert "gain|op|twotone" in capsys.readouterr().err
 

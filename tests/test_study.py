@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -100,3 +101,111 @@ def test_im3_of_a_run_without_waves_is_refused(tmp_path):
     Path(tmp_path, "twotone.txt").unlink()
     with pytest.raises(measure.MeasureError):
         study.im3(tmp_path)
+
+
+# KNOWN MISMATCH RUNS
+
+DESIGN = ROOT / "design/mixer.json"
+
+
+@pytest.mark.parametrize("angle, sign", [(0.0, 1), (44.9, 1), (-45.0, 1), (180.0, -1), (-135.0, -1), (135.1, -1)])
+def test_phasor_sign_near_0_or_180_degrees(angle, sign):
+    assert study.phasor_sign(1e-6 * np.exp(1j * math.radians(angle))) == sign
+
+
+@pytest.mark.parametrize("angle", [45.1, 90.0, -134.9, -90.0])
+def test_phasor_between_is_refused(angle):
+    with pytest.raises(study.StudyError, match="has no sign"):
+        study.phasor_sign(1e-6 * np.exp(1j * math.radians(angle)))
+
+
+def test_offset_lines_shift_and_print_the_kit_devices_threshold():
+    design = study.netlist.load_design(DESIGN)
+    assert study.offset_lines(design, "M3", 1e-3) == ["alter @n.xdut.xm3.nsg13_lv_nmos[delvto]=0.001",
+                                                      "print @n.xdut.xm3.nsg13_lv_nmos[delvto] > offset.txt"]
+    assert study.offset_lines(design, "M7", 5e-4)[0] == "alter @n.xdut.xm7.nsg13_lv_pmos[delvto]=0.0005"
+    with pytest.raises(study.StudyError, match="no device M99"):
+        study.offset_lines(design, "M99", 1e-3)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "did not print the device's delvto"),
+    ("@n.xdut.xm3.nsg13_lv_nmos = x\n", "did not print the device's delvto"),
+    ("@n.xdut.xm3.nsg13_lv_nmos[delvto] = 2.000000e-03\n", "applied delvto = 0.002 V where 0.001 V was asked for"),
+])
+def test_an_offset_that_did_not_reach_the_core_is_refused(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / "offset.txt").write_text(text)
+    with pytest.raises(study.StudyError, match=re.escape(message)):
+        study.read_offset(tmp_path, 1e-3)
+
+
+def test_applied_offset_is_read_back(tmp_path):
+    (tmp_path / "offset.txt").write_text("@n.xdut.xm3.nsg13_lv_nmos[delvto] = 1.000000000e-03\n")
+    assert study.read_offset(tmp_path, 1e-3) == pytest.approx(1e-3)
+
+
+def test_proxy_bench_holds_whole_periods_in_its_short_window():
+    design = study.netlist.load_design(DESIGN)
+    text = study.stimulus_bench(design, "proxy")
+    assert ".param ibias=5e-05 fif1=10000000 fif2=11000000" in text
+    assert ".csparam t_start=5e-07" in text and ".csparam t_stop=1.5e-06" in text
+    assert "tran 1e-11 1.5e-06" in text
+    for frequency in (1e6, 9e6, 10e6, 11e6, 12e6, 3e6, 4e6, 5e6):
+        assert measure.whole_periods(frequency, 1e-6)
+    assert study.stimulus_bench(design, "twotone") == (ROOT / "benches/mixer/twotone.sp").read_text().replace(
+        "gmid bench from mixer.json", "gmid.study from the design")
+    with pytest.raises(study.StudyError, match="unknown stimulus 'noise'"):
+        study.stimulus_bench(design, "noise")
+
+
+def test_ammeters_sit_between_each_drain_and_its_output():
+    text = study.ammeter_cell(CELL)
+    assert "XM3 D3 LOP TP VSS sg13_lv_nmos" in text and "VA3 OUTN D3 0" in text
+    assert "XM4 D4 LON TP VSS sg13_lv_nmos" in text and "VA4 OUTP D4 0" in text
+    assert "XM7 D7 PG VDD VDD sg13_lv_pmos" in text and "VA7 D7 OUTP 0" in text
+    assert "VA8 D8 OUTN 0" in text
+    assert text.rstrip().endswith(".ends mixer_core")
+
+
+def test_ammeter_cell_refuses_a_core_without_a_device_or_with_a_drain_elsewhere():
+    broken = "\n".join(line for line in CELL.splitlines() if not line.startswith("XM6 "))
+    with pytest.raises(study.StudyError, match="lacks XM6"):
+        study.ammeter_cell(broken)
+    moved = CELL.replace("XM7 OUTP PG", "XM7 OUTN PG")
+    with pytest.raises(study.StudyError, match="XM7 has its drain on OUTN, not on OUTP"):
+        study.ammeter_cell(moved)
+
+
+def test_imd2_phasor_and_static_offset_of_a_run(tmp_path):
+    twotone_folder(tmp_path, 1e-4, 2e-4)
+    time_values = np.loadtxt(tmp_path / "twotone.txt")
+    time, out = time_values[:, 0], time_values[:, 3]
+    out = out + 2e-3 - 5e-6 * np.cos(2 * math.pi * 1e5 * time)
+    np.savetxt(tmp_path / "twotone.txt", np.column_stack([time, time_values[:, 1], time, out]))
+    phasor = study.imd2_phasor(tmp_path)
+    assert abs(phasor) == pytest.approx(5e-6, rel=1e-3) and study.phasor_sign(phasor) == -1
+    assert study.static_offset(tmp_path) == pytest.approx(2e-3, rel=1e-3)
+
+
+def test_parts_of_the_imd2_currents_at_each_output(tmp_path):
+    twotone_folder(tmp_path, 1e-4, 2e-4)
+    time = np.loadtxt(tmp_path / "twotone.txt")[:, 0]
+    envelope = np.cos(2 * math.pi * 1e5 * time)
+
+    # M3 to M6 draw 10, 30, 20 and 5 nA of IMD2, M7 and M8 deliver 22 and 18 nA, PG moves by -50 uV.
+    levels = {"XM3": 10e-9, "XM4": 30e-9, "XM5": 20e-9, "XM6": 5e-9, "XM7": 22e-9, "XM8": 18e-9}
+    columns = [0.3e-3 + level * envelope for level in levels.values()] + [0.43 - 50e-6 * envelope, 0.42 + 0 * envelope]
+    np.savetxt(tmp_path / "parts.txt", np.column_stack([value for column in columns for value in (time, column)]))
+    found = study.parts(tmp_path, 2.8e-3)
+    assert found["core_cm"].real == pytest.approx(0.5 * (50e-9 + 15e-9), rel=1e-3)
+    assert found["core_difference"].real == pytest.approx(50e-9 - 15e-9, rel=1e-3)
+    assert found["sources_difference"].real == pytest.approx(4e-9, rel=1e-3)
+    assert found["pg"].real == pytest.approx(-50e-6, rel=1e-3)
+    assert found["pg_current"].real == pytest.approx(2.8e-3 * 50e-6, rel=1e-3)
+
+
+def test_parts_of_a_run_without_the_probe_file_are_refused(tmp_path):
+    twotone_folder(tmp_path, 1e-4, 2e-4)
+    with pytest.raises(measure.MeasureError, match="no waveform file"):
+        study.parts(tmp_path, 2.8e-3)

@@ -11,7 +11,7 @@ make
 make check
 ```
 
-`make` installs the package, which puts the `gmid` command on PATH, together with setuptools to build it and the Python packages that it imports (NumPy, SciPy, pytest). It then builds the tables, sizes the core into build/generated/ and draws the layout from the committed sizes. `make check` runs the tests and the sign-off of the core. This is the test command that CI runs.
+`make` installs the package, which puts the `gmid` command on PATH, together with setuptools to build it and the Python packages that it imports (NumPy, SciPy, Matplotlib, pytest). It then builds the tables, sizes the core into build/generated/, draws the layout from the committed sizes and draws the gm/ID charts into build/plots/. `make check` runs the tests and the sign-off of the core. This is the test command that CI runs.
 
 ## Tools the project needs
 
@@ -35,8 +35,11 @@ Every `--out` names the folder that a command writes into, and `gmid COMMAND --h
 | `gmid netlist` | writes build/generated/cells/mixer_core.spice from that design file |
 | `gmid bench` | writes the op, gain and twotone benches under build/generated/benches/mixer/, at the frequencies and levels of the design's spec |
 | `gmid spec-format` | writes the spec format note under build/generated/doc/ |
+| `gmid plot` | draws gm/ID against ID/W, fT, gm/gds and the noise factor for both devices at each corner from the wide tables, one PNG per table under build/plots/, which `make plots` runs |
 | `gmid op-points` | runs the committed schematic at each corner with the LO running and writes a table of each transistor's region, VDS less VDSAT and gm/ID, in each LO state for the switches, to build/op-points/operating_points.md |
 | `python3 -m gmid.study iip3` | runs the twotone bench on the schematic at tt and ss_hot with each choice of the transconductor, the quad and the load replaced by study elements, and prints the gain, IIP3 and IM3 of each |
+| `python3 -m gmid.study imd2` | runs the schematic at every corner without mismatch and with known threshold offsets on one switch, one PMOS source and one input device, and prints each simulated IIP2 beside the IMD2 model's (doc/imd2_theory.md) |
+| `python3 -m gmid.study imd2-parts` | reads the IMD2 currents that the core draws and the sources deliver at each output, and the IMD2 of PG and the tail, with and without an offset |
 | `make update` | regenerates all of the above and copies it over the committed design/, cells/, benches/ and doc/spec_format.md |
 | `make views` | rewrites the netlist and layout from the committed sizes only |
 
@@ -60,6 +63,6 @@ signoff sim signoff/mixer.toml gain --schematic --corner ss_hot
 |---|---|
 | op | `core_ma`, `vocm_err_mv`, `overshoot_pct`, `settle_ns` |
 | gain | `cg_db`, `pin_dbm` |
-| twotone | `iip3_dbm`, `cg2_db`, `im2_dbv`, `iip2_nominal_dbm`, `pin_dbm` |
+| twotone | `iip3_dbm`, `cg2_db`, `im2_dbv`, `iip2_nominal_dbm`, `pin_dbm`, `floor_dbv` |
 
-On the symmetric schematic the IM2 lies under the numerical floor, so the twotone post leaves out `im2_dbv` and `iip2_nominal_dbm` there and says so in a note, while the IIP3 and the gain stand. A twotone run takes about ten minutes on the schematic. A schematic run is a design aid, not a sign-off. We keep the change by committing the spec and the views together, or drop it with `git checkout specs design cells benches doc/spec_format.md`.
+Each twotone run measures its own numerical floor, `floor_dbv`, the highest of its output bins at three, four and five times the tone spacing, which only products of order six and more reach. An IM3 or IM2 less than 20 dB above that floor is not resolved. The post then prints as `iip3_dbm` or `iip2_nominal_dbm` the intercept that a tone just at the margin would give, a bound that the true figure can only exceed, leaves out `im2_dbv`, and says so in a note in its log. On the symmetric schematic the IM2 lies under the margin, so `iip2_nominal_dbm` is such a bound there. A twotone run takes about seven minutes on the schematic. A schematic run is a design aid, not a sign-off. We keep the change by committing the spec and the views together, or drop it with `git checkout specs design cells benches doc/spec_format.md`.

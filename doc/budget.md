@@ -31,7 +31,7 @@ The benches keep the pulse LO, whose breakpoints restart the step at the same ph
 
 The gain falls steadily with the step and crosses the 0.05 dB bound between 25 and 30 ps. The IM2 of the symmetric schematic is numerical noise and does not follow the step: it moves by 40 dB between neighbouring steps, and 20 ps fails where 25 ps holds. By the study's rule, 25 ps is the largest step that holds.
 
-The twotone post holds its output tones to that noise. It takes the highest IM2 of the runs that hold the reference, -126.6 dBV at 15 ps, as the numerical floor, and a tone must stand 10 dB above it. An IM2 under that level leaves the IIP2 out of the post's figures with a note that gives the least IIP2 it allows, while the IIP3 and the gain stand.
+The twotone post held its output tones to that noise, -126.6 dBV at 15 ps, until the IIP2 study. It now holds each run to its own floor, the highest of its output bins at three, four and five times the tone spacing, and counts an IM3 or IM2 only 20 dB or more above it (the IIP2 note, Numerical floor).
 
 The twotone and gain benches of one core differ in their input level, and they agree on the gain. At tt on the schematic the twotone gives 12.93 dB at -25 dBm per tone and the gain bench 13.01 dB at -40 dBm.
 

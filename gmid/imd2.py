@@ -64,7 +64,7 @@ def constant_dbm(gm, g2, divider, delivered):
 
 
 def iip2_dbm(epsilon, gm, g2, divider, delivered):
-    """IIP2 in dBm at the RF pins, falling 20 dB for each decade of effective mismatch; infinite at zero."""
+    """IIP2 in dBm at the RF pins, which falls 20 dB for each decade of effective mismatch and is infinite at zero."""
     constant = constant_dbm(gm, g2, divider, delivered)
     return math.inf if epsilon == 0 else constant - 20 * math.log10(abs(epsilon))
 

@@ -113,7 +113,7 @@ The same study with the proxy (`--stimulus proxy`) gave IIP2 figures within 0.7 
 
 ## Where the IMD2 comes from
 
-`python3 -m gmid.study imd2-parts` puts a 0 V source between each switch's and each source's drain and its output and reads their currents at Δω, with PG and the tail TP. The in-phase parts against cos Δωt, with the twotone stimulus:
+`python3 -m gmid.study imd2-parts` puts a 0 V source between each switch's and each source's drain and its output and reads their currents at Δω, with PG and the tail TP. The table gives their in-phase parts against cos Δωt with the twotone stimulus.
 
 | Corner | g2 A² of one input device | Core's common-mode IMD2 per output | Current through PG per source | PG | Tail TP |
 |---|---|---|---|---|---|
@@ -134,7 +134,7 @@ For a mismatch that acts through PG alone, as the IP2 half of the tuner will, th
 
 Each twotone run measures its own floor, the highest of its output bins at three, four and five times the tone spacing, which only products of order six, eight and ten reach. An IM3 or IM2 counts as a figure only where it stands 20 dB or more above that floor. Below that, the post prints the intercept that a tone just at the margin would give, a bound that the true figure can only exceed, and a note in its log. The floor bins of a run are refused where a product of lower order reaches them.
 
-The symmetric schematic at the benches' settings, in the runs of the first table:
+The symmetric schematic gave these figures at the benches' settings, in the runs of the first table.
 
 | Corner | IM2 at 100 kHz | Highest floor bin | Highest IIP2 the run can report |
 |---|---|---|---|

@@ -195,24 +195,24 @@ The schematic figures are those of the size-set table above (20 ps but for the c
 
 ## Results
 
-The figures below are those of `signoff run signoff/mixer.toml` in the CI run on 801f324 held to six cores (`.ci/run` in a fresh clone on this machine), on the RC-extracted core with 18 transistors. The limits are the specification's, and the project's own rows hold the common-mode loop.
+The figures below are those of `signoff run signoff/mixer.toml` in the CI run on dc77605 held to six cores (`.ci/run` in a fresh clone on this machine), on the RC-extracted core with 18 transistors. The limits are the specification's, and the project's own rows hold the common-mode loop. A figure marked "at least" is a bound, where the tone lay less than 20 dB above the run's own numerical floor (the IIP2 note, Numerical floor).
 
 | Corner | Supply | Conversion gain | IIP3 | Core current | Common-mode error | CM step overshoot | CM settling |
 |---|---|---|---|---|---|---|---|
-| tt | 1.2 V | 11.10 dB | +9.67 dBm | 1.281 mA | -14.1 mV | 0.51 % | 15.2 ns |
+| tt | 1.2 V | 11.10 dB | at least +3.22 dBm | 1.281 mA | -14.1 mV | 0.51 % | 15.2 ns |
 | ss_hot | 1.08 V | 10.77 dB | +2.15 dBm | | -20.3 mV | | 24.1 ns |
 | ss_hot | 1.2 V | | | 1.250 mA | -17.0 mV | 0.08 % | 22.8 ns |
-| ff_cold | 1.32 V | 11.51 dB | +9.58 dBm | | | | |
+| ff_cold | 1.32 V | 11.51 dB | at least +4.93 dBm | | | | |
 | ff_cold | 1.2 V | | | 1.309 mA | -11.4 mV | 4.30 % | 16.6 ns |
 
 The common-mode error is the output common mode less load.vocm_ratio times VDD.
 
 The gain and twotone benches run at each corner's own supply, and the core current row at 1.2 V. The gain bench on the schematic of the same sizes (`signoff sim signoff/mixer.toml gain --schematic --corner CORNER`) gives 12.28 dB, 11.80 dB and 12.80 dB at tt, ss_hot and ff_cold, so extraction costs 1.0 dB to 1.3 dB. The twotone's own gain, at -25 dBm per tone, is 11.11 dB, 10.73 dB and 11.52 dB at tt, ss_hot and ff_cold.
 
-The IIP3 holds 0 dBm at every corner, with 2.15 dBm of margin at ss_hot, and the row is no longer open. Our goal of +8 dBm holds at tt and ff_cold.
+The IIP3 holds 0 dBm at every corner, with 2.15 dBm of margin at ss_hot. At tt and ff_cold the larger IM3 tone lies 7.1 dB and 10.7 dB above the run's floor of -100.3 dBV and -103.3 dBV, so the post prints bounds there. The same runs gave +9.67 and +9.58 dBm in the CI run on 801f324, when the post held the tones to the symmetric schematic's floor, so whether our goal of +8 dBm holds at tt and ff_cold is not resolved at the benches' settings.
 
-The stretch row iip2_nominal, the IIP2 of the extracted core with no mismatch, reads +60.2 dBm at tt and +45.0 dBm at ff_cold, where the IM2 is -109.1 dBV and -93.5 dBV. At ss_hot the IM2 lies at -123.0 dBV, less than 10 dB above the numerical floor, and the post leaves the figure out with a bound of +67.3 dBm or more. The layout note says what sets it, and its values of the asymmetric parasitics are those of the layout at 1bc3ded.
+The stretch row iip2_nominal, the IIP2 of the extracted core with no mismatch, is a bound at every corner: at least +31.4 dBm at tt, +52.0 dBm at ss_hot and +34.9 dBm at ff_cold. The IM2 of -109.1, -123.0 and -93.5 dBV lies under or less than 20 dB above each run's floor of -100.3, -121.3 and -103.3 dBV, so the run does not tell the layout's asymmetry from numerical error. The layout note lists that asymmetry, with values of the layout at 1bc3ded.
 
-Drawn and extracted, the core is 3921.3 um² and passes the kit's DRC deck and LVS. In the same run the faults check planted gm_l_doubled, which took the output common mode at 1.08 V and ss_hot to -39.2 mV with a core current of 1.50 mA there, so the row output_common_mode_low_supply caught it. It also planted quad_short, a Metal2 bar from TP to OUTP, which LVS caught.
+Drawn and extracted, the core is 3921.3 um² and passes the kit's DRC deck and LVS. In the same run the faults check planted gm_l_doubled, which took the output common mode at 1.08 V and ss_hot to -39.2 mV with a core current of 1.496 mA there, so the row output_common_mode_low_supply caught it. It also planted quad_short, a Metal2 bar from TP to OUTP, which LVS caught.
 
-Not yet built or run: the calib and noise benches, the tuner and its pins, and mismatch.
+Not yet built or run: the calib and noise benches, the tuner and its pins, and mismatch on the extracted core. The IIP2 note holds the IMD2 model and the known-offset runs on the schematic.

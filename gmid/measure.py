@@ -224,6 +224,9 @@ def twotone_figures(folder, floor_check=True, notes=None):
     amplitudes = dict(zip(inputs, tones(time, waves["rf"], list(inputs.values()), start, stop)))
     amplitudes.update(zip(outputs, tones(time, waves["out"], list(outputs.values()), start, stop)))
     floor = max(abs(value) for value in tones(time, waves["out"], bins, start, stop))
+    if floor == 0:
+        raise MeasureError(f"the output holds nothing at all in its floor bins at {', '.join(f'{value:.6g}' for value in bins)} "
+                           f"Hz, so the run's numerical floor cannot be measured")
     for name in inputs:
         check_floor(amplitudes[name], time, waves["rf"], inputs[name], start, stop, name)
     rf1, rf2, out1, out2, im3_first, im3_second, im2 = amplitudes.values()

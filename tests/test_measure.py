@@ -465,6 +465,15 @@ def test_twotone_never_prints_an_iip2_above_the_bound_of_its_floor(tmp_path, mar
     assert figures["iip2_nominal_dbm"] <= bound + 1e-9
 
 
+def test_twotone_refuses_a_run_with_nothing_in_its_floor_bins(tmp_path):
+    # An output that is exactly zero, as a broken deck can write, leaves no floor to hold any tone to.
+    folder = twotone_run(tmp_path, out_tones())
+    data = np.loadtxt(folder / "twotone.txt")
+    np.savetxt(folder / "twotone.txt", np.column_stack([data[:, 0], data[:, 1], data[:, 0], np.zeros(len(data))]))
+    with pytest.raises(MeasureError, match="nothing at all in its floor bins at 300000, 400000, 500000 Hz"):
+        measure.twotone_figures(folder, notes=[])
+
+
 def test_bound_without_a_list_for_notes_is_refused(tmp_path):
     folder = twotone_run(tmp_path, out_tones(im2=FLOOR_DBV) + FLOOR_TONES)
     with pytest.raises(MeasureError, match="iip2_nominal_dbm is a bound"):

@@ -9,8 +9,7 @@ from gmid import table as tables
 PIN_DBM_OF_AMPLITUDE = 10 * math.log10(4 / (2 * measure.R_REFERENCE) / 1e-3)
 
 # Devices of the core that the known-mismatch runs offset, with the side and the output they reach
-SWITCHES = {"M3": ("P", "OUTN", "LOP"), "M4": ("P", "OUTP", "LON"), "M5": ("N", "OUTP", "LOP"),
-            "M6": ("N", "OUTN", "LON")}
+SWITCHES = {"M3": ("P", "OUTN"), "M4": ("P", "OUTP"), "M5": ("N", "OUTP"), "M6": ("N", "OUTN")}
 SOURCES = {"M7": "OUTP", "M8": "OUTN"}
 INPUTS = {"M1": "P", "M2": "N"}
 
@@ -93,7 +92,7 @@ def switch_duty(device, delvto, edge, vdd, f_lo):
     threshold conducts for twice that less per LO period while its partner conducts for twice that more."""
     if device not in SWITCHES:
         raise ModelError(f"{device} is not a switch of the core; the switches are {', '.join(SWITCHES)}")
-    side, output, _ = SWITCHES[device]
+    side, output = SWITCHES[device]
     shift = 4 * delvto * edge / (2 * vdd) * f_lo
     toward_outp = -shift if output == "OUTP" else shift
     return Mismatch(duty_p=toward_outp) if side == "P" else Mismatch(duty_n=toward_outp)

@@ -282,8 +282,9 @@ def known_mismatch_table(rows, stimulus):
         simulated = f"{run['iip2_dbm']:10.1f}" if run["resolved"] else f">{run['iip2_dbm']:9.1f}"
         signs = f"{model['sign']:+d}/{run['sign']:+d}" if run["resolved"] else f"{model['sign']:+d}/none"
         offsets = f"{model['offset_v'] * 1e3:7.3f}/{run['offset_v'] * 1e3:.3f}"
+        im2 = f"{run['im2_dbv']:8.1f}" if run["resolved"] else f"{'under':>8}"
         lines.append(f"{row['corner']:8} {row['device']:6} {row['delvto_v'] * 1e3:5.1f}mV {model['epsilon']:10.3e} "
-                     f"{model['iip2_dbm']:8.1f} {simulated} {signs:>9} {run['im2_dbv']:8.1f} {run['floor_dbv']:7.1f} "
+                     f"{model['iip2_dbm']:8.1f} {simulated} {signs:>9} {im2} {run['floor_dbv']:7.1f} "
                      f"{offsets:>16}")
     return "\n".join(lines)
 
@@ -339,18 +340,29 @@ def probe_lines():
 
 
 def parts(folder, gm_source):
-    """IMD2 phasors of the core's and the sources' currents at each output, and of PG and the tail TP."""
+    """IMD2 phasors of the core's and the sources' currents at each output, and of PG and the tail TP.
+
+    Each is held to the floor of its own signal in the bins of the twotone post, and carries whether it
+    stands TWOTONE_MARGIN_DB above it."""
     settings = measure.read_settings(folder, "twotone", measure.BENCH_SETTINGS["twotone"])
     time, waves = measure.read_waves(Path(folder, "parts.txt"), PROBES)
+    start, stop = settings["t_start"], settings["t_stop"]
     spacing = abs(settings["f_if2"] - settings["f_if1"])
-    at = {name: measure.tones(time, waves[name], [spacing], settings["t_start"], settings["t_stop"])[0] for name in PROBES}
-    current = {name: at[f"i(v.xdut.va{name[2:].lower()})"] for name in AMMETERS}
+    bins = measure.floor_frequencies(settings["f_if1"], settings["f_if2"], stop - start)
+    current = {name: waves[f"i(v.xdut.va{name[2:].lower()})"] for name in AMMETERS}
     core = {"OUTP": current["XM4"] + current["XM5"], "OUTN": current["XM3"] + current["XM6"]}
     sources = {"OUTP": current["XM7"], "OUTN": current["XM8"]}
-    return {"core_cm": 0.5 * (core["OUTP"] + core["OUTN"]), "core_difference": core["OUTP"] - core["OUTN"],
-            "sources_cm": 0.5 * (sources["OUTP"] + sources["OUTN"]),
-            "sources_difference": sources["OUTP"] - sources["OUTN"],
-            "pg": at["v(xdut.pg)"], "pg_current": -gm_source * at["v(xdut.pg)"], "tail": at["v(xdut.tp)"]}
+    signals = {"core_cm": 0.5 * (core["OUTP"] + core["OUTN"]), "core_difference": core["OUTP"] - core["OUTN"],
+               "sources_cm": 0.5 * (sources["OUTP"] + sources["OUTN"]),
+               "sources_difference": sources["OUTP"] - sources["OUTN"],
+               "pg": waves["v(xdut.pg)"], "pg_current": -gm_source * waves["v(xdut.pg)"], "tail": waves["v(xdut.tp)"]}
+    found = {}
+    for name, values in signals.items():
+        phasor, *floor = measure.tones(time, values, [spacing] + bins, start, stop)
+        floor = max(abs(value) for value in floor)
+        found[name] = {"phasor": phasor, "floor": floor,
+                       "resolved": bool(floor > 0 and abs(phasor) >= floor * 10 ** (measure.TWOTONE_MARGIN_DB / 20))}
+    return found
 
 
 def parts_run(folder, text, delvto, gm_source):
@@ -400,8 +412,12 @@ def parts_study(args):
     with ProcessPoolExecutor(max_workers=args.workers) as pool:
         runs = list(pool.map(parts_run, folders, texts, [delvto for _, _, delvto in cases], gains))
 
-    def nano(value):
-        return f"{value.real * 1e9:+8.2f}"
+    # A part under its margin prints as the bound that its floor and the margin set, after "<".
+    def shown(part, scale, width):
+        if part["resolved"]:
+            return f"{part['phasor'].real * scale:+{width}.2f}"
+        bound = part["floor"] * 10 ** (measure.TWOTONE_MARGIN_DB / 20) * scale
+        return f"<{bound:{width - 1}.2f}"
 
     inputs = "linear input devices" if args.linear_input else "the kit's input devices"
     print(f"IMD2 currents at the outputs, in-phase parts in nA against cos(dw t), {args.stimulus} stimulus, {inputs}")
@@ -411,9 +427,10 @@ def parts_study(args):
         found_parts = run["parts"]
         label = "none" if not delvto else f"{name} {delvto * 1e3:g} mV"
         iip2 = f"{run['iip2_dbm']:9.1f}" if run["resolved"] else f">{run['iip2_dbm']:8.1f}"
-        print(f"{corner_name:8} {label:10} {nano(found_parts['core_cm'])} {nano(found_parts['pg_current']):>10} "
-              f"{nano(found_parts['core_difference'])} {nano(found_parts['sources_difference']):>11} "
-              f"{found_parts['pg'].real * 1e6:+7.2f} {found_parts['tail'].real * 1e3:+8.3f} {iip2}")
+        print(f"{corner_name:8} {label:10} {shown(found_parts['core_cm'], 1e9, 8)} "
+              f"{shown(found_parts['pg_current'], 1e9, 10)} {shown(found_parts['core_difference'], 1e9, 8)} "
+              f"{shown(found_parts['sources_difference'], 1e9, 11)} {shown(found_parts['pg'], 1e6, 7)} "
+              f"{shown(found_parts['tail'], 1e3, 8)} {iip2}")
     return 0
 
 

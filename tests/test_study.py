@@ -188,21 +188,42 @@ def test_imd2_phasor_and_static_offset_of_a_run(tmp_path):
     assert study.static_offset(tmp_path) == pytest.approx(2e-3, rel=1e-3)
 
 
-def test_parts_of_the_imd2_currents_at_each_output(tmp_path):
-    twotone_folder(tmp_path, 1e-4, 2e-4)
-    time = np.loadtxt(tmp_path / "twotone.txt")[:, 0]
+def parts_run(folder, floor):
+    """A probe file whose IMD2 parts are known, with FLOOR in the 300 kHz bin of M3, M7, PG and the tail.
+
+    Each part then holds FLOOR or half of it at 300 kHz, since M3 and M7 enter no part together."""
+    twotone_folder(folder, 1e-4, 2e-4)
+    time = np.loadtxt(folder / "twotone.txt")[:, 0]
     envelope = np.cos(2 * math.pi * 1e5 * time)
+    bin_300k = floor * np.cos(2 * math.pi * 3e5 * time)
 
     # M3 to M6 draw 10, 30, 20 and 5 nA of IMD2, M7 and M8 deliver 22 and 18 nA, PG moves by -50 uV.
     levels = {"XM3": 10e-9, "XM4": 30e-9, "XM5": 20e-9, "XM6": 5e-9, "XM7": 22e-9, "XM8": 18e-9}
-    columns = [0.3e-3 + level * envelope for level in levels.values()] + [0.43 - 50e-6 * envelope, 0.42 + 0 * envelope]
-    np.savetxt(tmp_path / "parts.txt", np.column_stack([value for column in columns for value in (time, column)]))
+    columns = [0.3e-3 + level * envelope + (bin_300k if name in ("XM3", "XM7") else 0) for name, level in levels.items()]
+    columns += [0.43 - 50e-6 * envelope + bin_300k, 0.42 + bin_300k]
+    np.savetxt(folder / "parts.txt", np.column_stack([value for column in columns for value in (time, column)]))
+
+
+def test_parts_of_the_imd2_currents_at_each_output(tmp_path):
+    parts_run(tmp_path, 1e-12)
     found = study.parts(tmp_path, 2.8e-3)
-    assert found["core_cm"].real == pytest.approx(0.5 * (50e-9 + 15e-9), rel=1e-3)
-    assert found["core_difference"].real == pytest.approx(50e-9 - 15e-9, rel=1e-3)
-    assert found["sources_difference"].real == pytest.approx(4e-9, rel=1e-3)
-    assert found["pg"].real == pytest.approx(-50e-6, rel=1e-3)
-    assert found["pg_current"].real == pytest.approx(2.8e-3 * 50e-6, rel=1e-3)
+    assert found["core_cm"]["phasor"].real == pytest.approx(0.5 * (50e-9 + 15e-9), rel=1e-3)
+    assert found["core_difference"]["phasor"].real == pytest.approx(50e-9 - 15e-9, rel=1e-3)
+    assert found["sources_difference"]["phasor"].real == pytest.approx(4e-9, rel=1e-3)
+    assert found["pg"]["phasor"].real == pytest.approx(-50e-6, rel=1e-3)
+    assert found["pg_current"]["phasor"].real == pytest.approx(2.8e-3 * 50e-6, rel=1e-3)
+    assert all(part["resolved"] for name, part in found.items() if name != "tail")
+
+    # The tail holds nothing at the spacing, so it stands under its floor.
+    assert not found["tail"]["resolved"]
+
+
+@pytest.mark.parametrize("margin_db, resolved", [(20.05, True), (19.95, False)])
+def test_parts_are_held_to_the_floor_of_their_own_signal(tmp_path, margin_db, resolved):
+    # The sources' difference is 4 nA, so a floor just past or short of 20 dB under it decides.
+    parts_run(tmp_path, 4e-9 / 10 ** (margin_db / 20))
+    found = study.parts(tmp_path, 2.8e-3)
+    assert found["sources_difference"]["resolved"] is resolved
 
 
 def test_parts_of_a_run_without_the_probe_file_are_refused(tmp_path):

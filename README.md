@@ -65,4 +65,4 @@ signoff sim signoff/mixer.toml gain --schematic --corner ss_hot
 | gain | `cg_db`, `pin_dbm` |
 | twotone | `iip3_dbm`, `cg2_db`, `im2_dbv`, `iip2_nominal_dbm`, `pin_dbm`, `floor_dbv` |
 
-Each twotone run measures its own numerical floor, `floor_dbv`, the highest of its output bins at three, four and five times the tone spacing, which only products of order six and more reach. An IM3 or IM2 less than 20 dB above that floor is not resolved. The post then prints as `iip3_dbm` or `iip2_nominal_dbm` the intercept that a tone just at the margin would give, a bound that the true figure can only exceed, leaves out `im2_dbv`, and says so in a note in its log. On the symmetric schematic the IM2 lies under the margin, so `iip2_nominal_dbm` is such a bound there. A twotone run takes about seven minutes on the schematic. A schematic run is a design aid, not a sign-off. We keep the change by committing the spec and the views together, or drop it with `git checkout specs design cells benches doc/spec_format.md`.
+Each twotone run measures its own numerical floor, `floor_dbv`, the highest of its output bins at three, four and five times the tone spacing, which only products of order six and more reach. An IM3 or IM2 less than 20 dB above that floor is not resolved. The post then prints as `iip3_dbm` or `iip2_nominal_dbm` the intercept that a tone just at the margin would give, a bound that the true figure can only exceed, leaves out `im2_dbv`, and says so in a note in its log. On the symmetric schematic the IM2 lies under the margin, so `iip2_nominal_dbm` is such a bound there. A twotone run takes six to seven and a half minutes of one core on the schematic (351 s to 437 s in the twotone runs of `python3 -m gmid.study imd2` behind the IIP2 note). A schematic run is a design aid, not a sign-off. We keep the change by committing the spec and the views together, or drop it with `git checkout specs design cells benches doc/spec_format.md`.

@@ -78,7 +78,7 @@ The study runs the twotone bench's stimulus (tones 1.0 and 1.1 MHz above the LO,
 
 ## Results
 
-`python3 -m gmid.study imd2` with the twotone stimulus, on this machine in this step, gave the following. A ">" marks a bound, where the IM2 lay less than 20 dB above the run's floor. The sign is that of the output IMD2 against cos Δωt, +1 near 0 degrees and -1 near 180 degrees.
+`python3 -m gmid.study imd2` with the twotone stimulus, run on this machine with the code of dc77605, gave the following. A ">" marks a bound, where the IM2 lay less than 20 dB above the run's floor. The sign is that of the output IMD2 against cos Δωt, +1 near 0 degrees and -1 near 180 degrees.
 
 | Corner | Offset | ε of the model | Model IIP2 | Simulated IIP2 | Sign, model and run | Static offset, model and run |
 |---|---|---|---|---|---|---|
@@ -104,7 +104,7 @@ The study runs the twotone bench's stimulus (tones 1.0 and 1.1 MHz above the LO,
 | ff_cold | M1 1 mV | 0 | none | > +62.9 dBm | | 0, 0 mV |
 | ff_cold | M1 10 mV | 0 | none | > +67.9 dBm | | 0, 0 mV |
 
-The same study with the proxy (`--stimulus proxy`) gave IIP2 figures within 0.7 dB of these in every case that both resolved, with the same signs. At ff_cold the proxy resolved M3 at 1 mV, +65.0 dBm, where the twotone run's floor left a bound. tests/test_imd2.py runs the proxy at every corner and holds the model to it.
+The same study with the proxy (`--stimulus proxy`, the same code) gave IIP2 figures within 0.7 dB of these in every case that both resolved, with the same signs. At ff_cold the proxy resolved M3 at 1 mV, +65.0 dBm, where the twotone run's floor left a bound. tests/test_imd2.py runs the proxy at every corner and holds the model to it.
 
 - The input device. No offset lifts the IM2 above its run's floor, as the model expects.
 - The PMOS source. The model holds within 1.6 dB with the right sign at tt. It reads 2.3 dB high at ff_cold, and 15 dB high with the wrong sign at ss_hot. Its static offset holds within 3 % at every corner, which fixes the signs of μ and of the output against the simulation.
@@ -113,7 +113,7 @@ The same study with the proxy (`--stimulus proxy`) gave IIP2 figures within 0.7 
 
 ## Where the IMD2 comes from
 
-`python3 -m gmid.study imd2-parts` puts a 0 V source between each switch's and each source's drain and its output and reads their currents at Δω, with PG and the tail TP. The table gives their in-phase parts against cos Δωt with the twotone stimulus.
+`python3 -m gmid.study imd2-parts` puts a 0 V source between each switch's and each source's drain and its output and reads their currents at Δω, with PG and the tail TP. Each part is held to the floor of its own signal in the twotone post's bins and printed as a bound under 20 dB above it. The table gives their in-phase parts against cos Δωt with the twotone stimulus, from a run with the code of 4e04158, in which every figure below stood clear of its floor.
 
 | Corner | g2 A² of one input device | Core's common-mode IMD2 per output | Current through PG per source | PG | Tail TP |
 |---|---|---|---|---|---|
@@ -121,12 +121,12 @@ The same study with the proxy (`--stimulus proxy`) gave IIP2 figures within 0.7 
 | ss_hot | +768 nA | -202.9 nA | -93.7 nA | +38.8 uV | -1.317 mV |
 | ff_cold | +1198 nA | +436.5 nA | +506.9 nA | -154.3 uV | -0.980 mV |
 
-The current through PG is -gm of a source times the IMD2 of PG, with gm from the PMOS table at the source's bias. It differs from the core's current by the sources' own IMD2, which their second-order output conductance makes from the output swing, -84 nA per side at tt by the PMOS table against -85 nA between the two columns here.
+The current through PG is -gm of a source times the IMD2 of PG, with gm from the PMOS table at the source's bias. It differs from the core's current by the sources' own IMD2, which their second-order output conductance makes from the output swing. A hand calculation from the PMOS table's second-order drain coefficient at the source's bias and the twotone run's output swing of 36.6 mV per tone and side gives -84 nA per side at tt, against -85 nA between the two columns here.
 
 - The common-mode IMD2 that the load converts is not the input stage's. The core draws an eighth to a third of g2 A², and at ss_hot it draws it with the opposite sign. The tail carries 1.0 to 1.3 mV of IMD2 in antiphase to the envelope at every corner, through which the input devices' output conductance takes part of g2 A² back.
 - With the input devices made linear (`--linear-input --stimulus proxy`, with the study element of `python3 -m gmid.study iip3`, which has no g2 and no output conductance), the runs at tt gave +62.6 dBm for M7 at 0.5 mV against +61.0 dBm with the kit's devices, although g2 A² was then zero. With linear devices the runs' floors rose, and M3 at 1 mV at tt and every offset at ss_hot and ff_cold gave only bounds.
-- The source offset's IMD2 has three parts. At tt and 0.5 mV the probes give +1.01 nA more from M7 than from M8, and +2.37 nA more drawn by the core at OUTP than at OUTN. The core has no mismatch of its own, so its difference comes from the static offset of -1.94 mV between the outputs. The current through PG alone would give M7 0.11 % less than M8, -0.23 nA, so the offset source's own output-conductance IMD2 changes as well. The model's μ c stands for all three with the input stage's c, and at tt it happens to land within 2 dB.
-- The switch offset's IMD2 arises in the switching pair: at tt and 1 mV the core's difference is +1.19 nA, against 0.012 nA for the direct leakage of the core's common-mode current.
+- The source offset's IMD2 has three parts. At tt and 0.5 mV the probes give +1.01 nA more from M7 than from M8, and +2.37 nA more drawn by the core at OUTP than at OUTN. The core has no mismatch of its own, so its difference comes from the static offset of -1.94 mV between the outputs. By a hand calculation from the PMOS table's gm, the current through PG alone would give M7 0.11 % less than M8, -0.23 nA, so the offset source's own output-conductance IMD2 changes as well. The model's μ c stands for all three with the input stage's c, and at tt it happens to land within 2 dB.
+- The switch offset's IMD2 arises in the switching pair. At tt and 1 mV the core's difference is +1.19 nA, while the model's direct leakage, 1.0e-4 of the core's common-mode current, comes to 0.012 nA.
 
 For a mismatch that acts through PG alone, as the IP2 half of the tuner will, the current through PG is the common-mode IMD2 that the mismatch converts. Taken as an effective g2 of that current over A², it is +2.79 mA/V² at tt, -1.26 mA/V² at ss_hot and +6.95 mA/V² at ff_cold, against the input devices' 13.7, 10.3 and 16.4 mA/V². The tuner step must size from these figures and check them against its known-code runs. The sign change at ss_hot means that the IMD2 of a given tuner code changes sign with the corner.
 
@@ -142,7 +142,7 @@ The symmetric schematic gave these figures at the benches' settings, in the runs
 | ss_hot | -142.6 dBV | -139.9 dBV | +71.6 dBm |
 | ff_cold | -154.4 dBV | -129.4 dBV | +62.2 dBm |
 
-The symmetric IM2 lies under its own floor bins at tt and ff_cold, so the bins, not the IM2, bound what the bench can report. The extracted core's bins stand higher, -100 to -134 dBV in the CI run of 74a90bb, so its nominal IIP2 will mostly print as a bound.
+The symmetric IM2 lies under its own floor bins at tt and ff_cold, so the bins, not the IM2, bound what the bench can report. The extracted core's bins stand higher. In the CI run of dc77605 its floors were -100.3, -121.3 and -103.3 dBV at tt, ss_hot and ff_cold, and its nominal IIP2 printed as a bound at every corner (the design note, Results).
 
 ## Misses
 

@@ -209,7 +209,7 @@ The common-mode error is the output common mode less load.vocm_ratio times VDD.
 
 The gain and twotone benches run at each corner's own supply, and the core current row at 1.2 V. The gain bench on the schematic of the same sizes (`signoff sim signoff/mixer.toml gain --schematic --corner CORNER`) gives 12.28 dB, 11.80 dB and 12.80 dB at tt, ss_hot and ff_cold, so extraction costs 1.0 dB to 1.3 dB. The twotone's own gain, at -25 dBm per tone, is 11.11 dB, 10.73 dB and 11.52 dB at tt, ss_hot and ff_cold.
 
-The IIP3 holds 0 dBm at every corner, with 2.15 dBm of margin at ss_hot. At tt and ff_cold the larger IM3 tone lies 7.1 dB and 10.7 dB above the run's floor of -100.3 dBV and -103.3 dBV, so the post prints bounds there. The same runs gave +9.67 and +9.58 dBm in the CI run on 801f324, when the post held the tones to the symmetric schematic's floor, so whether our goal of +8 dBm holds at tt and ff_cold is not resolved at the benches' settings.
+The IIP3 holds 0 dBm at every corner, with 2.15 dBm of margin at ss_hot. At tt and ff_cold the larger IM3 tone lies 7.1 dB and 10.7 dB above the run's floor of -100.3 dBV and -103.3 dBV, so the post prints bounds there. The same decks on the same layout gave +9.67 and +9.58 dBm in the CI run on 801f324, when the post held the tones to the symmetric schematic's floor, so whether our goal of +8 dBm holds at tt and ff_cold is not resolved at the benches' settings.
 
 The stretch row iip2_nominal, the IIP2 of the extracted core with no mismatch, is a bound at every corner: at least +31.4 dBm at tt, +52.0 dBm at ss_hot and +34.9 dBm at ff_cold. The IM2 of -109.1, -123.0 and -93.5 dBV lies under or less than 20 dB above each run's floor of -100.3, -121.3 and -103.3 dBV, so the run does not tell the layout's asymmetry from numerical error. The layout note lists that asymmetry, with values of the layout at 1bc3ded.
 

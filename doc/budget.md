@@ -48,7 +48,7 @@ The study runs at tt on the schematic, and the extracted core at the other corne
 | ff_cold | 10 ps | 12.104 dB | +7.114 dBm | -107.7 dBV | +59.8 dBm | CI on 1bc3ded |
 | ff_cold | 25 ps | 12.056 dB | +9.284 dBm | -82.3 dBV | +34.4 dBm | CI on b86fdff |
 
-At 25 ps the extracted core's IM2 rises by 6 dB at tt, 24 dB at ss_hot and 25 dB at ff_cold against 10 ps, and its IIP3 moves by 0.16 dB, 0.28 dB and 2.17 dB. The gains agree within 0.05 dB. A step that moves the figures of the signed-off netlist that far is no sign-off setting, so every bench keeps the 10 ps step (`tran_step` of the spec). The rule of the study needs a check on the extracted core at every corner, since a smooth schematic at tt is where the step matters least.
+At 25 ps the extracted core's IM2 rises by 6 dB at tt, 24 dB at ss_hot and 25 dB at ff_cold against 10 ps, and its IIP3 moves by 0.16 dB, 0.28 dB and 2.17 dB. The gains agree within 0.05 dB. A step that moves the figures of the signed-off netlist that far is no sign-off setting, so every bench keeps the 10 ps step (`tran_step` of the spec). The rule of the study needs a check on the extracted core at every corner, since a smooth schematic at tt is where the step matters least. The IM2, IIP3 and nominal IIP2 of this table and of the step table above were held only to the symmetric schematic's floor of that time, not to each run's own floor, so they are not figures under the present rule (the IIP2 note, Numerical floor).
 
 ## Cost of a simulated microsecond
 

@@ -57,7 +57,7 @@ With no device mismatch, the IIP2 of the extracted core is set by the parasitics
 
 GP and GN, and RFP and RFN, extract identically. Via arrays are centred on their areas and snapped to the 5 nm grid, so mirrored areas carry mirrored arrays.
 
-The twotone bench prints this IIP2 as the stretch row iip2_nominal. In the CI run on 1bc3ded it read +66.9 dBm at tt and +59.8 dBm at ff_cold, where the IM2 at 100 kHz was -114.8 dBV and -107.7 dBV, and the post then held the IM2 to the floor of the symmetric schematic. The post now holds each run to its own floor. In the CI run on dc77605 the IM2 lay at -109.1, -123.0 and -93.5 dBV at tt, ss_hot and ff_cold, against floors of -100.3, -121.3 and -103.3 dBV, so the run bounds the IIP2 at +31.4, +52.0 and +34.9 dBm or more and does not show what sets it. The IM2 at tt and ss_hot lies under its floor, and at ff_cold 9.8 dB above it, which numerical error alone can reach. The asymmetric parasitics below are therefore not shown to set the nominal IIP2 at the benches' settings. The budget note shows that a larger time step raises this IM2 by up to 25 dB.
+The twotone bench prints this IIP2 as the stretch row iip2_nominal. In the CI run on 1bc3ded it read +66.9 dBm at tt and +59.8 dBm at ff_cold, where the IM2 at 100 kHz was -114.8 dBV and -107.7 dBV. The post then held the IM2 only to the floor of the symmetric schematic, so these are not figures under the present rule. The post now holds each run to its own floor. In the CI run on dc77605 the IM2 lay at -109.1, -123.0 and -93.5 dBV at tt, ss_hot and ff_cold, against floors of -100.3, -121.3 and -103.3 dBV, so the run bounds the IIP2 at +31.4, +52.0 and +34.9 dBm or more and does not show what sets it. The IM2 at tt and ss_hot lies under its floor, and at ff_cold 9.8 dB above it, which numerical error alone can reach. The asymmetric parasitics below are therefore not shown to set the nominal IIP2 at the benches' settings. The budget note shows that a larger time step raises this IM2 by up to 25 dB.
 
 ## Routing
 

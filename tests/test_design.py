@@ -121,7 +121,13 @@ LOWEST_IIP3_CORNER = "ss_hot"
 def twotone_on_schematic(corner_name, folder):
     deck = netlist.corner_deck(ROOT / "benches/mixer/twotone.sp", kit.corner(corner_name), [ROOT / "cells/mixer_core.spice"])
     run_deck(Path(folder), deck)
-    return measure.twotone_figures(folder, floor_check=False)
+
+    # The IIP3 must be a figure of the run, not a bound under its own floor; the IM2 of the symmetric
+    # schematic is expected to be a bound and is not used here.
+    notes = []
+    figures = measure.twotone_figures(folder, notes=notes)
+    assert not [note for note in notes if "IM3" in note], notes
+    return figures
 
 
 @pytest.fixture(scope="module")

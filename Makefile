@@ -11,7 +11,8 @@ TABLES = $(foreach device,sg13_lv_nmos sg13_lv_pmos,$(foreach corner,$(CORNERS),
 	$(foreach corner,$(CORNERS),build/tables/narrow/sg13_lv_nmos_$(corner).npz)
 GENERATED = build/generated
 
-.PHONY: all install tables generated views netlist layout update check test signoff clean plots
+.PHONY: all install tables generated views netlist layout update check test signoff clean plots extracted \
+	accuracy-study twotone-study cost-model
 
 all: install tables generated views plots
 
@@ -54,6 +55,22 @@ layout:
 	mkdir -p build/gds
 	rm -f build/gds/mixer_core.gds
 	klayout -zz -r layout/mixer_core.py -rd design=design/mixer.json -rd out=build/gds/mixer_core.gds
+
+# STUDIES ON THE EXTRACTED CORE
+# Each takes one to two hours of CPU, so none is part of the build or of CI.
+EXTRACTED = build/extracted/mixer_core.spice
+
+extracted: layout
+	signoff extract signoff/mixer.toml mixer_core --out build/extracted
+
+accuracy-study: extracted
+	$(PYTHON) -m gmid.budget accuracy --netlist $(EXTRACTED)
+
+twotone-study: extracted
+	$(PYTHON) -m gmid.budget twotone --netlist $(EXTRACTED)
+
+cost-model: extracted
+	$(PYTHON) -m gmid.budget model --extracted $(EXTRACTED)
 
 # CHECKS
 check: test signoff

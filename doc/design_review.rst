@@ -124,6 +124,51 @@ These come from the known-offset runs of ``python3 -m gmid.study imd2`` and the 
      - Each twotone run measures its own floor, the highest of its output bins at three, four and five times the tone spacing, and an IM3 or IM2 counts as a figure only 20 dB or more above it. Below that the post prints the intercept of a tone at the margin, which the true figure can only exceed, and a note.
      - ``tests/test_measure.py``: the floor in both orders of its bins, a tone just over and just under the margin for each IM3 tone and the IM2, a floor bin that a lower-order product reaches, a buried IF output, and the planted bug ``tests/faults/floor_lowest_bin.patch``, which ``tests/test_faults.py`` plants and the floor tests catch.
 
+Findings of the numerical-accuracy review
+-----------------------------------------
+
+These come from the review's runs on the extracted core and from ``python3 -m gmid.budget accuracy``, ``twotone`` and ``model``, which the budget note tables. DR-16, DR-17, DR-18, DR-19 and DR-21 are the plan review's findings of the same round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ACC-1
+     - The extracted core's IM2 figures were numerical noise. At the benches' 10 ps and reltol 1e-3 the twotone proxy reads the IM2 at tt 8.5 dB above the tight reference (a phasor error 11 dB over it), the CI twotone's high-order bins stood as high as its IM2 at tt and ff_cold, and the +45 dBm of the nominal IIP2 at ff_cold came from a run that the tight setting reads at about +70 dBm.
+     - high
+     - Each twotone run measures its own floor, the highest of its bins at three, four and five times the tone spacing plus what the steps at its joins can put into a bin, and an IM2 or IM3 counts as a figure only at its own margin over that floor, which the settings study sets for each product (DR-21). The twotone bench runs at the RF setting of the study. Below the margin the post prints the intercept as a bound with a note.
+     - ``tests/test_measure.py`` (the floor in both orders of its bins, a tone just over and just under each product's margin, broken inputs) and ``tests/test_slices.py`` (joins), the planted bug ``tests/faults/floor_lowest_bin.patch``, the settings study of the budget note at every corner, and the iip2_nominal row of ``signoff run signoff/mixer.toml``, which prints each corner's figure or bound with its floor.
+   * - ACC-2
+     - The whole mixer does not fit the CI hour at today's cost. The projection of the previous step put a whole mixer with four calibrated samples at about two hours on eight cores, and pytest alone took 12 to 14 minutes.
+     - high
+     - The twotone runs its window as four slices at once, the cost of a simulated microsecond is measured at the chosen settings on the extracted core and its schematic in one invocation, and the budget note projects the whole mixer from it. pytest runs in eight workers and compares predictions on short proxies.
+     - ``python3 -m gmid.budget model`` and its projection, ``python3 -m gmid.budget twotone`` for the sliced run against the unsliced one, and the CI times, all in the budget note.
+   * - DR-17
+     - At 10 ps and reltol 1e-3 the tt IIP3 of the extracted core would become a bound, and the proxy's IIP3 moves by several dB between neighbouring settings.
+     - high
+     - One RF setting chosen by the study at every corner. No setting of its eleven held the IIP3 within 0.3 dB at every corner. The bench takes the nearest, 15 ps and reltol 1e-5, which holds the gain and the IM2 rule everywhere and reads the IIP3 at most 0.43 dB high. That miss stands in the budget note.
+     - The settings study and the twotone at tt against the reference, in the budget note.
+   * - DR-18
+     - A step between slices puts content into the IM2 bin that the high-order bins do not see.
+     - medium
+     - The slices overlap by 0.1 us, the post measures the step at each join from the overlap, and the peak that those steps can put into a bin of the window is added to the floor.
+     - ``tests/test_slices.py``: a step planted at one join, the bound of steps in both orders, a step that turns a clear IM2 into a bound, and a missing, garbled or short joins file.
+   * - DR-19
+     - The sliced-against-unsliced check cannot run in a five-minute test suite.
+     - medium
+     - The check is a study behind ``make twotone-study``, and the test suite compares predictions on short proxies only.
+     - The twotone study's run in the budget note.
+   * - DR-21
+     - The high-order bins understate the numerical error at the IM2 frequency.
+     - high
+     - The study holds the IM2 error against the reference and records how far each product's error stands over the bins at the chosen setting. The per-run margins are those excesses plus 20 dB.
+     - The margins of ``gmid/measure.py``, taken from the settings study at every corner, and their tests in ``tests/test_measure.py``.
+
 Cases of the second review
 --------------------------
 

@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import re
@@ -20,7 +21,7 @@ OP_STOP = 1.1e-6
 BENCH_SETTINGS = {
     "gain": ("f_lo", "f_if", "p_in_dbm", "t_start", "t_stop"),
     "op": ("f_lo", "t_step", "t_stop", "vocm_ratio"),
-    "twotone": ("f_lo", "f_if1", "f_if2", "p_in_dbm", "t_start", "t_stop"),
+    "twotone": ("f_lo", "f_if1", "f_if2", "p_in_dbm", "t_start", "t_stop", "slices"),
 }
 SETTING_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -36,6 +37,16 @@ PIN_TOLERANCE_DB = 0.5
 TWOTONE_FLOOR_MULTIPLES = (3, 4, 5)
 TWOTONE_FLOOR_ORDER = 6
 TWOTONE_MARGIN_DB = 20.0
+
+# The numerical error of the RF setting gathers at the IM2 and IM3 frequencies above those bins, so
+# each product stands over them by its own margin, the settings study's largest excess of that
+# product's error over the bins at any corner plus TWOTONE_MARGIN_DB. At 15 ps and reltol 1e-5 the
+# IM2's error stood at most 7.5 dB over the bins (ss_hot) and the IM3's 19.3 dB (ff_cold).
+TWOTONE_MARGINS_DB = {"im2": 27.5, "im3": 39.3}
+
+# A step of d at a fraction x of the window puts a peak of 2 d sin(pi x) / pi into its first bin,
+# the most that a join can put into any bin of the window.
+JOIN_FACTOR = 2 / math.pi
 
 
 class MeasureError(ValueError):
@@ -199,14 +210,10 @@ def floor_frequencies(f_if1, f_if2, length):
     return bins
 
 
-def twotone_figures(folder, floor_check=True, notes=None):
-    """Intercept points of the two-tone run, each held to the run's own numerical floor.
+def twotone_spectrum(folder):
+    """Input level, gain, IIP3 and the complex output products of a two-tone run, with no floor rule.
 
-    The floor is the highest of the bins that floor_frequencies names. An IM3 or IM2 tone less than
-    TWOTONE_MARGIN_DB over it is not resolved. The intercept is then printed as the bound that a tone just
-    at that margin would give, which the true figure can only exceed, and a line for NOTES says so; a
-    caller that passes no NOTES gets that line as a MeasureError. Without floor_check every tone is
-    reported however low it lies, for the studies that compare runs with each other."""
+    The IIP3 is taken from the larger IM3 tone. The floor bins are those that floor_frequencies names."""
     settings = read_settings(folder, "twotone", BENCH_SETTINGS["twotone"])
     time, waves = read_waves(Path(folder, "twotone.txt"), ("rf", "out"))
     start, stop = settings["t_start"], settings["t_stop"]
@@ -223,10 +230,6 @@ def twotone_figures(folder, floor_check=True, notes=None):
     # amplitudes
     amplitudes = dict(zip(inputs, tones(time, waves["rf"], list(inputs.values()), start, stop)))
     amplitudes.update(zip(outputs, tones(time, waves["out"], list(outputs.values()), start, stop)))
-    floor = max(abs(value) for value in tones(time, waves["out"], bins, start, stop))
-    if floor == 0:
-        raise MeasureError(f"the output holds nothing at all in its floor bins at {', '.join(f'{value:.6g}' for value in bins)} "
-                           f"Hz, so the run's numerical floor cannot be measured")
     for name in inputs:
         check_floor(amplitudes[name], time, waves["rf"], inputs[name], start, stop, name)
     rf1, rf2, out1, out2, im3_first, im3_second, im2 = amplitudes.values()
@@ -234,48 +237,106 @@ def twotone_figures(folder, floor_check=True, notes=None):
     # input level and gain
     pin1 = input_power(rf1, settings["p_in_dbm"], "first RF input")
     pin2 = input_power(rf2, settings["p_in_dbm"], "second RF input")
-    pin = 0.5 * (pin1 + pin2)
-    gain = 0.5 * (20 * math.log10(abs(out1) / abs(rf1)) + 20 * math.log10(abs(out2) / abs(rf2)))
-    beside = {"2 f_if1 - f_if2 IM3": (pin1, out1), "2 f_if2 - f_if1 IM3": (pin2, out2)}
-    larger = "2 f_if1 - f_if2 IM3" if abs(im3_first) >= abs(im3_second) else "2 f_if2 - f_if1 IM3"
+    gain = 0.5 * (dbv(out1) - dbv(rf1) + dbv(out2) - dbv(rf2))
+    larger = 0 if abs(im3_first) >= abs(im3_second) else 1
+    beside = ((pin1, out1), (pin2, out2))
+    return {"pin_dbm": 0.5 * (pin1 + pin2), "cg_db": gain, "im2": im2, "im3": (im3_first, im3_second),
+            "beside": beside, "larger": larger, "iip3_dbm": intercept(*beside[larger], (im3_first, im3_second)[larger]),
+            "outputs": (out1, out2), "frequencies": outputs,
+            "bins": tones(time, waves["out"], bins, start, stop), "bin_frequencies": bins, "settings": settings}
+
+
+def intercept(pin, fundamental, im3):
+    return pin + 0.5 * (dbv(fundamental) - dbv(im3))
+
+
+def join_floor(folder, settings):
+    """The peak that the steps at the joins of a sliced run can put into a bin of its window, in V."""
+    count = settings["slices"]
+    if count != round(count) or count < 1:
+        raise MeasureError(f"{folder}: the run declares {count:g} slices")
+    if count == 1:
+        return 0.0, []
+    path = Path(folder, "twotone.joins")
+    if not path.is_file():
+        raise MeasureError(f"{path}: no joins file for a run of {count:g} slices")
+    try:
+        joins = json.loads(path.read_text())
+        steps = [float(value) for value in joins["steps_v"]]
+        places = [float(value) for value in joins["at_s"]]
+    except (ValueError, KeyError, TypeError) as error:
+        raise MeasureError(f"{path}: garbled joins file ({error})") from None
+    if len(steps) != count - 1 or len(places) != count - 1 or not all(map(math.isfinite, steps + places)):
+        raise MeasureError(f"{path}: {len(steps)} steps for a run of {count:g} slices")
+    start, stop = settings["t_start"], settings["t_stop"]
+    if not all(start < place < stop for place in places):
+        raise MeasureError(f"{path}: a join lies outside the window {start:g} s to {stop:g} s")
+    bound = JOIN_FACTOR * sum(abs(step) * abs(math.sin(math.pi * (place - start) / (stop - start)))
+                              for step, place in zip(steps, places))
+    return bound, steps
+
+
+def twotone_figures(folder, floor_check=True, notes=None):
+    """Intercept points of the two-tone run, each held to the run's own numerical floor.
+
+    The floor is the highest of the bins that floor_frequencies names, with what the joins of a
+    sliced run can add. An IM3 or IM2 tone less than its margin of TWOTONE_MARGINS_DB over it is not
+    resolved. The intercept is then printed as the bound that a tone just at that margin would give,
+    which the true figure can only exceed, and a line for NOTES says so; a caller that passes no
+    NOTES gets that line as a MeasureError. Without floor_check every tone is reported however low it
+    lies, for the studies that compare runs with each other."""
+    spectrum = twotone_spectrum(folder)
+    outputs, bins = spectrum["frequencies"], spectrum["bin_frequencies"]
+    joins, steps = join_floor(folder, spectrum["settings"])
+    floor = max(abs(value) for value in spectrum["bins"]) + joins
+    if floor == 0:
+        raise MeasureError(f"the output holds nothing at all in its floor bins at {', '.join(f'{value:.6g}' for value in bins)} "
+                           f"Hz, so the run's numerical floor cannot be measured")
+    out1, out2 = spectrum["outputs"]
+    im3_first, im3_second = spectrum["im3"]
+    im2, pin, gain = spectrum["im2"], spectrum["pin_dbm"], spectrum["cg_db"]
+    amplitudes = dict(zip(outputs, (out1, out2, im3_first, im3_second, im2)))
+    beside = dict(zip(("2 f_if1 - f_if2 IM3", "2 f_if2 - f_if1 IM3"), spectrum["beside"]))
+    larger = ("2 f_if1 - f_if2 IM3", "2 f_if2 - f_if1 IM3")[spectrum["larger"]]
+    joined = {"join_step_uv": 1e6 * max(abs(step) for step in steps)} if steps else {}
 
     def iip3(name, level):
-        pin_beside, fundamental = beside[name]
-        return pin_beside + 0.5 * (dbv(fundamental) - dbv(level))
+        return intercept(*beside[name], level)
 
     if not floor_check:
         return {"iip3_dbm": iip3(larger, amplitudes[larger]), "cg2_db": gain, "im2_dbv": dbv(im2), "pin_dbm": pin,
-                "floor_dbv": dbv(floor)}
+                "floor_dbv": dbv(floor), **joined}
 
     # tones against the run's own floor
-    least = floor * 10 ** (TWOTONE_MARGIN_DB / 20)
+    least = {product: floor * 10 ** (margin / 20) for product, margin in TWOTONE_MARGINS_DB.items()}
+    fundamental = floor * 10 ** (TWOTONE_MARGIN_DB / 20)
     for name in ("first IF output", "second IF output"):
-        if abs(amplitudes[name]) < least:
+        if abs(amplitudes[name]) < fundamental:
             raise MeasureError(f"the {name} tone at {outputs[name]:.6g} Hz is {dbv(amplitudes[name]):.2f} dBV, less than "
                                f"{TWOTONE_MARGIN_DB:g} dB above the run's numerical floor of {dbv(floor):.2f} dBV; the "
                                f"tone is absent or buried")
     unresolved = []
-    if abs(amplitudes[larger]) >= least:
+    if abs(amplitudes[larger]) >= least["im3"]:
         figures = {"iip3_dbm": iip3(larger, amplitudes[larger])}
     else:
-        figures = {"iip3_dbm": min(iip3(name, least) for name in beside)}
-        unresolved.append(f"both IM3 tones lie less than {TWOTONE_MARGIN_DB:g} dB above the run's numerical floor of "
-                          f"{dbv(floor):.2f} dBV (the larger is {dbv(amplitudes[larger]):.2f} dBV at "
+        figures = {"iip3_dbm": min(iip3(name, least["im3"]) for name in beside)}
+        unresolved.append(f"both IM3 tones lie less than {TWOTONE_MARGINS_DB['im3']:g} dB above the run's numerical floor "
+                          f"of {dbv(floor):.2f} dBV (the larger is {dbv(amplitudes[larger]):.2f} dBV at "
                           f"{outputs[larger]:.6g} Hz), so iip3_dbm is a bound: the IIP3 is at least "
                           f"{figures['iip3_dbm']:.2f} dBm")
     figures["cg2_db"] = gain
-    if abs(im2) >= least:
+    if abs(im2) >= least["im2"]:
         figures.update(im2_dbv=dbv(im2), iip2_nominal_dbm=2 * pin - dbm(im2) + gain)
     else:
-        figures["iip2_nominal_dbm"] = 2 * pin - dbm(least) + gain
-        unresolved.append(f"the IM2 at {outputs['IM2']:.6g} Hz is {dbv(im2):.2f} dBV, less than {TWOTONE_MARGIN_DB:g} dB "
-                          f"above the run's numerical floor of {dbv(floor):.2f} dBV, so iip2_nominal_dbm is a bound: "
-                          f"the IIP2 is at least {figures['iip2_nominal_dbm']:.1f} dBm")
+        figures["iip2_nominal_dbm"] = 2 * pin - dbm(least["im2"]) + gain
+        unresolved.append(f"the IM2 at {outputs['IM2']:.6g} Hz is {dbv(im2):.2f} dBV, less than "
+                          f"{TWOTONE_MARGINS_DB['im2']:g} dB above the run's numerical floor of {dbv(floor):.2f} dBV, so "
+                          f"iip2_nominal_dbm is a bound: the IIP2 is at least {figures['iip2_nominal_dbm']:.1f} dBm")
     if unresolved and notes is None:
         raise MeasureError("; ".join(unresolved))
     if notes is not None:
         notes.extend(unresolved)
-    figures.update(pin_dbm=pin, floor_dbv=dbv(floor))
+    figures.update(pin_dbm=pin, floor_dbv=dbv(floor), **joined)
     return figures
 
 

@@ -120,7 +120,7 @@ def iip3_study(args):
             folder.mkdir(parents=True, exist_ok=True)
             cell = folder / "cell.spice"
             cell.write_text(variant_cell(cell_text, ideal, values, vocm_ratio * corner.vdd))
-            text = budget.deck(args.bench, corner, [cell], args.step * 1e-12)
+            text = budget.deck(args.bench, corner, [cell], args.step * 1e-12, reltol=budget.CHEAP_RELTOL)
             jobs.append((corner_name, ideal, folder, text))
     with ProcessPoolExecutor(max_workers=args.workers) as pool:
         results = list(pool.map(run_variant, [job[2] for job in jobs], [job[3] for job in jobs]))
@@ -189,12 +189,12 @@ def read_offset(folder, expected):
 
 
 def deck_with_offset(bench_text, corner, cell, folder, lines, step):
-    """The bench at one corner at the sign-off options, with LINES before its transient."""
+    """The bench at one corner at the sign-off options and the cheap reltol, with LINES before its transient."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     bench = folder / "bench.sp"
     bench.write_text(bench_text)
-    text = budget.deck(bench, corner, [cell], step)
+    text = budget.deck(bench, corner, [cell], step, reltol=budget.CHEAP_RELTOL)
     before = text.splitlines()
     tran = next(index for index, line in enumerate(before) if line.startswith("tran "))
     return "\n".join(before[:tran] + lines + before[tran:]) + "\n"

@@ -24,7 +24,7 @@ def planted(tmp_path, patch):
     ("im3_smaller.patch", "test_twotone_against_hand_calculation[first_larger]"),
     ("im3_smaller.patch", "test_twotone_against_hand_calculation[second_larger]"),
     ("floor_lowest_bin.patch", "test_twotone_floor_is_the_highest_of_its_bins_in_either_order"),
-    ("floor_lowest_bin.patch", "test_twotone_im2_against_the_runs_own_floor[19.95-False]"),
+    ("floor_lowest_bin.patch", "test_twotone_im2_against_the_runs_own_floor[-0.05-False]"),
 ])
 def test_measurement_tests_catch_the_planted_bug(tmp_path, patch, test):
     copy = planted(tmp_path, patch)

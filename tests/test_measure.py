@@ -346,7 +346,7 @@ TWOTONE_LO = 100e6
 def twotone_settings(folder, p_in_dbm=TWOTONE_DBM, f_if2=F_IF2, start=measure.TWOTONE_WINDOW[0],
                      stop=measure.TWOTONE_WINDOW[1], **values):
     values = {"f_lo": TWOTONE_LO, "f_if1": F_IF, "f_if2": f_if2, "p_in_dbm": p_in_dbm, "t_start": start, "t_stop": stop,
-              **values}
+              "slices": 1, **values}
     write_settings(folder, "twotone", **{name: value for name, value in values.items() if value is not None})
 
 
@@ -409,9 +409,10 @@ def test_twotone_floor_is_the_highest_of_its_bins_in_either_order(tmp_path):
 
 
 @pytest.mark.parametrize("which", ["first", "second"])
-@pytest.mark.parametrize("margin_db, taken", [(20.05, True), (19.95, False)])
-def test_twotone_im3_against_the_runs_own_floor(tmp_path, which, margin_db, taken):
-    level = FLOOR_DBV + margin_db
+@pytest.mark.parametrize("excess_db, taken", [(0.05, True), (-0.05, False)])
+def test_twotone_im3_against_the_runs_own_floor(tmp_path, which, excess_db, taken):
+    margin = measure.TWOTONE_MARGINS_DB["im3"]
+    level = FLOOR_DBV + margin + excess_db
     tones = out_tones(first_im3=level, second_im3=level - 3) if which == "first" else out_tones(first_im3=level - 3, second_im3=level)
     notes = []
     figures = measure.twotone_figures(twotone_run(tmp_path, tones + FLOOR_TONES), notes=notes)
@@ -426,15 +427,16 @@ def test_twotone_im3_against_the_runs_own_floor(tmp_path, which, margin_db, take
         assert not notes
     else:
         # Both tones are held at the margin, and the lower of their intercepts is the bound.
-        bound = min(-25.0 + (-20.0 - FLOOR_DBV - 20) / 2, -25.3 + (-22.0 - FLOOR_DBV - 20) / 2)
+        bound = min(-25.0 + (-20.0 - FLOOR_DBV - margin) / 2, -25.3 + (-22.0 - FLOOR_DBV - margin) / 2)
         assert figures["iip3_dbm"] == pytest.approx(bound, abs=0.02)
         assert figures["iip3_dbm"] <= (first if which == "first" else second)
         assert len(notes) == 1 and "iip3_dbm is a bound: the IIP3 is at least" in notes[0]
 
 
-@pytest.mark.parametrize("margin_db, taken", [(20.05, True), (19.95, False)])
-def test_twotone_im2_against_the_runs_own_floor(tmp_path, margin_db, taken):
-    im2 = FLOOR_DBV + margin_db
+@pytest.mark.parametrize("excess_db, taken", [(0.05, True), (-0.05, False)])
+def test_twotone_im2_against_the_runs_own_floor(tmp_path, excess_db, taken):
+    margin = measure.TWOTONE_MARGINS_DB["im2"]
+    im2 = FLOOR_DBV + margin + excess_db
     folder = twotone_run(tmp_path, out_tones(im2=im2) + FLOOR_TONES)
     notes = []
     figures = measure.twotone_figures(folder, notes=notes)
@@ -445,11 +447,11 @@ def test_twotone_im2_against_the_runs_own_floor(tmp_path, margin_db, taken):
         assert figures["im2_dbv"] == pytest.approx(im2, abs=0.02) and not notes
         assert figures["iip2_nominal_dbm"] == pytest.approx(33.85 - (im2 + 80), abs=0.05)
     else:
-        bound = 33.85 - (FLOOR_DBV + 20 + 80)
+        bound = 33.85 - (FLOOR_DBV + margin + 80)
         assert "im2_dbv" not in figures
         assert figures["iip2_nominal_dbm"] == pytest.approx(bound, abs=0.05)
         assert figures["iip2_nominal_dbm"] < 33.85 - (im2 + 80)
-        assert len(notes) == 1 and f"the IM2 at 100000 Hz is {im2:.2f} dBV, less than 20 dB above the run's numerical " \
+        assert len(notes) == 1 and f"the IM2 at 100000 Hz is {im2:.2f} dBV, less than {margin:g} dB above the run's numerical " \
             f"floor of {FLOOR_DBV:.1f}" in notes[0]
         assert f"the IIP2 is at least {bound:.1f} dBm" in notes[0]
     figures = measure.twotone_figures(folder, floor_check=False)
@@ -457,11 +459,12 @@ def test_twotone_im2_against_the_runs_own_floor(tmp_path, margin_db, taken):
     assert "iip2_nominal_dbm" not in figures
 
 
-@pytest.mark.parametrize("margin_db", [-10.0, 5.0, 19.9, 20.1, 30.0])
-def test_twotone_never_prints_an_iip2_above_the_bound_of_its_floor(tmp_path, margin_db):
-    folder = twotone_run(tmp_path, out_tones(im2=FLOOR_DBV + margin_db) + FLOOR_TONES)
+@pytest.mark.parametrize("excess_db", [-30.0, -15.0, -0.1, 0.1, 10.0])
+def test_twotone_never_prints_an_iip2_above_the_bound_of_its_floor(tmp_path, excess_db):
+    margin = measure.TWOTONE_MARGINS_DB["im2"]
+    folder = twotone_run(tmp_path, out_tones(im2=FLOOR_DBV + margin + excess_db) + FLOOR_TONES)
     figures = measure.twotone_figures(folder, notes=[])
-    bound = 33.85 - (figures["floor_dbv"] + 20 + 80)
+    bound = 33.85 - (figures["floor_dbv"] + margin + 80)
     assert figures["iip2_nominal_dbm"] <= bound + 1e-9
 
 
@@ -487,7 +490,8 @@ def test_twotone_post_prints_the_bound_with_a_note(tmp_path):
     assert done.returncode == 0
     printed = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert "im2_dbv" not in printed
-    assert float(printed["iip2_nominal_dbm"]) == pytest.approx(33.85 - (FLOOR_DBV + 20 + 80), abs=0.05)
+    assert float(printed["iip2_nominal_dbm"]) == pytest.approx(33.85 - (FLOOR_DBV + measure.TWOTONE_MARGINS_DB["im2"] + 80),
+                                                               abs=0.05)
     assert float(printed["floor_dbv"]) == pytest.approx(FLOOR_DBV, abs=0.02)
     assert "note: the IM2 at 100000 Hz" in done.stderr and "at least" in done.stderr
 

@@ -36,8 +36,17 @@ def test_twotone_deck_takes_the_lo_and_both_tones(benches):
     # -25 dBm into 50 ohm is 17.78 mV peak differential, 8.891 mV on each pin
     assert re.search(r"(?m)^\.param pin=-25 arf=0\.0088914$", text)
     for pin, sign in (("P", ""), ("N", "-")):
-        assert f"VRF{pin}1 RF{pin} RF{pin}_MID sin(0 {{{sign}arf}} {{flo+fif1}})" in text
-        assert f"VRF{pin}2 RF{pin}_MID 0 sin(0 {{{sign}arf}} {{flo+fif2}})" in text
+        assert f"VRF{pin}1 RF{pin} RF{pin}_MID sin(0 {{{sign}arf}} {{flo+fif1}} 0 0 {{360*(flo+fif1)*torigin}})" in text
+        assert f"VRF{pin}2 RF{pin}_MID 0 sin(0 {{{sign}arf}} {{flo+fif2}} 0 0 {{360*(flo+fif2)*torigin}})" in text
+    assert ".param torigin=0" in text.splitlines()
+
+
+def test_rf_benches_take_their_own_setting(benches):
+    twotone, gain = benches["twotone"].read_text().splitlines(), benches["gain"].read_text().splitlines()
+    assert twotone[1] == ".option reltol=1e-05"
+    assert "tran 1.5e-11 1.1e-05" in twotone
+    assert not [line for line in gain if "reltol" in line]
+    assert "tran 1e-11 1.2e-06" in gain
 
 
 @pytest.mark.parametrize("bench, saved", [("op", "i(vdd) i(vbias) v(vdd) v(outp) v(outn)"),
@@ -65,7 +74,7 @@ def test_twotone_deck_on_the_schematic(benches, tmp_path):
     folder = short_run(tmp_path / "saved", deck)
     settings = measure.read_settings(folder, "twotone", measure.BENCH_SETTINGS["twotone"])
     assert settings == {"f_lo": F_LO, "f_if1": 1e6, "f_if2": 1.1e6, "p_in_dbm": -25,
-                        "t_start": measure.TWOTONE_WINDOW[0], "t_stop": measure.TWOTONE_WINDOW[1]}
+                        "t_start": measure.TWOTONE_WINDOW[0], "t_stop": measure.TWOTONE_WINDOW[1], "slices": 1}
 
     # pins in antiphase, each with both tones
     time, waves = measure.read_waves(folder / "twotone.txt", ("rf", "out"))

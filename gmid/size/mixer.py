@@ -103,7 +103,9 @@ SPEC_FORMAT = {
         Key("f_if2", "Hz", 1.05e6, 20e6, "IF of the twotone bench's second tone, a whole multiple of the twotone window's 100 kHz bin above f_if, which keeps both IM3 tones and the IM2 at positive frequencies apart from each other and from the fundamentals"),
         Key("twotone_tone_dbm", "dBm", -50, -10, "differential power of each twotone RF tone into 50 ohm"),
         Key("lo_edge", "s", 5e-12, 100e-12, "rise and fall time of the benches' pulse LO"),
-        Key("tran_step", "s", 1e-12, 50e-12, "largest time step of the benches' transients"),
+        Key("tran_step", "s", 1e-12, 50e-12, "largest time step of the op and gain benches' transients"),
+        Key("rf_step", "s", 1e-12, 50e-12, "largest time step of the benches that read an IM2 or an IM3"),
+        Key("rf_reltol", "", 1e-6, 1e-3, "relative tolerance of the benches that read an IM2 or an IM3"),
     ),
 }
 

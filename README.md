@@ -42,6 +42,10 @@ Every `--out` names the folder that a command writes into, and `gmid COMMAND --h
 | `python3 -m gmid.study imd2-parts` | reads the IMD2 currents that the core draws and the sources deliver at each output, and the IMD2 of PG and the tail, with and without an offset |
 | `make update` | regenerates all of the above and copies it over the committed design/, cells/, benches/ and doc/spec_format.md |
 | `make views` | rewrites the netlist and layout from the committed sizes only |
+| `python3 -m gmid.slices BENCH` | runs the twotone bench as four overlapping slices at once, joins them and prints the twotone figures, as the command bench of signoff/mixer.toml |
+| `python3 -m gmid.budget accuracy` | runs the twotone proxy on the extracted core at every corner over the RF settings against a tight reference, and chooses the bench setting (`make accuracy-study`) |
+| `python3 -m gmid.budget twotone` | runs the twotone at tt on the extracted core at its own setting against the reference, and sliced against unsliced with a known switch offset (`make twotone-study`) |
+| `python3 -m gmid.budget model` | measures the cost of a simulated microsecond of the extracted core and its schematic and projects the whole mixer's CI time (`make cost-model`) |
 
 The spec format, with every key, its unit, range and meaning, is in doc/spec_format.md.
 
@@ -63,6 +67,6 @@ signoff sim signoff/mixer.toml gain --schematic --corner ss_hot
 |---|---|
 | op | `core_ma`, `vocm_err_mv`, `overshoot_pct`, `settle_ns` |
 | gain | `cg_db`, `pin_dbm` |
-| twotone | `iip3_dbm`, `cg2_db`, `im2_dbv`, `iip2_nominal_dbm`, `pin_dbm`, `floor_dbv` |
+| twotone | `iip3_dbm`, `cg2_db`, `im2_dbv`, `iip2_nominal_dbm`, `pin_dbm`, `floor_dbv`, `join_step_uv` |
 
-Each twotone run measures its own numerical floor, `floor_dbv`, the highest of its output bins at three, four and five times the tone spacing, which only products of order six and more reach. An IM3 or IM2 less than 20 dB above that floor is not resolved. The post then prints as `iip3_dbm` or `iip2_nominal_dbm` the intercept that a tone just at the margin would give, a bound that the true figure can only exceed, leaves out `im2_dbv`, and says so in a note in its log. On the symmetric schematic the IM2 lies under the margin, so `iip2_nominal_dbm` is such a bound there. A twotone run takes six to seven and a half minutes of one core on the schematic (351 s to 437 s in the twotone runs of `python3 -m gmid.study imd2` behind the IIP2 note). A schematic run is a design aid, not a sign-off. We keep the change by committing the spec and the views together, or drop it with `git checkout specs design cells benches doc/spec_format.md`.
+The twotone bench is a command bench. `python3 -m gmid.slices` runs its 10 us window as four slices at once, each one ngspice process of one thread that starts 0.4 us before its part and overlaps the next part by 0.1 us, joins them and prints the figures. Each run measures its own numerical floor, `floor_dbv`. That is the highest of its output bins at three, four and five times the tone spacing, which only products of order six and more reach, plus what the steps at the joins can put into a bin. The largest step is printed as `join_step_uv`. An IM3 or IM2 counts as a figure only where it stands over that floor by its own margin, which the settings study of the budget note sets. Below it the post prints as `iip3_dbm` or `iip2_nominal_dbm` the intercept that a tone just at the margin would give, a bound that the true figure can only exceed, leaves out `im2_dbv`, and says so in a note on its error output. On the symmetric schematic the IM2 lies under the margin, so `iip2_nominal_dbm` is such a bound there. A schematic run is a design aid, not a sign-off. We keep the change by committing the spec and the views together, or drop it with `git checkout specs design cells benches doc/spec_format.md`.

@@ -68,4 +68,6 @@ Some keys are targets. After sizing, `gmid size` prints the figure it reached be
 | f_if2 | Hz | 1.05e+06 to 2e+07 |  | IF of the twotone bench's second tone, a whole multiple of the twotone window's 100 kHz bin above f_if, which keeps both IM3 tones and the IM2 at positive frequencies apart from each other and from the fundamentals |
 | twotone_tone_dbm | dBm | -50 to -10 |  | differential power of each twotone RF tone into 50 ohm |
 | lo_edge | s | 5e-12 to 1e-10 |  | rise and fall time of the benches' pulse LO |
-| tran_step | s | 1e-12 to 5e-11 |  | largest time step of the benches' transients |
+| tran_step | s | 1e-12 to 5e-11 |  | largest time step of the op and gain benches' transients |
+| rf_step | s | 1e-12 to 5e-11 |  | largest time step of the benches that read an IM2 or an IM3 |
+| rf_reltol | ratio | 1e-06 to 0.001 |  | relative tolerance of the benches that read an IM2 or an IM3 |

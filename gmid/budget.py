@@ -11,6 +11,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from gmid import kit, measure, netlist
+from gmid.slices import ITERATIONS_LINE
 from gmid.sweep import check_log
 
 REFERENCE_OPTIONS = ".option reltol=1e-4"
@@ -60,7 +61,6 @@ def deck(bench, corner, cells, step, reference=False, reltol=None, vdd=None):
     return "\n".join(lines[:1] + options + lines[1:]) + "\n"
 
 
-ITERATIONS_LINE = "rusage traniter tranpoints"
 
 
 def iterations(folder):

@@ -44,6 +44,10 @@ TWOTONE_MARGIN_DB = 20.0
 # IM2's error stood at most 7.5 dB over the bins (ss_hot) and the IM3's 19.3 dB (ff_cold).
 TWOTONE_MARGINS_DB = {"im2": 27.5, "im3": 39.3}
 
+# The schematic studies of the IIP3 and the IMD2 run at the cheap setting, where the settings study
+# measured no margins on the schematic, so they keep the least margin.
+STUDY_MARGINS_DB = {"im2": TWOTONE_MARGIN_DB, "im3": TWOTONE_MARGIN_DB}
+
 # A step of d at a fraction x of the window puts a peak of 2 d sin(pi x) / pi into its first bin,
 # the most that a join can put into any bin of the window.
 JOIN_FACTOR = 2 / math.pi
@@ -276,12 +280,12 @@ def join_floor(folder, settings):
     return bound, steps
 
 
-def twotone_figures(folder, floor_check=True, notes=None):
+def twotone_figures(folder, floor_check=True, notes=None, margins=None):
     """Intercept points of the two-tone run, each held to the run's own numerical floor.
 
     The floor is the highest of the bins that floor_frequencies names, with what the joins of a
-    sliced run can add. An IM3 or IM2 tone less than its margin of TWOTONE_MARGINS_DB over it is not
-    resolved. The intercept is then printed as the bound that a tone just at that margin would give,
+    sliced run can add. An IM3 or IM2 tone less than its margin over it, TWOTONE_MARGINS_DB unless
+    MARGINS are given, is not resolved. The intercept is then printed as the bound that a tone just at that margin would give,
     which the true figure can only exceed, and a line for NOTES says so; a caller that passes no
     NOTES gets that line as a MeasureError. Without floor_check every tone is reported however low it
     lies, for the studies that compare runs with each other."""
@@ -308,7 +312,8 @@ def twotone_figures(folder, floor_check=True, notes=None):
                 "floor_dbv": dbv(floor), **joined}
 
     # tones against the run's own floor
-    least = {product: floor * 10 ** (margin / 20) for product, margin in TWOTONE_MARGINS_DB.items()}
+    margins = TWOTONE_MARGINS_DB if margins is None else margins
+    least = {product: floor * 10 ** (margin / 20) for product, margin in margins.items()}
     fundamental = floor * 10 ** (TWOTONE_MARGIN_DB / 20)
     for name in ("first IF output", "second IF output"):
         if abs(amplitudes[name]) < fundamental:
@@ -320,7 +325,7 @@ def twotone_figures(folder, floor_check=True, notes=None):
         figures = {"iip3_dbm": iip3(larger, amplitudes[larger])}
     else:
         figures = {"iip3_dbm": min(iip3(name, least["im3"]) for name in beside)}
-        unresolved.append(f"both IM3 tones lie less than {TWOTONE_MARGINS_DB['im3']:g} dB above the run's numerical floor "
+        unresolved.append(f"both IM3 tones lie less than {margins['im3']:g} dB above the run's numerical floor "
                           f"of {dbv(floor):.2f} dBV (the larger is {dbv(amplitudes[larger]):.2f} dBV at "
                           f"{outputs[larger]:.6g} Hz), so iip3_dbm is a bound: the IIP3 is at least "
                           f"{figures['iip3_dbm']:.2f} dBm")
@@ -330,7 +335,7 @@ def twotone_figures(folder, floor_check=True, notes=None):
     else:
         figures["iip2_nominal_dbm"] = 2 * pin - dbm(least["im2"]) + gain
         unresolved.append(f"the IM2 at {outputs['IM2']:.6g} Hz is {dbv(im2):.2f} dBV, less than "
-                          f"{TWOTONE_MARGINS_DB['im2']:g} dB above the run's numerical floor of {dbv(floor):.2f} dBV, so "
+                          f"{margins['im2']:g} dB above the run's numerical floor of {dbv(floor):.2f} dBV, so "
                           f"iip2_nominal_dbm is a bound: the IIP2 is at least {figures['iip2_nominal_dbm']:.1f} dBm")
     if unresolved and notes is None:
         raise MeasureError("; ".join(unresolved))

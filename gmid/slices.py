@@ -20,6 +20,9 @@ SLICES = 4
 EARLY = 0.4e-6
 OVERLAP = 0.1e-6
 
+# Each slice prints its Newton iterations into its log, for the budget.
+ITERATIONS_LINE = "rusage traniter tranpoints"
+
 
 class SliceError(RuntimeError):
     pass
@@ -83,7 +86,7 @@ def slice_deck(text, piece, header, netlist, count):
         raise SliceError("the bench holds no '.param torigin=0' line, so its tones cannot start a slice")
     body, ran = re.subn(r"(?m)^tran (\S+) (\S+)$",
                         lambda match: f"tran {match.group(1)} {piece.stop - piece.origin:.12g} "
-                                      f"{piece.begin - piece.origin:.12g} {match.group(1)}", body)
+                                      f"{piece.begin - piece.origin:.12g} {match.group(1)}\n{ITERATIONS_LINE}", body)
     if ran != 1:
         raise SliceError("the bench holds no single line of the form 'tran STEP STOP'")
     body, counted = re.subn(r"(?m)^\.csparam slices=1$", f".csparam slices={count}", body)

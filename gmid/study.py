@@ -234,7 +234,7 @@ def known_mismatch_run(folder, text, delvto):
     if delvto:
         read_offset(folder, delvto)
     notes = []
-    figures = measure.twotone_figures(folder, notes=notes)
+    figures = measure.twotone_figures(folder, notes=notes, margins=measure.STUDY_MARGINS_DB)
     phasor = imd2_phasor(folder)
     resolved = "im2_dbv" in figures
     return {"iip2_dbm": figures["iip2_nominal_dbm"], "resolved": resolved,

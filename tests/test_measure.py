@@ -724,3 +724,11 @@ def test_post_with_a_wrong_bench(tmp_path, run_folder, arguments):
     assert done.returncode == 2
     assert done.stderr.startswith("usage: ") and "Traceback" not in done.stderr
     assert done.stdout == ""
+
+
+def test_schematic_studies_keep_the_least_margin(tmp_path):
+    # An IM2 25 dB over its floor is a figure at the studies' 20 dB and a bound at the bench's margin.
+    folder = twotone_run(tmp_path, out_tones(im2=FLOOR_DBV + 25.0) + FLOOR_TONES)
+    assert measure.STUDY_MARGINS_DB["im2"] < 25.0 < measure.TWOTONE_MARGINS_DB["im2"]
+    assert "im2_dbv" in measure.twotone_figures(folder, notes=[], margins=measure.STUDY_MARGINS_DB)
+    assert "im2_dbv" not in measure.twotone_figures(folder, notes=[])

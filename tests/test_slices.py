@@ -57,6 +57,7 @@ def test_slice_deck_moves_the_origin_the_span_and_the_count():
     assert ".csparam slices=4" in lines
     step = next(line.split()[1] for line in text.splitlines() if line.startswith("tran "))
     assert f"tran {step} 3e-06 4e-07 {step}" in lines
+    assert lines[lines.index(f"tran {step} 3e-06 4e-07 {step}") + 1] == slices.ITERATIONS_LINE
 
 
 @pytest.mark.parametrize("line, message", [

@@ -4,18 +4,137 @@
 
 The sign-off benches run on the RC-extracted mixer core with a 2 GHz LO, so the cost of a simulated microsecond of that netlist sets the CI time. Nearly all of it is spent in the PSP devices and in the wiring network that extraction adds around them. Every finger of the layout is a transistor of the extracted netlist, so the core is drawn lean: 18 transistors, one finger for every device but the PMOS sources, which have three. The design note of the mixer core gives the reasons for the finger widths and the branch current.
 
-We measure the cost with `python3 -m gmid.budget`, which runs a bench at tt on any netlist of mixer_core, one thread per ngspice run, and reports the CPU time per simulated microsecond with the bench's figures. It has two commands.
+Two transient settings serve the benches. The twotone bench reads an IM2 and an IM3, so it runs at the RF setting that the accuracy study below chose on the extracted core, a largest step of 15 ps and reltol 1e-5 (`rf_step` and `rf_reltol` of the spec). It runs its 10 us window as four slices at once. The op and gain benches keep the cheaper setting of 10 ps and ngspice's own reltol of 1e-3 (`tran_step`), which the study shows leaves their figures unchanged. The calib bench of a later step takes the RF setting and the same slices.
+
+We measure accuracy and cost with `python3 -m gmid.budget`. Every command runs one thread per ngspice run, adds the options of signoff/mixer.toml (`klu`) as the sign-off runs do, and counts the Newton iterations of each transient. With `--reuse` a command keeps the runs of an earlier invocation whose decks are unchanged.
 
 | Command | Does |
 |---|---|
-| `python3 -m gmid.budget steps` | runs a bench (twotone by default) on the committed schematic at several largest time steps and at the tight reference, and names the largest step that holds the reference's figures |
+| `python3 -m gmid.budget accuracy --netlist NETLIST` | runs the twotone proxy at every corner over the grid of RF settings against the tight reference, checks the reference against a tighter run, and chooses the setting and the per-run margins (`make accuracy-study`) |
+| `python3 -m gmid.budget twotone --netlist NETLIST` | runs the 100 kHz twotone at tt at the bench's setting against the reference, and sliced against unsliced with a known switch offset (`make twotone-study`) |
+| `python3 -m gmid.budget op --netlist NETLIST` | runs the op bench at every corner of its rows at the cheap setting and at the reference |
+| `python3 -m gmid.budget model --extracted NETLIST` | measures the cost of the extracted core and its schematic at both settings in one invocation, and projects the CI time (`make cost-model`) |
+| `python3 -m gmid.budget steps` | the step study of the previous step on the schematic, kept for its table below |
 | `python3 -m gmid.budget cost NETLIST...` | runs a bench (gain by default) on each netlist at each largest step |
 
-Both add the options of signoff/mixer.toml (`klu`), as the sign-off runs do. The reference adds `reltol=1e-4` and a 5 ps largest step.
+The make targets extract the committed layout with `signoff extract signoff/mixer.toml mixer_core --out build/extracted` first. Every figure of this note from these commands comes from the runs of this step, on the extracted core of the committed layout, 18 transistors, 280 resistors and 630 capacitors.
 
-## Transient settings
+## Accuracy of the RF setting
 
-The benches keep the pulse LO, whose breakpoints restart the step at the same phase of every half period. We chose the largest time step by the twotone bench at tt on the schematic, against the tight reference with the same LO. A step holds when its gain is within 0.05 dB of the reference, its IIP3 within 0.3 dB, and its differential IM2 at 100 kHz below -120 dBV.
+### Proxy and reference
+
+The study runs a short proxy of the twotone bench, the same deck with its tones at LO + 10 MHz and LO + 11 MHz at -25 dBm each, over 1.5 us with a window from 0.5 us to 1.5 us. Its IM2 lies at 1 MHz, its IM3 at 9 and 12 MHz, and the bins at 3, 4 and 5 MHz are reached only by products of order six, eight and ten. It costs about a seventh of the twotone bench. Each setting is held to the reference of its own corner, a trapezoidal run at a largest step of 2.5 ps and reltol 1e-4. Levels in this note are peak values, as the posts print them.
+
+The reference itself was checked against a tighter run, 1.25 ps and reltol 1e-5, at tt and at ff_cold.
+
+| Corner | Gain | IIP3 | IM2 error | IM3 error | Iterations, reference and tighter |
+|---|---|---|---|---|---|
+| tt | +0.004 dB | +0.03 dB | -140.3 dBV | -134.3 dBV | 1,888,942 and 3,660,994 |
+| ff_cold | +0.006 dB | +0.10 dB | -141.3 dBV | -123.1 dBV | 1,906,310 and 3,740,945 |
+
+The reference therefore holds the IIP3 to 0.1 dB and its IM2 error lies 31 dB under the IM2 rule below. At tt our runs reproduce the review's second proxy at every setting that both ran, with the same Newton iterations, IIP3, IM2 and high-order bins, and a gain 0.010 dB lower, which we take to be a different average of the two tones' gains.
+
+### Rules
+
+A setting holds when, at every corner, its gain lies within 0.05 dB of the reference, its IIP3 within 0.3 dB, and its IM2 error, the magnitude of the difference of its IM2 phasor from the reference's, at least 20 dB under the IM2 of an IIP2 of +50 dBm at -20 dBm tones, the calib bench's level. With the proxy's gain of about 11 dB that IM2 is -89 dBV, so the error must stay under about -109 dBV. The proxy runs at the twotone bench's -25 dBm. At tt we also ran the chosen setting and the reference at -20 dBm. The IM2 error was then -147.3 dBV against the limit of -109.0 dBV, the gain error -0.015 dB and the IIP3 error +0.13 dB.
+
+### Results
+
+`python3 -m gmid.budget accuracy --netlist build/extracted/mixer_core.spice --reuse --confirm 15,1e-5` printed the tables below, from runs of three invocations of this step on the same decks. The first ran the grid of six settings, the second three tighter settings, and two more beside the best of those followed. Errors are against the reference of the same corner. The last two columns give how far each product's error stands over the run's own high-order bins.
+
+At tt:
+
+| Setting | Gain error | IIP3 error | IM2 error | IM3 error | IM2 error over bins | IM3 error over bins | Iterations | Holds |
+|---|---|---|---|---|---|---|---|---|
+| 10 ps, 1e-3 | +0.002 dB | -1.76 dB | -110.9 dBV | -99.3 dBV | -7.1 dB | +4.5 dB | 540,736 | no |
+| 20 ps, 1e-3 | +0.013 dB | +3.72 dB | -99.4 dBV | -95.0 dBV | +23.7 dB | +28.1 dB | 361,957 | no |
+| 10 ps, 3e-4 | -0.016 dB | -1.66 dB | -118.8 dBV | -101.3 dBV | -7.3 dB | +10.2 dB | 646,501 | no |
+| 20 ps, 3e-4 | -0.030 dB | +1.12 dB | -102.3 dBV | -105.7 dBV | +1.9 dB | -1.4 dB | 534,758 | no |
+| 10 ps, 1e-4 | +0.009 dB | -0.10 dB | -114.4 dBV | -119.7 dBV | +6.6 dB | +1.4 dB | 815,982 | yes |
+| 20 ps, 1e-4 | -0.023 dB | -0.02 dB | -110.4 dBV | -113.6 dBV | +10.3 dB | +7.1 dB | 667,390 | yes |
+| 20 ps, 1e-5 | -0.028 dB | +0.09 dB | -126.5 dBV | -121.4 dBV | +0.6 dB | +5.7 dB | 1,181,082 | yes |
+| 10 ps, 1e-5 | -0.003 dB | +0.53 dB | -136.3 dBV | -113.3 dBV | -1.3 dB | +21.7 dB | 1,318,523 | no |
+| 5 ps, 1e-4 | +0.019 dB | -0.56 dB | -98.9 dBV | -111.2 dBV | +10.3 dB | -2.0 dB | 1,120,379 | no |
+| 20 ps, 3e-6 | -0.025 dB | -1.18 dB | -133.5 dBV | -103.8 dBV | +0.1 dB | +29.8 dB | 1,556,823 | no |
+| 15 ps, 1e-5 | -0.014 dB | +0.43 dB | -135.8 dBV | -115.0 dBV | -5.5 dB | +15.3 dB | 1,218,881 | no |
+
+At ss_hot:
+
+| Setting | Gain error | IIP3 error | IM2 error | IM3 error | IM2 error over bins | IM3 error over bins | Iterations | Holds |
+|---|---|---|---|---|---|---|---|---|
+| 10 ps, 1e-3 | +0.002 dB | -0.11 dB | -113.6 dBV | -108.7 dBV | +6.6 dB | +11.6 dB | 516,495 | yes |
+| 20 ps, 1e-3 | +0.021 dB | -0.52 dB | -120.9 dBV | -96.6 dBV | +24.2 dB | +48.6 dB | 340,713 | no |
+| 10 ps, 3e-4 | -0.026 dB | +0.09 dB | -122.7 dBV | -111.8 dBV | +8.2 dB | +19.1 dB | 565,667 | yes |
+| 20 ps, 3e-4 | -0.035 dB | +0.13 dB | -108.5 dBV | -105.0 dBV | +5.9 dB | +9.4 dB | 513,397 | no |
+| 10 ps, 1e-4 | +0.002 dB | -0.07 dB | -118.4 dBV | -114.1 dBV | -0.5 dB | +3.7 dB | 784,007 | yes |
+| 20 ps, 1e-4 | -0.026 dB | -0.02 dB | -127.9 dBV | -122.4 dBV | -11.7 dB | -6.2 dB | 663,773 | yes |
+| 20 ps, 1e-5 | -0.027 dB | +0.04 dB | -134.7 dBV | -115.3 dBV | -1.8 dB | +17.6 dB | 1,103,797 | yes |
+| 10 ps, 1e-5 | -0.004 dB | -0.01 dB | -145.1 dBV | -131.5 dBV | -3.7 dB | +9.9 dB | 1,235,802 | yes |
+| 5 ps, 1e-4 | +0.008 dB | +0.02 dB | -120.8 dBV | -127.2 dBV | +3.6 dB | -2.8 dB | 1,077,576 | yes |
+| 20 ps, 3e-6 | -0.025 dB | +0.06 dB | -155.1 dBV | -114.5 dBV | -22.1 dB | +18.5 dB | 1,469,732 | yes |
+| 15 ps, 1e-5 | -0.014 dB | +0.01 dB | -135.0 dBV | -130.2 dBV | +7.5 dB | +12.3 dB | 1,145,837 | yes |
+
+At ff_cold:
+
+| Setting | Gain error | IIP3 error | IM2 error | IM3 error | IM2 error over bins | IM3 error over bins | Iterations | Holds |
+|---|---|---|---|---|---|---|---|---|
+| 10 ps, 1e-3 | -0.022 dB | +1.15 dB | -101.9 dBV | -103.1 dBV | -2.4 dB | -3.7 dB | 553,003 | no |
+| 20 ps, 1e-3 | -0.062 dB | +4.46 dB | -84.0 dBV | -94.1 dBV | +10.5 dB | +0.5 dB | 410,203 | no |
+| 10 ps, 3e-4 | +0.007 dB | -1.66 dB | -106.2 dBV | -96.2 dBV | +4.3 dB | +14.3 dB | 701,205 | no |
+| 20 ps, 3e-4 | -0.033 dB | +1.99 dB | -106.2 dBV | -97.3 dBV | +4.2 dB | +13.0 dB | 539,552 | no |
+| 10 ps, 1e-4 | +0.006 dB | +1.17 dB | -123.7 dBV | -101.7 dBV | -10.2 dB | +11.8 dB | 853,447 | no |
+| 20 ps, 1e-4 | -0.022 dB | +0.57 dB | -109.7 dBV | -106.7 dBV | +7.8 dB | +10.8 dB | 713,072 | no |
+| 20 ps, 1e-5 | -0.027 dB | +0.56 dB | -156.3 dBV | -108.2 dBV | -32.1 dB | +16.0 dB | 1,228,818 | no |
+| 10 ps, 1e-5 | -0.002 dB | +0.32 dB | -123.9 dBV | -113.1 dBV | +6.6 dB | +17.4 dB | 1,367,448 | no |
+| 5 ps, 1e-4 | +0.021 dB | -0.29 dB | -110.0 dBV | -110.9 dBV | -6.5 dB | -7.3 dB | 1,145,904 | yes |
+| 20 ps, 3e-6 | -0.022 dB | -0.60 dB | -129.8 dBV | -98.5 dBV | +0.5 dB | +31.8 dB | 1,666,108 | no |
+| 15 ps, 1e-5 | -0.013 dB | +0.40 dB | -132.3 dBV | -111.0 dBV | -2.0 dB | +19.3 dB | 1,269,763 | no |
+
+The reference runs read 11.002, 10.581 and 11.451 dB of gain, +10.33, +2.34 and +8.52 dBm of IIP3 and an IM2 of -122.1, -116.8 and -138.0 dBV at tt, ss_hot and ff_cold.
+
+The errors do not fall steadily as the setting tightens. The IIP3 at ff_cold moves by up to 4.5 dB between neighbouring settings, and 5 ps at reltol 1e-4 is worse than 10 ps at tt, as the review found. The IIP3 is the rule that fails: at ff_cold only 5 ps at reltol 1e-4 holds it, and that setting misses the IM2 rule and the IIP3 rule at tt.
+
+### Choice
+
+No setting of the three attempts holds the rules at every corner. The study then takes, of the settings that hold the gain and the IM2 rule at every corner, the one whose largest IIP3 error is least. That is 15 ps at reltol 1e-5. It reads the IIP3 0.43 dB high at tt and 0.40 dB high at ff_cold, 0.13 and 0.10 dB past the rule, and holds every rule at ss_hot. Its IM2 error stays 23 dB or more under the IM2 rule's limit at every corner. It costs 3,634,481 iterations over the three corners, 2.26 times as many as today's 10 ps at reltol 1e-3. This miss of the IIP3 rule stays open. An IIP3 read up to 0.43 dB high moves none of the iip3 rows past their limit, since the lowest of them, at ss_hot, stands about 2 dB above 0 dBm.
+
+### Margins of each run
+
+The post of every twotone run holds each product to its own margin over the run's floor, the largest excess of that product's error over the high-order bins at any corner at the chosen setting plus 20 dB. At 15 ps and reltol 1e-5 that is 7.5 dB for the IM2 (ss_hot) and 19.3 dB for the IM3 (ff_cold), so the margins are 27.5 dB and 39.3 dB (`TWOTONE_MARGINS_DB` of gmid/measure.py).
+
+### Op and gain benches at the cheap setting
+
+The gain of the proxy at 10 ps and reltol 1e-3 lies within 0.022 dB of the reference at every corner, so the gain bench keeps that setting. `python3 -m gmid.budget op --netlist build/extracted/mixer_core.spice` ran the op bench at each corner of the op rows at that setting and at the reference.
+
+| Corner | VDD | Core current | Output common mode error | Overshoot | Settling |
+|---|---|---|---|---|---|
+| tt | 1.2 V | 1.281 mA (+0.001) | -14.125 mV (-0.012) | 0.505 % (-0.004) | 15.203 ns (+0.023) |
+| ss_hot | 1.2 V | 1.250 mA (+0.001) | -17.021 mV (-0.014) | 0.078 % (+0.002) | 22.781 ns (-0.047) |
+| ff_cold | 1.2 V | 1.309 mA (+0.001) | -11.378 mV (-0.009) | 4.301 % (-0.011) | 16.570 ns (+0.008) |
+| ss_hot | 1.08 V | 1.191 mA (+0.001) | -20.319 mV (-0.049) | 0.045 % (+0.004) | 24.141 ns (+0.000) |
+
+Each figure is the cheap setting's, with its difference from the reference in brackets. No figure moves by more than 0.05 mV, 0.001 mA, 0.011 % or 0.05 ns, far inside every limit's margin, so the op bench keeps the cheap setting too.
+
+## Sliced windows
+
+The twotone bench is a command bench of signoff/mixer.toml, `python3 -m gmid.slices benches/mixer/twotone.sp`, which runs the 10 us window as four slices at once, each one ngspice process of one thread, and joins them. Slice k covers its 2.5 us part of the window and starts 0.4 us early, so that the common-mode loop and the bias network settle, and each slice but the last runs 0.1 us into the next part. Every start falls on a whole number of LO periods, so the pulse LO is the same in every slice, and the deck's `torigin` gives the tones their phase at the start. Each slice includes the header and the netlist that signoff passes to the command.
+
+| Slice | Simulated from | Part of the window | Runs to |
+|---|---|---|---|
+| 0 | 0.6 us | 1.0 to 3.5 us | 3.6 us |
+| 1 | 3.1 us | 3.5 to 6.0 us | 6.1 us |
+| 2 | 5.6 us | 6.0 to 8.5 us | 8.6 us |
+| 3 | 8.1 us | 8.5 to 11.0 us | 11.0 us |
+
+At each join the command takes the step of the output as the mean of the earlier slice over the overlap less the mean of the later one. The joined waves keep each slice's own part. The post adds to the run's floor the peak that the steps can put into a bin of the window. A step d at a fraction x of the window puts a peak of 2 d sin(pi x) / pi into the first bin and less into any other, so the post adds that sum over the joins, and prints the largest step as `join_step_uv`. For one step at the middle join that is 0.64 d, twice the 0.32 d of the plan, which counts the two-sided coefficient where our levels are peaks.
+
+A slice runs 3.0 us in place of the 11 us of the unsliced bench, and all four together 11.9 us, so slicing shortens a twotone run by a factor of about 3.7 and costs 8 % more CPU.
+
+SLICED_RESULTS
+
+## Step study on the schematic
+
+This study of an earlier step set the benches' step before the accuracy study above replaced it. The benches keep the pulse LO, whose breakpoints restart the step at the same phase of every half period. We chose the largest time step by the twotone bench at tt on the schematic, against the tight reference with the same LO. A step holds when its gain is within 0.05 dB of the reference, its IIP3 within 0.3 dB, and its differential IM2 at 100 kHz below -120 dBV.
 
 `python3 -m gmid.budget steps` on the committed schematic gave the rows at 10, 20, 30 and 40 ps and the reference. Its five runs ran at once, one thread each, on this machine (8 cores), each over 11 us. The rows at 15 and 25 ps came afterwards from two more runs of the same deck with the same functions of gmid.budget, held to the first invocation's reference run. That one-off script is not kept.
 
@@ -51,6 +170,21 @@ The study runs at tt on the schematic, and the extracted core at the other corne
 At 25 ps the extracted core's IM2 rises by 6 dB at tt, 24 dB at ss_hot and 25 dB at ff_cold against 10 ps, and its IIP3 moves by 0.16 dB, 0.28 dB and 2.17 dB. The gains agree within 0.05 dB. A step that moves the figures of the signed-off netlist that far is no sign-off setting, so every bench keeps the 10 ps step (`tran_step` of the spec). The rule of the study needs a check on the extracted core at every corner, since a smooth schematic at tt is where the step matters least. The IM2, IIP3 and nominal IIP2 of this table and of the step table above were held only to the symmetric schematic's floor of that time, not to each run's own floor, so they are not figures under the present rule (the IIP2 note, Numerical floor).
 
 ## Cost of a simulated microsecond
+
+### At the chosen settings
+
+`python3 -m gmid.budget model --extracted build/extracted/mixer_core.spice --rf 15,1e-5` ran the extracted core and its schematic at both settings at tt in one invocation, four runs at once beside three or four other ngspice runs on this machine's 8 cores. The RF setting ran the twotone proxy over 1.5 us, the cheap setting the gain bench over 1.2 us.
+
+| Netlist | Bench | Setting | Iterations | CPU time | CPU per simulated us | CPU per iteration |
+|---|---|---|---|---|---|---|
+| extracted | proxy | 15 ps, reltol 1e-5 | 1,218,881 | 296 s | 197.2 s | 243 us |
+| extracted | gain | 10 ps, reltol 1e-3 | 411,231 | 104 s | 86.5 s | 252 us |
+| schematic | proxy | 15 ps, reltol 1e-5 | 1,311,127 | 119 s | 79.6 s | 91 us |
+| schematic | gain | 10 ps, reltol 1e-3 | 383,458 | 39 s | 32.1 s | 101 us |
+
+The wiring takes 60 % of the extracted core's time at the RF setting and 63 % at the cheap one. The two netlists need the same number of iterations within 8 %, and an iteration of the extracted core costs 2.5 to 2.7 times one of its schematic. The RF setting costs 2.28 times the cheap one per simulated microsecond on the extracted core. Per transistor with its wiring the extracted core costs 11.0 s per simulated microsecond at the RF setting and 4.8 s at the cheap one. The review's 279 us per iteration of the same core, from a different bench and a different load of the machine, lies 11 to 15 % above ours.
+
+### Earlier comparisons
 
 We compared the extracted lean core with the extracted netlist of the first core, which had 64 transistors (one per 12 um finger), 505 resistors and 555 capacitors. The lean core's netlist, as the pex check writes it, has 18 transistors, 229 resistors and 435 capacitors. Both ran the gain bench at tt over 1.2 us, at 10 ps and at 25 ps, in one invocation of `python3 -m gmid.budget cost` with four runs at once on this machine (8 cores).
 
@@ -92,16 +226,22 @@ The two runs of dc77605, which brings the IMD2 model's tests, the gm/ID charts a
 
 ## The whole mixer
 
-The mixer still lacks the tuner, the calib bench with its four mismatch samples, and the fault cal_sign_flip. We project its CI time from the cost per transistor measured above, 5.8 s to 8.0 s per transistor and simulated microsecond at 10 ps, for a whole mixer of 50 transistors (the core's 18 and about 32 in the tuner).
+The mixer still lacks the tuner, the calib bench with its four mismatch samples, and the fault cal_sign_flip. `python3 -m gmid.budget model` projects its CI time from the costs above, with the items that the plan budgets: the op bench four times over 1.1 us, the gain bench three times over 1.2 us, the twotone at three corners in four slices (11.9 us each), the calib bench for four samples at tt (5.5 us of calibration and then 11.9 us in four slices each), and one op run for the fault gm_l_doubled. The behavioural cal_loop bench costs seconds. The wall time on N cores is 7 minutes for the build, the layout checks and the tests, and then the simulations kept busy on every core, but never less than the longest chain of one run (a calib sample's calibration and then one slice). The 7 minutes are an estimate from the CI runs below.
 
-| Item | Simulated time | CPU at 5.8 s | CPU at 8.0 s |
-|---|---|---|---|
-| op, 4 runs | 4.4 us | 21 min | 29 min |
-| gain, 3 runs | 3.6 us | 17 min | 24 min |
-| twotone, 3 runs | 33 us | 160 min | 220 min |
-| calib, 4 samples of 18 us | 72 us | 348 min | 480 min |
-| gm_l_doubled, 1 op run | 1.1 us | 5 min | 7 min |
-| all | 114.1 us | 9.2 h | 12.7 h |
+| Item | Simulated time | Setting | CPU, extracted core | Longest run | CPU, whole mixer of 43 transistors | Longest run |
+|---|---|---|---|---|---|---|
+| op, 4 runs | 4.4 us | cheap | 6 min | 2 min | 15 min | 4 min |
+| gain, 3 runs | 3.6 us | cheap | 5 min | 2 min | 12 min | 4 min |
+| twotone, 3 runs of 4 slices | 35.7 us | RF | 117 min | 10 min | 280 min | 24 min |
+| calib, 4 samples | 69.6 us | RF | 229 min | 28 min | 546 min | 67 min |
+| gm_l_doubled, 1 op run | 1.1 us | cheap | 2 min | 2 min | 4 min | 4 min |
+| all | 114.4 us | | 359 min | | 858 min | |
 
-On eight cores one calib sample alone runs 87 to 120 minutes, so CI would take about two hours. On two cores the simulations alone would take 4.6 to 6.3 hours. The hour holds for a whole mixer only if a calib sample ends within about 40 minutes, which at 10 ps allows 17 to 23 transistors in the whole mixer, the core included. The tuner and calibration steps therefore cannot add a 32-transistor tuner to the extracted core and keep the four calibrated samples in CI as planned.
+The whole mixer is taken as the core's 18 transistors and up to 25 of the tuner, each with wiring like the core's, 207 s per simulated microsecond at the cheap setting and 471 s at the RF setting.
 
+| Netlist | CI on 8 cores | CI on 2 cores |
+|---|---|---|
+| extracted core, with the calib samples at its cost | about 52 minutes | about 187 minutes |
+| whole mixer of 43 transistors | about 114 minutes | about 436 minutes |
+
+The hour does not hold for the whole mixer at these settings. Its simulations may take at most 53 minutes of 8 cores, 424 minutes of CPU, which is 1.18 times what the core alone would need, so about 21 transistors with wiring like the core's. A single calib sample of the whole mixer also runs 67 minutes on its own, past the hour whatever the number of cores. The tuner and calibration steps must therefore take the cuts of the plan in its order before they draw: the calibration window toward the 4.6 us of the search's worst case, the slices' early start toward the measured settling, the core's fingers and the wiring of the layout, and then a change of the tuner. The first cut of the plan, the twotone at a cheaper setting, has no room left, since no setting of the study holds the IIP3 rule at every corner. Two cores cannot hold the hour even for the core alone.

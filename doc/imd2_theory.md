@@ -74,7 +74,7 @@ Each run shifts the threshold of one kit device by `alter` of its delvto before 
 | M7 | 0.5 mV and 5 mV | PMOS source on OUTP |
 | M1 | 1 mV and 10 mV | input device on the RFP side |
 
-The study runs the twotone bench's stimulus (tones 1.0 and 1.1 MHz above the LO, -25 dBm each, 10 us window) or a proxy with tones 10 and 11 MHz above the LO in a 1 us window after 0.5 us, which costs a seventh as much. Both run at the benches' settings (pulse LO, 10 ps largest step, KLU) on the committed schematic. Each figure stands against its own run's floor (see Numerical floor).
+The study runs the twotone bench's stimulus (tones 1.0 and 1.1 MHz above the LO, -25 dBm each, 10 us window) or a proxy with tones 10 and 11 MHz above the LO in a 1 us window after 0.5 us, which costs a seventh as much. Both run on the committed schematic with the pulse LO and KLU at a largest step of 10 ps and ngspice's own reltol of 1e-3, the setting that the op and gain benches keep. The twotone bench itself now runs at the RF setting of the budget note. Each figure stands against its own run's floor (see Numerical floor).
 
 ## Results
 
@@ -132,7 +132,7 @@ For a mismatch that acts through PG alone, as the IP2 half of the tuner will, th
 
 ## Numerical floor
 
-Each twotone run measures its own floor, the highest of its output bins at three, four and five times the tone spacing, which only products of order six, eight and ten reach. An IM3 or IM2 counts as a figure only where it stands 20 dB or more above that floor. Below that, the post prints the intercept that a tone just at the margin would give, a bound that the true figure can only exceed, and a note in its log. The floor bins of a run are refused where a product of lower order reaches them.
+Each twotone run measures its own floor, the highest of its output bins at three, four and five times the tone spacing, which only products of order six, eight and ten reach, plus what the steps at the joins of a sliced run can put into a bin. An IM3 or IM2 counts as a figure only where it stands above that floor by its own margin. The sign-off twotone runs at the RF setting and takes the margins that the budget note's settings study measured on the extracted core. The studies of this note run the schematic at the cheap setting, for which the settings study measured no margin on the schematic, so they keep the least margin of 20 dB. Their figures therefore rest on that rule alone. Below its margin, the post prints the intercept that a tone just at the margin would give, a bound that the true figure can only exceed, and a note in its log. The floor bins of a run are refused where a product of lower order reaches them.
 
 The symmetric schematic gave these figures at the benches' settings, in the runs of the first table.
 

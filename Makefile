@@ -18,7 +18,7 @@ all: install tables generated views plots
 # The project builds with the setuptools that it names, not in an isolated environment, so that
 # pip fetches nothing else.
 install:
-	$(PYTHON) -m pip install --quiet "setuptools>=70.1" numpy scipy pytest matplotlib
+	$(PYTHON) -m pip install --quiet "setuptools>=70.1" numpy scipy pytest pytest-xdist matplotlib
 	$(PYTHON) -m pip install --quiet --no-build-isolation --no-deps --editable .
 
 # TABLES
@@ -58,8 +58,11 @@ layout:
 # CHECKS
 check: test signoff
 
+# Eight xdist workers share the cores, so that each runs one ngspice run at a time on eight cores. Tests
+# that share bench runs form one xdist group, and the groups keep the order of the collection, which
+# puts the longest runs first.
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n 8 --dist loadgroup --no-loadscope-reorder tests
 
 signoff:
 	mkdir -p build

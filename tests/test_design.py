@@ -11,6 +11,7 @@ import pytest
 from gmid import kit, measure, netlist, table
 from gmid.size import mixer
 from gmid.sweep import read_raw, simulate
+from pools import ngspice_workers
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design/mixer.json"
@@ -80,30 +81,29 @@ def large_load_design(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def simulated_gain(tmp_path_factory, large_load_design):
+def large_load_gain(large_load_design, tmp_path_factory):
     _, cell, bench = large_load_design
-    jobs = [("committed", name, ROOT / "cells/mixer_core.spice", ROOT / "benches/mixer/gain.sp") for name in kit.CORNERS]
-    jobs += [("large_load", name, cell, bench) for name in LARGE_LOAD_CORNERS]
-    folders = [tmp_path_factory.mktemp(f"gain_{design}_{name}") for design, name, _, _ in jobs]
-    with ProcessPoolExecutor(max_workers=len(jobs)) as pool:
-        gains = pool.map(gain_on_schematic, [name for _, name, _, _ in jobs], folders,
-                         [cell for _, _, cell, _ in jobs], [bench for _, _, _, bench in jobs])
-        return {(design, name): gain for (design, name, _, _), gain in zip(jobs, gains)}
+    folders = [tmp_path_factory.mktemp(f"gain_large_load_{name}") for name in LARGE_LOAD_CORNERS]
+    with ProcessPoolExecutor(max_workers=ngspice_workers(len(LARGE_LOAD_CORNERS))) as pool:
+        gains = pool.map(gain_on_schematic, LARGE_LOAD_CORNERS, folders, [cell] * len(folders), [bench] * len(folders))
+        return dict(zip(LARGE_LOAD_CORNERS, gains))
 
 
+@pytest.mark.bench_runs(1)
 @pytest.mark.parametrize("corner", list(kit.CORNERS))
-def test_predicted_gain_within_1p5_db_of_the_bench(design, simulated_gain, corner):
+def test_predicted_gain_within_1p5_db_of_the_bench(design, tmp_path, corner):
     predicted = design["predicted"][corner]["cg_db"]
-    simulated = simulated_gain["committed", corner]
+    simulated = gain_on_schematic(corner, tmp_path)
     print(f"{corner}: predicted {predicted:.2f} dB, schematic bench {simulated:.2f} dB")
     assert abs(predicted - simulated) <= 1.5
 
 
-def test_predicted_gain_of_large_loads_in_the_bench_corner_order(large_load_design, simulated_gain):
+@pytest.mark.bench_runs(len(LARGE_LOAD_CORNERS))
+def test_predicted_gain_of_large_loads_in_the_bench_corner_order(large_load_design, large_load_gain):
     design = large_load_design[0]
     assert design["spec"]["load"]["r_load"] > mixer.read_spec(SPEC)["load"]["r_load"]
     predicted = {name: design["predicted"][name]["cg_db"] for name in LARGE_LOAD_CORNERS}
-    simulated = {name: simulated_gain["large_load", name] for name in LARGE_LOAD_CORNERS}
+    simulated = {name: large_load_gain[name] for name in LARGE_LOAD_CORNERS}
     for name in LARGE_LOAD_CORNERS:
         print(f"r_load {design['spec']['load']['r_load']:g} ohm, {name}: predicted {predicted[name]:.2f} dB, "
               f"schematic bench {simulated[name]:.2f} dB")
@@ -116,6 +116,9 @@ def test_predicted_gain_of_large_loads_in_the_bench_corner_order(large_load_desi
 
 # The sign-off runs of the extracted core and the sizer both put the lowest IIP3 at ss_hot.
 LOWEST_IIP3_CORNER = "ss_hot"
+TWOTONE_CORNERS = ["tt", LOWEST_IIP3_CORNER]
+TWOTONE_GROUP = pytest.mark.xdist_group("twotone")
+TWOTONE_RUNS = pytest.mark.bench_runs(len(TWOTONE_CORNERS))
 
 
 def twotone_on_schematic(corner_name, folder):
@@ -132,10 +135,9 @@ def twotone_on_schematic(corner_name, folder):
 
 @pytest.fixture(scope="module")
 def simulated_twotone(tmp_path_factory):
-    names = ["tt", LOWEST_IIP3_CORNER]
-    folders = [tmp_path_factory.mktemp(f"twotone_{name}") for name in names]
-    with ProcessPoolExecutor(max_workers=len(names)) as pool:
-        return dict(zip(names, pool.map(twotone_on_schematic, names, folders)))
+    folders = [tmp_path_factory.mktemp(f"twotone_{name}") for name in TWOTONE_CORNERS]
+    with ProcessPoolExecutor(max_workers=ngspice_workers(len(TWOTONE_CORNERS))) as pool:
+        return dict(zip(TWOTONE_CORNERS, pool.map(twotone_on_schematic, TWOTONE_CORNERS, folders)))
 
 
 def test_sizer_predicts_the_lowest_iip3_at_the_corner_that_the_bench_is_run_at(design):
@@ -150,6 +152,8 @@ TT_IIP3_MISS = pytest.mark.xfail(
     raises=AssertionError, strict=True)
 
 
+@TWOTONE_GROUP
+@TWOTONE_RUNS
 @pytest.mark.parametrize("corner", [pytest.param("tt", marks=TT_IIP3_MISS), LOWEST_IIP3_CORNER])
 def test_predicted_iip3_within_3_db_of_the_bench(design, simulated_twotone, corner):
     predicted = design["predicted"][corner]["iip3_dbm"]
@@ -158,6 +162,8 @@ def test_predicted_iip3_within_3_db_of_the_bench(design, simulated_twotone, corn
     assert abs(predicted - simulated) <= 3.0
 
 
+@TWOTONE_GROUP
+@TWOTONE_RUNS
 def test_bench_iip3_is_lower_at_the_lowest_corner_than_at_tt(simulated_twotone):
     assert simulated_twotone[LOWEST_IIP3_CORNER]["iip3_dbm"] < simulated_twotone["tt"]["iip3_dbm"]
 

@@ -1,5 +1,4 @@
 import math
-import os
 from pathlib import Path
 
 import pytest
@@ -7,6 +6,7 @@ import pytest
 from gmid import imd2, kit, netlist, study
 from gmid.imd2 import Mismatch, ModelError
 from gmid.size import mixer
+from pools import ngspice_workers
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = netlist.load_design(ROOT / "design/mixer.json")
@@ -149,7 +149,6 @@ def test_unknown_corner_is_refused(found):
 
 # The runs take the short proxy of the twotone bench, whose IIP2 agreed with the twotone bench's
 # within 0.7 dB in each case of the study in the IIP2 note.
-WORKERS = len(os.sched_getaffinity(0))
 CORNERS = list(kit.CORNERS)
 
 MODEL_MISSES = {
@@ -173,24 +172,42 @@ STATIC_MISSES = {
 }
 
 
+def known_runs(corner, device):
+    """Marks of the tests that read the offset runs of one corner and device, which share an xdist group."""
+    return [pytest.mark.xdist_group(f"imd2_{corner}_{device}"), pytest.mark.bench_runs(len(study.OFFSETS[device]))]
+
+
 def cases(misses, devices=("M3", "M7")):
-    return [pytest.param(corner, device, marks=pytest.mark.xfail(strict=True, reason=misses[corner, device]))
-            if (corner, device) in misses else (corner, device) for corner in CORNERS for device in devices]
+    params = []
+    for corner in CORNERS:
+        for device in devices:
+            marks = known_runs(corner, device)
+            if (corner, device) in misses:
+                marks.append(pytest.mark.xfail(raises=AssertionError, strict=True, reason=misses[corner, device]))
+            params.append(pytest.param(corner, device, marks=marks))
+    return params
 
 
 @pytest.fixture(scope="module")
 def known(tmp_path_factory):
-    rows = study.known_mismatch(ROOT / "design/mixer.json", ROOT / "cells/mixer_core.spice", CORNERS, "proxy",
-                                tmp_path_factory.mktemp("imd2"), WORKERS, ROOT / "build/tables")
-    grouped = {}
-    for row in rows:
-        grouped.setdefault((row["corner"], row["device"]), []).append(row)
-    return grouped
+    found = {}
+
+    def rows(corner, device):
+        """The runs of one corner and device, started by the first test of this worker that reads them."""
+        if (corner, device) not in found:
+            offsets = {device: study.OFFSETS[device]}
+            found[corner, device] = study.known_mismatch(
+                ROOT / "design/mixer.json", ROOT / "cells/mixer_core.spice", [corner], "proxy",
+                tmp_path_factory.mktemp(f"imd2_{corner}_{device}"), ngspice_workers(len(offsets[device])),
+                ROOT / "build/tables", offsets=offsets)
+        return found[corner, device]
+
+    return rows
 
 
 @pytest.mark.parametrize("corner, device", cases(MODEL_MISSES))
 def test_model_iip2_within_2_db_of_the_run_with_its_sign(known, corner, device):
-    for row in known[corner, device]:
+    for row in known(corner, device):
         run, model = row["simulated"], row["model"]
         assert run["resolved"], run["notes"]
         assert abs(run["iip2_dbm"] - model["iip2_dbm"]) <= 2.0, (row["delvto_v"], run["iip2_dbm"], model["iip2_dbm"])
@@ -199,16 +216,16 @@ def test_model_iip2_within_2_db_of_the_run_with_its_sign(known, corner, device):
 
 @pytest.mark.parametrize("corner, device", cases(SLOPE_MISSES))
 def test_iip2_falls_20_db_over_the_decade_of_offset(known, corner, device):
-    small, large = known[corner, device]
+    small, large = known(corner, device)
     assert large["delvto_v"] == pytest.approx(10 * small["delvto_v"])
     assert small["simulated"]["resolved"] and large["simulated"]["resolved"]
     assert small["model"]["iip2_dbm"] - large["model"]["iip2_dbm"] == pytest.approx(20.0, abs=0.1)
     assert small["simulated"]["iip2_dbm"] - large["simulated"]["iip2_dbm"] == pytest.approx(20.0, abs=1.0)
 
 
-@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("corner", [pytest.param(corner, marks=known_runs(corner, "M1")) for corner in CORNERS])
 def test_input_offset_leaves_the_imd2_under_the_runs_floor(known, corner):
-    for row in known[corner, "M1"]:
+    for row in known(corner, "M1"):
         assert row["model"]["iip2_dbm"] == math.inf
         assert not row["simulated"]["resolved"], (row["delvto_v"], row["simulated"]["iip2_dbm"])
         assert "is a bound" in row["simulated"]["notes"][0]
@@ -216,5 +233,5 @@ def test_input_offset_leaves_the_imd2_under_the_runs_floor(known, corner):
 
 @pytest.mark.parametrize("corner, device", cases(STATIC_MISSES))
 def test_static_offset_within_a_fifth_of_the_run(known, corner, device):
-    for row in known[corner, device]:
+    for row in known(corner, device):
         assert row["model"]["offset_v"] == pytest.approx(row["simulated"]["offset_v"], rel=0.2), row["delvto_v"]

@@ -136,6 +136,10 @@ def test_switch_gets_a_row_for_each_lo_state_and_other_devices_one():
 
 # AGAINST A SINGLE DEVICE
 
+OP_POINTS_GROUP = pytest.mark.xdist_group("op_points")
+OP_POINTS_RUNS = pytest.mark.bench_runs(1)
+
+
 @pytest.fixture(scope="module")
 def tt_points(tmp_path_factory):
     design = netlist.load_design(DESIGN)
@@ -161,6 +165,8 @@ def single_device(folder, model, w, l, ng, vgs, vds, vsb):
     return {key.split("[")[-1].rstrip("])"): float(entry[0]) for key, entry in plot.items()}
 
 
+@OP_POINTS_GROUP
+@OP_POINTS_RUNS
 def test_transconductor_entry_matches_a_single_device_at_its_bias(tt_points, tmp_path):
     design = json.loads(DESIGN.read_text())
     device = next(entry for entry in design["devices"] if entry["name"] == "M1")
@@ -170,6 +176,8 @@ def test_transconductor_entry_matches_a_single_device_at_its_bias(tt_points, tmp
     assert core["vsat"] == pytest.approx(alone["vsat"], abs=2e-3)
 
 
+@OP_POINTS_GROUP
+@OP_POINTS_RUNS
 def test_on_switch_is_the_one_whose_gate_the_lo_drives_high(tt_points):
     assert oppoint.region(tt_points["M3"]["LOP high"]) != "off"
     assert oppoint.region(tt_points["M3"]["LOP low"]) == "off"

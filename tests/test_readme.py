@@ -59,6 +59,7 @@ CHANGES = {"branch_current = 0.6e-3": "branch_current = 1.2e-3", "r_load = 3300"
            "gm_id = 5.6": "gm_id = 4.5", "iip3_min_dbm = 0": "iip3_min_dbm = -5"}
 
 
+@pytest.mark.bench_runs(1)
 def test_designer_loop_as_written_on_a_changed_spec(project_copy):
     spec = project_copy / "specs/mixer.toml"
     text = spec.read_text()

@@ -9,6 +9,7 @@ from gmid import kit
 from gmid.sweep import (SweepError, Progress, assemble, build_tables, check_log, deck, read_raw, run,
                         simulate)
 from gmid.table import QUANTITIES, Sweep
+from pools import ngspice_workers
 
 HERE = Path(__file__).parent
 FIXTURES = HERE / "fixtures"
@@ -184,7 +185,7 @@ def test_run_with_truncated_output_names_the_deck(tmp_path, monkeypatch):
 
 def test_build_writes_one_table_per_device_and_corner(tmp_path, capsys):
     tiny = Sweep(vgs=(0.0, 1.2, 0.2), vds=(0.0, 1.2, 0.3), vsb=(0.0, 0.3), lengths=(0.13e-6, 0.5e-6))
-    paths = build_tables(tmp_path, workers=2, corners=["tt"], progress=False, sweep=tiny)
+    paths = build_tables(tmp_path, workers=ngspice_workers(2), corners=["tt"], progress=False, sweep=tiny)
     assert [path.name for path in paths] == ["sg13_lv_nmos_tt.npz", "sg13_lv_pmos_tt.npz"]
     assert sorted(path.name for path in (tmp_path / "runs").iterdir()) == [
         "sg13_lv_nmos_tt_0.13", "sg13_lv_nmos_tt_0.5", "sg13_lv_pmos_tt_0.13", "sg13_lv_pmos_tt_0.5"]

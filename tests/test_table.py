@@ -10,6 +10,7 @@ from gmid import kit
 from gmid.sweep import build_tables, read_raw, simulate
 from gmid.table import (FORMAT, L_MAX, NARROW, QUANTITIES, SWEEP, RangeError, Sweep, Table, TableError, column,
                         load, lookup, save, taylor, vgs_for)
+from pools import ngspice_workers
 
 # Reduced grid: the full VGS step, a coarser VDS step, two VSB values, three lengths
 REDUCED = Sweep(vds=(0.0, 1.2, 0.05), vsb=(0.0, 0.3), lengths=(0.13e-6, 0.18e-6, 0.26e-6))
@@ -19,7 +20,7 @@ DEVICE = "sg13_lv_nmos"
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("tables")
-    (path,) = build_tables(folder, workers=4, corners=["tt"], devices=[DEVICE], progress=False, sweep=REDUCED)
+    (path,) = build_tables(folder, workers=ngspice_workers(4), corners=["tt"], devices=[DEVICE], progress=False, sweep=REDUCED)
     return path
 
 

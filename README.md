@@ -11,7 +11,7 @@ make
 make check
 ```
 
-`make` installs the package, which puts the `gmid` command on PATH, together with setuptools to build it and the Python packages that it imports (NumPy, SciPy, Matplotlib, pytest). It then builds the tables, sizes the core into build/generated/, draws the layout from the committed sizes and draws the gm/ID charts into build/plots/. `make check` runs the tests and the sign-off of the core. This is the test command that CI runs.
+`make` installs the package, which puts the `gmid` command on PATH, together with setuptools to build it and the Python packages that it imports (NumPy, SciPy, Matplotlib, pytest and its plugin pytest-xdist). It then builds the tables, sizes the core into build/generated/, draws the layout from the committed sizes and draws the gm/ID charts into build/plots/. `make check` runs the tests, in eight parallel pytest workers, and the sign-off of the core. This is the test command that CI runs.
 
 ## Tools the project needs
 

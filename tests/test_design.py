@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gmid import kit, measure, netlist, table
+from gmid import kit, measure, netlist, study, table
 from gmid.size import mixer
 from gmid.sweep import read_raw, simulate
 from pools import ngspice_workers
@@ -112,18 +112,25 @@ def test_predicted_gain_of_large_loads_in_the_bench_corner_order(large_load_desi
     assert (predicted[low] < predicted[high]) == (simulated[low] < simulated[high])
 
 
-# PREDICTED IIP3 AGAINST THE TWOTONE BENCH ON THE SCHEMATIC
+# PREDICTED IIP3 AGAINST THE TWOTONE PROXY ON THE SCHEMATIC
 
 # The sign-off runs of the extracted core and the sizer both put the lowest IIP3 at ss_hot.
 LOWEST_IIP3_CORNER = "ss_hot"
 TWOTONE_CORNERS = ["tt", LOWEST_IIP3_CORNER]
-TWOTONE_GROUP = pytest.mark.xdist_group("twotone")
+
+# The runs take the twotone bench's short proxy, tones 10 and 11 MHz above the LO in a 1 us window,
+# in place of the 10 us window at 1 MHz and 1.1 MHz that only sign-off runs.
+TWOTONE_GROUP = pytest.mark.xdist_group("twotone_proxy")
 TWOTONE_RUNS = pytest.mark.bench_runs(len(TWOTONE_CORNERS))
 
 
 def twotone_on_schematic(corner_name, folder):
-    deck = netlist.corner_deck(ROOT / "benches/mixer/twotone.sp", kit.corner(corner_name), [ROOT / "cells/mixer_core.spice"])
-    run_deck(Path(folder), deck)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    bench = folder / "twotone_proxy.sp"
+    bench.write_text(study.stimulus_bench(netlist.load_design(DESIGN), "proxy"))
+    deck = netlist.corner_deck(bench, kit.corner(corner_name), [ROOT / "cells/mixer_core.spice"])
+    run_deck(folder, deck)
 
     # The IIP3 must be a figure of the run, not a bound under its own floor; the IM2 of the symmetric
     # schematic is expected to be a bound and is not used here.
@@ -148,7 +155,8 @@ def test_sizer_predicts_the_lowest_iip3_at_the_corner_that_the_bench_is_run_at(d
 TT_IIP3_MISS = pytest.mark.xfail(
     reason="listed miss: at tt the switch term and the PMOS sources' term of the IM3 nearly cancel on the committed "
            "core, and the quasi-static tail curve of the model catches less of that cancellation than the bench "
-           "shows, so the model reads about 6 dB low there (+5.15 dBm against +11.36 dBm)",
+           "shows, so the model reads about 6 dB low there (+5.15 dBm against +11.01 dBm on the proxy and "
+           "+11.36 dBm on the 10 us bench)",
     raises=AssertionError, strict=True)
 
 
@@ -158,7 +166,7 @@ TT_IIP3_MISS = pytest.mark.xfail(
 def test_predicted_iip3_within_3_db_of_the_bench(design, simulated_twotone, corner):
     predicted = design["predicted"][corner]["iip3_dbm"]
     simulated = simulated_twotone[corner]["iip3_dbm"]
-    print(f"{corner}: predicted {predicted:.2f} dBm, schematic bench {simulated:.2f} dBm")
+    print(f"{corner}: predicted {predicted:.2f} dBm, schematic proxy {simulated:.2f} dBm")
     assert abs(predicted - simulated) <= 3.0
 
 

@@ -440,6 +440,10 @@ def test_spec_with_short_pmos_sources(tmp_path):
         mixer.read_spec(path)
 
 
+# The tests of a sized design share an xdist group, so that one worker sizes it once.
+PREDICTED_GROUP = pytest.mark.xdist_group("predicted")
+
+
 @pytest.fixture(scope="module")
 def predicted():
     return mixer.size(mixer.read_spec(SPEC), TABLES)["predicted"]
@@ -449,6 +453,7 @@ def worst(predicted, key, pick):
     return pick(predicted[name][key] for name in kit.CORNERS)
 
 
+@PREDICTED_GROUP
 def test_gain_limit_just_past_the_prediction(predicted, tmp_path):
     least = worst(predicted, "cg_db", min)
     spec = mixer.read_spec(SPEC)
@@ -459,6 +464,7 @@ def test_gain_limit_just_past_the_prediction(predicted, tmp_path):
     mixer.refuse(spec, predicted)
 
 
+@PREDICTED_GROUP
 def test_current_limit_just_past_the_prediction(predicted):
     greatest = worst(predicted, "core_ma_nominal", max)
     spec = mixer.read_spec(SPEC)
@@ -469,6 +475,7 @@ def test_current_limit_just_past_the_prediction(predicted):
     mixer.refuse(spec, predicted)
 
 
+@PREDICTED_GROUP
 def test_iip3_limit_just_past_the_prediction(predicted):
     least = worst(predicted, "iip3_dbm", min)
     spec = mixer.read_spec(SPEC)
@@ -477,6 +484,7 @@ def test_iip3_limit_just_past_the_prediction(predicted):
         mixer.refuse(spec, predicted)
 
 
+@PREDICTED_GROUP
 @pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
 def test_refusal_names_the_corner_that_misses(predicted, order):
     low, high = order
@@ -699,6 +707,9 @@ def test_benches_refuse_a_design_without_its_spec(tmp_path, design):
         netlist.write_benches(tmp_path / "old.json", tmp_path)
 
 
+LO_2P4_GROUP = pytest.mark.xdist_group("lo_2p4")
+
+
 @pytest.fixture(scope="module")
 def design_at_2p4_ghz(tmp_path_factory):
     folder = tmp_path_factory.mktemp("lo_2p4")
@@ -707,6 +718,7 @@ def design_at_2p4_ghz(tmp_path_factory):
     return design, design_path, folder
 
 
+@LO_2P4_GROUP
 def test_benches_take_the_lo_of_the_design(design_at_2p4_ghz):
     design, design_path, folder = design_at_2p4_ghz
     assert design["spec"]["f_lo"] == 2.4e9
@@ -714,6 +726,7 @@ def test_benches_take_the_lo_of_the_design(design_at_2p4_ghz):
         assert ".param flo=2400000000 " in bench.read_text(), bench.name
 
 
+@LO_2P4_GROUP
 def test_gain_deck_tells_its_post_the_frequencies(design_at_2p4_ghz, tmp_path):
     _, design_path, folder = design_at_2p4_ghz
     cell = netlist.write_cell(design_path, folder / "cells")

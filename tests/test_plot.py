@@ -16,6 +16,9 @@ PAIRS = [(device, corner) for device in kit.DEVICES for corner in kit.CORNERS]
 FIRST = "sg13_lv_nmos_tt.npz"
 LAST = "sg13_lv_pmos_ff_cold.npz"
 
+# The charts and the tables that they read are loaded once, by one xdist worker.
+pytestmark = pytest.mark.xdist_group("charts")
+
 # Bias of the charts by default
 VDS = 0.6
 

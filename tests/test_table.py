@@ -16,6 +16,9 @@ from pools import ngspice_workers
 REDUCED = Sweep(vds=(0.0, 1.2, 0.05), vsb=(0.0, 0.3), lengths=(0.13e-6, 0.18e-6, 0.26e-6))
 DEVICE = "sg13_lv_nmos"
 
+# The reduced table is swept once, by one xdist worker.
+pytestmark = pytest.mark.xdist_group("reduced_table")
+
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):

@@ -192,15 +192,16 @@ def cases(misses, devices=("M3", "M7")):
 def known(tmp_path_factory):
     found = {}
 
-    def rows(corner, device):
-        """The runs of one corner and device, started by the first test of this worker that reads them."""
-        if (corner, device) not in found:
-            offsets = {device: study.OFFSETS[device]}
-            found[corner, device] = study.known_mismatch(
+    def rows(corner, device, sizes=None):
+        """The runs of one corner and device at each offset of SIZES, or of OFFSETS, started by the first test
+        of this worker that reads them."""
+        sizes = tuple(sizes or study.OFFSETS[device])
+        if (corner, device, sizes) not in found:
+            found[corner, device, sizes] = study.known_mismatch(
                 ROOT / "design/mixer.json", ROOT / "cells/mixer_core.spice", [corner], "proxy",
-                tmp_path_factory.mktemp(f"imd2_{corner}_{device}"), ngspice_workers(len(offsets[device])),
-                ROOT / "build/tables", offsets=offsets)
-        return found[corner, device]
+                tmp_path_factory.mktemp(f"imd2_{corner}_{device}"), ngspice_workers(len(sizes)), ROOT / "build/tables",
+                offsets={device: sizes})
+        return found[corner, device, sizes]
 
     return rows
 
@@ -223,12 +224,14 @@ def test_iip2_falls_20_db_over_the_decade_of_offset(known, corner, device):
     assert small["simulated"]["iip2_dbm"] - large["simulated"]["iip2_dbm"] == pytest.approx(20.0, abs=1.0)
 
 
-@pytest.mark.parametrize("corner", [pytest.param(corner, marks=known_runs(corner, "M1")) for corner in CORNERS])
-def test_input_offset_leaves_the_imd2_under_the_runs_floor(known, corner):
-    for row in known(corner, "M1"):
-        assert row["model"]["iip2_dbm"] == math.inf
-        assert not row["simulated"]["resolved"], (row["delvto_v"], row["simulated"]["iip2_dbm"])
-        assert "is a bound" in row["simulated"]["notes"][0]
+# Each offset of the input device is a test of its own, so that xdist spreads their runs.
+@pytest.mark.bench_runs(1)
+@pytest.mark.parametrize("corner, delvto", [(corner, delvto) for corner in CORNERS for delvto in study.OFFSETS["M1"]])
+def test_input_offset_leaves_the_imd2_under_the_runs_floor(known, corner, delvto):
+    (row,) = known(corner, "M1", [delvto])
+    assert row["model"]["iip2_dbm"] == math.inf
+    assert not row["simulated"]["resolved"], (row["delvto_v"], row["simulated"]["iip2_dbm"])
+    assert "is a bound" in row["simulated"]["notes"][0]
 
 
 @pytest.mark.parametrize("corner, device", cases(STATIC_MISSES))

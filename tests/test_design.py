@@ -8,9 +8,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gmid import kit, measure, netlist, table
+from gmid import kit, measure, netlist, study, table
 from gmid.size import mixer
 from gmid.sweep import read_raw, simulate
+from pools import ngspice_workers
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design/mixer.json"
@@ -80,30 +81,29 @@ def large_load_design(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def simulated_gain(tmp_path_factory, large_load_design):
+def large_load_gain(large_load_design, tmp_path_factory):
     _, cell, bench = large_load_design
-    jobs = [("committed", name, ROOT / "cells/mixer_core.spice", ROOT / "benches/mixer/gain.sp") for name in kit.CORNERS]
-    jobs += [("large_load", name, cell, bench) for name in LARGE_LOAD_CORNERS]
-    folders = [tmp_path_factory.mktemp(f"gain_{design}_{name}") for design, name, _, _ in jobs]
-    with ProcessPoolExecutor(max_workers=len(jobs)) as pool:
-        gains = pool.map(gain_on_schematic, [name for _, name, _, _ in jobs], folders,
-                         [cell for _, _, cell, _ in jobs], [bench for _, _, _, bench in jobs])
-        return {(design, name): gain for (design, name, _, _), gain in zip(jobs, gains)}
+    folders = [tmp_path_factory.mktemp(f"gain_large_load_{name}") for name in LARGE_LOAD_CORNERS]
+    with ProcessPoolExecutor(max_workers=ngspice_workers(len(LARGE_LOAD_CORNERS))) as pool:
+        gains = pool.map(gain_on_schematic, LARGE_LOAD_CORNERS, folders, [cell] * len(folders), [bench] * len(folders))
+        return dict(zip(LARGE_LOAD_CORNERS, gains))
 
 
+@pytest.mark.bench_runs(1)
 @pytest.mark.parametrize("corner", list(kit.CORNERS))
-def test_predicted_gain_within_1p5_db_of_the_bench(design, simulated_gain, corner):
+def test_predicted_gain_within_1p5_db_of_the_bench(design, tmp_path, corner):
     predicted = design["predicted"][corner]["cg_db"]
-    simulated = simulated_gain["committed", corner]
+    simulated = gain_on_schematic(corner, tmp_path)
     print(f"{corner}: predicted {predicted:.2f} dB, schematic bench {simulated:.2f} dB")
     assert abs(predicted - simulated) <= 1.5
 
 
-def test_predicted_gain_of_large_loads_in_the_bench_corner_order(large_load_design, simulated_gain):
+@pytest.mark.bench_runs(len(LARGE_LOAD_CORNERS))
+def test_predicted_gain_of_large_loads_in_the_bench_corner_order(large_load_design, large_load_gain):
     design = large_load_design[0]
     assert design["spec"]["load"]["r_load"] > mixer.read_spec(SPEC)["load"]["r_load"]
     predicted = {name: design["predicted"][name]["cg_db"] for name in LARGE_LOAD_CORNERS}
-    simulated = {name: simulated_gain["large_load", name] for name in LARGE_LOAD_CORNERS}
+    simulated = {name: large_load_gain[name] for name in LARGE_LOAD_CORNERS}
     for name in LARGE_LOAD_CORNERS:
         print(f"r_load {design['spec']['load']['r_load']:g} ohm, {name}: predicted {predicted[name]:.2f} dB, "
               f"schematic bench {simulated[name]:.2f} dB")
@@ -112,15 +112,25 @@ def test_predicted_gain_of_large_loads_in_the_bench_corner_order(large_load_desi
     assert (predicted[low] < predicted[high]) == (simulated[low] < simulated[high])
 
 
-# PREDICTED IIP3 AGAINST THE TWOTONE BENCH ON THE SCHEMATIC
+# PREDICTED IIP3 AGAINST THE TWOTONE PROXY ON THE SCHEMATIC
 
 # The sign-off runs of the extracted core and the sizer both put the lowest IIP3 at ss_hot.
 LOWEST_IIP3_CORNER = "ss_hot"
+TWOTONE_CORNERS = ["tt", LOWEST_IIP3_CORNER]
+
+# The runs take the twotone bench's short proxy, tones 10 and 11 MHz above the LO in a 1 us window,
+# in place of the 10 us window at 1 MHz and 1.1 MHz that only sign-off runs.
+TWOTONE_GROUP = pytest.mark.xdist_group("twotone_proxy")
+TWOTONE_RUNS = pytest.mark.bench_runs(len(TWOTONE_CORNERS))
 
 
 def twotone_on_schematic(corner_name, folder):
-    deck = netlist.corner_deck(ROOT / "benches/mixer/twotone.sp", kit.corner(corner_name), [ROOT / "cells/mixer_core.spice"])
-    run_deck(Path(folder), deck)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    bench = folder / "twotone_proxy.sp"
+    bench.write_text(study.stimulus_bench(netlist.load_design(DESIGN), "proxy"))
+    deck = netlist.corner_deck(bench, kit.corner(corner_name), [ROOT / "cells/mixer_core.spice"])
+    run_deck(folder, deck)
 
     # The IIP3 must be a figure of the run, not a bound under its own floor; the IM2 of the symmetric
     # schematic is expected to be a bound and is not used here.
@@ -132,10 +142,9 @@ def twotone_on_schematic(corner_name, folder):
 
 @pytest.fixture(scope="module")
 def simulated_twotone(tmp_path_factory):
-    names = ["tt", LOWEST_IIP3_CORNER]
-    folders = [tmp_path_factory.mktemp(f"twotone_{name}") for name in names]
-    with ProcessPoolExecutor(max_workers=len(names)) as pool:
-        return dict(zip(names, pool.map(twotone_on_schematic, names, folders)))
+    folders = [tmp_path_factory.mktemp(f"twotone_{name}") for name in TWOTONE_CORNERS]
+    with ProcessPoolExecutor(max_workers=ngspice_workers(len(TWOTONE_CORNERS))) as pool:
+        return dict(zip(TWOTONE_CORNERS, pool.map(twotone_on_schematic, TWOTONE_CORNERS, folders)))
 
 
 def test_sizer_predicts_the_lowest_iip3_at_the_corner_that_the_bench_is_run_at(design):
@@ -146,18 +155,23 @@ def test_sizer_predicts_the_lowest_iip3_at_the_corner_that_the_bench_is_run_at(d
 TT_IIP3_MISS = pytest.mark.xfail(
     reason="listed miss: at tt the switch term and the PMOS sources' term of the IM3 nearly cancel on the committed "
            "core, and the quasi-static tail curve of the model catches less of that cancellation than the bench "
-           "shows, so the model reads about 6 dB low there (+5.15 dBm against +11.36 dBm)",
+           "shows, so the model reads about 6 dB low there (+5.15 dBm against +11.01 dBm on the proxy and "
+           "+11.36 dBm on the 10 us bench)",
     raises=AssertionError, strict=True)
 
 
+@TWOTONE_GROUP
+@TWOTONE_RUNS
 @pytest.mark.parametrize("corner", [pytest.param("tt", marks=TT_IIP3_MISS), LOWEST_IIP3_CORNER])
 def test_predicted_iip3_within_3_db_of_the_bench(design, simulated_twotone, corner):
     predicted = design["predicted"][corner]["iip3_dbm"]
     simulated = simulated_twotone[corner]["iip3_dbm"]
-    print(f"{corner}: predicted {predicted:.2f} dBm, schematic bench {simulated:.2f} dBm")
+    print(f"{corner}: predicted {predicted:.2f} dBm, schematic proxy {simulated:.2f} dBm")
     assert abs(predicted - simulated) <= 3.0
 
 
+@TWOTONE_GROUP
+@TWOTONE_RUNS
 def test_bench_iip3_is_lower_at_the_lowest_corner_than_at_tt(simulated_twotone):
     assert simulated_twotone[LOWEST_IIP3_CORNER]["iip3_dbm"] < simulated_twotone["tt"]["iip3_dbm"]
 
@@ -426,6 +440,10 @@ def test_spec_with_short_pmos_sources(tmp_path):
         mixer.read_spec(path)
 
 
+# The tests of a sized design share an xdist group, so that one worker sizes it once.
+PREDICTED_GROUP = pytest.mark.xdist_group("predicted")
+
+
 @pytest.fixture(scope="module")
 def predicted():
     return mixer.size(mixer.read_spec(SPEC), TABLES)["predicted"]
@@ -435,6 +453,7 @@ def worst(predicted, key, pick):
     return pick(predicted[name][key] for name in kit.CORNERS)
 
 
+@PREDICTED_GROUP
 def test_gain_limit_just_past_the_prediction(predicted, tmp_path):
     least = worst(predicted, "cg_db", min)
     spec = mixer.read_spec(SPEC)
@@ -445,6 +464,7 @@ def test_gain_limit_just_past_the_prediction(predicted, tmp_path):
     mixer.refuse(spec, predicted)
 
 
+@PREDICTED_GROUP
 def test_current_limit_just_past_the_prediction(predicted):
     greatest = worst(predicted, "core_ma_nominal", max)
     spec = mixer.read_spec(SPEC)
@@ -455,6 +475,7 @@ def test_current_limit_just_past_the_prediction(predicted):
     mixer.refuse(spec, predicted)
 
 
+@PREDICTED_GROUP
 def test_iip3_limit_just_past_the_prediction(predicted):
     least = worst(predicted, "iip3_dbm", min)
     spec = mixer.read_spec(SPEC)
@@ -463,6 +484,7 @@ def test_iip3_limit_just_past_the_prediction(predicted):
         mixer.refuse(spec, predicted)
 
 
+@PREDICTED_GROUP
 @pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
 def test_refusal_names_the_corner_that_misses(predicted, order):
     low, high = order
@@ -685,6 +707,9 @@ def test_benches_refuse_a_design_without_its_spec(tmp_path, design):
         netlist.write_benches(tmp_path / "old.json", tmp_path)
 
 
+LO_2P4_GROUP = pytest.mark.xdist_group("lo_2p4")
+
+
 @pytest.fixture(scope="module")
 def design_at_2p4_ghz(tmp_path_factory):
     folder = tmp_path_factory.mktemp("lo_2p4")
@@ -693,6 +718,7 @@ def design_at_2p4_ghz(tmp_path_factory):
     return design, design_path, folder
 
 
+@LO_2P4_GROUP
 def test_benches_take_the_lo_of_the_design(design_at_2p4_ghz):
     design, design_path, folder = design_at_2p4_ghz
     assert design["spec"]["f_lo"] == 2.4e9
@@ -700,6 +726,7 @@ def test_benches_take_the_lo_of_the_design(design_at_2p4_ghz):
         assert ".param flo=2400000000 " in bench.read_text(), bench.name
 
 
+@LO_2P4_GROUP
 def test_gain_deck_tells_its_post_the_frequencies(design_at_2p4_ghz, tmp_path):
     _, design_path, folder = design_at_2p4_ghz
     cell = netlist.write_cell(design_path, folder / "cells")

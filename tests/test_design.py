@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gmid import kit, measure, netlist, study, table
+from gmid import budget, kit, measure, netlist, study, table
 from gmid.size import mixer
 from gmid.sweep import read_raw, simulate
 from pools import ngspice_workers
@@ -129,13 +129,15 @@ def twotone_on_schematic(corner_name, folder):
     folder.mkdir(parents=True, exist_ok=True)
     bench = folder / "twotone_proxy.sp"
     bench.write_text(study.stimulus_bench(netlist.load_design(DESIGN), "proxy"))
-    deck = netlist.corner_deck(bench, kit.corner(corner_name), [ROOT / "cells/mixer_core.spice"])
+    # The schematic studies of the IIP3 ran at the cheap setting, so the proxy does too.
+    step = netlist.load_design(DESIGN)["spec"]["bench"]["tran_step"]
+    deck = budget.deck(bench, kit.corner(corner_name), [ROOT / "cells/mixer_core.spice"], step, reltol=budget.CHEAP_RELTOL)
     run_deck(folder, deck)
 
     # The IIP3 must be a figure of the run, not a bound under its own floor; the IM2 of the symmetric
     # schematic is expected to be a bound and is not used here.
     notes = []
-    figures = measure.twotone_figures(folder, notes=notes)
+    figures = measure.twotone_figures(folder, notes=notes, margins=measure.STUDY_MARGINS_DB)
     assert not [note for note in notes if "IM3" in note], notes
     return figures
 

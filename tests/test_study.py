@@ -86,7 +86,7 @@ def twotone_folder(folder, first, second):
            + second * np.cos(2 * math.pi * (2 * f_if2 - f_if1) * time))
     rf = np.zeros_like(time)
     np.savetxt(Path(folder, "twotone.txt"), np.column_stack([time, rf, time, out]))
-    values = {"f_lo": f_lo, "f_if1": f_if1, "f_if2": f_if2, "p_in_dbm": -25, "t_start": start, "t_stop": stop}
+    values = {"f_lo": f_lo, "f_if1": f_if1, "f_if2": f_if2, "p_in_dbm": -25, "t_start": start, "t_stop": stop, "slices": 1}
     Path(folder, "twotone.settings").write_text("\n".join(f"{key} = {value:.12e}" for key, value in values.items()) + "\n")
 
 
@@ -150,7 +150,7 @@ def test_proxy_bench_holds_whole_periods_in_its_short_window():
     text = study.stimulus_bench(design, "proxy")
     assert ".param ibias=5e-05 fif1=10000000 fif2=11000000" in text
     assert ".csparam t_start=5e-07" in text and ".csparam t_stop=1.5e-06" in text
-    assert "tran 1e-11 1.5e-06" in text
+    assert "tran 1.5e-11 1.5e-06" in text
     for frequency in (1e6, 9e6, 10e6, 11e6, 12e6, 3e6, 4e6, 5e6):
         assert measure.whole_periods(frequency, 1e-6)
     assert study.stimulus_bench(design, "twotone") == (ROOT / "benches/mixer/twotone.sp").read_text().replace(

@@ -43,3 +43,5 @@ f_if2 = 1.1e6
 twotone_tone_dbm = -25
 lo_edge = 30e-12
 tran_step = 10e-12
+rf_step = 15e-12
+rf_reltol = 1e-5

@@ -139,7 +139,7 @@ These come from the review's runs on the extracted core and from ``python3 -m gm
      - Fix
      - Covered by
    * - ACC-1
-     - The extracted core's IM2 figures were numerical noise. At the benches' 10 ps and reltol 1e-3 the twotone proxy reads the IM2 at tt 8.5 dB above the tight reference (a phasor error 11 dB over it), the CI twotone's high-order bins stood as high as its IM2 at tt and ff_cold, and the +45 dBm of the nominal IIP2 at ff_cold came from a run that the tight setting reads at about +70 dBm.
+     - The extracted core's IM2 figures were numerical noise. At the benches' 10 ps and reltol 1e-3 the twotone proxy reads the IM2 at tt 8.5 dB above the tight reference (a phasor error 11 dB over it), the CI twotone's high-order bins stood as high as its IM2 at tt and ff_cold, and the +45 dBm of the nominal IIP2 at ff_cold came from a run whose IM2 the review's rerun at reltol 1e-4 read 34.6 dB lower.
      - high
      - Each twotone run measures its own floor, the highest of its bins at three, four and five times the tone spacing plus what the steps at its joins can put into a bin, and an IM2 or IM3 counts as a figure only at its own margin over that floor, which the settings study sets for each product (DR-21). The twotone bench runs at the RF setting of the study. Below the margin the post prints the intercept as a bound with a note.
      - ``tests/test_measure.py`` (the floor in both orders of its bins, a tone just over and just under each product's margin, broken inputs) and ``tests/test_slices.py`` (joins), the planted bug ``tests/faults/floor_lowest_bin.patch``, the settings study of the budget note at every corner, and the iip2_nominal row of ``signoff run signoff/mixer.toml``, which prints each corner's figure or bound with its floor.

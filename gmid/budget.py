@@ -671,7 +671,7 @@ def main(argv=None):
                           help="corners whose reference is checked against the tighter run")
     accuracy.add_argument("--levels", type=float, nargs="*", default=[-20.0],
                           help="further tone levels in dBm, run at the first corner for the reference and --confirm")
-    accuracy.add_argument("--confirm", default="20,1e-4", help="setting of the level runs, as STEP_PS,RELTOL")
+    accuracy.add_argument("--confirm", help="setting of the level runs, as STEP_PS,RELTOL; the design's RF setting if left out")
     accuracy.add_argument("--workers", type=int, default=6, help="runs at once, one thread each")
     accuracy.add_argument("--out", default="build/budget/accuracy", help="folder for the runs")
     accuracy.add_argument("--reuse", action="store_true", help="keep the runs of an earlier invocation of the same decks")
@@ -714,7 +714,11 @@ def main(argv=None):
         if args.command == "op":
             args.cheap = setting_of(args.cheap)
         if args.command == "accuracy":
-            args.confirm = setting_of(args.confirm)
+            if args.confirm is None:
+                bench = netlist.load_design(args.design)["spec"]["bench"]
+                args.confirm = setting_of(f"{bench['rf_step'] * 1e12:g},{bench['rf_reltol']:g}")
+            else:
+                args.confirm = setting_of(args.confirm)
         args.steps = [step * 1e-12 for step in getattr(args, "steps", [])]
         return {"steps": steps_command, "cost": cost_command, "accuracy": accuracy_command,
                 "model": model_command, "twotone": twotone_command, "op": op_command}[args.command](args)

@@ -69,4 +69,4 @@ signoff sim signoff/mixer.toml gain --schematic --corner ss_hot
 | gain | `cg_db`, `pin_dbm` |
 | twotone | `iip3_dbm`, `cg2_db`, `im2_dbv`, `iip2_nominal_dbm`, `pin_dbm`, `floor_dbv`, `join_step_uv` |
 
-The twotone bench is a command bench. `python3 -m gmid.slices` runs its 10 us window as four slices at once, each one ngspice process of one thread that starts 0.4 us before its part and overlaps the next part by 0.1 us, joins them and prints the figures. Each run measures its own numerical floor, `floor_dbv`. That is the highest of its output bins at three, four and five times the tone spacing, which only products of order six and more reach, plus what the steps at the joins can put into a bin. The largest step is printed as `join_step_uv`. An IM3 or IM2 counts as a figure only where it stands over that floor by its own margin, which the settings study of the budget note sets. Below it the post prints as `iip3_dbm` or `iip2_nominal_dbm` the intercept that a tone just at the margin would give, a bound that the true figure can only exceed, leaves out `im2_dbv`, and says so in a note on its error output. On the symmetric schematic the IM2 lies under the margin, so `iip2_nominal_dbm` is such a bound there. A schematic run is a design aid, not a sign-off. We keep the change by committing the spec and the views together, or drop it with `git checkout specs design cells benches doc/spec_format.md`.
+The twotone bench is a command bench. `python3 -m gmid.slices` runs its 10 us window as four slices at once, each one ngspice process of one thread that starts 0.4 us before its part and overlaps the next part by 0.1 us, joins them and prints the figures. Each run measures its own numerical floor, `floor_dbv`. That is the highest of its output bins at three, four and five times the tone spacing, which only products of order six and more reach, plus what the steps at the joins can put into a bin. The largest step is printed as `join_step_uv`. An IM3 or IM2 counts as a figure only where it stands over that floor by its own margin, which the settings study of the budget note sets. Below it the post prints as `iip3_dbm` or `iip2_nominal_dbm` the intercept that a tone just at the margin would give, a bound that the true figure can only exceed, leaves out `im2_dbv`, and says so in a note on its error output. On the symmetric schematic the IM2 lies under the margin, so `iip2_nominal_dbm` is such a bound there. At the schematic's cost of about 80 s of CPU per simulated microsecond at the RF setting (the budget note), each slice takes about four minutes of one core. A schematic run is a design aid, not a sign-off. We keep the change by committing the spec and the views together, or drop it with `git checkout specs design cells benches doc/spec_format.md`.

@@ -130,7 +130,20 @@ At each join the command takes the step of the output as the mean of the earlier
 
 A slice runs 3.0 us in place of the 11 us of the unsliced bench, and all four together 11.9 us, so slicing shortens a twotone run by a factor of about 3.7 and costs 8 % more CPU.
 
-SLICED_RESULTS
+### The twotone at tt
+
+`python3 -m gmid.budget twotone --netlist build/extracted/mixer_core.spice --reuse` printed the table below from runs of this step on the extracted core at tt: the 100 kHz twotone unsliced at the bench's setting and at the reference, and with a threshold offset of 10 mV on the one finger of the switch M3, unsliced and in four slices. The runs read the offset back from every finger that they altered.
+
+| Run | Gain | IIP3 | IM2 | Floor | Nominal IIP2 | Largest step at a join | Iterations |
+|---|---|---|---|---|---|---|---|
+| reference, 2.5 ps, reltol 1e-4 | 11.109 dB | +10.45 dBm | -119.2 dBV | -155.6 dBV | +70.3 dBm | | 13,899,051 |
+| bench setting, 15 ps, reltol 1e-5 | 11.096 dB | +10.90 dBm | -117.1 dBV | -136.8 dBV | at least +60.4 dBm | | 8,947,208 |
+| M3 offset, unsliced | 11.131 dB | +10.96 dBm | -90.9 dBV | -133.8 dBV | +42.0 dBm | | 8,948,076 |
+| M3 offset, four slices | 11.131 dB | +10.96 dBm | -90.9 dBV | -123.2 dBV | +42.0 dBm | 0.82 uV | 9,679,952 |
+
+The bench's setting holds the gain within 0.014 dB of the reference and reads the IIP3 0.45 dB high, as the proxy did at tt (0.43 dB). Its IM2 stands 19.7 dB over its floor, under the IM2 margin, so the post prints the nominal IIP2 as a bound. The reference resolves it at +70.3 dBm, 36.4 dB over its own floor.
+
+The sliced run equals the unsliced one within 0.001 dB of gain, 0.01 dB of IIP3 and 0.02 dB of IM2, against the 0.1 dB, 0.3 dB and 1 dB that the plan asks, with an IM2 that stands 32.3 dB over the sliced run's floor. The steps at the three joins were 0.14, -0.06 and 0.82 uV. They raise that floor by 10.6 dB over the unsliced run's, since at this setting the high-order bins lie lower than what the joins can put into a bin. The slices took 8.2 % more iterations than the unsliced run, as their 11.9 us against 11 us predict.
 
 ## Step study on the schematic
 
@@ -207,10 +220,11 @@ This machine's speed moves between invocations. An earlier invocation of the sam
 
 ## CI time
 
-CI builds the tables and the views, draws and checks the layout, runs pytest, and then the sign-off rows and the planted faults on the extracted core. The rows simulate the op bench four times (1.1 us each), the gain bench three times (1.2 us) and the twotone bench three times (11 us), 41.0 us in all. The fault gm_l_doubled simulates one op run at ss_hot and 1.08 V, and quad_short stops at LVS. The tests add schematic runs of the gain bench, two schematic runs of the twotone bench at tt and ss_hot for the IIP3 prediction, eighteen runs of the twotone proxy of 1.5 us each for the IMD2 model at every corner, and short deck checks. The proxy runs take about 55 s of one core each, 17 minutes of CPU in all. A twotone run of the extracted core took 22 to 24 minutes of one core on the core of 1bc3ded and 17 to 19 minutes on the present core, in the two-core runs of the table below, so the twotone bench of signoff/mixer.toml sets its time-out to 60 minutes in place of the default 30. A loaded machine ran past 30 minutes while this step was designed.
+CI builds the tables and the views, draws and checks the layout, runs pytest in eight xdist workers, and then the sign-off rows and the planted faults on the extracted core. The rows simulate the op bench four times (1.1 us each) and the gain bench three times (1.2 us) at the cheap setting, and the twotone bench three times in four slices of 3.0 us (2.9 us for the last) at the RF setting, 43.7 us in all. The fault gm_l_doubled simulates one op run at ss_hot and 1.08 V, and quad_short stops at LVS. The tests compare the predictions with short proxies only: gain bench runs and the twotone proxy of 1.5 us at tt and ss_hot on the schematic, eighteen proxy runs for the IMD2 model at every corner, and short deck checks. Each xdist worker runs one ngspice run at a time on eight cores, and tests that read the same runs share a worker. The twotone bench of signoff/mixer.toml keeps a time-out of 60 minutes in place of the default 30, for a loaded machine.
 
 | Run | Step | Cores | Wall time | pytest | Sign-off spec rows | Planted faults |
 |---|---|---|---|---|---|---|
+| `.ci/run` in a fresh clone of 2db8912, `taskset -c 2-7` | 15 ps, reltol 1e-5, sliced | 6 | 1,327 s (22.1 min) | 244 s | 946 s | 84 s |
 | `.ci/run` in a fresh clone of 736bf0d, all cores | 10 ps | 8 | 1,840 s (30.7 min) | 742 s | 960 s | 78 s |
 | `.ci/run` in a fresh clone of dc77605, `taskset -c 0,1` | 10 ps | 2 | 3,685 s (61.4 min) | 1,274 s | 2,196 s | 77 s |
 | `.ci/run` in a fresh clone of dc77605, `taskset -c 2-7` | 10 ps | 6 | 2,030 s (33.8 min) | 779 s | 1,066 s | 112 s |
@@ -222,11 +236,13 @@ CI builds the tables and the views, draws and checks the layout, runs pytest, an
 | `.ci/run` in a fresh clone of 1bc3ded, `taskset -c 2-7` | 10 ps | 6 | 1,912 s (31.9 min) | 338 s | 1,309 s | 150 s |
 | `.ci/run` in a fresh clone of b86fdff, all cores | 25 ps | 8 | 1,530 s (25.5 min) | 336 s | 1,014 s | 85 s |
 
+The two runs of 2db8912, which brings the RF setting, the sliced twotone and the short test suite, ran at the same time, each held to its own cores. The step column gives the twotone bench's setting from this run on, and the op and gain benches stay at 10 ps. On six cores pytest took 244 s, within the five minutes that the plan sets for eight, and CI ended in 22.1 minutes. The sliced twotone runs its twelve slices at once, so the sign-off rows took 946 s on six cores against 1,066 s for the unsliced runs of dc77605 at the cheaper setting. The figures of that run are in the design note, Results. The 7 minutes that the projection below allows outside the sign-off simulations compare with 5.0 minutes in the six-core run.
+
 The two runs of dc77605, which brings the IMD2 model's tests, the gm/ID charts and each run's own floor, ran at the same time, each held to its own cores, and printed the same figures. On six cores the proxy runs of the IMD2 tests cost pytest little against 801f324 (779 s against 760 s), but on two cores they add about 8 minutes (1,274 s against 812 s), and the two-core run ended 85 s past the hour. The hour is kept on this machine's eight cores, where 736bf0d, which changes only notes and one docstring against dc77605, took 30.7 minutes with the same figures. The sign-off rows printed the same figures as on 801f324, but for the IIP3 at tt and ff_cold and the nominal IIP2, which are now bounds under each run's own floor. The two runs of 801f324 ran at the same time, each held to its own cores, and printed the same figures. So did the two runs of 1bc3ded. A run on six cores bounds the time on all eight from above. On two cores 801f324 ends 2.8 minutes inside the hour, and 1bc3ded ended 25 s past it. Against 1bc3ded, pytest takes 6 to 7 minutes more for its two schematic twotone runs, and the sign-off rows take about 8 minutes less on two cores with the cheaper twotone runs of the present core. The twotone bench is 33 of the 41 simulated microseconds. b86fdff differs from 1bc3ded only in the step of the three benches. A first run of 1af0bca on six cores stopped after 1,238 s with one failing test, which 801f324 mends. 9a24afa changes only the description of two common-mode rows, and ed3ac71 documents and one comment. Their runs printed the same figures as those of 801f324. The extracted core has 18 transistors in every run of the table.
 
 ## The whole mixer
 
-The mixer still lacks the tuner, the calib bench with its four mismatch samples, and the fault cal_sign_flip. `python3 -m gmid.budget model` projects its CI time from the costs above, with the items that the plan budgets: the op bench four times over 1.1 us, the gain bench three times over 1.2 us, the twotone at three corners in four slices (11.9 us each), the calib bench for four samples at tt (5.5 us of calibration and then 11.9 us in four slices each), and one op run for the fault gm_l_doubled. The behavioural cal_loop bench costs seconds. The wall time on N cores is 7 minutes for the build, the layout checks and the tests, and then the simulations kept busy on every core, but never less than the longest chain of one run (a calib sample's calibration and then one slice). The 7 minutes are an estimate from the CI runs below.
+The mixer still lacks the tuner, the calib bench with its four mismatch samples, and the fault cal_sign_flip. `python3 -m gmid.budget model` projects its CI time from the costs above, with the items that the plan budgets: the op bench four times over 1.1 us, the gain bench three times over 1.2 us, the twotone at three corners in four slices (11.9 us each), the calib bench for four samples at tt (5.5 us of calibration and then 11.9 us in four slices each), and one op run for the fault gm_l_doubled. The behavioural cal_loop bench costs seconds. The wall time on N cores is 7 minutes for the build, the layout checks and the tests, and then the simulations kept busy on every core, but never less than the longest chain of one run (a calib sample's calibration and then one slice). The 7 minutes are an estimate from the CI runs above.
 
 | Item | Simulated time | Setting | CPU, extracted core | Longest run | CPU, whole mixer of 43 transistors | Longest run |
 |---|---|---|---|---|---|---|

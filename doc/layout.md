@@ -57,7 +57,11 @@ With no device mismatch, the IIP2 of the extracted core is set by the parasitics
 
 GP and GN, and RFP and RFN, extract identically. Via arrays are centred on their areas and snapped to the 5 nm grid, so mirrored areas carry mirrored arrays.
 
-The twotone bench prints this IIP2 as the stretch row iip2_nominal. In the CI run on 1bc3ded it read +66.9 dBm at tt and +59.8 dBm at ff_cold, where the IM2 at 100 kHz was -114.8 dBV and -107.7 dBV. The post then held the IM2 only to the floor of the symmetric schematic, so these are not figures under the present rule. The post now holds each run to its own floor. In the CI run on dc77605 the IM2 lay at -109.1, -123.0 and -93.5 dBV at tt, ss_hot and ff_cold, against floors of -100.3, -121.3 and -103.3 dBV, so the run bounds the IIP2 at +31.4, +52.0 and +34.9 dBm or more and does not show what sets it. The IM2 at tt and ss_hot lies under its floor, and at ff_cold 9.8 dB above it, which numerical error alone can reach. The asymmetric parasitics below are therefore not shown to set the nominal IIP2 at the benches' settings. The budget note shows that a larger time step raises this IM2 by up to 25 dB.
+The twotone bench prints this IIP2 as the stretch row iip2_nominal. The figures of earlier CI runs came at 10 ps and reltol 1e-3, where the accuracy study of the budget note finds the IM2 of the extracted core wrong by more than its own size. The review's rerun of the ff_cold deck of 74a90bb at reltol 1e-4 read the IM2 34.6 dB lower than the +45.0 dBm run, so that figure was numerical error, and the bounds of the CI run on dc77605 came from floors that the same error raised.
+
+At the accuracy study's tight reference (2.5 ps, reltol 1e-4) the twotone proxy, with its IM2 at 1 MHz, reads the IM2 of the core without mismatch at -122.1, -116.8 and -138.0 dBV at tt, ss_hot and ff_cold. That is a nominal IIP2 of +73.1, +67.4 and +89.5 dBm. At tt the tighter run (1.25 ps, reltol 1e-5) reads the IM2 within 1.0 dB, and its phasor lies -140.3 dBV from the reference's, 18 dB under the IM2. The twotone study's reference run of the 100 kHz twotone at tt resolves +70.3 dBm, 36.4 dB over its floor. So at tt the layout's asymmetry sets a nominal IIP2 of +70 to +73 dBm. At ff_cold the tighter run and the reference differ by -141.3 dBV, as much as the IM2 itself, so the nominal IIP2 there is about +85 dBm or more and lies at the numerical limit of the reference. ss_hot had no tighter run. None of these runs tells which of the asymmetries above sets the IM2.
+
+In the CI run on 2db8912, at the RF setting of 15 ps and reltol 1e-5 in four slices, the row printed bounds of at least +51.6, +55.1 and +52.2 dBm at tt, ss_hot and ff_cold, since the steps at the joins raise each run's floor to -128 to -132 dBV (the design note, Results). The sign-off bench therefore cannot resolve a nominal IIP2 of +70 dBm, while the calibrated IIP2 row needs only +50 dBm.
 
 ## Routing
 

@@ -191,28 +191,28 @@ The two output terms act on the output swing at the predicted gain and output re
 | vocm 0.40 VDD, 3600 ohm | +5.07 dBm | +9.48 dBm | +6.69 dBm | +4.01 dBm | | +3.51 dBm |
 | committed, bench at 10 ps | +5.15 dBm | +11.36 dBm | +0.48 dBm | +1.16 dBm | +3.09 dBm | |
 
-The schematic figures are those of the size-set table above (20 ps but for the committed row), and the predictions those of the sizer of this version on the same spec files. At ss_hot, the lowest corner of every set above 0.42 VDD, the model reads 0.45 dB to 1.3 dB low, and 2.7 dB high for the 0.40 VDD set. At tt it reads up to 3 dB low, and 4.4 dB low for the 0.40 VDD set. At ff_cold, where the switches lie deepest in triode, it reads up to 6 dB low. There the terms cancel in the runs more than in the model, and the quasi-static tail curve misses what shapes that cancellation. The model is therefore a safe screen for the lowest corner and a pessimistic one elsewhere. `tests/test_design.py` runs the twotone bench at 10 ps on the committed schematic at tt and at ss_hot in every CI run and holds the prediction within 3 dB of it. At ss_hot, the lowest corner, the sizer predicts +0.48 dBm against +1.16 dBm in the bench (`signoff sim signoff/mixer.toml twotone --schematic --corner ss_hot` on this version). At tt it predicts +5.15 dBm against +11.36 dBm, 6.2 dB low, and that case stays in the tests as a listed miss. The study puts the quad's and the load's IM3 at tt 173 degrees apart, and the bench shows more of that cancellation than the model.
+The schematic figures are those of the size-set table above (20 ps but for the committed row), and the predictions those of the sizer of this version on the same spec files. At ss_hot, the lowest corner of every set above 0.42 VDD, the model reads 0.45 dB to 1.3 dB low, and 2.7 dB high for the 0.40 VDD set. At tt it reads up to 3 dB low, and 4.4 dB low for the 0.40 VDD set. At ff_cold, where the switches lie deepest in triode, it reads up to 6 dB low. There the terms cancel in the runs more than in the model, and the quasi-static tail curve misses what shapes that cancellation. The model is therefore a safe screen for the lowest corner and a pessimistic one elsewhere. `tests/test_design.py` runs the twotone bench's short proxy (tones 10 and 11 MHz above the LO in a 1 us window) at 10 ps and reltol 1e-3 on the committed schematic at tt and at ss_hot in every CI run and holds the prediction within 3 dB of it. In the test runs of this step the proxy read +11.01 dBm at tt and +1.21 dBm at ss_hot, within 0.35 dB of the 10 us bench. At ss_hot, the lowest corner, the sizer predicts +0.48 dBm against +1.16 dBm in the bench (`signoff sim signoff/mixer.toml twotone --schematic --corner ss_hot` on this version). At tt it predicts +5.15 dBm against +11.36 dBm, 6.2 dB low, and that case stays in the tests as a listed miss. The study puts the quad's and the load's IM3 at tt 173 degrees apart, and the bench shows more of that cancellation than the model.
 
 ## Results
 
-The figures below are those of `signoff run signoff/mixer.toml` in the CI run on dc77605 held to six cores (`.ci/run` in a fresh clone on this machine), on the RC-extracted core with 18 transistors. The limits are the specification's, and the project's own rows hold the common-mode loop. A figure marked "at least" is a bound, where the tone lay less than 20 dB above the run's own numerical floor (the IIP2 note, Numerical floor).
+The figures below are those of `signoff run signoff/mixer.toml` in the CI run on 2db8912 held to six cores (`.ci/run` in a fresh clone on this machine), on the RC-extracted core with 18 transistors. The limits are the specification's, and the project's own rows hold the common-mode loop. The twotone bench ran at its RF setting, 15 ps and reltol 1e-5, in four joined slices, and the op and gain benches at 10 ps and reltol 1e-3 (the budget note). A figure marked "at least" is a bound, where the tone lay less than its margin above the run's own numerical floor (the IIP2 note, Numerical floor).
 
 | Corner | Supply | Conversion gain | IIP3 | Core current | Common-mode error | CM step overshoot | CM settling |
 |---|---|---|---|---|---|---|---|
-| tt | 1.2 V | 11.10 dB | at least +3.22 dBm | 1.281 mA | -14.1 mV | 0.51 % | 15.2 ns |
-| ss_hot | 1.08 V | 10.77 dB | +2.15 dBm | | -20.3 mV | | 24.1 ns |
+| tt | 1.2 V | 11.10 dB | at least +7.42 dBm | 1.281 mA | -14.1 mV | 0.51 % | 15.2 ns |
+| ss_hot | 1.08 V | 10.77 dB | +2.31 dBm | | -20.3 mV | | 24.1 ns |
 | ss_hot | 1.2 V | | | 1.250 mA | -17.0 mV | 0.08 % | 22.8 ns |
-| ff_cold | 1.32 V | 11.51 dB | at least +4.93 dBm | | | | |
+| ff_cold | 1.32 V | 11.51 dB | at least +7.71 dBm | | | | |
 | ff_cold | 1.2 V | | | 1.309 mA | -11.4 mV | 4.30 % | 16.6 ns |
 
 The common-mode error is the output common mode less load.vocm_ratio times VDD.
 
-The gain and twotone benches run at each corner's own supply, and the core current row at 1.2 V. The gain bench on the schematic of the same sizes (`signoff sim signoff/mixer.toml gain --schematic --corner CORNER`) gives 12.28 dB, 11.80 dB and 12.80 dB at tt, ss_hot and ff_cold, so extraction costs 1.0 dB to 1.3 dB. The twotone's own gain, at -25 dBm per tone, is 11.11 dB, 10.73 dB and 11.52 dB at tt, ss_hot and ff_cold.
+The gain and twotone benches run at each corner's own supply, and the core current row at 1.2 V. The gain bench on the schematic of the same sizes (`signoff sim signoff/mixer.toml gain --schematic --corner CORNER`) gives 12.28 dB, 11.80 dB and 12.80 dB at tt, ss_hot and ff_cold, so extraction costs 1.0 dB to 1.3 dB. The twotone's own gain, at -25 dBm per tone, is 11.10 dB, 10.71 dB and 11.53 dB at tt, ss_hot and ff_cold.
 
-The IIP3 holds 0 dBm at every corner, with 2.15 dBm of margin at ss_hot. At tt and ff_cold the larger IM3 tone lies 7.1 dB and 10.7 dB above the run's floor of -100.3 dBV and -103.3 dBV, so the post prints bounds there. The same decks on the same layout gave +9.67 and +9.58 dBm in the CI run on 801f324, when the post held the tones to the symmetric schematic's floor, so whether our goal of +8 dBm holds at tt and ff_cold is not resolved at the benches' settings.
+The IIP3 holds 0 dBm at every corner, with 2.31 dBm of margin at ss_hot, where the larger IM3 tone stands clear of its margin. At tt and ff_cold it lies 32.3 dB and 37.1 dB above the run's floor of -128.1 dBV and -128.2 dBV, under the IM3 margin, so the post prints bounds of +7.42 and +7.71 dBm there. The twotone study of the budget note read +10.90 dBm at tt unsliced at the same setting and +10.45 dBm at the tight reference, so our goal of +8 dBm holds at tt. At ff_cold it is not resolved. The accuracy study found this setting reading the IIP3 up to 0.43 dB high at tt and ff_cold and 0.01 dB high at ss_hot, where the row has 2.31 dB of margin.
 
-The stretch row iip2_nominal, the IIP2 of the extracted core with no mismatch, is a bound at every corner: at least +31.4 dBm at tt, +52.0 dBm at ss_hot and +34.9 dBm at ff_cold. The IM2 of -109.1, -123.0 and -93.5 dBV lies under or less than 20 dB above each run's floor of -100.3, -121.3 and -103.3 dBV, so the run does not tell the layout's asymmetry from numerical error. The layout note lists that asymmetry, with values of the layout at 1bc3ded.
+The stretch row iip2_nominal, the IIP2 of the extracted core with no mismatch, is a bound at every corner: at least +51.6 dBm at tt, +55.1 dBm at ss_hot and +52.2 dBm at ff_cold. The IM2 of -117.4, -112.3 and -130.3 dBV lies less than the IM2 margin above each run's floor of -128.1, -131.9 and -128.2 dBV, and at ff_cold under it. The steps at the joins of the slices set most of each floor (the largest 0.46, 0.34 and 0.34 uV). The tight reference of the twotone study resolves the nominal IIP2 at tt at +70.3 dBm, and the layout note says what that shows.
 
-Drawn and extracted, the core is 3921.3 um² and passes the kit's DRC deck and LVS. In the same run the faults check planted gm_l_doubled, which took the output common mode at 1.08 V and ss_hot to -39.2 mV with a core current of 1.496 mA there, so the row output_common_mode_low_supply caught it. It also planted quad_short, a Metal2 bar from TP to OUTP, which LVS caught.
+Drawn and extracted, the core is 3921.3 um² and passes the kit's DRC deck and LVS. In the same run the faults check planted gm_l_doubled, which took the output common mode at 1.08 V and ss_hot to -39.2 mV, so the row output_common_mode_low_supply caught it. It also planted quad_short, a Metal2 bar from TP to OUTP, which LVS caught.
 
 Not yet built or run: the calib and noise benches, the tuner and its pins, and mismatch on the extracted core. The IIP2 note holds the IMD2 model and the known-offset runs on the schematic.

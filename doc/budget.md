@@ -40,7 +40,7 @@ A setting holds when, at every corner, its gain lies within 0.05 dB of the refer
 
 ### Results
 
-`python3 -m gmid.budget accuracy --netlist build/extracted/mixer_core.spice --reuse --confirm 15,1e-5` printed the tables below, from runs of three invocations of this step on the same decks. The first ran the grid of six settings, the second three tighter settings, and two more beside the best of those followed. Errors are against the reference of the same corner. The last two columns give how far each product's error stands over the run's own high-order bins.
+`python3 -m gmid.budget accuracy --netlist build/extracted/mixer_core.spice --reuse --confirm 15,1e-5` printed the tables below. It reused runs of this step on the same decks. An earlier invocation of the same command ran the references, the tighter runs and the first nine settings, which are the grid of six that the plan names and three tighter ones, added after none of the six held the IIP3 at ff_cold. A one-off script with the same functions and decks, which is not kept, then ran the last two settings beside the best of those. The printing invocation itself ran the level check of the chosen setting. Each setting names its largest step and its reltol, and errors are against the reference of the same corner. The last two columns give how far each product's error stands over the run's own high-order bins.
 
 At tt:
 
@@ -92,11 +92,11 @@ At ff_cold:
 
 The reference runs read 11.002, 10.581 and 11.451 dB of gain, +10.33, +2.34 and +8.52 dBm of IIP3 and an IM2 of -122.1, -116.8 and -138.0 dBV at tt, ss_hot and ff_cold.
 
-The errors do not fall steadily as the setting tightens. The IIP3 at ff_cold moves by up to 4.5 dB between neighbouring settings, and 5 ps at reltol 1e-4 is worse than 10 ps at tt, as the review found. The IIP3 is the rule that fails: at ff_cold only 5 ps at reltol 1e-4 holds it, and that setting misses the IM2 rule and the IIP3 rule at tt.
+The errors do not fall steadily as the setting tightens. At ff_cold the IIP3 error ranges from -1.66 dB to +4.46 dB over the settings, and 5 ps at reltol 1e-4 is worse than 10 ps at tt, as the review found. The IIP3 is the rule that fails. At ff_cold only 5 ps at reltol 1e-4 holds it, and that setting misses the IM2 rule and the IIP3 rule at tt.
 
 ### Choice
 
-No setting of the three attempts holds the rules at every corner. The study then takes, of the settings that hold the gain and the IM2 rule at every corner, the one whose largest IIP3 error is least. That is 15 ps at reltol 1e-5. It reads the IIP3 0.43 dB high at tt and 0.40 dB high at ff_cold, 0.13 and 0.10 dB past the rule, and holds every rule at ss_hot. Its IM2 error stays 23 dB or more under the IM2 rule's limit at every corner. It costs 3,634,481 iterations over the three corners, 2.26 times as many as today's 10 ps at reltol 1e-3. This miss of the IIP3 rule stays open. An IIP3 read up to 0.43 dB high moves none of the iip3 rows past their limit, since the lowest of them, at ss_hot, stands about 2 dB above 0 dBm.
+No setting of the three attempts holds the rules at every corner. The study then takes, of the settings that hold the gain and the IM2 rule at every corner, the one whose largest IIP3 error is least. That is 15 ps at reltol 1e-5. It reads the IIP3 0.43 dB high at tt and 0.40 dB high at ff_cold, 0.13 and 0.10 dB past the rule, and holds every rule at ss_hot. Its IM2 error stays 23 dB or more under the IM2 rule's limit at every corner. It costs 3,634,481 iterations over the three corners, 2.26 times as many as today's 10 ps at reltol 1e-3. This miss of the IIP3 rule stays open. An IIP3 read up to 0.43 dB high moves none of the iip3 rows past their limit, since the lowest of them, at ss_hot, stood 2.31 dB above 0 dBm in the CI run of 2db8912, where this setting's error was 0.01 dB.
 
 ### Margins of each run
 
@@ -126,13 +126,13 @@ The twotone bench is a command bench of signoff/mixer.toml, `python3 -m gmid.sli
 | 2 | 5.6 us | 6.0 to 8.5 us | 8.6 us |
 | 3 | 8.1 us | 8.5 to 11.0 us | 11.0 us |
 
-At each join the command takes the step of the output as the mean of the earlier slice over the overlap less the mean of the later one. The joined waves keep each slice's own part. The post adds to the run's floor the peak that the steps can put into a bin of the window. A step d at a fraction x of the window puts a peak of 2 d sin(pi x) / pi into the first bin and less into any other, so the post adds that sum over the joins, and prints the largest step as `join_step_uv`. For one step at the middle join that is 0.64 d, twice the 0.32 d of the plan, which counts the two-sided coefficient where our levels are peaks.
+At each join the command takes the step of the output as the mean of the earlier slice over the overlap less the mean of the later one. The joined waves keep each slice's own part. The post adds to the run's floor the peak that the steps can put into a bin of the window. A step d at a fraction x of the window puts a peak of 2 d sin(pi x) / pi into the first bin and less into any other, so the post adds that sum over the joins, and prints the largest step as `join_step_uv`. For one step at the middle join that is 0.64 d, twice the 0.32 d of the plan's Build and CI section, which counts the two-sided coefficient where our levels are peaks.
 
 A slice runs 3.0 us in place of the 11 us of the unsliced bench, and all four together 11.9 us, so slicing shortens a twotone run by a factor of about 3.7 and costs 8 % more CPU.
 
 ### The twotone at tt
 
-`python3 -m gmid.budget twotone --netlist build/extracted/mixer_core.spice --reuse` printed the table below from runs of this step on the extracted core at tt: the 100 kHz twotone unsliced at the bench's setting and at the reference, and with a threshold offset of 10 mV on the one finger of the switch M3, unsliced and in four slices. The runs read the offset back from every finger that they altered.
+`python3 -m gmid.budget twotone --netlist build/extracted/mixer_core.spice --reuse` printed the table below from runs of this step on the extracted core at tt. They are the 100 kHz twotone unsliced at the bench's setting and at the reference, and the same with a threshold offset of 10 mV on the one finger of the switch M3, unsliced and in four slices. The unsliced runs and the slices were started by three one-off scripts with the functions and decks of that command, which are not kept, since the reference had to start before the setting was chosen, and the printing invocation reused them. The runs read the offset back from every finger that they altered.
 
 | Run | Gain | IIP3 | IM2 | Floor | Nominal IIP2 | Largest step at a join | Iterations |
 |---|---|---|---|---|---|---|---|
@@ -220,7 +220,7 @@ This machine's speed moves between invocations. An earlier invocation of the sam
 
 ## CI time
 
-CI builds the tables and the views, draws and checks the layout, runs pytest in eight xdist workers, and then the sign-off rows and the planted faults on the extracted core. The rows simulate the op bench four times (1.1 us each) and the gain bench three times (1.2 us) at the cheap setting, and the twotone bench three times in four slices of 3.0 us (2.9 us for the last) at the RF setting, 43.7 us in all. The fault gm_l_doubled simulates one op run at ss_hot and 1.08 V, and quad_short stops at LVS. The tests compare the predictions with short proxies only: gain bench runs and the twotone proxy of 1.5 us at tt and ss_hot on the schematic, eighteen proxy runs for the IMD2 model at every corner, and short deck checks. Each xdist worker runs one ngspice run at a time on eight cores, and tests that read the same runs share a worker. The twotone bench of signoff/mixer.toml keeps a time-out of 60 minutes in place of the default 30, for a loaded machine.
+CI builds the tables and the views, draws and checks the layout, runs pytest in eight xdist workers, and then the sign-off rows and the planted faults on the extracted core. The rows simulate the op bench four times (1.1 us each) and the gain bench three times (1.2 us) at the cheap setting, and the twotone bench three times in four slices of 3.0 us (2.9 us for the last) at the RF setting, 43.7 us in all. The fault gm_l_doubled simulates one op run at ss_hot and 1.08 V, and quad_short stops at LVS. The tests compare the predictions with short runs only. These are gain bench runs and the twotone proxy of 1.5 us at tt and ss_hot on the schematic, eighteen proxy runs for the IMD2 model at every corner, and short deck checks. Each xdist worker runs one ngspice run at a time on eight cores, and tests that read the same runs share a worker. The twotone bench of signoff/mixer.toml keeps a time-out of 60 minutes in place of the default 30, for a loaded machine.
 
 | Run | Step | Cores | Wall time | pytest | Sign-off spec rows | Planted faults |
 |---|---|---|---|---|---|---|
@@ -242,7 +242,7 @@ The two runs of dc77605, which brings the IMD2 model's tests, the gm/ID charts a
 
 ## The whole mixer
 
-The mixer still lacks the tuner, the calib bench with its four mismatch samples, and the fault cal_sign_flip. `python3 -m gmid.budget model` projects its CI time from the costs above, with the items that the plan budgets: the op bench four times over 1.1 us, the gain bench three times over 1.2 us, the twotone at three corners in four slices (11.9 us each), the calib bench for four samples at tt (5.5 us of calibration and then 11.9 us in four slices each), and one op run for the fault gm_l_doubled. The behavioural cal_loop bench costs seconds. The wall time on N cores is 7 minutes for the build, the layout checks and the tests, and then the simulations kept busy on every core, but never less than the longest chain of one run (a calib sample's calibration and then one slice). The 7 minutes are an estimate from the CI runs above.
+The mixer still lacks the tuner, the calib bench with its four mismatch samples, and the fault cal_sign_flip. `python3 -m gmid.budget model` projects its CI time from the costs above, with the items that the plan budgets. They are the op bench four times over 1.1 us, the gain bench three times over 1.2 us, the twotone at three corners in four slices (11.9 us each), the calib bench for four samples at tt (5.5 us of calibration and then 11.9 us in four slices each), and one op run for the fault gm_l_doubled. The behavioural cal_loop bench costs seconds. The wall time on N cores is 7 minutes for the build, the layout checks and the tests, and then the simulations kept busy on every core, but never less than the longest chain of one run (a calib sample's calibration and then one slice). The 7 minutes are an estimate from the CI runs above.
 
 | Item | Simulated time | Setting | CPU, extracted core | Longest run | CPU, whole mixer of 43 transistors | Longest run |
 |---|---|---|---|---|---|---|
@@ -260,4 +260,4 @@ The whole mixer is taken as the core's 18 transistors and up to 25 of the tuner,
 | extracted core, with the calib samples at its cost | about 52 minutes | about 187 minutes |
 | whole mixer of 43 transistors | about 114 minutes | about 436 minutes |
 
-The hour does not hold for the whole mixer at these settings. Its simulations may take at most 53 minutes of 8 cores, 424 minutes of CPU, which is 1.18 times what the core alone would need, so about 21 transistors with wiring like the core's. A single calib sample of the whole mixer also runs 67 minutes on its own, past the hour whatever the number of cores. The tuner and calibration steps must therefore take the cuts of the plan in its order before they draw: the calibration window toward the 4.6 us of the search's worst case, the slices' early start toward the measured settling, the core's fingers and the wiring of the layout, and then a change of the tuner. The first cut of the plan, the twotone at a cheaper setting, has no room left, since no setting of the study holds the IIP3 rule at every corner. Two cores cannot hold the hour even for the core alone.
+The hour does not hold for the whole mixer at these settings. Its simulations may take at most 53 minutes of 8 cores, 424 minutes of CPU, which is 1.18 times what the core alone would need, so about 21 transistors with wiring like the core's. A single calib sample of the whole mixer also runs 67 minutes on its own, past the hour whatever the number of cores. The tuner and calibration steps must therefore take the cuts of the plan in its order before they draw. They are the calibration window toward the 4.6 us of the search's worst case, the slices' early start toward the measured settling, the core's fingers and the wiring of the layout, and then a change of the tuner. The first cut of the plan, the twotone at a cheaper setting, has no room left, since no setting of the study holds the IIP3 rule at every corner. Two cores cannot hold the hour even for the core alone.

@@ -405,7 +405,7 @@ def study_tones():
 
 
 # OP BENCH AT THE CHEAP SETTING
-# The op rows' runs: every corner at 1.2 V, and ss_hot at its own supply.
+# Every corner at 1.2 V, and ss_hot at its own supply, as the op rows run
 OP_RUNS = (("tt", 1.2), ("ss_hot", 1.2), ("ff_cold", 1.2), ("ss_hot", None))
 
 
@@ -510,9 +510,9 @@ def model_command(args):
 
 
 # TWOTONE STUDY
-# The 100 kHz twotone at tt on the extracted core: the bench's own setting against the reference,
-# and the sliced run against the unsliced one with a known offset on one switch, whose IM2 then
-# stands clear of the floor.
+# The study holds the 100 kHz twotone at tt at the bench's own setting against the reference. It
+# also holds the sliced run against the unsliced one with a known offset on one switch, whose IM2
+# then stands clear of the floor.
 SLICING_DEVICE = "M3"
 SLICING_OFFSET = 10e-3
 SLICED_GAIN_DB = 0.1
@@ -576,7 +576,7 @@ def twotone_plan(args):
              for name, (path, setting) in runs.items()}
     folders = {name: Path(args.out, name) for name in runs}
 
-    # sliced run beside the unsliced ones
+    # slices beside the unsliced runs
     sliced = Path(args.out, "offset_sliced")
     sliced.mkdir(parents=True, exist_ok=True)
     header = sliced.resolve() / "header.spice"

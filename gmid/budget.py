@@ -334,13 +334,18 @@ def reused(folder, text):
     return None
 
 
+def run_all(folders, texts, workers, reuse=False):
+    """The cost of each deck's run in its folder, taking an earlier run of the same deck where REUSE."""
+    kept = {index: reused(folder, text) for index, (folder, text) in enumerate(zip(folders, texts))} if reuse else {}
+    missing = [index for index in range(len(folders)) if kept.get(index) is None]
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        fresh = dict(zip(missing, pool.map(run, [folders[index] for index in missing], [texts[index] for index in missing])))
+    return [kept.get(index) or fresh[index] for index in range(len(folders))]
+
+
 def accuracy_command(args):
     runs = accuracy_runs(args)
-    kept = {index: reused(folder, text) for index, (*_, folder, text) in enumerate(runs)} if args.reuse else {}
-    missing = [index for index, run_ in enumerate(runs) if kept.get(index) is None]
-    with ProcessPoolExecutor(max_workers=args.workers) as pool:
-        fresh = dict(zip(missing, pool.map(run, [runs[index][3] for index in missing], [runs[index][4] for index in missing])))
-    costs = [kept.get(index) or fresh[index] for index in range(len(runs))]
+    costs = run_all([folder for *_, folder, _ in runs], [text for *_, text in runs], args.workers, args.reuse)
     results = {}
     for (corner_name, setting, level, folder, _), cost in zip(runs, costs):
         results[corner_name, setting, level] = dict(cost, **proxy_result(folder))
@@ -416,10 +421,7 @@ def op_command(args):
                for corner_name, vdd, setting in runs]
     texts = [deck(bench, kit.corner(corner_name), [args.netlist], setting[0], reltol=setting[1], vdd=vdd)
              for corner_name, vdd, setting in runs]
-    kept = {index: reused(folder, text) for index, (folder, text) in enumerate(zip(folders, texts))} if args.reuse else {}
-    missing = [index for index in range(len(runs)) if kept.get(index) is None]
-    with ProcessPoolExecutor(max_workers=args.workers) as pool:
-        list(pool.map(run, [folders[index] for index in missing], [texts[index] for index in missing]))
+    run_all(folders, texts, args.workers, args.reuse)
     names = ("core_ma", "vocm_err_mv", "overshoot_pct", "settle_ns")
     print(f"op bench on {args.netlist}, {setting_name(args.cheap)} against {setting_name(ACCURACY_REFERENCE)}")
     print(f"{'corner':8} {'VDD':>5} " + " ".join(f"{name:>22}" for name in names))
@@ -473,11 +475,7 @@ def model_command(args):
     corner = kit.corner("tt")
     folders = [Path(args.out, f"{label}_{setting}_{setting_name(chosen)}") for label, _, setting, _, chosen, _ in runs]
     texts = [deck(bench, corner, [path], chosen[0], reltol=chosen[1]) for _, path, _, bench, chosen, _ in runs]
-    kept = {index: reused(folder, text) for index, (folder, text) in enumerate(zip(folders, texts))} if args.reuse else {}
-    missing = [index for index in range(len(runs)) if kept.get(index) is None]
-    with ProcessPoolExecutor(max_workers=args.workers) as pool:
-        fresh = dict(zip(missing, pool.map(run, [folders[index] for index in missing], [texts[index] for index in missing])))
-    costs = [kept.get(index) or fresh[index] for index in range(len(runs))]
+    costs = run_all(folders, texts, args.workers, args.reuse)
 
     print(f"cost at tt, one thread per run, {args.workers} runs at once")
     print(f"{'netlist':10} {'transistors':>11} {'bench':8} {'setting':22} {'iterations':>10} {'CPU s':>7} "

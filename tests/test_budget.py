@@ -302,3 +302,30 @@ def test_nearest_skips_a_setting_past_the_im2_rule():
     errors = {"tt": {GRID[0]: bad, GRID[1]: good}}
     assert budget.nearest(GRID, errors) == GRID[1]
     assert budget.nearest(GRID[:1], errors) is None
+
+
+def test_run_all_takes_an_earlier_run_of_the_same_deck_only(tmp_path, monkeypatch):
+    for name, text in (("same", "deck A\n"), ("changed", "deck B\n")):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "deck.sp").write_text(text)
+        (tmp_path / name / "cost.json").write_text('{"wall_s": 1.0, "cpu_s": 2.0}\n')
+    fresh = []
+    monkeypatch.setattr(budget, "ProcessPoolExecutor", lambda max_workers: FakePool())
+    monkeypatch.setattr(budget, "run", lambda folder, text: fresh.append(Path(folder).name) or {"wall_s": 3.0, "cpu_s": 4.0})
+    costs = budget.run_all([tmp_path / "same", tmp_path / "changed"], ["deck A\n", "deck C\n"], 2, reuse=True)
+    assert costs == [{"wall_s": 1.0, "cpu_s": 2.0}, {"wall_s": 3.0, "cpu_s": 4.0}]
+    assert fresh == ["changed"]
+    fresh.clear()
+    budget.run_all([tmp_path / "same"], ["deck A\n"], 1)
+    assert fresh == ["same"]
+
+
+class FakePool:
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *error):
+        return False
+
+    def map(self, function, *arguments):
+        return map(function, *arguments)

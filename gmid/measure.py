@@ -285,9 +285,9 @@ def twotone_figures(folder, floor_check=True, notes=None, margins=None):
 
     The floor is the highest of the bins that floor_frequencies names, with what the joins of a
     sliced run can add. An IM3 or IM2 tone less than its margin over it, TWOTONE_MARGINS_DB unless
-    MARGINS are given, is not resolved. The intercept is then printed as the bound that a tone just at that margin would give,
-    which the true figure can only exceed, and a line for NOTES says so; a caller that passes no
-    NOTES gets that line as a MeasureError. Without floor_check every tone is reported however low it
+    MARGINS are given, is not resolved. The intercept is then printed as the bound that a tone just
+    at that margin would give, which the true figure can only exceed, and a line for NOTES says so;
+    a caller that passes no NOTES gets that line as a MeasureError. Without floor_check every tone is reported however low it
     lies, for the studies that compare runs with each other."""
     spectrum = twotone_spectrum(folder)
     outputs, bins = spectrum["frequencies"], spectrum["bin_frequencies"]

@@ -59,7 +59,7 @@ Findings of the first review
      - The first plan's transient time does not fit CI on two cores.
      - high
      - Merged benches, a 1 us gain window, bounded calibration, four CI samples, a measured cost per simulated microsecond, and a lean core of 18 transistors. The benches' step comes from a study against a tight reference and is held on the extracted core at every corner.
-     - ``python3 -m gmid.budget steps`` on the schematic and the sign-off runs of two CI runs on the extracted core, which keep the step at 10 ps. ``python3 -m gmid.budget cost``, in which the lean extracted core is 2.83 times cheaper than the first one at that step, short of the factor of 4 that we aimed for. ``.ci/run`` in fresh clones of 801f324, which took 34.7 minutes held to six cores and 57.2 minutes held to two. The runs are in the budget note. Its projection puts a whole mixer with a 32-transistor tuner and four calibrated samples at about two hours on eight cores, so the tuner and calibration steps must change that plan before they draw.
+     - ``python3 -m gmid.budget steps`` on the schematic and the sign-off runs of two CI runs on the extracted core, which keep the step at 10 ps. ``python3 -m gmid.budget cost``, in which the lean extracted core is 2.83 times cheaper than the first one at that step, short of the factor of 4 that we aimed for. ``.ci/run`` in fresh clones of 801f324, which took 34.7 minutes held to six cores and 57.2 minutes held to two. The runs are in the budget note. Its projection puts a whole mixer with a 32-transistor tuner and four calibrated samples at about two hours on eight cores, so the tuner and calibration steps must change that plan before they draw. Since the accuracy step the twotone runs at the RF setting of ``python3 -m gmid.budget accuracy`` in four slices, the cost comes from ``python3 -m gmid.budget model``, and the runs of 2db8912 took 22.1 minutes held to six cores and 64.9 minutes held to two, past the hour there (finding ACC-2).
 
 Findings of the linearity review
 --------------------------------
@@ -77,7 +77,7 @@ Findings of the linearity review
      - The sizer's IIP3 came from the transconductor's g3 alone, which sits near its null at this bias, and predicted about +19 dBm for a core that reached 0 dBm.
      - high
      - The prediction follows the mechanism that the study found: the tail voltage of the on switch against the output voltage and the RF current, solved from the tables and turned into output current by the transconductor and the switched tail capacitance, the PMOS sources' third-order output conductance, and the transconductor's g3. design/mixer.json holds each term's IIP3 and the total beside the gain.
-     - ``tests/test_design.py::test_predicted_iip3_within_3_db_of_the_bench`` at tt and ss_hot on the schematic, ``test_sizer_predicts_the_lowest_iip3_at_the_corner_that_the_bench_is_run_at``, ``test_tail_surface_against_a_dc_sweep_of_switch_and_transconductor``, and the comparison over eleven size sets in the design note. At tt the model reads 6.2 dB low on the committed core, where the quad's and the load's IM3 nearly cancel, and that case stays a listed miss.
+     - ``tests/test_design.py::test_predicted_iip3_within_3_db_of_the_bench`` at tt and ss_hot on the schematic, on the twotone proxy since the accuracy step, ``test_sizer_predicts_the_lowest_iip3_at_the_corner_that_the_bench_is_run_at``, ``test_tail_surface_against_a_dc_sweep_of_switch_and_transconductor``, and the comparison over eleven size sets in the design note. At tt the model reads 6.2 dB low on the committed core, where the quad's and the load's IM3 nearly cancel, and that case stays a listed miss.
    * - IIP3-2
      - The on switches sat in triode at every corner while the design note said saturation, and raising VREF to 0.63 VDD made the IIP3 worse.
      - high
@@ -121,7 +121,7 @@ These come from the known-offset runs of ``python3 -m gmid.study imd2`` and the 
    * - IIP2-3
      - The twotone post held every run to the IM2 of the symmetric schematic at a 15 ps step, -126.6 dBV. At the benches' own 10 ps step the symmetric schematic's IM2 lies at -142.6 to -154.4 dBV, under its own high-order bins at tt and ff_cold, and the extracted core's high-order bins stood at -100 to -134 dBV in the CI run of 74a90bb, so a buried tone could pass as a figure.
      - high
-     - Each twotone run measures its own floor, the highest of its output bins at three, four and five times the tone spacing, and an IM3 or IM2 counts as a figure only 20 dB or more above it. Below that the post prints the intercept of a tone at the margin, which the true figure can only exceed, and a note.
+     - Each twotone run measures its own floor, the highest of its output bins at three, four and five times the tone spacing, and an IM3 or IM2 counts as a figure only 20 dB or more above it. Below that the post prints the intercept of a tone at the margin, which the true figure can only exceed, and a note. Finding ACC-1 below replaces the 20 dB with a margin for each product.
      - ``tests/test_measure.py``: the floor in both orders of its bins, a tone just over and just under the margin for each IM3 tone and the IM2, a floor bin that a lower-order product reaches, a buried IF output, and the planted bug ``tests/faults/floor_lowest_bin.patch``, which ``tests/test_faults.py`` plants and the floor tests catch.
 
 Findings of the numerical-accuracy review
@@ -161,8 +161,8 @@ These come from the review's runs on the extracted core and from ``python3 -m gm
    * - DR-19
      - The sliced-against-unsliced check cannot run in a five-minute test suite.
      - medium
-     - The check is a study behind ``make twotone-study``, and the test suite compares predictions on short proxies only.
-     - The twotone study's run in the budget note.
+     - The check is a study behind ``make twotone-study``, and the test suite compares predictions on short proxies only. The closed loop against the open-loop code sweep comes with the tuner and the calibration logic as a study of its own.
+     - The twotone study's run in the budget note for the slices. Nothing covers the closed-loop check yet.
    * - DR-21
      - The high-order bins understate the numerical error at the IM2 frequency.
      - high

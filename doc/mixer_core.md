@@ -191,7 +191,7 @@ The two output terms act on the output swing at the predicted gain and output re
 | vocm 0.40 VDD, 3600 ohm | +5.07 dBm | +9.48 dBm | +6.69 dBm | +4.01 dBm | | +3.51 dBm |
 | committed, bench at 10 ps | +5.15 dBm | +11.36 dBm | +0.48 dBm | +1.16 dBm | +3.09 dBm | |
 
-The schematic figures are those of the size-set table above (20 ps but for the committed row), and the predictions those of the sizer of this version on the same spec files. At ss_hot, the lowest corner of every set above 0.42 VDD, the model reads 0.45 dB to 1.3 dB low, and 2.7 dB high for the 0.40 VDD set. At tt it reads up to 3 dB low, and 4.4 dB low for the 0.40 VDD set. At ff_cold, where the switches lie deepest in triode, it reads up to 6 dB low. There the terms cancel in the runs more than in the model, and the quasi-static tail curve misses what shapes that cancellation. The model is therefore a safe screen for the lowest corner and a pessimistic one elsewhere. `tests/test_design.py` runs the twotone bench's short proxy (tones 10 and 11 MHz above the LO in a 1 us window) at 10 ps and reltol 1e-3 on the committed schematic at tt and at ss_hot in every CI run and holds the prediction within 3 dB of it. In the test runs of this step the proxy read +11.01 dBm at tt and +1.21 dBm at ss_hot, within 0.35 dB of the 10 us bench. At ss_hot, the lowest corner, the sizer predicts +0.48 dBm against +1.16 dBm in the bench (`signoff sim signoff/mixer.toml twotone --schematic --corner ss_hot` on this version). At tt it predicts +5.15 dBm against +11.36 dBm, 6.2 dB low, and that case stays in the tests as a listed miss. The study puts the quad's and the load's IM3 at tt 173 degrees apart, and the bench shows more of that cancellation than the model.
+The schematic figures are those of the size-set table above (20 ps but for the committed row), and the predictions those of the sizer of this version on the same spec files. At ss_hot, the lowest corner of every set above 0.42 VDD, the model reads 0.45 dB to 1.3 dB low, and 2.7 dB high for the 0.40 VDD set. At tt it reads up to 3 dB low, and 4.4 dB low for the 0.40 VDD set. At ff_cold, where the switches lie deepest in triode, it reads up to 6 dB low. There the terms cancel in the runs more than in the model, and the quasi-static tail curve misses what shapes that cancellation. The model is therefore a safe screen for the lowest corner and a pessimistic one elsewhere. `tests/test_design.py` runs the twotone bench's short proxy (tones 10 and 11 MHz above the LO in a 1 us window) at 10 ps and reltol 1e-3 on the committed schematic at tt and at ss_hot in every CI run and holds the prediction within 3 dB of it. A run of `tests/test_design.py::test_predicted_iip3_within_3_db_of_the_bench` with `-s` on 8e21c4a printed +11.01 dBm at tt and +1.21 dBm at ss_hot for the proxy, within 0.35 dB of the 10 us bench. At ss_hot, the lowest corner, the sizer predicts +0.48 dBm against +1.16 dBm in the bench (`signoff sim signoff/mixer.toml twotone --schematic --corner ss_hot` on this version). At tt it predicts +5.15 dBm against +11.36 dBm, 6.2 dB low, and that case stays in the tests as a listed miss. The study puts the quad's and the load's IM3 at tt 173 degrees apart, and the bench shows more of that cancellation than the model.
 
 ## Results
 

@@ -612,8 +612,11 @@ def twotone_command(args):
                  if name == "offset_sliced" else iterations(folder))
         shown = floors[name]
         iip2 = f"{shown['iip2_nominal_dbm']:9.1f}" + ("" if "im2_dbv" in shown else " (bound)")
-        print(f"{name:14} {result['cg2_db']:8.3f} {result['iip3_dbm']:9.2f} {result['im2_dbv']:8.1f} "
+        # The IIP3 column gives the run's own level, and marks where the post would print a bound.
+        iip3 = f"{result['iip3_dbm']:9.2f}" + ("" if shown["iip3_dbm"] == result["iip3_dbm"] else "*")
+        print(f"{name:14} {result['cg2_db']:8.3f} {iip3} {result['im2_dbv']:8.1f} "
               f"{result['floor_dbv']:9.1f} {iip2} {result.get('join_step_uv', 0.0):8.2f} {count:10d}")
+    print("* the larger IM3 lies under its margin over the run's floor, so the post would print the IIP3 as a bound")
     bench_result, reference = results["bench"], results["reference"]
     print(f"bench against reference: gain {bench_result['cg2_db'] - reference['cg2_db']:+.3f} dB, "
           f"IIP3 {bench_result['iip3_dbm'] - reference['iip3_dbm']:+.2f} dB")

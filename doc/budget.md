@@ -138,12 +138,12 @@ A slice runs 3.0 us in place of the 11 us of the unsliced bench, and all four to
 |---|---|---|---|---|---|---|---|
 | reference, 2.5 ps, reltol 1e-4 | 11.109 dB | +10.45 dBm | -119.2 dBV | -155.6 dBV | +70.3 dBm | | 13,899,051 |
 | bench setting, 15 ps, reltol 1e-5 | 11.096 dB | +10.90 dBm | -117.1 dBV | -136.8 dBV | at least +60.4 dBm | | 8,947,208 |
-| M3 offset, unsliced | 11.131 dB | +10.96 dBm | -90.9 dBV | -133.8 dBV | +42.0 dBm | | 8,948,076 |
-| M3 offset, four slices | 11.131 dB | +10.96 dBm | -90.9 dBV | -123.2 dBV | +42.0 dBm | 0.82 uV | 9,679,952 |
+| M3 offset, unsliced | 11.131 dB | +10.96 dBm, under its margin | -90.9 dBV | -133.8 dBV | +42.0 dBm | | 8,948,076 |
+| M3 offset, four slices | 11.131 dB | +10.96 dBm, under its margin | -90.9 dBV | -123.2 dBV | +42.0 dBm | 0.82 uV | 9,679,952 |
 
 The bench's setting holds the gain within 0.014 dB of the reference and reads the IIP3 0.45 dB high, as the proxy did at tt (0.43 dB). Its IM2 stands 19.7 dB over its floor, under the IM2 margin, so the post prints the nominal IIP2 as a bound. The reference resolves it at +70.3 dBm, 36.4 dB over its own floor.
 
-The sliced run equals the unsliced one within 0.001 dB of gain, 0.01 dB of IIP3 and 0.02 dB of IM2, against the 0.1 dB, 0.3 dB and 1 dB that the plan asks, with an IM2 that stands 32.3 dB over the sliced run's floor. The steps at the three joins were 0.14, -0.06 and 0.82 uV. They raise that floor by 10.6 dB over the unsliced run's, since at this setting the high-order bins lie lower than what the joins can put into a bin. The slices took 8.2 % more iterations than the unsliced run, as their 11.9 us against 11 us predict.
+In both offset runs the larger IM3 lies under the IM3 margin over the run's floor, so the post would print their IIP3 as a bound. The table gives the runs' own levels, which the study compares. The sliced run equals the unsliced one within 0.001 dB of gain, 0.01 dB of IIP3 and 0.02 dB of IM2, against the 0.1 dB, 0.3 dB and 1 dB that the plan asks, with an IM2 that stands 32.3 dB over the sliced run's floor. The steps at the three joins were 0.14, -0.06 and 0.82 uV. They raise that floor by 10.6 dB over the unsliced run's, since at this setting the high-order bins lie lower than what the joins can put into a bin. The slices took 8.2 % more iterations than the unsliced run, as their 11.9 us against 11 us predict.
 
 ## Step study on the schematic
 

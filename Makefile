@@ -40,6 +40,7 @@ update: generated
 	cp $(GENERATED)/cells/mixer_core.spice cells/mixer_core.spice
 	cp $(GENERATED)/benches/mixer/*.sp benches/mixer/
 	cp $(GENERATED)/doc/spec_format.md doc/spec_format.md
+	$(MAKE) --no-print-directory layout
 
 # GM/ID CHARTS
 plots: $(TABLES)

@@ -39,26 +39,81 @@ def tables_command(args):
 def size_command(args):
     try:
         design, rows, path = mixer.write(args.spec, args.out, args.tables)
-    except mixer.TargetError as error:
-        print_targets(error.rows, sys.stderr)
+    except mixer.Refusal as error:
+        print_report(error.spec, error.design, error.rows, sys.stderr)
+        print_misses(error, sys.stderr)
         raise
-    print(f"{'corner':8} {'gain':>9} {'IIP3':>10} {'core at vdd':>12} {'tail':>8}")
-    for corner in kit.CORNERS:
-        figures = design["predicted"][corner]
-        print(f"{corner:8} {figures['cg_db']:6.2f} dB {figures['iip3_dbm']:6.2f} dBm {figures['core_ma_nominal']:9.3f} mA "
-              f"{figures['tail_v']:6.3f} V")
-    print()
-    print_targets(rows, sys.stdout)
+    except mixer.SizingError:
+        spec = mixer.read_spec(args.spec)
+        print_report(spec, None, mixer.targets(spec, {}, unreached=True), sys.stderr)
+        raise
+    print_report(design["spec"], design, rows, sys.stdout)
     print(f"wrote {path}")
+
+
+# Figures of the prediction that the sizer holds at every corner, by spec key
+LIMITS = [("gain_min_db", "cg_db", 1, "dB", min), ("iip3_min_dbm", "iip3_dbm", 1, "dBm", min),
+          ("core_current_max", "core_ma_nominal", 1e3, "mA", max)]
+
+
+def print_report(spec, design, rows, stream):
+    corners = list(kit.CORNERS)
+    print(f"{'spec limit':24} {'limit':>8} " + " ".join(f"{name:>8}" for name in corners) + "  unit", file=stream)
+    for key, figure, scale, unit, worst in LIMITS:
+        values = [design["predicted"][name][figure] for name in corners] if design else []
+        limit = spec[key] * scale
+        missed = values and (worst(values) < limit if worst is min else worst(values) > limit)
+        cells = " ".join(f"{value:8.3f}" for value in values) if values else " ".join(f"{'-':>8}" for _ in corners)
+        print(f"{key:24} {limit:8.4g} {cells}  {unit:4}{'  missed' if missed else ''}", file=stream)
+    count = sum(entry["ng"] for entry in design["devices"] if "ng" in entry) if design else None
+    missed = count is not None and count > spec["transistor_max"]
+    print(f"{'transistor_max':24} {spec['transistor_max']:8.4g} {count if count is not None else '-':>8}"
+          f"{'':18}  {'':4}{'  missed' if missed else ''}", file=stream)
+    if design:
+        print(f"{'tail voltage':24} {'':8} " + " ".join(f"{design['predicted'][name]['tail_v']:8.3f}" for name in corners)
+              + "  V", file=stream)
+    print(file=stream)
+    print_targets(rows, stream)
 
 
 def print_targets(rows, stream):
     print(f"{'spec key at tt':32} {'target':>10} {'reached':>10}  {'unit':5} tolerance", file=stream)
     for row in rows:
         key = row["key_format"]
-        allowed = key.allowed() or "none, assumed while sizing"
+        reached = f"{row['reached']:10.4g}" if row["reached"] is not None else f"{'-':>10}"
         mark = "  missed" if row["holds"] is False else ""
-        print(f"{row['key']:32} {row['target']:10.4g} {row['reached']:10.4g}  {key.unit:5} {allowed}{mark}", file=stream)
+        print(f"{row['key']:32} {row['target']:10.4g} {reached}  {key.unit:5} {key.allowed()}{mark}", file=stream)
+
+
+def print_misses(refusal, stream):
+    print(file=stream)
+    printed = []
+    for miss in refusal.misses:
+        print(f"refused: {miss.message}", file=stream)
+        # Misses of one part share their advice, which is printed once.
+        if miss.advice and all(line in printed for line in miss.advice):
+            print("    What moves it is given above.", file=stream)
+            continue
+        for line in miss.advice:
+            print(f"    {line}", file=stream)
+        printed += miss.advice
+    found = mixer.nearest_spec(refusal.spec, refusal.found) if refusal.found else None
+    print(file=stream)
+    rounds = f"in up to {mixer.SUGGESTION_ROUNDS} rounds of taking the first suggestion of every miss"
+    if found is None:
+        print(f"No spec that sizes was found {rounds}.", file=stream)
+        return
+    edits, design = found
+    print(f"A spec that sizes, found {rounds}:", file=stream)
+    for key, value in edits.items():
+        section, _, name = key.rpartition(".")
+        print(f"    {mixer.section_name(section or 'mixer')} {name} = {value:g}", file=stream)
+    predicted = design["predicted"]
+    count = sum(entry["ng"] for entry in design["devices"] if "ng" in entry)
+    print(f"It predicts a gain of {min(predicted[name]['cg_db'] for name in kit.CORNERS):.2f} dB or more, an IIP3 of "
+          f"{min(predicted[name]['iip3_dbm'] for name in kit.CORNERS):+.2f} dBm or more and a core current of "
+          f"{max(predicted[name]['core_ma_nominal'] for name in kit.CORNERS):.3f} mA or less, in {count} transistors.",
+          file=stream)
 
 
 def netlist_command(args):
@@ -103,28 +158,32 @@ def build_parser():
                                      "Every --out names the folder that a command writes into.")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    tables = commands.add_parser("tables", help="sweep the kit's devices into gm/ID tables")
+    def command(name, text):
+        return commands.add_parser(name, help=text, description=text)
+
+    tables = command("tables", "sweep the kit's devices into gm/ID tables")
     tables.add_argument("--out", default="build/tables", help="folder of the tables (default build/tables)")
-    tables.add_argument("--workers", type=int, help="ngspice runs at once, one thread each (default: all cores)")
+    tables.add_argument("--workers", type=int,
+                        help="ngspice runs at once, one thread each (default: the cores that gmid may run on)")
     tables.add_argument("--corners", nargs="+", choices=list(kit.CORNERS), help="corners to sweep (default: all)")
     tables.add_argument("--devices", nargs="+", choices=list(kit.DEVICES), help="devices to sweep (default: both)")
     tables.add_argument("--lengths", nargs="+", type=float, help="channel lengths in um (default: the sweep's eight)")
     tables.add_argument("--quiet", action="store_true", help="draw no progress bar")
     tables.set_defaults(run=tables_command)
 
-    sizing = commands.add_parser("size", help="size the mixer core from a spec file into mixer.json")
+    sizing = command("size", "size the mixer core from a spec file into mixer.json")
     sizing.add_argument("spec", help="spec file, such as specs/mixer.toml (format in doc/spec_format.md)")
     sizing.add_argument("--out", default=f"{GENERATED}/design", help=f"folder of mixer.json (default {GENERATED}/design)")
     sizing.add_argument("--tables", default="build/tables", help="folder of the tables (default build/tables)")
     sizing.set_defaults(run=size_command)
 
-    cell = commands.add_parser("netlist", help="write the core's subcircuit from a design file")
+    cell = command("netlist", "write the core's subcircuit from a design file")
     cell.add_argument("design", nargs="?", default=f"{GENERATED}/design/mixer.json",
                       help=f"design file (default {GENERATED}/design/mixer.json)")
     cell.add_argument("--out", default=f"{GENERATED}/cells", help=f"folder of the netlist (default {GENERATED}/cells)")
     cell.set_defaults(run=netlist_command)
 
-    benches = commands.add_parser("bench", help="write the op and gain benches from a design file")
+    benches = command("bench", "write the op, gain and twotone benches from a design file")
     benches.add_argument("design", nargs="?", default=f"{GENERATED}/design/mixer.json",
                          help=f"design file, whose recorded spec sets the benches' frequencies and levels "
                               f"(default {GENERATED}/design/mixer.json)")
@@ -132,19 +191,20 @@ def build_parser():
                          help=f"folder of the benches (default {GENERATED}/benches/mixer)")
     benches.set_defaults(run=bench_command)
 
-    formats = commands.add_parser("spec-format", help="write the spec format's key table as spec_format.md")
+    formats = command("spec-format", "write the spec format's key table as spec_format.md")
     formats.add_argument("--out", default=f"{GENERATED}/doc", help=f"folder of spec_format.md (default {GENERATED}/doc)")
     formats.set_defaults(run=spec_format_command)
-    points = commands.add_parser("op-points", help="region, VDS less VDSAT and gm/ID of every transistor at each corner")
-    points.add_argument("design", nargs="?", default="design/mixer.json", help="design file (default design/mixer.json)")
-    points.add_argument("--netlist", default="cells/mixer_core.spice",
-                        help="schematic of the core (default cells/mixer_core.spice)")
+    points = command("op-points", "region, VDS less VDSAT and gm/ID of every transistor at each corner")
+    points.add_argument("design", nargs="?", default=f"{GENERATED}/design/mixer.json",
+                        help=f"design file (default {GENERATED}/design/mixer.json)")
+    points.add_argument("--netlist", default=f"{GENERATED}/cells/mixer_core.spice",
+                        help=f"schematic of the core (default {GENERATED}/cells/mixer_core.spice)")
     points.add_argument("--corners", nargs="+", choices=list(kit.CORNERS), help="corners to run (default: all)")
     points.add_argument("--workers", type=int, default=3, help="ngspice runs at once, one thread each (default 3)")
     points.add_argument("--out", default="build/op-points", help="folder of the runs and the table (default build/op-points)")
     points.set_defaults(run=op_points_command)
 
-    charts = commands.add_parser("plot", help="draw the gm/ID charts of both devices at each corner as PNG files")
+    charts = command("plot", "draw the gm/ID charts of both devices at each corner as PNG files")
     charts.add_argument("--tables", default="build/tables", help="folder of the wide tables (default build/tables)")
     charts.add_argument("--out", default="build/plots", help="folder of the PNG files (default build/plots)")
     charts.add_argument("--vds", type=float, default=plot.VDS,

@@ -293,6 +293,11 @@ class Progress:
 
 # BUILD
 
+def default_workers():
+    """The cores that this process may run on, which taskset and container limits set."""
+    return len(os.sched_getaffinity(0))
+
+
 def build_tables(out_folder="build/tables", workers=None, corners=None, devices=None, lengths=None,
                  progress=True, sweep=None):
     """Sweep every device, corner and length and write one table per device and corner.
@@ -312,7 +317,7 @@ def build_tables(out_folder="build/tables", workers=None, corners=None, devices=
     devices = list(devices or kit.DEVICES)
     for device in devices:
         polarity(device)
-    workers = workers or os.cpu_count() or 1
+    workers = workers or default_workers()
 
     out_folder = Path(out_folder)
     jobs = [(device, corner, index, length)

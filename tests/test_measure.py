@@ -384,6 +384,18 @@ def test_twotone_against_hand_calculation(tmp_path, order):
     assert list(figures) == ["iip3_dbm", "cg2_db", "im2_dbv", "iip2_nominal_dbm", "pin_dbm", "floor_dbv"]
 
 
+@pytest.mark.parametrize("order", ["first_larger", "second_larger"])
+def test_twotone_takes_the_larger_im3_by_magnitude_at_quadrature_phases(tmp_path, order):
+    # The larger IM3 at +pi/2 or -pi/2 has almost no real part, so a choice by the real part would take
+    # the smaller tone and read the IIP3 5 dB high.
+    tones = out_tones(first_im3=-60.0, second_im3=-70.0) if order == "first_larger" else \
+        out_tones(first_im3=-70.0, second_im3=-60.0)
+    larger = 2 if order == "first_larger" else 3
+    tones[larger] = (tones[larger][0], tones[larger][1], math.pi / 2 if order == "first_larger" else -math.pi / 2)
+    figures = measure.twotone_figures(twotone_run(tmp_path, tones))
+    assert figures["iip3_dbm"] == pytest.approx(-5.0 if order == "first_larger" else -6.3, abs=0.02)
+
+
 @pytest.mark.parametrize("declared, refused", [(-24.81, None), (-24.79, "second"), (-25.49, None), (-25.51, "first")])
 def test_twotone_holds_the_declared_input_level(tmp_path, twotone_waves, declared, refused):
     folder = bench_folder(tmp_path / "run", twotone_waves)
@@ -604,6 +616,20 @@ def test_overshoot_of_a_ringing_response():
     ringing = measure.step_response(time, 0.6 + bump(time, 1, 1.0), 2e-6)
     assert ringing["overshoot_pct"] > plain["overshoot_pct"] + 5
     assert ringing["settle_s"] > plain["settle_s"]
+
+
+def test_overshoot_and_settling_against_hand_calculation():
+    # A 10 mV half sine over 100 ns, then a -2 mV half sine over the next 100 ns: the response goes 2 mV past
+    # its final value after a 10 mV peak, 20 %. It leaves the 2 % band of 0.2 mV for the last time where
+    # 2 sin(pi t / 100 ns) falls to 0.2, 100 ns (1 - asin(0.1) / pi) = 96.81 ns into the second half sine.
+    time = np.linspace(1e-6, 3e-6, 20001)
+    after = time - 2e-6
+    values = 0.6 + np.where((after >= 0) & (after < 100e-9), 0.01 * np.sin(math.pi * after / 100e-9), 0.0) \
+        + np.where((after >= 100e-9) & (after < 200e-9), -0.002 * np.sin(math.pi * (after - 100e-9) / 100e-9), 0.0)
+    response = measure.step_response(time, values, 2e-6)
+    assert response["peak"] == pytest.approx(0.01, rel=1e-4)
+    assert response["overshoot_pct"] == pytest.approx(20.0, abs=0.05)
+    assert response["settle_s"] == pytest.approx(196.81e-9, abs=0.2e-9)
 
 
 def test_response_that_does_not_settle():

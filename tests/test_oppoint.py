@@ -183,3 +183,31 @@ def test_on_switch_is_the_one_whose_gate_the_lo_drives_high(tt_points):
     assert oppoint.region(tt_points["M3"]["LOP low"]) == "off"
     assert oppoint.region(tt_points["M4"]["LOP high"]) == "off"
     assert oppoint.region(tt_points["M4"]["LOP low"]) != "off"
+
+
+# PREDICTED TAIL AGAINST THE SCHEMATIC
+
+def predicted_and_simulated_tail(points, corner):
+    design = netlist.load_design(DESIGN)
+    return design["predicted"][corner]["tail_v"], points["M1"]["LOP high"]["vds"]
+
+
+@OP_POINTS_GROUP
+@OP_POINTS_RUNS
+def test_predicted_tail_against_the_schematic_at_tt(tt_points):
+    predicted, simulated = predicted_and_simulated_tail(tt_points, "tt")
+    print(f"tt: predicted tail {predicted:.4f} V, schematic {simulated:.4f} V")
+    assert predicted == pytest.approx(simulated, abs=0.015)
+
+
+# The tail at ff_cold, where the switches are deepest in triode, is the one that a fixed-point search on
+# the tail did not reach.
+@pytest.mark.bench_runs(1)
+@pytest.mark.parametrize("corner", ["ss_hot", "ff_cold"])
+def test_predicted_tail_against_the_schematic(tmp_path, corner):
+    design = netlist.load_design(DESIGN)
+    settings = netlist.bench_settings(design, DESIGN)
+    points = oppoint.run_corner(design, settings, kit.corner(corner), ROOT / "cells/mixer_core.spice", tmp_path)
+    predicted, simulated = predicted_and_simulated_tail(points, corner)
+    print(f"{corner}: predicted tail {predicted:.4f} V, schematic {simulated:.4f} V")
+    assert predicted == pytest.approx(simulated, abs=0.015)

@@ -1,3 +1,4 @@
+import copy
 import difflib
 import json
 import math
@@ -31,12 +32,21 @@ class SizingError(SpecError):
     """A refusal that already names its spec keys, devices and corner."""
 
 
-class TargetError(SpecError):
-    """A target missed by more than its tolerance; carries every target row for the report."""
+@dataclass
+class Miss:
+    """A spec value that the sized design does not hold, what moves it, and the edits suggested first."""
+    key: str
+    message: str
+    advice: list
+    edits: dict
 
-    def __init__(self, message, rows):
-        super().__init__(message)
-        self.rows = rows
+
+class Refusal(SpecError):
+    """Every miss of a sized design, with the design and its target rows for the report."""
+
+    def __init__(self, misses, design=None, rows=(), spec=None, found=None):
+        super().__init__(misses[0].message)
+        self.misses, self.design, self.rows, self.spec, self.found = misses, design, list(rows), spec, found
 
 
 # SPEC FORMAT
@@ -50,6 +60,7 @@ class Key:
     meaning: str
     tolerance: float = None
     absolute: bool = False
+    devices: str = ""
 
     def allowed(self):
         """The tolerance as text, empty for a key that is no target."""
@@ -66,35 +77,36 @@ SPEC_FORMAT = {
         Key("gain_min_db", "dB", 0, 40, "least predicted conversion gain at any corner that the sizer accepts"),
         Key("iip3_min_dbm", "dBm", -30, 30, "least predicted IIP3 at any corner that the sizer accepts"),
         Key("ibias", "A", 10e-6, 200e-6, "reference current sunk into IBIAS"),
+        Key("transistor_max", "count", 14, 42, "largest number of transistors of the core, one for each finger of "
+            "its layout and each a PSP device of the extracted netlist; the core's share of the whole mixer's 42 "
+            "beside the tuner"),
     ),
     "transconductor": (
-        Key("gm_id", "S/A", 4, 25, "gm/ID of M1 and M2 at tt", 0.15),
+        Key("gm_id", "S/A", 4, 25, "gm/ID of M1 and M2 at tt", 0.15, devices="M1 and M2"),
         Key("l", "m", 0.13e-6, 2e-6, "length of M1 and M2"),
         Key("l_replica", "m", 0.13e-6, 2e-6, "length of the replica MB and the CMFB tail M13"),
-        Key("branch_current", "A", 0.2e-3, 5e-3, "drain current of M1 and of M2 at tt", 0.10),
-        Key("vds", "V", 0.15, 0.8, "VDS of M1 and M2 assumed while they are sized"),
-        Key("coupling_loss_db", "dB", 0.1, 3, "loss of the divider of the coupling capacitor and the gate capacitance at tt", 0.2, True),
-        Key("r_gate_bias", "ohm", 1e3, 100e3, "rppd from IBIAS to each transconductor gate", 0.02),
+        Key("branch_current", "A", 0.2e-3, 5e-3, "drain current of M1 and of M2 at tt", 0.10, devices="M1 and M2"),
+        Key("coupling_loss_db", "dB", 0.1, 3, "loss of the divider of the coupling capacitor and the gate capacitance at tt", 0.2, True, "CP and CN"),
+        Key("r_gate_bias", "ohm", 1e3, 100e3, "rppd from IBIAS to each transconductor gate", 0.02, devices="RBP and RBN"),
     ),
     "quad": (
-        Key("gm_id", "S/A", 3, 25, "gm/ID of an on switch at tt", 0.15),
+        Key("gm_id", "S/A", 3, 25, "gm/ID of an on switch at tt, at the VDS that the output common mode leaves it", 0.15, devices="M3 to M6"),
         Key("l", "m", 0.13e-6, 2e-6, "length of M3 to M6"),
-        Key("vds", "V", 0.05, 0.5, "VDS of an on switch assumed while the quad is sized"),
     ),
     "load": (
-        Key("gm_id_source", "S/A", 3, 20, "gm/ID of the PMOS sources M7 and M8 at tt", 0.15),
+        Key("gm_id_source", "S/A", 3, 20, "gm/ID of the PMOS sources M7 and M8 at tt", 0.15, devices="M7 and M8"),
         Key("l_source", "m", 0.5e-6, 2e-6, "length of M7 and M8, 0.5 um or more for their output resistance"),
-        Key("r_load", "ohm", 200, 5000, "rppd from each output to the sensed midpoint CM", 0.02),
+        Key("r_load", "ohm", 200, 5000, "rppd from each output to the sensed midpoint CM", 0.02, devices="RLP and RLN"),
         Key("r_width", "m", 0.5e-6, 10e-6, "width of the load resistors"),
-        Key("vocm_ratio", "", 0.35, 0.7, "output common mode as a fraction of VDD, set by the reference divider", 0.02),
+        Key("vocm_ratio", "", 0.35, 0.7, "output common mode as a fraction of VDD, set by the reference divider", 0.02, devices="RR1 and RR2"),
     ),
     "cmfb": (
-        Key("tail_current", "A", 5e-6, 200e-6, "tail current of the CMFB amplifier, mirrored from IBIAS in whole fingers", 0.10),
-        Key("gm_id_input", "S/A", 3, 25, "gm/ID of the CMFB input pair M9 and M10", 0.15),
+        Key("tail_current", "A", 5e-6, 200e-6, "tail current of the CMFB amplifier, mirrored from IBIAS in whole fingers", 0.10, devices="M13"),
+        Key("gm_id_input", "S/A", 3, 25, "gm/ID of the CMFB input pair M9 and M10", 0.15, devices="M9 and M10"),
         Key("l", "m", 0.13e-6, 2e-6, "length of the CMFB pair and mirror"),
-        Key("gm_id_mirror", "S/A", 3, 25, "gm/ID of the CMFB mirror M11 and M12", 0.15),
-        Key("unity_gain", "Hz", 1e6, 500e6, "CMFB unity-gain frequency that sets the Miller capacitors CCP and CCN", 0.05),
-        Key("r_divider", "ohm", 5e3, 200e3, "total rppd of the reference divider RR1 and RR2", 0.02),
+        Key("gm_id_mirror", "S/A", 3, 25, "gm/ID of the CMFB mirror M11 and M12", 0.15, devices="M11 and M12"),
+        Key("unity_gain", "Hz", 1e6, 500e6, "CMFB unity-gain frequency that sets the Miller capacitors CCP and CCN", 0.05, devices="CCP and CCN"),
+        Key("r_divider", "ohm", 5e3, 200e3, "total rppd of the reference divider RR1 and RR2", 0.02, devices="RR1 and RR2"),
         Key("r_width", "m", 0.5e-6, 10e-6, "width of the divider and gate bias resistors"),
     ),
     "bench": (
@@ -110,6 +122,14 @@ SPEC_FORMAT = {
 }
 
 
+# Keys of earlier specs that the sizer now works out itself
+REMOVED_KEYS = {
+    ("transconductor", "vds"): "the sizer takes the tail voltage that the on switches leave M1 and M2",
+    ("quad", "vds"): "the sizer takes the VDS that the output common mode leaves an on switch, and quad.gm_id is "
+                     "the gm/ID there",
+}
+
+
 def key_format(section, name):
     return next(key for key in SPEC_FORMAT[section] if key.name == name)
 
@@ -120,6 +140,8 @@ def section_name(section):
 
 def read_spec(path):
     path = Path(path)
+    if path.is_dir():
+        raise SpecError(f"{path} is a folder; gmid size takes a spec file such as specs/mixer.toml")
     if not path.is_file():
         raise SpecError(f"{path}: no such spec file")
     try:
@@ -138,6 +160,8 @@ def read_spec(path):
             raise SpecError(f"{path}: the spec has no {section_name(section)} section")
         known = {key.name for key in keys} | (set(SPEC_FORMAT) - {"mixer"} if section == "mixer" else set())
         for name in values:
+            if (section, name) in REMOVED_KEYS:
+                raise SpecError(f"{path}: {section_name(section)} {name} is no longer a key; {REMOVED_KEYS[section, name]}")
             if name not in known:
                 close = difflib.get_close_matches(name, sorted(known), n=1)
                 hint = f"; did you mean {close[0]}?" if close else ""
@@ -152,6 +176,8 @@ def read_spec(path):
             if not key.low <= value <= key.high:
                 unit = f" {key.unit}" if key.unit else ""
                 raise SpecError(f"{where} = {value:g}{unit} lies outside {key.low:g} to {key.high:g}{unit}")
+            if key.unit == "count" and value != int(value):
+                raise SpecError(f"{where} = {value:g} is no whole number")
             values[key.name] = float(value)
     bin_width = 1 / (measure.GAIN_WINDOW[1] - measure.GAIN_WINDOW[0])
     for section, name in (("mixer", "f_lo"), ("bench", "f_if")):
@@ -181,7 +207,14 @@ def spec_format():
              "",
              "Some keys are targets. After sizing, `gmid size` prints the figure it reached beside each target, at tt, "
              "and refuses the design where the two differ by more than the tolerance shown. Whole fingers, the "
-             "resistor grid and the capacitor grid keep most figures a little off their targets.",
+             "resistor grid and the capacitor grid keep most figures a little off their targets. The limits of "
+             "[mixer] hold the predicted gain, IIP3 and core current at every corner and the transistor count. A "
+             "refusal names the key, the devices and the corner, says which keys move the figure and which way, "
+             "and prints a spec that sizes where it finds one.",
+             "",
+             "The sizer works out the VDS of the transconductor and of an on switch itself, from the output common "
+             "mode and the switches' gate drive, and refuses the keys transconductor.vds and quad.vds of earlier "
+             "specs.",
              ""]
     for section, keys in SPEC_FORMAT.items():
         lines += [f"## {section_name(section)}", "", "| Key | Unit | Range | Tolerance | Meaning |", "|---|---|---|---|---|"]
@@ -264,12 +297,46 @@ def origin(keys, devices, corner):
 
 # SIZING
 
-def size(spec, tables_folder="build/tables"):
-    found = open_tables(tables_folder)
+# Least VDS of an on switch that the sizer solves for
+SWITCH_VDS_MIN = 0.03
+
+
+def quad_tail(nmos, spec):
+    """Tail voltage at which an on switch at the quad's gm/ID target, gate at VDD, takes the VDS that
+    the output common mode leaves it, and the current per width that it then carries."""
+    vdd, quad_spec = spec["vdd"], spec["quad"]
+    vocm = spec["load"]["vocm_ratio"] * vdd
+    edge = vocm - SWITCH_VDS_MIN
+
+    def bias(tail):
+        return dict(GM_ID=quad_spec["gm_id"], L=quad_spec["l"], VDS=vocm - tail, VSB=tail)
+
+    def miss(tail):
+        return vdd - tables.vgs_for(nmos, **bias(tail)) - tail
+
+    with origin("quad.gm_id, quad.l, load.vocm_ratio", "switches M3 to M6", "tt"):
+        low = max(nmos.axes["VSB"][0], vocm - 0.5)
+        if miss(edge) > 0:
+            reach = tables.lookup(nmos, "GM_ID", L=quad_spec["l"], VGS=vdd - edge, VDS=SWITCH_VDS_MIN, VSB=edge)
+            raise SpecError(f"with the gate at {vdd:g} V and the drain at the output common mode of {vocm:.3f} V, an "
+                            f"on switch reaches gm/ID {reach:.2f} at most, at a VDS of {SWITCH_VDS_MIN * 1e3:g} mV; "
+                            f"a lower quad.gm_id or a higher load.vocm_ratio brings it within reach")
+        tail = brentq(miss, low, edge, xtol=1e-9)
+        return tail, tables.lookup(nmos, "ID_W", **bias(tail))
+
+
+def size(spec, tables_folder="build/tables", found=None):
+    found = found or open_tables(tables_folder)
     gm_spec, quad_spec = spec["transconductor"], spec["quad"]
     load_spec, cmfb_spec = spec["load"], spec["cmfb"]
     vdd, current = spec["vdd"], gm_spec["branch_current"]
     nmos, pmos, narrow = found[NMOS, "tt"], found[PMOS, "tt"], found[NMOS, "tt", "narrow"]
+    vocm = load_spec["vocm_ratio"] * vdd
+
+    # switching quad
+    # The on switch works in triode between the output common mode and the tail, so it is sized at
+    # the VDS that its own gate drive leaves it, and the transconductor at the tail voltage.
+    tail, switch_density = quad_tail(nmos, spec)
 
     # transconductor and replica
     # The current per width of the kit's devices depends on the finger width, so every device is
@@ -285,32 +352,23 @@ def size(spec, tables_folder="build/tables"):
     for replica_count in range(1, 9):
         with origin("ibias, transconductor.l_replica", "replica MB", "tt"):
             vgs = replica_vgs(narrow, replica_count * fine, spec["ibias"], gm_spec["l_replica"])
-        bias = dict(L=gm_spec["l"], VGS=vgs, VDS=gm_spec["vds"], VSB=0.0)
-        with origin("transconductor.l, transconductor.vds", "transconductor M1 and M2", "tt"):
+        bias = dict(L=gm_spec["l"], VGS=vgs, VDS=tail, VSB=0.0)
+        with origin("transconductor.l, ibias", "transconductor M1 and M2", "tt"):
             density, ratio = tables.lookup(nmos, "ID_W", **bias), tables.lookup(nmos, "GM_ID", **bias)
         for count in range(1, 41):
             current_miss = abs(count * wide * density / current - 1)
             ratio_miss = abs(ratio / gm_spec["gm_id"] - 1)
             holds = current_miss <= current_tolerance and ratio_miss <= ratio_tolerance
             candidates.append((not holds, replica_count + count if holds else 0, 2 * current_miss + ratio_miss,
-                               replica_count, count, vgs))
-    _, _, _, replica_count, input_fingers, vgs_input = min(candidates)
+                               replica_count, count, vgs, count * wide * density))
+    _, _, _, replica_count, input_fingers, vgs_input, reached = min(candidates)
     replica_width, input_width = replica_count * fine, input_fingers * wide
-
-    # switching quad
-    with origin("quad.gm_id, quad.l, quad.vds", "switches M3 to M6", "tt"):
-        tail = 0.45
-        for _ in range(30):
-            switch_density = tables.lookup(nmos, "ID_W", GM_ID=quad_spec["gm_id"], L=quad_spec["l"], VDS=quad_spec["vds"], VSB=tail)
-            vgs_switch = tables.vgs_for(nmos, GM_ID=quad_spec["gm_id"], L=quad_spec["l"], VDS=quad_spec["vds"], VSB=tail)
-            tail = vdd - vgs_switch
-    switch_fingers, switch_width = fingers(current / switch_density, wide)
+    switch_fingers, switch_width = fingers(reached / switch_density, wide)
 
     # pmos sources and loads
-    vocm = load_spec["vocm_ratio"] * vdd
     with origin("load.gm_id_source, load.l_source, load.vocm_ratio", "sources M7 and M8", "tt"):
         source_density = tables.lookup(pmos, "ID_W", GM_ID=load_spec["gm_id_source"], L=load_spec["l_source"], VDS=vdd - vocm, VSB=0.0)
-    source_fingers, source_width = fingers(current / source_density, wide)
+    source_fingers, source_width = fingers(reached / source_density, wide)
     with origin("load.r_load, load.r_width", "loads RLP and RLN", "tt"):
         load_length = rppd_length(load_spec["r_load"], load_spec["r_width"])
 
@@ -338,7 +396,7 @@ def size(spec, tables_folder="build/tables"):
     with origin("transconductor.r_gate_bias, cmfb.r_width", "gate bias RBP and RBN", "tt"):
         bias_length = rppd_length(gm_spec["r_gate_bias"], cmfb_spec["r_width"])
     with origin("transconductor.coupling_loss_db", "coupling CP and CN", "tt"):
-        input_cap = tables.lookup(nmos, "CGG_W", L=gm_spec["l"], VGS=vgs_input, VDS=gm_spec["vds"], VSB=0.0) * input_width
+        input_cap = tables.lookup(nmos, "CGG_W", L=gm_spec["l"], VGS=vgs_input, VDS=tail, VSB=0.0) * input_width
     kept = 10 ** (-gm_spec["coupling_loss_db"] / 20)
     coupling_side = cmim_side(input_cap * kept / (1 - kept))
 
@@ -436,19 +494,34 @@ def predict(spec, design, found, corner, vdd=None):
     # bias point
     with origin("ibias, transconductor.l_replica", "replica MB", corner.name):
         vgs = replica_vgs(narrow, replica["w"], spec["ibias"], replica["l"])
-    # The search starts 0.1 V under the output, so that a low output common mode does not start
-    # the switches at the floor of 30 mV of VDS, where no table holds their current.
+    # The on switch in triode needs much more gate drive as its VDS shrinks, so a fixed-point
+    # iteration on the tail diverges there. We bracket the tail between the least VDS that the
+    # sizer solves for on either device, or 0.5 V on the switch, and search it.
+    def transconductor(tail):
+        return tables.lookup(nmos, "ID_W", L=input_device["l"], VGS=vgs, VDS=tail, VSB=0.0) * input_device["w"]
+
+    def switch_vgs(tail):
+        return tables.vgs_for(nmos, ID_W=transconductor(tail) / switch["w"], L=switch["l"], VDS=vocm - tail, VSB=tail)
+
+    def excess(tail):
+        # Where the switch needs more gate drive than the tables hold, the tail must lie lower.
+        strongest = tables.lookup(nmos, "ID_W", L=switch["l"], VGS=nmos.axes["VGS"][-1], VDS=vocm - tail, VSB=tail)
+        if transconductor(tail) / switch["w"] >= strongest:
+            return -1.0
+        return vdd - switch_vgs(tail) - tail
+
     with origin("transconductor.branch_current, quad.gm_id, quad.l", "transconductor M1 and switches M3 to M6", corner.name):
-        tail = min(0.45, vocm - 0.1)
-        for _ in range(40):
-            current = tables.lookup(nmos, "ID_W", L=input_device["l"], VGS=vgs, VDS=tail, VSB=0.0) * input_device["w"]
-            vgs_switch = tables.vgs_for(nmos, ID_W=current / switch["w"], L=switch["l"], VDS=max(vocm - tail, 0.03), VSB=tail)
-            new = vdd - vgs_switch
-            if abs(new - tail) < 1e-6:
-                break
-            tail = 0.5 * (tail + new)
+        edge, low = vocm - SWITCH_VDS_MIN, max(SWITCH_VDS_MIN, vocm - 0.5)
+        if excess(edge) > 0:
+            raise SpecError(f"the switches would sit under {SWITCH_VDS_MIN * 1e3:g} mV of VDS at an output common mode "
+                            f"of {vocm:.3f} V; a lower quad.gm_id draws them in fewer fingers")
+        if excess(low) < 0:
+            raise SpecError(f"the switches cannot carry the transconductor's current with the gate at {vdd:g} V "
+                            f"and the output at {vocm:.3f} V")
+        tail = brentq(excess, low, edge, xtol=1e-9)
+        current, vgs_switch = transconductor(tail), switch_vgs(tail)
     bias = dict(L=input_device["l"], VGS=vgs, VDS=tail, VSB=0.0)
-    switch_bias = dict(L=switch["l"], VGS=vgs_switch, VDS=max(vocm - tail, 0.03), VSB=tail)
+    switch_bias = dict(L=switch["l"], VGS=vgs_switch, VDS=vocm - tail, VSB=tail)
     with origin("load.gm_id_source, load.l_source, load.vocm_ratio", "sources M7 and M8", corner.name):
         vsg = tables.vgs_for(pmos, ID_W=current / source["w"], L=source["l"], VDS=vdd - vocm, VSB=0.0)
     source_bias = dict(L=source["l"], VGS=vsg, VDS=vdd - vocm, VSB=0.0)
@@ -561,18 +634,6 @@ def intercept(ratio, corner_name):
     return 10 * math.log10(1 / abs(ratio) / 2 / measure.R_REFERENCE / 1e-3)
 
 
-def refuse(spec, predicted):
-    for name in kit.CORNERS:
-        figures = predicted[name]
-        if figures["cg_db"] < spec["gain_min_db"]:
-            raise SpecError(f"gain_min_db: predicted conversion gain {figures['cg_db']:.2f} dB at {name} is under {spec['gain_min_db']:g} dB")
-        if figures["iip3_dbm"] < spec["iip3_min_dbm"]:
-            raise SpecError(f"iip3_min_dbm: predicted IIP3 {figures['iip3_dbm']:.2f} dBm at {name} is under {spec['iip3_min_dbm']:g} dBm")
-        if figures["core_ma_nominal"] > spec["core_current_max"] * 1e3:
-            raise SpecError(f"core_current_max: predicted core current {figures['core_ma_nominal']:.3f} mA at {name} "
-                            f"is over {spec['core_current_max'] * 1e3:g} mA")
-
-
 # TARGETS
 
 def achieved(spec, design, found):
@@ -581,18 +642,16 @@ def achieved(spec, design, found):
     tt = design["predicted"]["tt"]
     input_device, switch, source = device(design, "M1"), device(design, "M3"), device(design, "M7")
     ota, mirror = device(design, "M9"), device(design, "M11")
-    switch_vds = max(tt["vocm_v"] - tt["tail_v"], 0.03)
+    switch_vds = tt["vocm_v"] - tt["tail_v"]
     half = spec["ibias"] * device(design, "M13")["ng"] / device(design, "MB")["ng"] / 2
     upper, lower = (rppd_resistance(device(design, name)["w"], device(design, name)["l"]) for name in ("RR1", "RR2"))
     gm_ota = tables.lookup(nmos, "GM_W", ID_W=half / ota["w"], L=ota["l"], VDS=OTA_VDS, VSB=OTA_VSB) * ota["w"]
     figures = {
         "transconductor.gm_id": tables.lookup(nmos, "GM_ID", L=input_device["l"], VGS=tt["vgs_input_v"], VDS=tt["tail_v"], VSB=0.0),
         "transconductor.branch_current": tt["branch_current_a"],
-        "transconductor.vds": tt["tail_v"],
         "transconductor.coupling_loss_db": -20 * math.log10(tt["input_divider"]),
         "transconductor.r_gate_bias": rppd_resistance(device(design, "RBP")["w"], device(design, "RBP")["l"]),
         "quad.gm_id": tables.lookup(nmos, "GM_ID", L=switch["l"], VGS=tt["vgs_switch_v"], VDS=switch_vds, VSB=tt["tail_v"]),
-        "quad.vds": switch_vds,
         "load.gm_id_source": tables.lookup(pmos, "GM_ID", L=source["l"], VGS=tt["vsg_source_v"], VDS=spec["vdd"] - tt["vocm_v"], VSB=0.0),
         "load.r_load": rppd_resistance(device(design, "RLP")["w"], device(design, "RLP")["l"]),
         "load.vocm_ratio": lower / (upper + lower),
@@ -605,13 +664,17 @@ def achieved(spec, design, found):
     return figures
 
 
-def targets(spec, figures):
-    """Rows of key, target, figure reached, tolerance and whether it holds, in the order of the spec format."""
+def targets(spec, figures, unreached=False):
+    """Rows of key, target, figure reached, tolerance and whether it holds, in the order of the spec format;
+    with UNREACHED, a row without a figure for each target that FIGURES lacks."""
     rows = []
     for section, keys in SPEC_FORMAT.items():
         for key in keys:
             name = f"{section}.{key.name}"
             if name not in figures:
+                if unreached and key.tolerance is not None:
+                    rows.append({"key": name, "unit": key.unit, "target": spec[section][key.name], "reached": None,
+                                 "key_format": key, "holds": None})
                 continue
             target, reached = spec[section][key.name], float(figures[name])
             if key.tolerance is None:
@@ -624,14 +687,335 @@ def targets(spec, figures):
     return rows
 
 
-def refuse_targets(rows):
+# REFUSALS
+
+def spec_value(spec, key):
+    section, _, name = key.rpartition(".")
+    return (spec[section] if section else spec)[name]
+
+
+def edited(spec, edits):
+    trial = copy.deepcopy(spec)
+    for key, value in edits.items():
+        section, _, name = key.rpartition(".")
+        (trial[section] if section else trial)[name] = value
+    return trial
+
+
+def suggested(value, digits=3):
+    return float(f"{value:.{digits}g}")
+
+
+def edit_text(edits):
+    return ", ".join(f"{key} = {value:g}" for key, value in edits.items())
+
+
+def plural(count, word):
+    return f"{count} {word}" if count == 1 else f"{count} {word}s"
+
+
+def pair_options(spec, found):
+    """The current that one finger of M1 carries at the spec's gm/ID, and the spec edits that put the
+    branch current into whole fingers of M1 and MB, fewest fingers of M1 first."""
+    gm_spec, cmfb_spec = spec["transconductor"], spec["cmfb"]
+    current = gm_spec["branch_current"]
+    nmos, narrow = found[NMOS, "tt"], found[NMOS, "tt", "narrow"]
+    wide, fine = tables.SWEEP.finger, tables.NARROW.finger
+    tail, _ = quad_tail(nmos, spec)
+    bias = dict(L=gm_spec["l"], VDS=tail, VSB=0.0)
+    with origin("transconductor.gm_id, transconductor.l", "transconductor M1 and M2", "tt"):
+        per_finger = tables.lookup(nmos, "ID_W", GM_ID=gm_spec["gm_id"], **bias) * wide
+    ratio_key, ibias_key = key_format("transconductor", "gm_id"), key_format("mixer", "ibias")
+    tail_tolerance = key_format("cmfb", "tail_current").tolerance
+    fewest = max(1, math.floor(current / per_finger))
+    options = []
+    for count in (fewest, fewest + 1):
+        try:
+            vgs = tables.vgs_for(nmos, ID_W=current / (count * wide), **bias)
+            ratio = tables.lookup(nmos, "GM_ID", VGS=vgs, **bias)
+            replica = tables.lookup(narrow, "ID_W", L=gm_spec["l_replica"], VGS=vgs, VDS=vgs, VSB=0.0) * fine
+        except (SpecError, tables.RangeError):
+            continue
+        counts = [number for number in range(1, 9) if ibias_key.low <= number * replica <= ibias_key.high]
+        if not ratio_key.low <= ratio <= ratio_key.high or not counts:
+            continue
+        replica_count = counts[0]
+        tail_count = max(1, round(cmfb_spec["tail_current"] / replica))
+        edits = {"transconductor.gm_id": suggested(ratio, 2), "ibias": suggested(replica_count * replica)}
+        if abs(tail_count * replica / cmfb_spec["tail_current"] - 1) > tail_tolerance:
+            edits["cmfb.tail_current"] = suggested(tail_count * replica)
+        options.append({"count": count, "replica": replica_count, "tail": tail_count, "edits": edits})
+    return per_finger, options
+
+
+def pair_advice(spec, found, design):
+    current = spec["transconductor"]["branch_current"]
+    wide, fine = tables.SWEEP.finger, tables.NARROW.finger
+    per_finger, options = pair_options(spec, found)
+    fewest = max(1, math.floor(current / per_finger))
+    reachable = " and ".join(f"{count * per_finger * 1e3:.3f} mA in {plural(count, 'finger')}"
+                             for count in (fewest, fewest + 1))
+    advice = [
+        f"M1 and M2 are drawn in whole fingers of {wide * 1e6:g} um. At gm/ID {spec['transconductor']['gm_id']:g} a "
+        f"finger carries {per_finger * 1e3:.3f} mA at tt, so whole fingers reach {reachable}.",
+        f"The branch current is ibias times the mirror ratio of M1 to the replica MB, drawn in whole fingers of "
+        f"{wide * 1e6:g} um and {fine * 1e6:g} um, now {device(design, 'M1')['w'] * 1e6:g} um over "
+        f"{device(design, 'MB')['w'] * 1e6:g} um. It rises with the fingers of M1 and with ibias, and falls as "
+        f"transconductor.gm_id rises, which gives MB more fingers. The CMFB tail M13 mirrors MB too, so "
+        f"cmfb.tail_current moves with ibias.",
+    ]
+    for option in options:
+        advice.append(f"{plural(option['count'], 'finger')} of M1, MB in {option['replica']}, M13 in {option['tail']}: "
+                      f"{edit_text(option['edits'])}")
+    if not options:
+        advice.append("No gm/ID within its range puts this current into one or two fingers of M1.")
+    return advice, (options[0]["edits"] if options else {})
+
+
+def finger_gm_id(spec, found, design, key, count):
+    """gm/ID that the devices of a key reach at tt in COUNT whole fingers each, at the bias they are sized at."""
+    nmos, pmos = found[NMOS, "tt"], found[PMOS, "tt"]
+    width = count * tables.SWEEP.finger
+    tt = design["predicted"]["tt"]
+    current, vdd, vocm = tt["branch_current_a"], spec["vdd"], tt["vocm_v"]
+    half = spec["ibias"] * device(design, "M13")["ng"] / device(design, "MB")["ng"] / 2
+    if key == "quad.gm_id":
+        tail, _ = quad_tail(nmos, spec)
+        return tables.lookup(nmos, "GM_ID", ID_W=current / width, L=spec["quad"]["l"], VDS=vocm - tail, VSB=tail)
+    if key == "load.gm_id_source":
+        return tables.lookup(pmos, "GM_ID", ID_W=current / width, L=spec["load"]["l_source"], VDS=vdd - vocm, VSB=0.0)
+    if key == "cmfb.gm_id_input":
+        return tables.lookup(nmos, "GM_ID", ID_W=half / width, L=spec["cmfb"]["l"], VDS=OTA_VDS, VSB=OTA_VSB)
+    return tables.lookup(pmos, "GM_ID", ID_W=half / width, L=spec["cmfb"]["l"], VDS=MIRROR_VDS, VSB=0.0)
+
+
+# Devices drawn in whole fingers at a gm/ID target, by the first device of each pair or quad
+FINGER_KEYS = {"M3": "quad.gm_id", "M7": "load.gm_id_source", "M9": "cmfb.gm_id_input", "M11": "cmfb.gm_id_mirror"}
+SHARED_SIZE = {"M4": "M3", "M5": "M3", "M6": "M3", "M8": "M7", "M10": "M9", "M12": "M11"}
+
+
+def finger_key(name):
+    return FINGER_KEYS.get(SHARED_SIZE.get(name, name))
+
+
+def finger_advice(spec, found, design, key, fewer=None):
+    """Advice for a gm/ID target of devices drawn in whole fingers, and the target that gives FEWER
+    fingers, or the whole-finger gm/ID nearest the spec's target."""
+    name = next(first for first, finger_key in FINGER_KEYS.items() if finger_key == key)
+    devices = key_format(*key.split(".")).devices
+    count = device(design, name)["ng"]
+    reached = {}
+    for number in sorted({max(1, count - 1), count, count + 1, fewer or count}):
+        try:
+            reached[number] = finger_gm_id(spec, found, design, key, number)
+        except (SpecError, tables.RangeError):
+            continue
+    listed = ", ".join(f"{value:.2f} in {plural(number, 'finger')}" for number, value in reached.items())
+    advice = [f"{devices} are drawn in whole fingers of {tables.SWEEP.finger * 1e6:g} um and reach gm/ID {listed} at tt. "
+              f"A higher {key} takes more fingers."]
+    target = spec_value(spec, key)
+    if fewer is not None:
+        chosen = fewer if fewer in reached else None
+    else:
+        chosen = min(reached, key=lambda number: abs(math.log(reached[number] / target)), default=None)
+    low, high = key_format(*key.split(".")).low, key_format(*key.split(".")).high
+    if chosen is None or not low <= reached[chosen] <= high:
+        return advice, {}
+    return advice, {key: suggested(reached[chosen], 2)}
+
+
+def tail_advice(spec, design, fewer=None):
+    replica_count, tail_count = device(design, "MB")["ng"], device(design, "M13")["ng"]
+    step = spec["ibias"] / replica_count
+    counts = sorted({max(1, tail_count - 1), tail_count, tail_count + 1})
+    listed = ", ".join(f"{number * step * 1e6:.1f} uA in {plural(number, 'finger')}" for number in counts)
+    advice = [f"M13 mirrors the replica MB, so its current is ibias over MB's {plural(replica_count, 'finger')} "
+              f"times its own fingers: {listed}."]
+    target = spec["cmfb"]["tail_current"]
+    chosen = fewer or min(counts, key=lambda number: abs(math.log(number * step / target)))
+    key = key_format("cmfb", "tail_current")
+    if chosen < 1 or not key.low <= chosen * step <= key.high:
+        return advice, {}
+    return advice, {"cmfb.tail_current": suggested(chosen * step)}
+
+
+def target_misses(spec, design, found, rows):
+    misses = []
     for row in rows:
-        if row["holds"] is False:
-            key = row["key_format"]
-            allowed = key.allowed()
-            unit = f" {row['unit']}" if row["unit"] else ""
-            raise TargetError(f"{row['key']}: the sizer reached {row['reached']:.4g}{unit} against the target "
-                              f"{row['target']:.4g}{unit}, more than the {allowed} that the spec format allows", rows)
+        if row["holds"] is not False:
+            continue
+        key = row["key_format"]
+        unit = f" {row['unit']}" if row["unit"] else ""
+        verb = "reach" if " and " in key.devices or " to " in key.devices else "reaches"
+        message = (f"{row['key']}: {key.devices} at tt {verb} "
+                   f"{row['reached']:.4g}{unit} against the target {row['target']:.4g}{unit}, more than the "
+                   f"{key.allowed()} that the spec format allows")
+        if row["key"] in ("transconductor.branch_current", "transconductor.gm_id"):
+            advice, edits = pair_advice(spec, found, design)
+        elif row["key"] in FINGER_KEYS.values():
+            advice, edits = finger_advice(spec, found, design, row["key"])
+        elif row["key"] == "cmfb.tail_current":
+            advice, edits = tail_advice(spec, design)
+        else:
+            advice, edits = [f"It follows from the drawn size of {key.devices} on the {GRID * 1e9:g} nm grid."], {}
+        misses.append(Miss(row["key"], message, advice, edits))
+    return misses
+
+
+def budget_misses(spec, design, found):
+    transistors = [entry for entry in design["devices"] if entry["model"] in (NMOS, PMOS)]
+    count = sum(entry["ng"] for entry in transistors)
+    if count <= spec["transistor_max"]:
+        return []
+    largest = max(transistors, key=lambda entry: entry["ng"])
+    excess = count - int(spec["transistor_max"])
+    if largest["name"] in ("MB", "M1", "M2"):
+        devices = "M1 and M2" if largest["name"] != "MB" else "the replica MB"
+        advice, _ = pair_advice(spec, found, design)
+        _, options = pair_options(spec, found)
+        used = 2 * device(design, "M1")["ng"] + device(design, "MB")["ng"]
+        fitting = [option for option in options if 2 * option["count"] + option["replica"] <= used - excess]
+        edits = fitting[0]["edits"] if fitting else {}
+    elif largest["name"] == "M13":
+        devices = "the CMFB tail M13"
+        advice, edits = tail_advice(spec, design, fewer=largest["ng"] - excess)
+    else:
+        key = finger_key(largest["name"])
+        devices = key_format(*key.split(".")).devices
+        sharing = sum(1 for entry in transistors if finger_key(entry["name"]) == key)
+        fewer = largest["ng"] - math.ceil(excess / sharing)
+        advice, edits = finger_advice(spec, found, design, key, fewer=fewer if fewer >= 1 else None)
+    most = f"has the most fingers, {largest['ng']}" if devices.startswith("the ") else \
+        f"have the most fingers, {largest['ng']} each"
+    message = (f"transistor_max: the core takes {count} transistors, one for each finger, against "
+               f"{spec['transistor_max']:g}; {devices} {most}")
+    return [Miss("transistor_max", message, advice, edits)]
+
+
+# The part of the circuit that each IIP3 term of the prediction stands for
+IIP3_TERMS = {"transconductor": "the transconductor M1 and M2", "switch": "the switches M3 to M6",
+              "source": "the sources M7 and M8"}
+
+
+def load_for_output(spec, figures, scale):
+    """The spec's r_load that scales the output resistance at one corner by SCALE, or None past its range."""
+    load, output = figures["r_load_ohm"], figures["r_output_ohm"]
+    rest = 1 / output - 1 / load
+    needed = 1 / (scale * output) - rest
+    if needed <= 0:
+        return None
+    value = spec["load"]["r_load"] * (1 / needed) / load
+    key = key_format("load", "r_load")
+    return value if key.low <= value <= key.high else None
+
+
+def limit_misses(spec, predicted):
+    misses = []
+    gains = {name: predicted[name]["cg_db"] for name in kit.CORNERS}
+    intercepts = {name: predicted[name]["iip3_dbm"] for name in kit.CORNERS}
+    currents = {name: predicted[name]["core_ma_nominal"] for name in kit.CORNERS}
+
+    # gain
+    corner = min(gains, key=gains.get)
+    if gains[corner] < spec["gain_min_db"]:
+        figures = predicted[corner]
+        message = (f"gain_min_db: predicted conversion gain {gains[corner]:.2f} dB at {corner}, the worst corner, is "
+                   f"under {spec['gain_min_db']:g} dB; M1 and M2 into the loads RLP and RLN set it")
+        advice = ["The gain rises with load.r_load and with the gm of M1 and M2 (transconductor.branch_current and "
+                  "transconductor.gm_id), and falls with transconductor.coupling_loss_db. A larger load lowers "
+                  "the IIP3."]
+        scale = 10 ** ((spec["gain_min_db"] + 0.1 - gains[corner]) / 20)
+        value = load_for_output(spec, figures, scale)
+        edits = {}
+        if value is None:
+            advice.append(f"No load within the range of load.r_load reaches it at {corner}.")
+        elif min(intercepts.values()) - 30 * math.log10(scale) < spec["iip3_min_dbm"]:
+            advice.append(f"load.r_load near {value:.0f} ohm would reach it, but would take the IIP3 under iip3_min_dbm.")
+        else:
+            edits = {"load.r_load": math.ceil(value / 10) * 10}
+            advice.append(f"load.r_load = {edits['load.r_load']:g} raises the output resistance by the "
+                          f"{20 * math.log10(scale):.2f} dB that it lacks at {corner}.")
+        misses.append(Miss("gain_min_db", message, advice, edits))
+
+    # third order
+    corner = min(intercepts, key=intercepts.get)
+    if intercepts[corner] < spec["iip3_min_dbm"]:
+        figures = predicted[corner]
+        term = min(IIP3_TERMS, key=lambda name: figures[f"iip3_{name}_dbm"])
+        message = (f"iip3_min_dbm: predicted IIP3 {intercepts[corner]:.2f} dBm at {corner}, the worst corner, is under "
+                   f"{spec['iip3_min_dbm']:g} dBm; {IIP3_TERMS[term]} set it, {figures[f'iip3_{term}_dbm']:+.2f} dBm "
+                   f"on their own")
+        edits = {}
+        if term == "transconductor":
+            advice = ["The transconductor's term acts on the gate swing. A larger transconductor.coupling_loss_db "
+                      "raises the IIP3 by as many dB as it lowers the gain."]
+        else:
+            advice = ["The switch and source terms act on the output swing. At the worst corner a lower load.r_load "
+                      "raises them and lowers the gain, a lower load.vocm_ratio puts the switches deeper in triode, "
+                      "and a higher quad.gm_id gives the switches more fingers and raises the tail voltage."]
+            # The output terms of the committed core rise about 1.5 dB for each dB of output resistance
+            # given up, which sets this first estimate. Later rounds of nearest_spec correct it.
+            scale = 10 ** (-(spec["iip3_min_dbm"] + 0.3 - intercepts[corner]) / 30)
+            value = load_for_output(spec, figures, scale)
+            if value is None:
+                advice.append(f"No load within the range of load.r_load reaches it at {corner}.")
+            elif min(gains.values()) + 20 * math.log10(scale) < spec["gain_min_db"]:
+                advice.append(f"load.r_load near {value:.0f} ohm would reach it, but would take the gain under gain_min_db.")
+            else:
+                edits = {"load.r_load": math.floor(value / 10) * 10}
+                advice.append(f"load.r_load = {edits['load.r_load']:g} lowers the output resistance at {corner} by "
+                              f"{-20 * math.log10(scale):.2f} dB, and the gain with it.")
+        misses.append(Miss("iip3_min_dbm", message, advice, edits))
+
+    # current
+    corner = max(currents, key=currents.get)
+    if currents[corner] > spec["core_current_max"] * 1e3:
+        branches = 2 * predicted[corner]["branch_current_a"] * 1e3
+        message = (f"core_current_max: predicted core current {currents[corner]:.3f} mA at {corner}, the worst corner, "
+                   f"is over {spec['core_current_max'] * 1e3:g} mA; M1 and M2 draw {branches:.3f} mA of it")
+        advice = ["The core current falls with transconductor.branch_current, cmfb.tail_current and ibias, and with a "
+                  "larger cmfb.r_divider."]
+        misses.append(Miss("core_current_max", message, advice, {}))
+    return misses
+
+
+def refuse(spec, predicted):
+    misses = limit_misses(spec, predicted)
+    if misses:
+        raise Refusal(misses, spec=spec)
+
+
+def misses(spec, design, found, rows):
+    return budget_misses(spec, design, found) + target_misses(spec, design, found, rows) + \
+        limit_misses(spec, design["predicted"])
+
+
+SUGGESTION_ROUNDS = 4
+
+
+def nearest_spec(spec, found, rounds=SUGGESTION_ROUNDS):
+    """Spec edits that size, found by taking the first suggestion of every miss for up to ROUNDS rounds, in the
+    order of the spec format, with the design that they give; None where a round suggests nothing new or
+    is refused."""
+    edits = {}
+    order = [f"{section}.{key.name}".removeprefix("mixer.") for section, keys in SPEC_FORMAT.items() for key in keys]
+    for _ in range(rounds + 1):
+        trial = edited(spec, edits)
+        try:
+            design = size(trial, found=found)
+            found_misses = misses(trial, design, found, targets(trial, design["achieved"]))
+        except SpecError:
+            return None
+        if not found_misses:
+            return dict(sorted(edits.items(), key=lambda item: order.index(item[0]))), design
+        new = {}
+        for miss in found_misses:
+            for key, value in miss.edits.items():
+                new.setdefault(key, value)
+        if all(edits.get(key) == value for key, value in new.items()):
+            return None
+        edits.update(new)
+    return None
 
 
 # FILES
@@ -652,10 +1036,12 @@ def write(spec_path, out_folder="build/generated/design", tables_folder="build/t
     if out.exists() and not out.is_dir():
         raise SpecError(f"{out} is a file; --out takes the folder that mixer.json goes into")
     spec = read_spec(spec_path)
-    design = size(spec, tables_folder)
+    found = open_tables(tables_folder)
+    design = size(spec, found=found)
     rows = targets(spec, design["achieved"])
-    refuse_targets(rows)
-    refuse(spec, design["predicted"])
+    found_misses = misses(spec, design, found, rows)
+    if found_misses:
+        raise Refusal(found_misses, design, rows, spec, found)
     # The spec is kept as read, so that the benches get its frequencies to the last digit.
     design = dict(rounded(design), spec=spec)
     design["generator"] = f"gmid size from {Path(spec_path).name}"

@@ -5,20 +5,19 @@ core_current_max = 4e-3
 gain_min_db = 10
 iip3_min_dbm = -5        # the larger loads give up IIP3 at ss_hot
 ibias = 50e-6
+transistor_max = 19
 
 [mixer.transconductor]
 gm_id = 9                  # S/A, moderate inversion
 l = 0.13e-6
 l_replica = 0.13e-6
 branch_current = 0.6e-3
-vds = 0.45
 coupling_loss_db = 0.3
 r_gate_bias = 10e3
 
 [mixer.quad]
-gm_id = 5.6
+gm_id = 5.2
 l = 0.13e-6
-vds = 0.15
 
 [mixer.load]
 gm_id_source = 4.5

@@ -30,10 +30,12 @@ The tuner pins TUNE7 to TUNE0 come with the tuner in a later step.
 - The replica MB is a whole number of 2 um fingers and the transconductor a whole number of 16 um fingers. The sizer takes the pair with the fewest fingers that holds the spec's branch current and gm/ID within their tolerances. One finger of each gives 0.582 mA at gm/ID 8.76 S/A against the targets of 0.6 mA and 9 S/A.
 - The CMFB tail M13 mirrors the replica in whole fingers, so its current is a whole multiple of IBIAS over the replica's finger count. With one replica finger that is 50 uA. M13 sits at a much lower VDS than the replica, so it carries 34 to 41 uA in the runs of the operating-point table.
 - The CMFB pair M9 and M10 works in weak inversion, in one 16 um finger each at L = 1 um (gm/ID 15.9 S/A at tt). Its low gate-source voltage leaves room for M13 under VREF.
-- The switches are sized at the spec's gm/ID at an assumed VDS (quad.vds) and a tail near VDD less their gate-source voltage. One 16 um finger each reaches gm/ID 5.21 S/A at a VDS of 0.082 V at tt, in triode.
+- The switches are sized at the spec's gm/ID at the VDS that the output common mode leaves them, with the tail at VDD less their gate-source voltage, and the transconductor at that tail voltage. One 16 um finger each reaches gm/ID 5.21 S/A at a VDS of 0.082 V at tt, in triode, against the target of 5.2 S/A. With the gate at VDD and the drain at the output common mode, an on switch can only reach so high a gm/ID (5.84 S/A at 0.44 VDD at tt, at 30 mV of VDS), and the sizer refuses a target past it.
 - The PMOS sources are at L = 0.5 um or more (the sizer refuses less), sized at the spec's gm/ID.
 - The coupling capacitors keep the loss of the capacitive divider with the gate capacitance under the spec's figure.
+- The spec's transistor_max of 19 holds the core to its share of the whole mixer's 42 transistors, beside a tuner of 23 whose complement of TUNE7 comes from the logic on a pin of its own. A tuner with its own inverter takes 25 and would leave the core 17. The sizer refuses a core with more transistors and names the devices with the most fingers.
 - Whole fingers and the grids of the resistors and capacitors keep most figures a little off the spec's targets. `gmid size` prints each target beside the figure reached at tt, records both in design/mixer.json, and refuses a design that misses a target by more than the tolerance of the spec format note.
+- A refusal names the spec key, the devices and the corner, the worst of the three for the gain, IIP3 and current limits. It prints every limit at each corner and every target, says which keys move each miss and which way, with the nearest values that whole fingers reach, and prints a spec that sizes where up to four rounds of its own first suggestions find one.
 
 | Device | Role | W / L | Fingers |
 |---|---|---|---|
@@ -88,7 +90,9 @@ The sizer predicts the conversion gain as (2/π) times the input divider, gm, th
 - The output resistance is the rppd load in parallel with the PMOS source's output resistance and with the switched branch. The LO commutates the output's IF voltage onto the tail as a square wave. The tail capacitance takes it up as a switched-capacitor conductance of 4 fLO Ctail, beside gds of the transconductor. The on switch is a common-gate stage over that tail admittance Y, so the branch adds gds,sw Y / (Y + gm,sw + gmb,sw + gds,sw) at the output.
 - The RF current of the transconductor divides between the switch's source, with admittance gm,sw + gmb,sw + gds,sw, and the transconductor's own gds and the tail capacitance at fLO.
 
-The switches are in triode at every corner, deepest at ff_cold (gds,sw 11.85 mS against gm,sw 5.22 mS, looked up in the tables at the bias that the sizer predicts for the committed core, with a VDS of 0.123 V) and least at ss_hot (2.28 mS against 3.42 mS), and the common-gate expression covers both regions. In deep triode the switched branch comes near 1/Y, 2.3 kohm at ff_cold, and it takes more of the gain than the loads do.
+The switches are in triode at every corner, deepest at ff_cold (gds,sw 9.04 mS against gm,sw 2.49 mS at a VDS of 0.057 V, looked up in the tables at the bias that the sizer predicts for the committed core) and least at ss_hot (2.28 mS against 3.42 mS at 0.123 V), and the common-gate expression covers both regions. In deep triode the switched branch comes near 1/Y, 2.1 kohm at ff_cold, and it takes more of the gain than the loads do.
+
+The sizer finds the tail voltage of each corner by a bracketed search between 30 mV of VDS on the switch and on the transconductor. An earlier fixed-point search stopped short at ff_cold, where the switch needs much more gate drive for each millivolt of VDS that it loses. It put the tail at 0.457 V against 0.523 V now, and `gmid op-points` reads 0.517 V in the schematic. `tests/test_oppoint.py` holds the predicted tail within 15 mV of the schematic's at every corner (6.3 to 6.8 mV in its run on this version).
 
 We checked the output resistance alone on the first core, with 1.6 mA branches, by a differential 10 uA current at 1 MHz into the outputs with the LO running and no RF. Those one-off runs are not kept. The model gave 554, 576 and 498 ohm at tt, ss_hot and ff_cold against 556, 579 and 506 ohm in the runs.
 
@@ -96,11 +100,11 @@ We checked the output resistance alone on the first core, with 1.6 mA branches, 
 |---|---|---|---|
 | committed | tt | 12.28 dB | 12.20 dB |
 | committed | ss_hot | 11.80 dB | 12.05 dB |
-| committed | ff_cold | 12.80 dB | 12.72 dB |
+| committed | ff_cold | 12.80 dB | 12.48 dB |
 | r_load = 4400 ohm | ss_hot | 12.99 dB | 13.26 dB |
-| r_load = 4400 ohm | ff_cold | 13.63 dB | 13.53 dB |
+| r_load = 4400 ohm | ff_cold | 13.63 dB | 13.26 dB |
 
-The model reads between 0.08 dB low and 0.25 dB high on the committed core. The schematic figures of the committed core come from `signoff sim signoff/mixer.toml gain --schematic --corner CORNER`, and those of the 4400 ohm design from `tests/test_design.py`, which runs both designs again in every CI run and holds each prediction within 1.5 dB of the bench, and the predicted order of ss_hot and ff_cold to the bench's order. `tests/test_readme.py` adds a third design, with 1.2 mA branches and 2200 ohm loads, at ss_hot (13.96 dB predicted against 13.97 dB).
+The model reads between 0.32 dB low and 0.25 dB high on the committed core. At ff_cold, with the tail now where the schematic puts it, it reads 0.32 dB and 0.37 dB low and no longer tells the two corners of the 4400 ohm design apart (13.261 dB at both), which the bench puts 0.64 dB apart. That order test stays in `tests/test_design.py` as a listed miss. The schematic figures of the committed core come from `signoff sim signoff/mixer.toml gain --schematic --corner CORNER`, and those of the 4400 ohm design from `tests/test_design.py`, which runs both designs again in every CI run, holds each prediction within 1.5 dB of the bench and compares the predicted order of ss_hot and ff_cold with the bench's. `tests/test_readme.py` adds a third design, with 1.2 mA branches and 2200 ohm loads, at ss_hot (13.97 dB predicted against 13.97 dB in its run on this version), and a fourth, with 0.8 mA branches in the spec that the sizer's refusal suggested (11.23 dB against 10.83 dB).
 
 ## Third-order distortion
 
@@ -189,9 +193,9 @@ The two output terms act on the output swing at the predicted gain and output re
 | vocm 0.43 VDD, 3200 ohm | +5.10 dBm | +8.07 dBm | +2.09 dBm | +3.32 dBm | +4.01 dBm | +6.15 dBm |
 | vocm 0.42 VDD, 3400 ohm | +4.73 dBm | +7.61 dBm | +3.19 dBm | +3.64 dBm | +4.47 dBm | +3.50 dBm |
 | vocm 0.40 VDD, 3600 ohm | +5.07 dBm | +9.48 dBm | +6.69 dBm | +4.01 dBm | | +3.51 dBm |
-| committed, bench at 10 ps | +5.15 dBm | +11.36 dBm | +0.48 dBm | +1.16 dBm | +3.09 dBm | |
+| committed, bench at 10 ps | +5.15 dBm | +11.36 dBm | +0.48 dBm | +1.16 dBm | +3.61 dBm | |
 
-The schematic figures are those of the size-set table above (20 ps but for the committed row), and the predictions those of the sizer of this version on the same spec files. At ss_hot, the lowest corner of every set above 0.42 VDD, the model reads 0.45 dB to 1.3 dB low, and 2.7 dB high for the 0.40 VDD set. At tt it reads up to 3 dB low, and 4.4 dB low for the 0.40 VDD set. At ff_cold, where the switches lie deepest in triode, it reads up to 6 dB low. There the terms cancel in the runs more than in the model, and the quasi-static tail curve misses what shapes that cancellation. The model is therefore a safe screen for the lowest corner and a pessimistic one elsewhere. `tests/test_design.py` runs the twotone bench's short proxy (tones 10 and 11 MHz above the LO in a 1 us window) at 10 ps and reltol 1e-3 on the committed schematic at tt and at ss_hot in every CI run and holds the prediction within 3 dB of it. A run of `tests/test_design.py::test_predicted_iip3_within_3_db_of_the_bench` with `-s` on 8e21c4a printed +11.01 dBm at tt and +1.21 dBm at ss_hot for the proxy, within 0.35 dB of the 10 us bench. At ss_hot, the lowest corner, the sizer predicts +0.48 dBm against +1.16 dBm in the bench (`signoff sim signoff/mixer.toml twotone --schematic --corner ss_hot` on this version). At tt it predicts +5.15 dBm against +11.36 dBm, 6.2 dB low, and that case stays in the tests as a listed miss. The study puts the quad's and the load's IM3 at tt 173 degrees apart, and the bench shows more of that cancellation than the model.
+The schematic figures are those of the size-set table above (20 ps but for the committed row). The predictions of the size sets are those of the sizer before its tail search was bracketed (see Operating points), on the same spec files, and their ff_cold figures rest on a tail that stopped short. The committed row gives this version's prediction. At ss_hot, the lowest corner of every set above 0.42 VDD, the model reads 0.45 dB to 1.3 dB low, and 2.7 dB high for the 0.40 VDD set. At tt it reads up to 3 dB low, and 4.4 dB low for the 0.40 VDD set. At ff_cold, where the switches lie deepest in triode, it reads up to 6 dB low. There the terms cancel in the runs more than in the model, and the quasi-static tail curve misses what shapes that cancellation. The model is therefore a safe screen for the lowest corner and a pessimistic one elsewhere. `tests/test_design.py` runs the twotone bench's short proxy (tones 10 and 11 MHz above the LO in a 1 us window) at 10 ps and reltol 1e-3 on the committed schematic at tt and at ss_hot in every CI run and holds the prediction within 3 dB of it. A run of `tests/test_design.py::test_predicted_iip3_within_3_db_of_the_bench` with `-s` on 8e21c4a printed +11.01 dBm at tt and +1.21 dBm at ss_hot for the proxy, within 0.35 dB of the 10 us bench. At ss_hot, the lowest corner, the sizer predicts +0.48 dBm against +1.16 dBm in the bench (`signoff sim signoff/mixer.toml twotone --schematic --corner ss_hot` on this version). At tt it predicts +5.15 dBm against +11.36 dBm, 6.2 dB low, and that case stays in the tests as a listed miss. The study puts the quad's and the load's IM3 at tt 173 degrees apart, and the bench shows more of that cancellation than the model.
 
 ## Results
 

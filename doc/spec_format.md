@@ -4,7 +4,9 @@
 
 A spec file is TOML with a [mixer] section and one subsection for each part of the mixer. Every key below must be given, as a number in the unit shown, within its range. The sizer refuses a missing key, an unknown or misspelt key, a value that is not a number and a value out of its range, and names the key.
 
-Some keys are targets. After sizing, `gmid size` prints the figure it reached beside each target, at tt, and refuses the design where the two differ by more than the tolerance shown. Whole fingers, the resistor grid and the capacitor grid keep most figures a little off their targets.
+Some keys are targets. After sizing, `gmid size` prints the figure it reached beside each target, at tt, and refuses the design where the two differ by more than the tolerance shown. Whole fingers, the resistor grid and the capacitor grid keep most figures a little off their targets. The limits of [mixer] hold the predicted gain, IIP3 and core current at every corner and the transistor count. A refusal names the key, the devices and the corner, says which keys move the figure and which way, and prints a spec that sizes where it finds one.
+
+The sizer works out the VDS of the transconductor and of an on switch itself, from the output common mode and the switches' gate drive, and refuses the keys transconductor.vds and quad.vds of earlier specs.
 
 ## [mixer]
 
@@ -16,6 +18,7 @@ Some keys are targets. After sizing, `gmid size` prints the figure it reached be
 | gain_min_db | dB | 0 to 40 |  | least predicted conversion gain at any corner that the sizer accepts |
 | iip3_min_dbm | dBm | -30 to 30 |  | least predicted IIP3 at any corner that the sizer accepts |
 | ibias | A | 1e-05 to 0.0002 |  | reference current sunk into IBIAS |
+| transistor_max | count | 14 to 42 |  | largest number of transistors of the core, one for each finger of its layout and each a PSP device of the extracted netlist; the core's share of the whole mixer's 42 beside the tuner |
 
 ## [mixer.transconductor]
 
@@ -25,7 +28,6 @@ Some keys are targets. After sizing, `gmid size` prints the figure it reached be
 | l | m | 1.3e-07 to 2e-06 |  | length of M1 and M2 |
 | l_replica | m | 1.3e-07 to 2e-06 |  | length of the replica MB and the CMFB tail M13 |
 | branch_current | A | 0.0002 to 0.005 | 10 % | drain current of M1 and of M2 at tt |
-| vds | V | 0.15 to 0.8 |  | VDS of M1 and M2 assumed while they are sized |
 | coupling_loss_db | dB | 0.1 to 3 | 0.2 dB | loss of the divider of the coupling capacitor and the gate capacitance at tt |
 | r_gate_bias | ohm | 1000 to 100000 | 2 % | rppd from IBIAS to each transconductor gate |
 
@@ -33,9 +35,8 @@ Some keys are targets. After sizing, `gmid size` prints the figure it reached be
 
 | Key | Unit | Range | Tolerance | Meaning |
 |---|---|---|---|---|
-| gm_id | S/A | 3 to 25 | 15 % | gm/ID of an on switch at tt |
+| gm_id | S/A | 3 to 25 | 15 % | gm/ID of an on switch at tt, at the VDS that the output common mode leaves it |
 | l | m | 1.3e-07 to 2e-06 |  | length of M3 to M6 |
-| vds | V | 0.05 to 0.5 |  | VDS of an on switch assumed while the quad is sized |
 
 ## [mixer.load]
 

@@ -169,6 +169,56 @@ These come from the review's runs on the extracted core and from ``python3 -m gm
      - The study holds the IM2 error against the reference and records how far each product's error stands over the bins at the chosen setting. The per-run margins are those excesses plus 20 dB.
      - The margins of ``gmid/measure.py``, taken from the settings study at every corner, and their tests in ``tests/test_measure.py``.
 
+Findings of the sizer's trial
+-----------------------------
+
+These come from a trial of the tool as a new user would run it, on the design of the linearity step, and from a random draw of mutants of ``gmid/measure.py`` and ``gmid/size/mixer.py``. SZ-7 was found while repairing them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SZ-1
+     - A branch current of 0.8 mA took seven guesses. The refusal named neither the whole 16 um finger nor the mirror ratio from IBIAS that fix the current.
+     - medium
+     - A refusal says which keys move each miss and which way, gives the currents that whole fingers reach at the spec's gm/ID and the gm/ID, ibias and CMFB tail current that put the current into one or two fingers, and prints a spec that sizes where up to four rounds of its own first suggestions find one.
+     - ``tests/test_cli.py`` (0.4 mA, 0.8 mA, and ibias 70 uA against the CMFB tail) and ``tests/test_readme.py``, which runs the README's loop on 0.8 mA with the suggested spec.
+   * - SZ-2
+     - A refusal named the first corner that missed, not the worst, and printed the tt figures only, or one line.
+     - medium
+     - Every refusal prints each limit at every corner and every target, and names the key, the devices and the worst corner.
+     - ``tests/test_design.py::test_refusal_names_the_worst_of_two_corners_that_miss`` in both orders for each limit, and the gain and IIP3 cases of ``tests/test_cli.py``.
+   * - SZ-3
+     - quad.vds = 0.5 was accepted and sized the same core as 0.15, since the quad was sized at an assumed VDS that the design never saw.
+     - medium
+     - The keys transconductor.vds and quad.vds are gone and refused by name. The sizer puts the on switch at the VDS that the output common mode leaves it and the transconductor at the tail that follows. The quad's target of 5.2 S/A at that VDS gives the committed sizes.
+     - ``tests/test_cli.py`` and ``tests/test_design.py`` (removed keys, a quad gm/ID past its reach), and the committed design sized afresh.
+   * - SZ-4
+     - gm_id_source = 20 was accepted with each PMOS source in 101 fingers.
+     - high
+     - The spec's transistor_max holds the core to its share of the whole mixer's 42 transistors. The sizer refuses a core past it and names the devices with the most fingers.
+     - ``tests/test_design.py`` (the committed core with the budget at 18 and 17, the widest devices in either order, a count that is no whole number) and ``tests/test_cli.py``.
+   * - SZ-5
+     - ``make update`` left build/gds stale, ``gmid bench --help`` named two of three benches, ``op-points`` read another design by default than ``netlist`` and ``bench``, a folder given as the spec was called missing, and ``gmid tables`` ignored taskset.
+     - low
+     - Each fixed where it arises. The README names the file that holds the twotone's notes.
+     - ``tests/test_cli.py``.
+   * - SZ-6
+     - Five mutants survived the tests: the IM3 taken by its real part, the overshoot read at half, the coupling loss exponent halved, a sign slip in the switch term and singular values in place of the tail fit.
+     - high
+     - Named tests for each.
+     - ``tests/test_measure.py`` (the larger IM3 at quadrature phases, overshoot and settling against a hand calculation) and ``tests/test_design.py`` (a fresh sizing against the committed design, the coupling capacitor against a hand calculation, the current bend and the switch term against a DC sweep of the switch over the transconductor, g3 against a DC sweep of M1).
+   * - SZ-7
+     - The predicted tail stopped short at ff_cold (0.457 V against 0.517 V in the schematic), since the fixed-point search on it did not converge and was not checked. The ff_cold gain was predicted 0.24 dB high and the IIP3 0.52 dB low.
+     - medium
+     - A bracketed search between 30 mV of VDS on the switch and on the transconductor, refused where no tail lies between.
+     - ``tests/test_oppoint.py``, the predicted tail against the schematic at every corner. The gain order of ss_hot and ff_cold for 4400 ohm loads is now a listed miss (the design note).
+
 Cases of the second review
 --------------------------
 

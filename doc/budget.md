@@ -257,7 +257,7 @@ The mixer still lacks the tuner, the calib bench with its four mismatch samples,
 | gm_l_doubled, 1 op run | 1.1 us | cheap | 2 min | 2 min | 4 min | 4 min |
 | all | 114.4 us | | 359 min | | 858 min | |
 
-The whole mixer is taken as the core's 18 transistors and up to 25 of the tuner, each with wiring like the core's, 207 s per simulated microsecond at the cheap setting and 471 s at the RF setting.
+The whole mixer is taken as the core's 18 transistors and up to 25 of the tuner, each with wiring like the core's, 207 s per simulated microsecond at the cheap setting and 471 s at the RF setting. The spec's transistor_max of 19 now holds the sizer to the core's share of the whole mixer's 42, beside a tuner of 23 whose complement of TUNE7 comes from the logic, so the whole mixer will have at most one transistor fewer than the projection takes.
 
 | Netlist | CI on 8 cores | CI on 2 cores |
 |---|---|---|

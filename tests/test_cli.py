@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from gmid import cli
+from spec_text import set_key
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs/mixer.toml"
@@ -119,20 +120,6 @@ def test_size_of_a_folder_says_that_it_is_a_folder(tmp_path):
 
 
 # SIZING REFUSALS
-
-def set_key(text, section, key, value):
-    """The spec text with one key of one section set to a new TOML value."""
-    header = "[mixer]" if section == "mixer" else f"[mixer.{section}]"
-    lines = text.splitlines()
-    inside = False
-    for index, line in enumerate(lines):
-        if line.startswith("["):
-            inside = line.strip() == header
-        elif inside and line.split("=")[0].strip() == key:
-            lines[index] = f"{key} = {value}"
-            return "\n".join(lines) + "\n"
-    raise KeyError(f"{header} {key}")
-
 
 def size_changed(tmp_path, *changes):
     text = SPEC.read_text()

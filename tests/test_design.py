@@ -12,6 +12,7 @@ from gmid import budget, kit, measure, netlist, study, table
 from gmid.size import mixer
 from gmid.sweep import read_raw, simulate
 from pools import ngspice_workers
+from spec_text import set_key
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design/mixer.json"
@@ -359,20 +360,6 @@ def spec_copy(tmp_path, change, name="mixer.toml"):
     return path
 
 
-def set_key(text, section, key, value):
-    """The spec text with one key of one section set to a new TOML value."""
-    header = "[mixer]" if section == "mixer" else f"[mixer.{section}]"
-    lines = text.splitlines()
-    inside = False
-    for index, line in enumerate(lines):
-        if line.startswith("["):
-            inside = line.strip() == header
-        elif inside and line.split("=")[0].strip() == key:
-            lines[index] = f"{key} = {value}"
-            return "\n".join(lines) + "\n"
-    raise KeyError(f"{header} {key}")
-
-
 def any_iip3(text):
     """The spec text with the sizer's IIP3 bar and transistor budget at the ends of their ranges, for cases about
     fingers and targets."""
@@ -615,6 +602,26 @@ def test_transistor_budget_names_the_devices_with_the_most_fingers(sized, widest
     (miss,) = mixer.budget_misses(spec, design, mixer.open_tables(TABLES))
     devices = mixer.key_format(*mixer.finger_key(widest[0]).split(".")).devices
     assert miss.message.endswith(f"; {devices} have the most fingers, 5 each")
+
+
+# The directions that the refusals' advice states, each held at the worst corner of the committed spec
+ADVICE_DIRECTIONS = [
+    ("load.r_load", 3000, "iip3_dbm", +1), ("load.r_load", 3000, "cg_db", -1), ("load.r_load", 3600, "cg_db", +1),
+    ("load.vocm_ratio", 0.43, "iip3_dbm", +1), ("quad.gm_id", 5.6, "iip3_dbm", +1),
+    ("transconductor.coupling_loss_db", 0.6, "iip3_dbm", +1), ("transconductor.coupling_loss_db", 0.6, "cg_db", -1),
+]
+
+
+@PREDICTED_GROUP
+@pytest.mark.parametrize("key, value, figure, sense", ADVICE_DIRECTIONS,
+                         ids=[f"{key}={value}-{figure}" for key, value, figure, _ in ADVICE_DIRECTIONS])
+def test_refusal_advice_moves_the_figure_the_way_it_says(sized, key, value, figure, sense):
+    spec = mixer.read_spec(SPEC)
+    moved = mixer.size(mixer.edited(spec, {key: value}), TABLES)["predicted"]
+    worst = min(kit.CORNERS, key=lambda name: sized["predicted"][name][figure])
+    change = moved[worst][figure] - sized["predicted"][worst][figure]
+    print(f"{key} = {value}: {figure} at {worst} moves {change:+.2f}")
+    assert change * sense > 0
 
 
 def test_count_key_must_be_a_whole_number(tmp_path):

@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from gmid import kit
+from spec_text import set_key
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "build/tables"
@@ -77,19 +78,6 @@ def loop_gain(project, sim):
     gain = float(re.search(rf"gain {corner}: cg_db=(\S+?),", sim).group(1))
     design = json.loads((project / "design/mixer.json").read_text())
     return corner, gain, design
-
-
-def set_key(text, section, key, value):
-    header = "[mixer]" if section == "mixer" else f"[mixer.{section}]"
-    lines = text.splitlines()
-    inside = False
-    for index, line in enumerate(lines):
-        if line.startswith("["):
-            inside = line.strip() == header
-        elif inside and line.split("=")[0].strip() == key:
-            lines[index] = f"{key} = {value}"
-            return "\n".join(lines) + "\n"
-    raise KeyError(f"{header} {key}")
 
 
 @pytest.fixture

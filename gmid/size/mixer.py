@@ -909,6 +909,19 @@ def load_for_output(spec, figures, scale):
     return value if key.low <= value <= key.high else None
 
 
+def load_advice(spec, figures, corner, scale, spoiled, spoils):
+    """Advice and edit of the load that scales the output resistance at one corner by SCALE; SPOILED where that
+    would take the other limit past its bar, which SPOILS names."""
+    value = load_for_output(spec, figures, scale)
+    if value is None:
+        return [f"No load within the range of load.r_load reaches it at {corner}."], {}
+    if spoiled:
+        return [f"load.r_load near {value:.0f} ohm would reach it, but would take {spoils}."], {}
+    chosen = math.ceil(value / 10) * 10 if scale > 1 else math.floor(value / 10) * 10
+    return [f"load.r_load = {chosen:g} moves the output resistance at {corner} by {20 * math.log10(scale):+.2f} dB, "
+            f"and the gain with it."], {"load.r_load": chosen}
+
+
 def limit_misses(spec, predicted):
     misses = []
     gains = {name: predicted[name]["cg_db"] for name in kit.CORNERS}
@@ -925,17 +938,9 @@ def limit_misses(spec, predicted):
                   "transconductor.gm_id), and falls with transconductor.coupling_loss_db. A larger load lowers "
                   "the IIP3."]
         scale = 10 ** ((spec["gain_min_db"] + 0.1 - gains[corner]) / 20)
-        value = load_for_output(spec, figures, scale)
-        edits = {}
-        if value is None:
-            advice.append(f"No load within the range of load.r_load reaches it at {corner}.")
-        elif min(intercepts.values()) - 30 * math.log10(scale) < spec["iip3_min_dbm"]:
-            advice.append(f"load.r_load near {value:.0f} ohm would reach it, but would take the IIP3 under iip3_min_dbm.")
-        else:
-            edits = {"load.r_load": math.ceil(value / 10) * 10}
-            advice.append(f"load.r_load = {edits['load.r_load']:g} raises the output resistance by the "
-                          f"{20 * math.log10(scale):.2f} dB that it lacks at {corner}.")
-        misses.append(Miss("gain_min_db", message, advice, edits))
+        spoiled = min(intercepts.values()) - 30 * math.log10(scale) < spec["iip3_min_dbm"]
+        lines, edits = load_advice(spec, figures, corner, scale, spoiled, "the IIP3 under iip3_min_dbm")
+        misses.append(Miss("gain_min_db", message, advice + lines, edits))
 
     # third order
     corner = min(intercepts, key=intercepts.get)
@@ -956,15 +961,9 @@ def limit_misses(spec, predicted):
             # The output terms of the committed core rise about 1.5 dB for each dB of output resistance
             # given up, which sets this first estimate. Later rounds of nearest_spec correct it.
             scale = 10 ** (-(spec["iip3_min_dbm"] + 0.3 - intercepts[corner]) / 30)
-            value = load_for_output(spec, figures, scale)
-            if value is None:
-                advice.append(f"No load within the range of load.r_load reaches it at {corner}.")
-            elif min(gains.values()) + 20 * math.log10(scale) < spec["gain_min_db"]:
-                advice.append(f"load.r_load near {value:.0f} ohm would reach it, but would take the gain under gain_min_db.")
-            else:
-                edits = {"load.r_load": math.floor(value / 10) * 10}
-                advice.append(f"load.r_load = {edits['load.r_load']:g} lowers the output resistance at {corner} by "
-                              f"{-20 * math.log10(scale):.2f} dB, and the gain with it.")
+            spoiled = min(gains.values()) + 20 * math.log10(scale) < spec["gain_min_db"]
+            lines, edits = load_advice(spec, figures, corner, scale, spoiled, "the gain under gain_min_db")
+            advice += lines
         misses.append(Miss("iip3_min_dbm", message, advice, edits))
 
     # current

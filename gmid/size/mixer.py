@@ -300,6 +300,9 @@ def origin(keys, devices, corner):
 # Least VDS of an on switch that the sizer solves for
 SWITCH_VDS_MIN = 0.03
 
+# Finger counts of the replica MB that the sizer tries
+REPLICA_COUNTS = range(1, 9)
+
 
 def quad_tail(nmos, spec):
     """Tail voltage at which an on switch at the quad's gm/ID target, gate at VDD, takes the VDS that
@@ -349,7 +352,7 @@ def size(spec, tables_folder="build/tables", found=None):
     current_tolerance = key_format("transconductor", "branch_current").tolerance
     ratio_tolerance = key_format("transconductor", "gm_id").tolerance
     candidates = []
-    for replica_count in range(1, 9):
+    for replica_count in REPLICA_COUNTS:
         with origin("ibias, transconductor.l_replica", "replica MB", "tt"):
             vgs = replica_vgs(narrow, replica_count * fine, spec["ibias"], gm_spec["l_replica"])
         bias = dict(L=gm_spec["l"], VGS=vgs, VDS=tail, VSB=0.0)
@@ -736,7 +739,7 @@ def pair_options(spec, found):
             replica = tables.lookup(narrow, "ID_W", L=gm_spec["l_replica"], VGS=vgs, VDS=vgs, VSB=0.0) * fine
         except (SpecError, tables.RangeError):
             continue
-        counts = [number for number in range(1, 9) if ibias_key.low <= number * replica <= ibias_key.high]
+        counts = [number for number in REPLICA_COUNTS if ibias_key.low <= number * replica <= ibias_key.high]
         if not ratio_key.low <= ratio <= ratio_key.high or not counts:
             continue
         replica_count = counts[0]
@@ -768,7 +771,7 @@ def pair_advice(spec, found, design):
         advice.append(f"{plural(option['count'], 'finger')} of M1, MB in {option['replica']}, M13 in {option['tail']}: "
                       f"{edit_text(option['edits'])}")
     if not options:
-        advice.append("No gm/ID within its range puts this current into one or two fingers of M1.")
+        advice.append(f"No gm/ID within its range puts this current into {fewest} or {fewest + 1} fingers of M1.")
     return advice, (options[0]["edits"] if options else {})
 
 
@@ -805,7 +808,7 @@ def finger_advice(spec, found, design, key, fewer=None):
     devices = key_format(*key.split(".")).devices
     count = device(design, name)["ng"]
     reached = {}
-    for number in sorted({max(1, count - 1), count, count + 1, fewer or count}):
+    for number in sorted({max(1, count - 1), count, count + 1, fewer if fewer is not None else count}):
         try:
             reached[number] = finger_gm_id(spec, found, design, key, number)
         except (SpecError, tables.RangeError):
@@ -832,7 +835,7 @@ def tail_advice(spec, design, fewer=None):
     advice = [f"M13 mirrors the replica MB, so its current is ibias over MB's {plural(replica_count, 'finger')} "
               f"times its own fingers: {listed}."]
     target = spec["cmfb"]["tail_current"]
-    chosen = fewer or min(counts, key=lambda number: abs(math.log(number * step / target)))
+    chosen = fewer if fewer is not None else min(counts, key=lambda number: abs(math.log(number * step / target)))
     key = key_format("cmfb", "tail_current")
     if chosen < 1 or not key.low <= chosen * step <= key.high:
         return advice, {}
@@ -884,7 +887,10 @@ def budget_misses(spec, design, found):
         devices = key_format(*key.split(".")).devices
         sharing = sum(1 for entry in transistors if finger_key(entry["name"]) == key)
         fewer = largest["ng"] - math.ceil(excess / sharing)
-        advice, edits = finger_advice(spec, found, design, key, fewer=fewer if fewer >= 1 else None)
+        if fewer >= 1:
+            advice, edits = finger_advice(spec, found, design, key, fewer=fewer)
+        else:
+            advice, edits = finger_advice(spec, found, design, key)[0], {}
     most = f"has the most fingers, {largest['ng']}" if devices.startswith("the ") else \
         f"have the most fingers, {largest['ng']} each"
     message = (f"transistor_max: the core takes {count} transistors, one for each finger, against "

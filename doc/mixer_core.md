@@ -49,7 +49,7 @@ The tuner pins TUNE7 to TUNE0 come with the tuner in a later step.
 
 ## Operating points
 
-`gmid op-points` runs the committed schematic at each corner and its own supply (1.08 V at ss_hot, 1.32 V at ff_cold) with the LO running and no RF. It reads every transistor's PSP operating point in the middle of each LO state of the last LO period of a 400 ns run. A device is off where its gate overdrive is more than 0.2 V under the threshold, in saturation where VDS reaches the model's VDSAT, and in triode where it does not. Each cell gives the region, VDS less VDSAT and gm/ID. The table below is that command's output for the sizes of this version, run on this machine.
+`gmid op-points design/mixer.json --netlist cells/mixer_core.spice` runs the committed schematic at each corner and its own supply (1.08 V at ss_hot, 1.32 V at ff_cold) with the LO running and no RF. It reads every transistor's PSP operating point in the middle of each LO state of the last LO period of a 400 ns run. A device is off where its gate overdrive is more than 0.2 V under the threshold, in saturation where VDS reaches the model's VDSAT, and in triode where it does not. Each cell gives the region, VDS less VDSAT and gm/ID. The table below is that command's output for the sizes of this version, run on this machine.
 
 | Device | Role | LO state | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|

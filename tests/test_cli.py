@@ -225,6 +225,12 @@ def test_switch_gm_id_out_of_reach_at_the_output_common_mode(tmp_path):
     assert re.search(r"(?m)^transconductor.gm_id +9 +- ", done.stderr), done.stderr
 
 
+def test_switch_gm_id_too_low_for_the_gate_drive_at_a_high_output_common_mode(tmp_path):
+    done = size_changed(tmp_path, ("quad", "gm_id", "3"), ("load", "vocm_ratio", "0.7"))
+    refused(done, "switches M3 to M6 at tt: an on switch at gm/ID 3 needs more gate drive than VDD gives at an output "
+                  "common mode of 0.840 V")
+
+
 # SMALL COMMANDS
 
 def test_bench_help_names_every_bench():

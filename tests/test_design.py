@@ -624,6 +624,13 @@ def test_refusal_advice_moves_the_figure_the_way_it_says(sized, key, value, figu
     assert change * sense > 0
 
 
+@pytest.mark.parametrize("edits, taken", [
+    ({"ibias": 200e-6}, True), ({"ibias": 200.01e-6}, False), ({"load.r_load": 200.0}, True),
+    ({"load.r_load": 199.9}, False), ({"transistor_max": 19.5}, False), ({"cmfb.tail_current": 5e-6, "ibias": 9.99e-6}, False)])
+def test_suggestions_stay_within_the_ranges_of_their_keys(edits, taken):
+    assert mixer.within_ranges(edits) is taken
+
+
 def test_count_key_must_be_a_whole_number(tmp_path):
     path = spec_copy(tmp_path, lambda text: set_key(text, "mixer", "transistor_max", "18.5"))
     with pytest.raises(mixer.SpecError, match=r"\[mixer\] transistor_max = 18.5 is no whole number$"):

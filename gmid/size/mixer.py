@@ -324,6 +324,9 @@ def quad_tail(nmos, spec):
             raise SpecError(f"with the gate at {vdd:g} V and the drain at the output common mode of {vocm:.3f} V, an "
                             f"on switch reaches gm/ID {reach:.2f} at most, at a VDS of {SWITCH_VDS_MIN * 1e3:g} mV; "
                             f"a lower quad.gm_id or a higher load.vocm_ratio brings it within reach")
+        if miss(low) < 0:
+            raise SpecError(f"an on switch at gm/ID {quad_spec['gm_id']:g} needs more gate drive than VDD gives at an "
+                            f"output common mode of {vocm:.3f} V; a higher quad.gm_id or a lower load.vocm_ratio brings it within reach")
         tail = brentq(miss, low, edge, xtol=1e-9)
         return tail, tables.lookup(nmos, "ID_W", **bias(tail))
 
@@ -998,6 +1001,16 @@ def misses(spec, design, found, rows):
 SUGGESTION_ROUNDS = 4
 
 
+def within_ranges(edits):
+    """Whether every suggested value lies within its key's range, so that read_spec takes it."""
+    for name, value in edits.items():
+        section, _, key = name.rpartition(".")
+        found = key_format(section or "mixer", key)
+        if not found.low <= value <= found.high or (found.unit == "count" and value != int(value)):
+            return False
+    return True
+
+
 def nearest_spec(spec, found, rounds=SUGGESTION_ROUNDS):
     """Spec edits that size, found by taking the first suggestion of every miss for up to ROUNDS rounds, in the
     order of the spec format, with the design that they give; None where a round suggests nothing new or
@@ -1020,6 +1033,8 @@ def nearest_spec(spec, found, rounds=SUGGESTION_ROUNDS):
         if all(edits.get(key) == value for key, value in new.items()):
             return None
         edits.update(new)
+        if not within_ranges(edits):
+            return None
     return None
 
 

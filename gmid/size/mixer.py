@@ -1022,7 +1022,7 @@ def nearest_spec(spec, found, rounds=SUGGESTION_ROUNDS):
         try:
             design = size(trial, found=found)
             found_misses = misses(trial, design, found, targets(trial, design["achieved"]))
-        except SpecError:
+        except (SpecError, tables.RangeError):
             return None
         if not found_misses:
             return dict(sorted(edits.items(), key=lambda item: order.index(item[0]))), design

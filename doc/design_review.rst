@@ -207,7 +207,7 @@ These come from a trial of the tool as a new user would run it, on the design of
      - ``make update`` left build/gds stale, ``gmid bench --help`` named two of three benches, ``op-points`` read another design by default than ``netlist`` and ``bench``, a folder given as the spec was called missing, and ``gmid tables`` ignored taskset.
      - low
      - Each fixed where it arises. The README names the file that holds the twotone's notes.
-     - ``tests/test_cli.py``.
+     - ``tests/test_cli.py`` for the five commands. Nothing tests the README's pointer to command.log.
    * - SZ-6
      - Five mutants survived the tests: the IM3 taken by its real part, the overshoot read at half, the coupling loss exponent halved, a sign slip in the switch term and singular values in place of the tail fit.
      - high

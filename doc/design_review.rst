@@ -217,7 +217,12 @@ These come from a trial of the tool as a new user would run it, on the design of
      - The predicted tail stopped short at ff_cold (0.457 V against 0.517 V in the schematic), since the fixed-point search on it did not converge and was not checked. The ff_cold gain was predicted 0.24 dB high and the IIP3 0.52 dB low.
      - medium
      - A bracketed search between 30 mV of VDS on the switch and on the transconductor, refused where no tail lies between.
-     - ``tests/test_oppoint.py``, the predicted tail against the schematic at every corner. The gain order of ss_hot and ff_cold for 4400 ohm loads is now a listed miss (the design note).
+     - ``tests/test_oppoint.py``, the predicted tail against the schematic at every corner.
+   * - CR-1
+     - At 0.44 VDD, IIP3 was -3.6 dBm at ss, 1.08 V, -40 C, and gain 9.80 dB at ff, 1.08 V, 85 C.
+     - high
+     - VREF from the diode MR follows the switches' threshold.
+     - Rows iip3_slow_cold and conversion_gain_fast_hot_low.
 
 Cases of the second review
 --------------------------

@@ -20,7 +20,7 @@ OP_STOP = 1.1e-6
 # BENCH SETTINGS
 BENCH_SETTINGS = {
     "gain": ("f_lo", "f_if", "p_in_dbm", "t_start", "t_stop"),
-    "op": ("f_lo", "t_step", "t_stop", "vocm_ratio"),
+    "op": ("f_lo", "t_step", "t_stop"),
     "twotone": ("f_lo", "f_if1", "f_if2", "p_in_dbm", "t_start", "t_stop", "slices"),
 }
 SETTING_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -379,7 +379,7 @@ def step_response(time, values, step_at, settle_band=0.02):
 
 def op_figures(folder):
     settings = read_settings(folder, "op", BENCH_SETTINGS["op"])
-    time, waves = read_waves(Path(folder, "op.txt"), ("supply", "ibias", "vdd", "outp", "outn"))
+    time, waves = read_waves(Path(folder, "op.txt"), ("supply", "ibias", "outp", "outn", "vref"))
     step_at, stop = settings["t_step"], settings["t_stop"]
     sense = (step_at - OP_SENSE_SPAN, step_at)
 
@@ -388,15 +388,15 @@ def op_figures(folder):
 
     t, current = window(time, waves["supply"] + waves["ibias"], *sense)
     supply = np.trapezoid(current, t) / (t[-1] - t[0])
-    t, supply_voltage = window(time, waves["vdd"], *sense)
-    vdd = np.mean(supply_voltage)
+    grid, reference = smooth(time, waves["vref"], 1 / settings["f_lo"])
+    _, reference = window(grid, reference, *sense)
     grid, vocm = smooth(time, 0.5 * (waves["outp"] + waves["outn"]), 1 / settings["f_lo"])
     g, level = window(grid, vocm, *sense)
     kept = grid <= stop + 1e-15
     response = step_response(grid[kept], vocm[kept], step_at)
     return {
         "core_ma": supply * 1e3,
-        "vocm_err_mv": (np.mean(level) - settings["vocm_ratio"] * vdd) * 1e3,
+        "vocm_err_mv": (np.mean(level) - np.mean(reference)) * 1e3,
         "overshoot_pct": response["overshoot_pct"],
         "settle_ns": response["settle_s"] * 1e9,
     }

@@ -170,19 +170,18 @@ def op_bench(design, settings, generator):
         "ISTEPP 0 OUTP pwl(0 0 {tstep} 0 {tstep+1n} {istep})",
         "ISTEPN 0 OUTN pwl(0 0 {tstep} 0 {tstep+1n} {istep})",
     ]
-    constants, printed = settings_lines("op", {"f_lo": "{flo}", "t_step": "{tstep}", "t_stop": f"{measure.OP_STOP:g}",
-                                               "vocm_ratio": f"{design['spec']['load']['vocm_ratio']:g}"})
+    constants, printed = settings_lines("op", {"f_lo": "{flo}", "t_step": "{tstep}", "t_stop": f"{measure.OP_STOP:g}"})
     lines += constants
     lines += [
         "",
         ".control",
         "set numdgt=12",
-        "save i(vdd) i(vbias) v(vdd) v(outp) v(outn)",
+        "save i(vdd) i(vbias) v(outp) v(outn) v(xdut.vref)",
         f"tran {settings['tran_step']:g} {measure.OP_STOP:g}",
         printed,
         "let supply = -i(vdd)",
         "let bias = i(vbias)",
-        "wrdata op.txt supply bias v(vdd) v(outp) v(outn)",
+        "wrdata op.txt supply bias v(outp) v(outn) v(xdut.vref)",
         ".endc",
         ".end",
     ]
@@ -200,16 +199,17 @@ def starting_guess(design):
     and ngspice falls back on gmin stepping. IBIAS and the outputs alone, started near their bias,
     let the direct Newton step converge at every corner, on the schematic and the extracted core.
     IBIAS starts a little above the highest predicted replica voltage of the corners, since a start
-    at or below the answer leaves the replica nearly off."""
+    at or below the answer leaves the replica nearly off. The outputs start the predicted drop of VREF
+    under VDD at tt below the bench's supply, as MR keeps that drop at every corner."""
     predicted = design.get("predicted", {})
     try:
         vgs = max(predicted[name]["vgs_input_v"] for name in kit.CORNERS) + GUESS_ABOVE
-        ratio = design["spec"]["load"]["vocm_ratio"]
+        drop = design["spec"]["vdd"] - predicted["tt"]["vocm_v"]
     except (KeyError, TypeError):
-        raise DesignError("the design lacks the predicted bias of a corner or the spec's load.vocm_ratio; size it "
+        raise DesignError("the design lacks the predicted bias of a corner or the spec's supply; size it "
                           "again with gmid size") from None
     return ["", "* STARTING GUESS",
-            f".nodeset v(IBIAS)={vgs:.4g} v(OUTP)={{{ratio:g}*vdd}} v(OUTN)={{{ratio:g}*vdd}}"]
+            f".nodeset v(IBIAS)={vgs:.4g} v(OUTP)={{vdd-{drop:.3g}}} v(OUTN)={{vdd-{drop:.3g}}}"]
 
 
 def gain_bench(design, settings, generator):

@@ -20,7 +20,7 @@ PARTS = ("transconductor", "quad", "load")
 REPLACED = {
     "transconductor": ("XM1", "XM2"),
     "quad": ("XM3", "XM4", "XM5", "XM6"),
-    "load": ("XM7", "XM8", "XM9", "XM10", "XM11", "XM12", "XM13", "XRR1", "XRR2", "XCCP", "XCCN"),
+    "load": ("XM7", "XM8", "XM9", "XM10", "XM11", "XM12", "XM13", "XMR", "XRR2", "XCCP", "XCCN"),
 }
 
 
@@ -109,7 +109,6 @@ def iip3_study(args):
     design = netlist.load_design(args.design)
     settings = netlist.bench_settings(design, args.design)
     cell_text = Path(args.netlist).read_text()
-    vocm_ratio = design["spec"]["load"]["vocm_ratio"]
     jobs = []
     for corner_name in args.corners:
         corner = kit.corner(corner_name)
@@ -119,7 +118,7 @@ def iip3_study(args):
             folder = Path(args.out, corner_name, label(ideal))
             folder.mkdir(parents=True, exist_ok=True)
             cell = folder / "cell.spice"
-            cell.write_text(variant_cell(cell_text, ideal, values, vocm_ratio * corner.vdd))
+            cell.write_text(variant_cell(cell_text, ideal, values, design["predicted"][corner_name]["vocm_v"]))
             text = budget.deck(args.bench, corner, [cell], args.step * 1e-12, reltol=budget.CHEAP_RELTOL)
             jobs.append((corner_name, ideal, folder, text))
     with ProcessPoolExecutor(max_workers=args.workers) as pool:
@@ -395,7 +394,7 @@ def parts_study(args):
             corner = kit.corner(corner_name)
             points = oppoint.run_corner(design, settings, corner, args.netlist, Path(args.out, variant, corner_name, "op"))
             cells[corner_name] = variant_cell(cell_text, ("transconductor",), bias(points),
-                                              design["spec"]["load"]["vocm_ratio"] * corner.vdd)
+                                              design["predicted"][corner_name]["vocm_v"])
     folders, texts, gains = [], [], []
     for corner_name, name, delvto in cases:
         folder = Path(args.out, variant, args.stimulus, corner_name, f"{name}_{delvto * 1e3:g}mV")

@@ -54,6 +54,7 @@ RES_HEADS = 1.22
 PG_STACK = 1.64
 DIODE_PATCH = 1.4
 PG_PAD = 0.6
+VREF_TAB = 1.4
 CAP_AXIS_GAP = 0.5
 PG_AXIS_GAP = 2.0
 MIM_GAP = 0.6
@@ -688,30 +689,22 @@ def build(design_path, out_path):
         start = nwell.left - SIDE_GAP if sign < 0 else nwell.right + SIDE_GAP
         loads[name] = serpentine(chip, width, length, count, start, band_base, sign, "n")
         drop_to(chip, loads[name][1], channel)
-    divider = {}
-    for name, sign in (("RR1", -1), ("RR2", 1)):
-        parts = loads["RLP" if sign < 0 else "RLN"][0]
-        start = (min(part.extent.left for part in parts) - SIDE_GAP if sign < 0
-                 else max(part.extent.right for part in parts) + SIDE_GAP)
-        width, length = size(name)
-        divider[name] = serpentine(chip, width, length, segments(length, room, odd=False), start, band_base, sign, "p")
+    start = max(part.extent.right for part in loads["RLN"][0]) + SIDE_GAP
+    width, length = size("RR2")
+    reference = serpentine(chip, width, length, segments(length, room, odd=False), start, band_base, 1, "p")
+
     # VDD line
-    # RR1 reaches VDD through a Metal2 line over the top of the ntap ring, which spans both side bands
-    # alike, rather than through a stub over RLP alone.
-    vdd_head = divider["RR1"][2]
+    # MR reaches VDD through a Metal2 line over the top side of the ntap ring.
     vdd_line = (source_ring.top - SUPPLY_RING + 0.1, source_ring.top - 0.1)
-    vdd_reach = -vdd_head.left + 0.3
-    chip.mark("VDD", "Metal2", chip.rect("Metal2", box(-vdd_reach, vdd_line[0], vdd_reach, vdd_line[1])))
-    chip.via("Metal1", "Metal2", box(source_ring.left + SUPPLY_RING, vdd_line[0], source_ring.right - SUPPLY_RING,
-                                     vdd_line[1]))
-    if vdd_head.top > vdd_line[0] - 0.3:
-        raise RuntimeError("RR1 stands too tall for its supply head to drop to the VDD line")
-    drop_to(chip, vdd_head, vdd_line)
-    side = hull([part.extent for parts, _, _ in list(loads.values()) + list(divider.values()) for part in parts]
+    vdd_area = box(source_ring.left + SUPPLY_RING, vdd_line[0], source_ring.right - SUPPLY_RING, vdd_line[1])
+    chip.mark("VDD", "Metal2", chip.rect("Metal2", vdd_area))
+    chip.via("Metal1", "Metal2", vdd_area)
+    side = hull([part.extent for parts, _, _ in list(loads.values()) + [reference] for part in parts]
                 + [part.extent for parts, _, _ in gate_bias.values() for part in parts])
 
     # IBIAS risers
-    ibias_x = side.left - SIDE_GAP - TRACK / 2
+    # The frame is drawn in mirror images, so it stands clear of the wider side band.
+    ibias_x = -max(-side.left, side.right) - SIDE_GAP - TRACK / 2
 
     # LINES ABOVE THE PMOS BLOCK
     lines = {}
@@ -721,8 +714,7 @@ def build(design_path, out_path):
         base += TRACK + TRACK_GAP
     for name in ("RLP", "RLN"):
         drop_to(chip, loads[name][2], lines["CM"])
-    for name in ("RR1", "RR2"):
-        drop_to(chip, divider[name][1], lines["VREF"])
+    drop_to(chip, reference[1], lines["VREF"])
     for name in ("RBP", "RBN"):
         head = gate_bias[name][2]
         x = ibias_x if head.center().x < 0 else -ibias_x
@@ -731,15 +723,30 @@ def build(design_path, out_path):
         chip.via("Metal2", "Metal3", box(x - TRACK / 2, lines["IBIAS"][0], x + TRACK / 2, lines["IBIAS"][1]))
 
     # BIAS BLOCK
+    # MR stands outside the row, which stays centred on the axis under the D9 and PG risers.
     bias_units = [unit(name, bus=NARROW) for name in ("MB", "M9", "M10", "M13")]
+    mr_unit = unit("MR", bus=NARROW)
     bias_base = base - TRACK_GAP + 0.6
-    bias_origin = bias_base + TAP_RING + RING_CLEAR + max(item.finger + GATE_STRAP[1] for item in bias_units)
+    bias_origin = bias_base + TAP_RING + RING_CLEAR + max(item.finger + GATE_STRAP[1] for item in bias_units + [mr_unit])
     bias = row(chip, list(zip(bias_units, (False, False, True, True))), 0, bias_origin, flip=True)
-    mb, m9, m10, m13 = bias
-    bias_ring = ring(chip, grow(hull(part.extent for part in bias), RING_CLEAR), TAP_RING, substrate=True)
+    mr = place(chip, mr_unit, bias[-1].extent.right + UNIT_GAP, bias_origin, mirror=True, flip=True)
+    bias.append(mr)
+    mb, m9, m10, m13, _ = bias
+
+    # VREF tab of MR
+    # The source bus of MR runs out past its outer edge to a Metal3 riser down to the VREF line.
+    bus = mr.pin("bus")
+    vref_tab = chip.rect("Metal1", box(bus.left, bus.bottom, bus.right + VREF_TAB, bus.top))
+    vref_riser = box(vref_tab.right - TRACK, vref_tab.bottom, vref_tab.right, vref_tab.top)
+    chip.via("Metal1", "Metal3", vref_riser, pad=vref_riser)
+
+    bias_ring = ring(chip, grow(hull([part.extent for part in bias] + [vref_tab]), RING_CLEAR), TAP_RING,
+                     substrate=True)
     bias_inner = grow(bias_ring, -TAP_RING)
     chip.rect("Metal1", box(bias_inner.left, mb.pin("bus").bottom, mb.pin("bus").right, mb.pin("bus").top))
-    chip.rect("Metal1", box(m13.pin("bus").left, m13.pin("bus").bottom, bias_inner.right, m13.pin("bus").top))
+    chip.rect("Metal1", box(m13.pin("bus").left, m13.pin("bus").bottom, m13.pin("bus").right, bias_ring.top))
+    chip.rect("Metal3", box(vref_riser.left, lines["VREF"][0], vref_riser.right, vref_riser.top))
+    chip.via("Metal2", "Metal3", box(vref_riser.left, lines["VREF"][0], vref_riser.right, lines["VREF"][1]))
 
     # Tail and replica diode
     tail_bus = chip.rect("Metal1", hull([m9.pin("bus"), m10.pin("bus")]))
@@ -749,19 +756,22 @@ def build(design_path, out_path):
                               span_x(tail_strip, strap.left + 0.1, strap.right - 0.1)]))
     chip.rect("Metal2", span_x(tail_strip, tail_bus.left, strap.right - 0.1))
     chip.via("Metal1", "Metal2", tail_strip)
-    gate, strap = mb.pin("gate"), mb.pin("strap")
-    chip.rect("Metal2", hull([gate, span_y(gate, strap.center().y - 0.2, strap.center().y + 0.2)]))
-    chip.via("Metal1", "Metal2", gate)
+    for part in (mb, mr):
+        gate, strap = part.pin("gate"), part.pin("strap")
+        chip.rect("Metal2", hull([gate, span_y(gate, strap.center().y - 0.2, strap.center().y + 0.2)]))
+        chip.via("Metal1", "Metal2", gate)
 
     # Bias gates
-    for part, net in zip(bias, ("IBIAS", "CM", "VREF", "IBIAS")):
+    # The gate stub of MR runs on past the lines to the VDD line.
+    for part, net in zip(bias, ("IBIAS", "CM", "VREF", "IBIAS", "VDD")):
         area = stub(part)
-        if part is mb:
+        if part in (mb, mr):
             chip.via("Metal2", "Metal3", area)
         else:
             chip.via("Metal1", "Metal3", area, pad=grow(area, 0.1, 0))
-        chip.rect("Metal3", hull([area, span_y(area, *lines[net])]))
-        chip.via("Metal2", "Metal3", span_y(area, *lines[net]))
+        line = vdd_line if net == "VDD" else lines[net]
+        chip.rect("Metal3", hull([area, span_y(area, *line)]))
+        chip.via("Metal2", "Metal3", span_y(area, *line))
 
     # D9 and PG down to the PMOS block
     # Both risers run down to the diode patch, the PG one past its landing on the PG bar, so that
@@ -786,7 +796,7 @@ def build(design_path, out_path):
     for area in frame:
         chip.rect("Metal1", area)
         chip.rect("Metal1", mirror(area))
-    vss_head = divider["RR2"][2]
+    vss_head = reference[2]
     chip.via("Metal1", "Metal2", vss_head)
     chip.rect("Metal2", box(vss_head.left, vss_head.bottom, -frame_x + WIDE - 0.1, vss_head.top))
     chip.via("Metal1", "Metal2", box(-frame_x + 0.1, vss_head.bottom, -frame_x + WIDE - 0.1, vss_head.top))
@@ -794,6 +804,8 @@ def build(design_path, out_path):
     # CAPACITORS
     # CP and CN lie over the NMOS core and CCP and CCN over the PMOS block, so all wiring under them
     # stays on Metal4 and below.
+    strap = m7.pins["strap"]
+    out_tab = m7p.local(box(0.3, strap.top - 2.0, 0.3 + min(2.0, m7.width - 0.6), strap.top))
     caps = {}
     for name, sign in (("CP", -1), ("CN", 1), ("CCP", -1), ("CCN", 1)):
         capacitor = Capacitor(chip, *size(name))
@@ -803,13 +815,12 @@ def build(design_path, out_path):
         if name in ("CP", "CN"):
             y = level.center().y - 0.9 - plate.bottom
         else:
-            y = caps["CP"].pin("plate").top + MIM_GAP - plate.bottom
+            # A small CP would leave CCP short of the output tab of M7, so CCP then rises to cover it.
+            y = max(caps["CP"].pin("plate").top + MIM_GAP, out_tab.top + MIM_GAP - plate.height()) - plate.bottom
         caps[name] = Part(chip, capacitor, pya.DTrans(snap(x), snap(y)))
 
     # Gate and output tabs
     tab = box(core_ring.left - SIDE_GAP + 0.1, level.center().y - 0.8, core_ring.left - 0.1, level.center().y + 0.8)
-    strap = m7.pins["strap"]
-    out_tab = m7p.local(box(0.3, strap.top - 2.0, 0.3 + min(2.0, m7.width - 0.6), strap.top))
     for area, name in ((tab, "CP"), (out_tab, "CCP")):
         plate = caps[name].pin("plate")
         if not plate.contains(area.p1) or not plate.contains(area.p2):
@@ -842,7 +853,7 @@ def build(design_path, out_path):
     chip.mark("OUTN", "Metal2", chip.rect("Metal2", mirror(out)))
     cm_reach = max(-loads["RLP"][2].left, loads["RLN"][2].right)
     chip.mark("CM", "Metal2", chip.rect("Metal2", box(-cm_reach, lines["CM"][0], cm_reach, lines["CM"][1])))
-    vref_reach = max(-divider["RR1"][1].left, divider["RR2"][1].right)
+    vref_reach = max(reference[1].right, vref_riser.right)
     chip.mark("VREF", "Metal2", chip.rect("Metal2", box(-vref_reach, lines["VREF"][0], vref_reach, lines["VREF"][1])))
 
     chip.port("LOP", "Metal2", box(-reach, lop_bus[0], -reach + 1.0, lop_bus[1]))
@@ -861,14 +872,13 @@ def build(design_path, out_path):
 
     # NET PROBES
     for name, part in (("M7", m7p), ("M11", m11p), ("M12", m12p), ("M8", m8p), ("MB", mb), ("M9", m9),
-                       ("M10", m10), ("M13", m13)):
+                       ("M10", m10), ("M13", m13), ("MR", mr)):
         chip.terminals(part, devices[name]["nets"])
     for name, (parts, first, last) in loads.items():
         chip.mark(devices[name]["nets"]["p"], "Metal1", first)
         chip.mark("CM", "Metal1", last)
-    for name, (parts, first, last) in divider.items():
-        chip.mark("VREF", "Metal1", first)
-        chip.mark("VDD" if name == "RR1" else "VSS", "Metal1", last)
+    chip.mark("VREF", "Metal1", reference[1])
+    chip.mark("VSS", "Metal1", reference[2])
     for name, part in caps.items():
         chip.mark(devices[name]["nets"]["p"], "TopMetal1", part.pin("top"))
         chip.mark(devices[name]["nets"]["n"], "Metal5", part.pin("plate"))

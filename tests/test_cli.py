@@ -111,7 +111,7 @@ def test_target_miss_prints_every_target_before_the_refusal(tmp_path):
     spec.write_text(text.replace("\ngm_id = 9 ", "\ngm_id = 20 "))
     done = gmid("size", spec, "--out", tmp_path / "design")
     refused(done, "transconductor.gm_id: M1 and M2 at tt reach")
-    assert "missed" in done.stderr and "cmfb.r_divider" in done.stderr
+    assert "missed" in done.stderr and "load.vocm_ratio" in done.stderr
     assert not (tmp_path / "design").exists()
 
 
@@ -146,7 +146,7 @@ def limit_row(stderr, key):
 
 def test_branch_current_between_whole_fingers_names_what_moves_it(tmp_path):
     done = size_changed(tmp_path, ("transconductor", "branch_current", "0.4e-3"))
-    refused(done, "transconductor.branch_current: M1 and M2 at tt reach 0.0004564 A against the target 0.0004 A")
+    refused(done, "transconductor.branch_current: M1 and M2 at tt reach 0.0004589 A against the target 0.0004 A")
     assert re.search(r"At gm/ID 9 a finger carries (\S+) mA at tt, so whole fingers reach \1 mA in 1 finger and "
                      r"\S+ mA in 2 fingers", done.stderr), done.stderr
     assert "ibias times the mirror ratio of M1 to the replica MB" in done.stderr
@@ -188,12 +188,15 @@ def test_unreachable_gain_names_the_worst_corner_and_prints_every_corner(tmp_pat
 
 
 def test_iip3_refusal_prints_every_limit_and_target_with_the_part_that_sets_it(tmp_path):
-    done = size_changed(tmp_path, ("load", "r_load", "4300"))
+    # Raise the bar rather than the load: the committed r_load already sits at the top of its range.
+    done = size_changed(tmp_path, ("mixer", "iip3_min_dbm", "2"))
     intercepts = limit_row(done.stderr, "iip3_min_dbm")
-    refused(done, f"iip3_min_dbm: predicted IIP3 {intercepts['ss_hot']:.2f} dBm at ss_hot, the worst corner, is under "
-                  f"0 dBm; the switches M3 to M6 set it")
+    worst = min(intercepts, key=intercepts.get)
+    refused(done, f"iip3_min_dbm: predicted IIP3 {intercepts[worst]:.2f} dBm at {worst}, the worst corner, is under "
+                  f"2 dBm; the switches M3 to M6 set it")
+    assert worst == "ff_cold"
     for key in ("gain_min_db", "core_current_max", "transistor_max", "tail voltage", "spec key at tt",
-                "transconductor.gm_id", "quad.gm_id", "cmfb.r_divider"):
+                "transconductor.gm_id", "quad.gm_id", "load.vocm_ratio"):
         assert re.search(rf"(?m)^{re.escape(key)} ", done.stderr), key
     assert re.search(r"(?m)^    \[mixer.load\] r_load = \d+$", done.stderr), done.stderr
 
@@ -221,7 +224,7 @@ def test_wide_sources_are_refused_on_the_transistor_budget_by_device(tmp_path):
 def test_switch_gm_id_out_of_reach_at_the_output_common_mode(tmp_path):
     done = size_changed(tmp_path, ("quad", "gm_id", "7"))
     refused(done, "quad.gm_id, quad.l, load.vocm_ratio: switches M3 to M6 at tt: with the gate at 1.2 V and the drain "
-                  "at the output common mode of 0.528 V, an on switch reaches gm/ID")
+                  "at the output common mode of 0.540 V, an on switch reaches gm/ID")
     assert re.search(r"(?m)^transconductor.gm_id +9 +- ", done.stderr), done.stderr
 
 

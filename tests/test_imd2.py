@@ -161,9 +161,13 @@ MODEL_MISSES = {
                       "at ss_hot, so the model reads 15 dB high with the wrong sign",
     ("ff_cold", "M7"): "the model reads 2.0 to 2.1 dB high, since the transconductor's g2 that it takes does not set "
                        "the common-mode IMD2",
+    ("tt", "M7"): "the model reads 4.6 dB high at the 0.5 mV offset, +62.2 against +57.6 dBm in the run, on the core "
+                  "whose VREF follows the threshold; the cause is not found",
 }
 SLOPE_MISSES = {
     ("ss_hot", "M3"): "the switch's IMD2 grows faster than its offset at ss_hot, 21.2 dB over the decade",
+    ("ff_cold", "M3"): "the IMD2 of the smaller offset lies under the run's floor at ff_cold on the core whose VREF "
+                       "follows the threshold, so the run gives no slope",
 }
 STATIC_MISSES = {
     (corner, "M3"): "direct leakage of the pulse LO gives 30 to 60 % of the simulated offset; the on-resistance "

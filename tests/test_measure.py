@@ -33,8 +33,8 @@ def gain_settings(folder, f_lo=F_LO, p_in_dbm=P_IN_DBM, f_if=F_IF, start=measure
     write_settings(folder, "gain", f_lo=f_lo, f_if=f_if, p_in_dbm=p_in_dbm, t_start=start, t_stop=stop)
 
 
-def op_settings(folder, step_at=measure.OP_STEP_AT, stop=measure.OP_STOP, f_lo=F_LO, vocm_ratio=0.52):
-    write_settings(folder, "op", f_lo=f_lo, t_step=step_at, t_stop=stop, vocm_ratio=vocm_ratio)
+def op_settings(folder, step_at=measure.OP_STEP_AT, stop=measure.OP_STOP, f_lo=F_LO):
+    write_settings(folder, "op", f_lo=f_lo, t_step=step_at, t_stop=stop)
 
 
 # TONE LEVELS
@@ -142,9 +142,9 @@ def test_absent_tone_on_a_silent_waveform():
 
 def test_settings_as_ngspice_prints_them(tmp_path):
     (tmp_path / "op.settings").write_text("f_lo = 2.400000000000e+09\n\nt_step = 8.000000000000e-07\n"
-                                         "t_stop = 1.100000000000e-06\nvocm_ratio = 4.500000000000e-01\n")
+                                         "t_stop = 1.100000000000e-06\n")
     settings = measure.read_settings(tmp_path, "op", measure.BENCH_SETTINGS["op"])
-    assert settings == {"f_lo": 2.4e9, "t_step": 0.8e-6, "t_stop": 1.1e-6, "vocm_ratio": 0.45}
+    assert settings == {"f_lo": 2.4e9, "t_step": 0.8e-6, "t_stop": 1.1e-6}
 
 
 GOOD_GAIN_SETTINGS = ["f_lo = 2.000000000000e+09", "f_if = 1.000000000000e+06", "p_in_dbm = -4.00000000000e+01",
@@ -651,21 +651,23 @@ def op_common_mode(time, vocm, step_at):
     return vocm * np.clip(time / measure.OP_RAMP, 0, 1) + bump(time, 1, 0.3, step_at)
 
 
-def op_waves(path, supply=3.2e-3, vocm=0.63, vdd=1.2, step_at=measure.OP_STEP_AT, stop=measure.OP_STOP, f_lo=F_LO):
+def op_waves(path, supply=3.2e-3, vocm=0.63, vref=0.54, step_at=measure.OP_STEP_AT, stop=measure.OP_STOP, f_lo=F_LO):
     time = np.linspace(0, stop, round(stop / 1e-11) + 1)
     ramp = np.clip(time / measure.OP_RAMP, 0, 1)
     ripple = 0.02 * np.sin(2 * math.pi * f_lo * time)
     common = op_common_mode(time, vocm, step_at) + 0.005 * np.sin(2 * math.pi * 2 * f_lo * time)
-    write_waves(path / "op.txt", time, (supply - 50e-6) * ramp, 50e-6 * ramp, vdd * ramp, common + ripple, common - ripple)
+    # The reference carries LO ripple of its own, which the post must average out as for the outputs.
+    reference = vref * ramp + 0.01 * np.sin(2 * math.pi * f_lo * time)
+    write_waves(path / "op.txt", time, (supply - 50e-6) * ramp, 50e-6 * ramp, common + ripple, common - ripple, reference)
 
 
 @pytest.mark.parametrize("f_lo, step_at", [(F_LO, measure.OP_STEP_AT), (F_LO, 0.7e-6), (2.4e9, measure.OP_STEP_AT)])
 def test_op_figures_against_hand_calculation(tmp_path, f_lo, step_at):
-    op_waves(tmp_path, supply=3.2e-3, vocm=0.63, step_at=step_at, f_lo=f_lo)
-    op_settings(tmp_path, step_at=step_at, f_lo=f_lo, vocm_ratio=0.45)
+    op_waves(tmp_path, supply=3.2e-3, vocm=0.63, vref=0.54, step_at=step_at, f_lo=f_lo)
+    op_settings(tmp_path, step_at=step_at, f_lo=f_lo)
     figures = measure.op_figures(tmp_path)
     assert figures["core_ma"] == pytest.approx(3.2, abs=1e-6)
-    assert figures["vocm_err_mv"] == pytest.approx((0.63 - 0.45 * 1.2) * 1e3, abs=0.05)
+    assert figures["vocm_err_mv"] == pytest.approx((0.63 - 0.54) * 1e3, abs=0.05)
 
     # ripple-free response
     time = np.linspace(0, measure.OP_STOP, 110001)
@@ -673,6 +675,12 @@ def test_op_figures_against_hand_calculation(tmp_path, f_lo, step_at):
     assert expected["overshoot_pct"] > 5
     assert figures["overshoot_pct"] == pytest.approx(expected["overshoot_pct"], abs=0.1)
     assert figures["settle_ns"] == pytest.approx(expected["settle_s"] * 1e9, abs=2)
+
+
+def test_common_mode_error_takes_its_sign_from_the_output_against_vref(tmp_path):
+    op_waves(tmp_path, vocm=0.50, vref=0.53)
+    op_settings(tmp_path)
+    assert measure.op_figures(tmp_path)["vocm_err_mv"] == pytest.approx(-30, abs=0.05)
 
 
 def test_op_run_short_of_its_stop_time(tmp_path):

@@ -49,7 +49,7 @@ def test_rf_benches_take_their_own_setting(benches):
     assert "tran 1e-11 1.2e-06" in gain
 
 
-@pytest.mark.parametrize("bench, saved", [("op", "i(vdd) i(vbias) v(vdd) v(outp) v(outn)"),
+@pytest.mark.parametrize("bench, saved", [("op", "i(vdd) i(vbias) v(outp) v(outn) v(xdut.vref)"),
                                           ("gain", "v(rfp) v(rfn) v(outp) v(outn)"),
                                           ("twotone", "v(rfp) v(rfn) v(outp) v(outn)")])
 def test_deck_saves_only_what_its_post_reads(benches, bench, saved):
@@ -103,21 +103,21 @@ def test_operating_point_converges_without_gmin_stepping(bench, corner, tmp_path
 def test_starting_guess_holds_the_ports_at_the_predicted_bias(benches):
     design = json.loads((ROOT / "design/mixer.json").read_text())
     vgs = max(design["predicted"][name]["vgs_input_v"] for name in kit.CORNERS) + netlist.GUESS_ABOVE
-    ratio = design["spec"]["load"]["vocm_ratio"]
+    drop = design["spec"]["vdd"] - design["predicted"]["tt"]["vocm_v"]
     for bench in ("gain", "twotone"):
         text = benches[bench].read_text()
-        assert f".nodeset v(IBIAS)={vgs:.4g} v(OUTP)={{{ratio:g}*vdd}} v(OUTN)={{{ratio:g}*vdd}}" in text
+        assert f".nodeset v(IBIAS)={vgs:.4g} v(OUTP)={{vdd-{drop:.3g}}} v(OUTN)={{vdd-{drop:.3g}}}" in text
     assert ".nodeset" not in benches["op"].read_text()
 
 
 def test_starting_guess_refuses_a_design_without_its_bias():
     with pytest.raises(netlist.DesignError, match="predicted bias of a corner"):
-        netlist.starting_guess({"spec": {"load": {"vocm_ratio": 0.44}}})
+        netlist.starting_guess({"spec": {"vdd": 1.2}})
 
 
 @pytest.mark.parametrize("highest", ["tt", "ss_hot"])
 def test_starting_guess_takes_the_highest_replica_voltage_of_the_corners(highest):
-    predicted = {name: {"vgs_input_v": 0.6} for name in kit.CORNERS}
+    predicted = {name: {"vgs_input_v": 0.6, "vocm_v": 0.5} for name in kit.CORNERS}
     predicted[highest]["vgs_input_v"] = 0.65
-    lines = netlist.starting_guess({"predicted": predicted, "spec": {"load": {"vocm_ratio": 0.44}}})
-    assert lines[-1] == ".nodeset v(IBIAS)=0.69 v(OUTP)={0.44*vdd} v(OUTN)={0.44*vdd}"
+    lines = netlist.starting_guess({"predicted": predicted, "spec": {"vdd": 1.2}})
+    assert lines[-1] == ".nodeset v(IBIAS)=0.69 v(OUTP)={vdd-0.7} v(OUTN)={vdd-0.7}"

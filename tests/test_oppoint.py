@@ -192,12 +192,21 @@ def predicted_and_simulated_tail(points, corner):
     return design["predicted"][corner]["tail_v"], points["M1"]["LOP high"]["vds"]
 
 
+def predicted_and_simulated_reference(points, corner):
+    # The gate of MR is at VDD, so VREF lies its gate-source voltage under the corner's supply.
+    design = netlist.load_design(DESIGN)
+    return design["predicted"][corner]["vocm_v"], kit.corner(corner).vdd - points["MR"]["LOP high"]["vgs"]
+
+
 @OP_POINTS_GROUP
 @OP_POINTS_RUNS
 def test_predicted_tail_against_the_schematic_at_tt(tt_points):
     predicted, simulated = predicted_and_simulated_tail(tt_points, "tt")
     print(f"tt: predicted tail {predicted:.4f} V, schematic {simulated:.4f} V")
     assert predicted == pytest.approx(simulated, abs=0.015)
+    predicted, simulated = predicted_and_simulated_reference(tt_points, "tt")
+    print(f"tt: predicted VREF {predicted:.4f} V, schematic {simulated:.4f} V")
+    assert predicted == pytest.approx(simulated, abs=0.005)
 
 
 # The tail at ff_cold, where the switches are deepest in triode, is the one that a fixed-point search on
@@ -211,3 +220,6 @@ def test_predicted_tail_against_the_schematic(tmp_path, corner):
     predicted, simulated = predicted_and_simulated_tail(points, corner)
     print(f"{corner}: predicted tail {predicted:.4f} V, schematic {simulated:.4f} V")
     assert predicted == pytest.approx(simulated, abs=0.015)
+    predicted, simulated = predicted_and_simulated_reference(points, corner)
+    print(f"{corner}: predicted VREF {predicted:.4f} V, schematic {simulated:.4f} V")
+    assert predicted == pytest.approx(simulated, abs=0.005)

@@ -54,12 +54,12 @@ def project_copy(tmp_path_factory):
     return copy
 
 
-# Twice the branch current with loads a third smaller. The switches then need more gate drive, so
-# their gm/ID target moves with it. The design gives up IIP3 at ss_hot and takes 24 transistors, more
-# than the core's share of the whole mixer, so the sizer's IIP3 bar and transistor budget move too.
-CHANGES = {"branch_current = 0.6e-3": "branch_current = 1.2e-3", "r_load = 3300": "r_load = 2200",
+# Twice the branch current with loads of under half the size. The switches then need more gate drive,
+# so their gm/ID target moves with it. The design gives up IIP3 at ss_hot and takes 25 transistors,
+# more than the core's share of the whole mixer, so the sizer's IIP3 bar and transistor budget move too.
+CHANGES = {"branch_current = 0.6e-3": "branch_current = 1.2e-3", "r_load = 5000": "r_load = 2200",
            "gm_id = 5.2": "gm_id = 4.5", "iip3_min_dbm = 0": "iip3_min_dbm = -5",
-           "transistor_max = 19": "transistor_max = 24"}
+           "transistor_max = 19": "transistor_max = 25"}
 
 
 def run_loop(project):

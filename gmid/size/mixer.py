@@ -98,7 +98,8 @@ SPEC_FORMAT = {
         Key("l_source", "m", 0.5e-6, 2e-6, "length of M7 and M8, 0.5 um or more for their output resistance"),
         Key("r_load", "ohm", 200, 5000, "rppd from each output to the sensed midpoint CM", 0.02, devices="RLP and RLN"),
         Key("r_width", "m", 0.5e-6, 10e-6, "width of the load resistors"),
-        Key("vocm_ratio", "", 0.35, 0.7, "output common mode as a fraction of VDD, set by the reference divider", 0.02, devices="RR1 and RR2"),
+        Key("vocm_ratio", "", 0.35, 0.7, "output common mode at tt as a fraction of VDD, set by the reference diode "
+            "MR over RR2, which follows VDD less an NMOS threshold at the other corners", 0.02, devices="MR and RR2"),
     ),
     "cmfb": (
         Key("tail_current", "A", 5e-6, 200e-6, "tail current of the CMFB amplifier, mirrored from IBIAS in whole fingers", 0.10, devices="M13"),
@@ -106,8 +107,7 @@ SPEC_FORMAT = {
         Key("l", "m", 0.13e-6, 2e-6, "length of the CMFB pair and mirror"),
         Key("gm_id_mirror", "S/A", 3, 25, "gm/ID of the CMFB mirror M11 and M12", 0.15, devices="M11 and M12"),
         Key("unity_gain", "Hz", 1e6, 500e6, "CMFB unity-gain frequency that sets the Miller capacitors CCP and CCN", 0.05, devices="CCP and CCN"),
-        Key("r_divider", "ohm", 5e3, 200e3, "total rppd of the reference divider RR1 and RR2", 0.02, devices="RR1 and RR2"),
-        Key("r_width", "m", 0.5e-6, 10e-6, "width of the divider and gate bias resistors"),
+        Key("r_width", "m", 0.5e-6, 10e-6, "width of the reference and gate bias resistors"),
     ),
     "bench": (
         Key("f_if", "Hz", 1e6, 20e6, "IF of the gain bench's tone, a whole multiple of the gain window's 1 MHz bin"),
@@ -127,6 +127,8 @@ REMOVED_KEYS = {
     ("transconductor", "vds"): "the sizer takes the tail voltage that the on switches leave M1 and M2",
     ("quad", "vds"): "the sizer takes the VDS that the output common mode leaves an on switch, and quad.gm_id is "
                      "the gm/ID there",
+    ("cmfb", "r_divider"): "the reference is the diode MR over RR2, and the sizer takes the length of RR2 from "
+                           "load.vocm_ratio",
 }
 
 
@@ -395,10 +397,11 @@ def size(spec, tables_folder="build/tables", found=None):
     mirror_fingers, mirror_width = fingers(half / mirror_density, wide)
     miller_side = cmim_side(gm_ota / (2 * math.pi * cmfb_spec["unity_gain"]) / 2)
 
-    # divider and coupling
-    with origin("cmfb.r_divider, cmfb.r_width, load.vocm_ratio", "divider RR1 and RR2", "tt"):
-        upper = rppd_length((1 - load_spec["vocm_ratio"]) * cmfb_spec["r_divider"], cmfb_spec["r_width"])
-        lower = rppd_length(load_spec["vocm_ratio"] * cmfb_spec["r_divider"], cmfb_spec["r_width"])
+    # reference and coupling
+    # MR is drawn like the switches, so that VREF follows VDD less their threshold over the corners.
+    with origin("load.vocm_ratio, cmfb.r_width", "reference MR and RR2", "tt"):
+        reference = tables.lookup(narrow, "ID_W", L=quad_spec["l"], VGS=vdd - vocm, VDS=vdd - vocm, VSB=vocm) * fine
+        lower = rppd_length(vocm / reference, cmfb_spec["r_width"])
     with origin("transconductor.r_gate_bias, cmfb.r_width", "gate bias RBP and RBN", "tt"):
         bias_length = rppd_length(gm_spec["r_gate_bias"], cmfb_spec["r_width"])
     with origin("transconductor.coupling_loss_db", "coupling CP and CN", "tt"):
@@ -416,7 +419,7 @@ def size(spec, tables_folder="build/tables", found=None):
         "tail": (tail_width, gm_spec["l_replica"], tail_fingers),
         "load": (load_spec["r_width"], load_length),
         "gate_bias": (cmfb_spec["r_width"], bias_length),
-        "upper": (cmfb_spec["r_width"], upper),
+        "reference": (fine, quad_spec["l"], 1),
         "lower": (cmfb_spec["r_width"], lower),
         "coupling": coupling_side,
         "miller": miller_side,
@@ -469,8 +472,8 @@ def devices(sizes):
         res("RBN", "gate_bias", "IBIAS", "GN", "gate_bias"),
         res("RLP", "load", "OUTP", "CM", "load"),
         res("RLN", "load", "OUTN", "CM", "load"),
-        res("RR1", "divider", "VDD", "VREF", "upper"),
-        res("RR2", "divider", "VREF", "VSS", "lower"),
+        mos("MR", NMOS, "reference", "VDD", "VDD", "VREF", "VSS", "reference"),
+        res("RR2", "reference", "VREF", "VSS", "lower"),
         cap("CP", "coupling", "RFP", "GP", "coupling"),
         cap("CN", "coupling", "RFN", "GN", "coupling"),
         cap("CCP", "compensation", "PG", "OUTP", "miller"),
@@ -479,7 +482,7 @@ def devices(sizes):
 
 
 # Devices drawn in fingers of the narrow tables' width; all others take the wide tables' fingers
-NARROW_DEVICES = ("MB", "M13")
+NARROW_DEVICES = ("MB", "M13", "MR")
 
 
 def device(design, name):
@@ -494,10 +497,11 @@ def predict(spec, design, found, corner, vdd=None):
     nmos, pmos, narrow = found[NMOS, corner.name], found[PMOS, corner.name], found[NMOS, corner.name, "narrow"]
     replica, input_device = device(design, "MB"), device(design, "M1")
     switch, source = device(design, "M3"), device(design, "M7")
-    vocm = spec["load"]["vocm_ratio"] * vdd
     f_lo = spec["f_lo"]
 
     # bias point
+    with origin("load.vocm_ratio, quad.l", "reference MR and RR2", corner.name):
+        vocm, reference_current = reference_voltage(narrow, design, vdd, corner.res)
     with origin("ibias, transconductor.l_replica", "replica MB", corner.name):
         vgs = replica_vgs(narrow, replica["w"], spec["ibias"], replica["l"])
     # The on switch in triode needs much more gate drive as its VDS shrinks, so a fixed-point
@@ -580,9 +584,8 @@ def predict(spec, design, found, corner, vdd=None):
     iip3 = intercept(sum(terms.values()), corner.name)
 
     # current
-    divider_current = vdd / rppd_resistance(device(design, "RR1")["w"], device(design, "RR1")["l"] + device(design, "RR2")["l"], corner.res)
     ota_current = spec["ibias"] * device(design, "M13")["ng"] / replica["ng"]
-    core = 2 * current + spec["ibias"] + ota_current + divider_current
+    core = 2 * current + spec["ibias"] + ota_current + reference_current
     return {
         "vgs_input_v": vgs, "tail_v": tail, "vgs_switch_v": vgs_switch, "vsg_source_v": vsg, "vocm_v": vocm,
         "branch_current_a": current, "gm_s": gm, "g2_a_v2": g2, "g3_a_v3": g3,
@@ -594,6 +597,23 @@ def predict(spec, design, found, corner, vdd=None):
         **{f"iip3_{name}_dbm": intercept(term, corner.name) for name, term in terms.items()},
         "iip3_dbm": iip3,
     }
+
+
+def reference_voltage(narrow, design, vdd, res):
+    """VREF where the diode MR from VDD carries the current of RR2 to VSS, and that current."""
+    diode, resistor = device(design, "MR"), device(design, "RR2")
+    resistance = rppd_resistance(resistor["w"], resistor["l"], res)
+    strongest = narrow.axes["VGS"][-1]
+
+    def excess(vref):
+        drive = vdd - vref
+        return tables.lookup(narrow, "ID_W", L=diode["l"], VGS=drive, VDS=drive, VSB=vref) * diode["w"] - vref / resistance
+
+    low, high = max(vdd - strongest, narrow.axes["VSB"][0]) + 1e-6, min(vdd, narrow.axes["VSB"][-1]) - 1e-6
+    if excess(low) < 0 or excess(high) > 0:
+        raise SpecError(f"MR and RR2 of {resistance:.0f} ohm find no VREF between {low:.3f} V and {high:.3f} V")
+    vref = brentq(excess, low, high, xtol=1e-9)
+    return vref, vref / resistance
 
 
 def tail_surface(nmos, switch, input_device, vgs, vdd, vocm, step=0.02, share=0.05, points=7):
@@ -650,7 +670,6 @@ def achieved(spec, design, found):
     ota, mirror = device(design, "M9"), device(design, "M11")
     switch_vds = tt["vocm_v"] - tt["tail_v"]
     half = spec["ibias"] * device(design, "M13")["ng"] / device(design, "MB")["ng"] / 2
-    upper, lower = (rppd_resistance(device(design, name)["w"], device(design, name)["l"]) for name in ("RR1", "RR2"))
     gm_ota = tables.lookup(nmos, "GM_W", ID_W=half / ota["w"], L=ota["l"], VDS=OTA_VDS, VSB=OTA_VSB) * ota["w"]
     figures = {
         "transconductor.gm_id": tables.lookup(nmos, "GM_ID", L=input_device["l"], VGS=tt["vgs_input_v"], VDS=tt["tail_v"], VSB=0.0),
@@ -660,12 +679,11 @@ def achieved(spec, design, found):
         "quad.gm_id": tables.lookup(nmos, "GM_ID", L=switch["l"], VGS=tt["vgs_switch_v"], VDS=switch_vds, VSB=tt["tail_v"]),
         "load.gm_id_source": tables.lookup(pmos, "GM_ID", L=source["l"], VGS=tt["vsg_source_v"], VDS=spec["vdd"] - tt["vocm_v"], VSB=0.0),
         "load.r_load": rppd_resistance(device(design, "RLP")["w"], device(design, "RLP")["l"]),
-        "load.vocm_ratio": lower / (upper + lower),
+        "load.vocm_ratio": tt["vocm_v"] / spec["vdd"],
         "cmfb.tail_current": 2 * half,
         "cmfb.gm_id_input": gm_ota / half,
         "cmfb.gm_id_mirror": tables.lookup(pmos, "GM_ID", ID_W=half / mirror["w"], L=mirror["l"], VDS=MIRROR_VDS, VSB=0.0),
         "cmfb.unity_gain": gm_ota / (2 * math.pi * 2 * cmim_value(device(design, "CCP")["w"])),
-        "cmfb.r_divider": upper + lower,
     }
     return figures
 
@@ -981,8 +999,7 @@ def limit_misses(spec, predicted):
         branches = 2 * predicted[corner]["branch_current_a"] * 1e3
         message = (f"core_current_max: predicted core current {currents[corner]:.3f} mA at {corner}, the worst corner, "
                    f"is over {spec['core_current_max'] * 1e3:g} mA; M1 and M2 draw {branches:.3f} mA of it")
-        advice = ["The core current falls with transconductor.branch_current, cmfb.tail_current and ibias, and with a "
-                  "larger cmfb.r_divider."]
+        advice = ["The core current falls with transconductor.branch_current, cmfb.tail_current and ibias."]
         misses.append(Miss("core_current_max", message, advice, {}))
     return misses
 

@@ -2,7 +2,7 @@
 
 ## Design
 
-The sign-off benches run on the RC-extracted mixer core with a 2 GHz LO, so the cost of a simulated microsecond of that netlist sets the CI time. Nearly all of it is spent in the PSP devices and in the wiring network that extraction adds around them. Every finger of the layout is a transistor of the extracted netlist, so the core is drawn lean: 18 transistors, one finger for every device but the PMOS sources, which have three. The design note of the mixer core gives the reasons for the finger widths and the branch current.
+The sign-off benches run on the RC-extracted mixer core with a 2 GHz LO, so the cost of a simulated microsecond of that netlist sets the CI time. Nearly all of it is spent in the PSP devices and in the wiring network that extraction adds around them. Every finger of the layout is a transistor of the extracted netlist, so the core is drawn lean: 19 transistors, one finger for every device but the PMOS sources, which have three. The design note of the mixer core gives the reasons for the finger widths and the branch current.
 
 Two transient settings serve the benches. The twotone bench reads an IM2 and an IM3, so it runs at the RF setting that the accuracy study below chose on the extracted core, a largest step of 15 ps and reltol 1e-5 (`rf_step` and `rf_reltol` of the spec). It runs its 10 us window as four slices at once. The op and gain benches keep the cheaper setting of 10 ps and ngspice's own reltol of 1e-3 (`tran_step`), which the study shows leaves their figures unchanged. The calib bench of a later step takes the RF setting and the same slices.
 
@@ -17,7 +17,7 @@ We measure accuracy and cost with `python3 -m gmid.budget`. Every command runs o
 | `python3 -m gmid.budget steps` | the step study of the previous step on the schematic, kept for its table below |
 | `python3 -m gmid.budget cost NETLIST...` | runs a bench (gain by default) on each netlist at each largest step |
 
-The make targets extract the committed layout with `signoff extract signoff/mixer.toml mixer_core --out build/extracted` first. Every figure of this note from these commands comes from the runs of this step, on the extracted core of the committed layout, 18 transistors, 280 resistors and 630 capacitors.
+The make targets extract the committed layout with `signoff extract signoff/mixer.toml mixer_core --out build/extracted` first. Every figure of this note from these commands comes from the runs of the step that chose the RF setting, on the extracted core of that step's layout, 18 transistors, 280 resistors and 630 capacitors. The core has since gained the reference diode MR and lost RR1, and we have not run the studies on it again.
 
 ## Accuracy of the RF setting
 
@@ -220,7 +220,7 @@ This machine's speed moves between invocations. An earlier invocation of the sam
 
 ## CI time
 
-CI builds the tables and the views, draws and checks the layout, runs pytest in eight xdist workers, and then the sign-off rows and the planted faults on the extracted core. The rows simulate the op bench four times (1.1 us each) and the gain bench three times (1.2 us) at the cheap setting, and the twotone bench three times in four slices of 3.0 us (2.9 us for the last) at the RF setting, 43.7 us in all. The fault gm_l_doubled simulates one op run at ss_hot and 1.08 V, and quad_short stops at LVS. The tests compare the predictions with short runs only. These are gain bench runs and the twotone proxy of 1.5 us at tt and ss_hot on the schematic, eighteen proxy runs for the IMD2 model at every corner, and short deck checks. Each xdist worker runs one ngspice run at a time on eight cores, and tests that read the same runs share a worker. The twotone bench of signoff/mixer.toml keeps a time-out of 60 minutes in place of the default 30, for a loaded machine.
+CI builds the tables and the views, draws and checks the layout, runs pytest in eight xdist workers, and then the sign-off rows and the planted faults on the extracted core. The rows simulate the op bench four times (1.1 us each) and the gain bench four times (1.2 us) at the cheap setting, and the twotone bench four times in four slices of 3.0 us (2.9 us for the last) at the RF setting, 56.8 us in all. The fourth gain and twotone runs hold the crossings of supply and temperature. The fault gm_l_doubled simulates the gain bench at the three corners, and quad_short stops at LVS. The tests compare the predictions with short runs only. These are gain bench runs and the twotone proxy of 1.5 us at tt and ss_hot on the schematic, eighteen proxy runs for the IMD2 model at every corner, and short deck checks. Each xdist worker runs one ngspice run at a time on eight cores, and tests that read the same runs share a worker. The twotone bench of signoff/mixer.toml keeps a time-out of 60 minutes in place of the default 30, for a loaded machine.
 
 | Run | Step | Cores | Wall time | pytest | Sign-off spec rows | Planted faults |
 |---|---|---|---|---|---|---|

@@ -150,5 +150,6 @@ The symmetric IM2 lies under its own floor bins at tt and ff_cold, so the bins, 
 - The source offset at ss_hot, 15 dB and the wrong sign, and at ff_cold, 2.0 to 2.1 dB on the proxy and 2.3 to 2.4 dB on the twotone stimulus.
 - The static offset of a switch offset, 1.8 to 3.2 times the model's.
 - The slope of the switch offset at ss_hot, 21.2 dB over the decade on the proxy.
+- On the core whose VREF follows the switches' threshold, the source offset at tt, where the model reads 4.6 dB high at 0.5 mV on the proxy (+62.2 against +57.6 dBm), and the slope of the switch offset at ff_cold, where the IMD2 of the 1 mV offset lies under the proxy run's floor. The tables above come from the core with the divider at 0.44 VDD and were not run again.
 
 tests/test_imd2.py lists each as a strict expected failure with its reason, so that a change which mends one shows.

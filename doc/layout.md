@@ -10,7 +10,7 @@ We run it from the project root, as the Makefile's `layout` target does:
 
 KLAYOUT_PATH must point at the kit's klayout folder, or the SG13_dev library does not load and the script stops.
 
-Every device is drawn whole, with the finger count of the design file. At the sizes now in design/mixer.json the transconductor and the quad are single fingers of 16 um, M7 and M8 have three fingers of 16 um, and the extracted netlist holds one transistor per finger, 18 in all. Before it writes the GDS, the script checks its own drawing for shorts, opens and overlapping parts, and stops with a message on any of them.
+Every device is drawn whole, with the finger count of the design file. At the sizes now in design/mixer.json the transconductor and the quad are single fingers of 16 um, M7 and M8 have three fingers of 16 um, and the extracted netlist holds one transistor per finger, 19 in all. Before it writes the GDS, the script checks its own drawing for shorts, opens and overlapping parts, and stops with a message on any of them.
 
 ## Floorplan
 
@@ -21,10 +21,10 @@ The core is drawn about a vertical axis. Each differential part on the left has 
 - RBP and RBN stand outside the core ring, each in one segment, with their GP and GN heads level with the lower gate straps of M1 and M2.
 - The output channel above the core ring carries OUTP to the left edge and OUTN to the right edge.
 - The PMOS block sits in an NWell with an ntap ring. M7 and M11 stand left of the axis, M12 and M8 right of it, so M7 mirrors M8 and M11 mirrors M12. The PG bar runs above all four gates, with the stack to the capacitors' top plates on the axis.
-- RLP and RLN stand beside the well, with their OUTP and OUTN heads down at the channel and their CM heads up at the lines. The divider follows outside them, RR1 on the left and RR2 on the right, two segments each with both ends up.
+- RLP and RLN stand beside the well, with their OUTP and OUTN heads down at the channel and their CM heads up at the lines. RR2 follows outside RLN on the right, in two segments with both ends up.
 - The IBIAS, CM and VREF lines run above the ntap ring, and a Metal2 VDD line lies on the ring's top side.
-- The bias block sits on the axis above the lines in a ptap ring of its own, in the order MB M9 | M10 M13 with the gates down. M9 mirrors M10 and MB mirrors M13.
-- A Metal1 frame runs down both outer edges and ties the bias ring to the core ring.
+- The bias block sits on the axis above the lines in a ptap ring of its own, in the order MB M9 | M10 M13 with the gates down. M9 mirrors M10 and MB mirrors M13. The reference diode MR stands right of M13 in the same ring. Its gate stub runs down on Metal3 past the lines to the VDD line, and its source bus runs out to a Metal3 riser down to the VREF line.
+- A Metal1 frame runs down both outer edges, clear of the wider side band, and ties the bias ring to the core ring.
 - CP and CN lie over the core row, CCP and CCN over the channel and the PMOS block. All wiring under them stays on Metal4 and below.
 
 ## Matching and symmetry
@@ -51,7 +51,7 @@ With no device mismatch, the IIP2 of the extracted core is set by the parasitics
 - **Crossing outputs.** OUTP joins M4 on the left to M5 on the right, and OUTN joins M6 on the right to M3 on the left. Two nets that are mirror images of each other cannot cross the axis at the same height on the same layer, so the Metal3 bars that cross it take turns in height. An OUTP bar at level i is matched by an OUTN bar at level count - 1 - i, which gives both outputs the same mean height on the drain straps. The quad drains then see 17.548 and 17.456 ohm from the OUTP port against 17.502 and 17.410 ohm from the OUTN port, and the wiring capacitance is 48.82 fF on OUTP against 48.83 fF on OUTN.
 - **LON feed.** The LON via on the axis is nearer the lowest crossing bar, which belongs to OUTP. LON couples 2.696 fF to OUTP and 2.660 fF to OUTN. LOP couples 3.265 fF to each.
 - **D9 and PG.** M9 and M11 carry D9 on the left of the axis, and M10 and M12 carry PG on the right. The two risers pass the plate edges of CCP and CCN, so OUTP couples 0.97 fF to D9 and 4.03 fF to PG, and OUTN 0.54 fF to D9 and 4.45 fF to PG. Both nets are common mode, and the differences are small beside CCP and CCN.
-- **Divider.** RR1 runs from VDD to VREF and RR2 from VREF to VSS, with different lengths, and their supply ends reach different nets. RR1 drops to the VDD line on the left, and RR2 reaches the frame through a Metal2 stub on the right. OUTP couples 9.60 fF to VSS and 7.19 fF to VDD, against 9.69 fF and 7.16 fF for OUTN.
+- **Reference.** MR and RR2 stand right of the axis, and the left side band holds RLP alone. RR2 reaches the frame through a Metal2 stub on the right. We have not measured the coupling of OUTP and OUTN to VSS and VDD since RR1 gave way to MR.
 - **TP and TN.** Their wiring is an exact mirror image, but the output bars pass over it at different heights. The extracted values differ by 0.007 fF and by 0.014 ohm at most.
 - **Ports and pins.** LOP, OUTP and IBIAS have their pins at the left end of their lines, and LON and OUTN at the right end. VDD and VSS have their pins at left corners of their rings. The pins are labels on metal that is itself symmetric.
 
@@ -76,10 +76,10 @@ Every S/D column of the core row has its own Metal2 strap over the full finger. 
 | LOP | Metal1 to Metal3 | gate straps of M3 and M5 joined across the axis at both ends, 0.44 um axis line, 1.6 um via and Metal3 drop on the axis to the bus |
 | LON | Metal1 to Metal4 | Metal2 frame through the gate straps of M4 and M6, 1.6 um via and Metal4 drop on the axis to the bus |
 | VSS | Metal1, Metal2 | core ring with a Metal1 sheet from the outer column of M1 and M2, bias ring, frame down both edges, stub from RR2 |
-| VDD | Metal1, Metal2 | ntap ring, source buses of the PMOS row standing on the ring's bottom side, VDD line on the ring's top side, drop from RR1 |
+| VDD | Metal1, Metal2 | ntap ring, source buses of the PMOS row standing on the ring's bottom side, VDD line on the ring's top side, Metal3 gate stub of MR |
 | PG | Metal2 to TopMetal1 | gate patches of M7 and M8, PG bar, PG riser of M12, Metal4 riser from M10, stack on the axis to the TopMetal1 bar between CCP and CCN |
 | D9 | Metal1, Metal2, Metal4 | gate straps of M11 and M12 joined across the axis, diode patch on M11, Metal4 riser from M9 |
-| CM, VREF, IBIAS | Metal1 to Metal3 | 0.6 um lines above the PMOS block, resistor drops, Metal3 gate stubs of the bias block, IBIAS risers outside the side bands from RBP and RBN |
+| CM, VREF, IBIAS | Metal1 to Metal3 | 0.6 um lines above the PMOS block, resistor drops, Metal3 gate stubs of the bias block, Metal3 riser from the source bus of MR, IBIAS risers outside the side bands from RBP and RBN |
 | TAIL | Metal1, Metal2 | source bus of M9 and M10, Metal2 from the drain of M13 |
 
 Both rings of the core row and the PMOS block are 1 um of Metal1 and the bias ring 0.5 um.
@@ -158,7 +158,6 @@ The script stops with a message, rather than drawing a layout it cannot route, w
 - M11 is too narrow for its diode patch to reach its gate strap,
 - the D9 or PG riser misses its landing in the PMOS block,
 - a tab to a capacitor falls outside its plate,
-- RR1 stands too tall for its supply head to drop to the VDD line,
 - a resistor segment or a via finds no room,
 - the self-check finds an overlap, a short or an open.
 

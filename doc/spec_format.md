@@ -46,7 +46,7 @@ The sizer works out the VDS of the transconductor and of an on switch itself, fr
 | l_source | m | 5e-07 to 2e-06 |  | length of M7 and M8, 0.5 um or more for their output resistance |
 | r_load | ohm | 200 to 5000 | 2 % | rppd from each output to the sensed midpoint CM |
 | r_width | m | 5e-07 to 1e-05 |  | width of the load resistors |
-| vocm_ratio | ratio | 0.35 to 0.7 | 2 % | output common mode as a fraction of VDD, set by the reference divider |
+| vocm_ratio | ratio | 0.35 to 0.7 | 2 % | output common mode at tt as a fraction of VDD, set by the reference diode MR over RR2, which follows VDD less an NMOS threshold at the other corners |
 
 ## [mixer.cmfb]
 
@@ -57,8 +57,7 @@ The sizer works out the VDS of the transconductor and of an on switch itself, fr
 | l | m | 1.3e-07 to 2e-06 |  | length of the CMFB pair and mirror |
 | gm_id_mirror | S/A | 3 to 25 | 15 % | gm/ID of the CMFB mirror M11 and M12 |
 | unity_gain | Hz | 1e+06 to 5e+08 | 5 % | CMFB unity-gain frequency that sets the Miller capacitors CCP and CCN |
-| r_divider | ohm | 5000 to 200000 | 2 % | total rppd of the reference divider RR1 and RR2 |
-| r_width | m | 5e-07 to 1e-05 |  | width of the divider and gate bias resistors |
+| r_width | m | 5e-07 to 1e-05 |  | width of the reference and gate bias resistors |
 
 ## [mixer.bench]
 

@@ -223,6 +223,11 @@ These come from a trial of the tool as a new user would run it, on the design of
      - high
      - VREF from the diode MR follows the switches' threshold.
      - Rows iip3_slow_cold and conversion_gain_fast_hot_low.
+   * - CR-2
+     - The port table named neither the output load nor the LO edge, and a resistive load or sharper edges lower the gain.
+     - medium
+     - The OUTP, OUTN and LOP, LON rows name both.
+     - Nothing tests the port table.
 
 Cases of the second review
 --------------------------

@@ -43,8 +43,8 @@ Findings of the first review
    * - DR-6
      - Doubling the transconductor's L raises its current through the reverse short-channel effect, so the gain row cannot catch the fault.
      - high
-     - The replica's L is an entry of its own (``l_replica``). On the first core the fault gm_l_doubled was caught by the core current row. The lean core runs 0.6 mA per branch, so the doubled length leaves the core current far under 4 mA, and the fault is caught where the extra current shows, in the output common mode at the low supply of ss_hot. The PMOS sources must carry the extra current, and the CMFB amplifier runs out of range to pull PG low enough.
-     - ``tests/test_table.py::test_id_grows_when_length_doubles``, and the gm_l_doubled entry of the faults check, which expects the row output_common_mode_low_supply to fail.
+     - The replica's L is an entry of its own (``l_replica``). On the first core the fault gm_l_doubled was caught by the core current row. The lean core runs 0.6 mA per branch, so the doubled length leaves the core current far under 4 mA. With VREF from the diode MR the CMFB keeps the output common mode within its row, but at ss_hot the tail leaves M1 and M2 in triode and the gain falls under 10 dB.
+     - ``tests/test_table.py::test_id_grows_when_length_doubles``, and the gm_l_doubled entry of the faults check, which expects the row conversion_gain to fail (6.93 dB at ss_hot in the CI run of 07a1ede).
    * - DR-7
      - The ring's low end sits in deep subthreshold and the window sees no period.
      - high
@@ -219,7 +219,7 @@ These come from a trial of the tool as a new user would run it, on the design of
      - A bracketed search between 30 mV of VDS on the switch and on the transconductor, refused where no tail lies between.
      - ``tests/test_oppoint.py``, the predicted tail against the schematic at every corner.
    * - CR-1
-     - At 0.44 VDD, IIP3 was -3.6 dBm at ss, 1.08 V, -40 C, and gain 9.80 dB at ff, 1.08 V, 85 C.
+     - With VREF at 0.44 VDD, ``signoff sim`` on the extracted core of 0c76f46 read an IIP3 of -3.56 dBm at ss, 1.08 V, -40 C, and a gain of 9.81 dB at ff, 1.08 V, 85 C.
      - high
      - VREF from the diode MR follows the switches' threshold.
      - Rows iip3_slow_cold and conversion_gain_fast_hot_low.

@@ -4,7 +4,7 @@
 
 The core is a CMOS Gilbert cell on the 1.2 V devices of SG13G2. A pseudo-differential NMOS transconductor (M1, M2) without a tail source feeds an NMOS switching quad (M3 to M6) that the LO drives rail to rail. The load is a pair of PMOS current sources (M7, M8) with a series pair of rppd resistors (RLP, RLN) between the outputs. A five-transistor OTA (M9 to M13) senses the resistor midpoint CM against VREF and drives the PMOS gates PG. The resistors therefore carry no DC current, as in the thesis's Fig. 4.15b. VREF is the source of the diode-connected NMOS MR, whose gate and drain are at VDD, over the rppd RR2 to VSS. MR has the switches' length, so VREF lies an NMOS gate-source voltage under VDD, 0.45 VDD at tt.
 
-The output common mode is low on purpose, and it follows the switches' threshold and the supply. An on switch has its gate at VDD and its source a gate-source voltage under it, so VREF holds it at the same depth in triode wherever the process, the temperature and the supply put its threshold. Its VDS is 0.30 to 0.33 of its VDSAT at tt, ss_hot, ff_cold and both crossings of the supply and temperature rows (see Operating points). A fixed fraction of VDD put the switches at 0.18 of VDSAT at ff_cold and at 0.65 at ss, 1.08 V and -40 C, near the edge of saturation, where the IIP3 fell to -3.6 dBm. The PMOS sources keep 0.23 V to 0.43 V over VDSAT.
+The output common mode is low on purpose, and it follows the switches' threshold and the supply. An on switch has its gate at VDD and its source a gate-source voltage under it, so VREF holds it at the same depth in triode wherever the process, the temperature and the supply put its threshold. Its VDS stays near a third of its VDSAT at tt, ss_hot, ff_cold and both crossings of the supply and temperature rows (see Operating points). A fixed fraction of VDD left the on switch near the edge of saturation at ss, 1.08 V and -40 C, where the IIP3 fell under its limit (see The reference that follows the threshold). The PMOS sources keep 0.32 V to 0.37 V over VDSAT at the three corners.
 
 The RF pins reach the transconductor gates through cap_cmim coupling capacitors (CP, CN). Each gate is biased through an rppd (RBP, RBN) from IBIAS, which is also the drain and gate of the diode-connected replica MB. The branch current is the mirror ratio of M1 to MB times IBIAS, and the replica's L is an entry of its own in the sizes.
 
@@ -222,17 +222,17 @@ The two output terms act on the output swing at the predicted gain and output re
 | vocm 0.42 VDD, 3400 ohm | +4.73 dBm | +7.61 dBm | +3.19 dBm | +3.64 dBm | +4.47 dBm | +3.50 dBm |
 | vocm 0.40 VDD, 3600 ohm | +5.07 dBm | +9.48 dBm | +6.69 dBm | +4.01 dBm | | +3.51 dBm |
 | vocm 0.44 VDD, 3300 ohm, 0.3 dB coupling loss, bench at 10 ps | +5.15 dBm | +11.36 dBm | +0.48 dBm | +1.16 dBm | +3.61 dBm | |
-| committed, VREF following the threshold, bench on the extracted core | +4.32 dBm | at least +6.03 dBm | +8.81 dBm | +3.79 dBm | +0.89 dBm | +3.15 dBm |
+| committed, VREF following the threshold, bench on the extracted core | +4.32 dBm | at least +5.60 dBm | +8.81 dBm | +3.79 dBm | +0.89 dBm | +3.15 dBm |
 
 The schematic figures are those of the size-set table above (20 ps but for the row at 10 ps), and the last row's bench figures those of Results. The predictions of the size sets are those of the sizer before its tail search was bracketed (see Operating points), on the same spec files, and their ff_cold figures rest on a tail that stopped short. The last row gives this version's prediction. At ss_hot, the lowest corner of every set above 0.42 VDD, the model reads 0.45 dB to 1.3 dB low, and 2.7 dB high for the 0.40 VDD set. At tt it reads up to 3 dB low, and 4.4 dB low for the 0.40 VDD set. At ff_cold, where the switches lie deepest in triode, it reads up to 6 dB low. There the terms cancel in the runs more than in the model, and the quasi-static tail curve misses what shapes that cancellation. On the size sets with a fixed VREF the model was therefore a safe screen for the lowest corner and a pessimistic one elsewhere. `tests/test_design.py` runs the twotone bench's short proxy (tones 10 and 11 MHz above the LO in a 1 us window) at 10 ps and reltol 1e-3 on the committed schematic at tt, ss_hot and ff_cold in every CI run and holds the prediction within 3 dB of it. On the committed core it read +8.18, +3.12 and +2.72 dBm, so the prediction holds at ff_cold, the lowest corner, and misses at tt and ss_hot, which are listed misses. A run of `tests/test_design.py::test_predicted_iip3_within_3_db_of_the_bench` with `-s` on 8e21c4a printed +11.01 dBm at tt and +1.21 dBm at ss_hot for the proxy, within 0.35 dB of the 10 us bench. On the core with VREF at 0.44 VDD the sizer predicted +0.48 dBm at ss_hot against +1.16 dBm in the bench on the schematic, and +5.15 dBm at tt against +11.36 dBm, 6.2 dB low. On the committed core, whose VREF follows the threshold, it predicts +8.81 dBm at ss_hot against +3.79 dBm on the extracted core, 5.0 dB high, and +0.89 dBm at ff_cold against +3.15 dBm, so the model no longer screens the lowest corner safely. Those cases stay in the tests as listed misses. The study puts the quad's and the load's IM3 at tt 173 degrees apart, and the bench shows more of that cancellation than the model.
 
 ## Results
 
-The figures below are those of `signoff run signoff/mixer.toml` on the working tree of this step, in a copy of the project on this machine, on the RC-extracted core with 19 transistors. The limits are the specification's, and the project's own rows hold the common-mode loop and the two crossings. The twotone bench ran at its RF setting, 15 ps and reltol 1e-5, in four joined slices, and the op and gain benches at 10 ps and reltol 1e-3 (the budget note). A figure marked "at least" is a bound, where the tone lay less than its margin above the run's own numerical floor (the IIP2 note, Numerical floor).
+The figures below are those of `signoff run signoff/mixer.toml` in the CI run of 07a1ede (`.ci/run` in a fresh clone on this machine, all eight cores), on the RC-extracted core with 19 transistors. The CI run of fc147e3 printed the same figures. The limits are the specification's, and the project's own rows hold the common-mode loop and the two crossings. The twotone bench ran at its RF setting, 15 ps and reltol 1e-5, in four joined slices, and the op and gain benches at 10 ps and reltol 1e-3 (the budget note). A figure marked "at least" is a bound, where the tone lay less than its margin above the run's own numerical floor (the IIP2 note, Numerical floor).
 
 | Corner | Supply | Temperature | Conversion gain | IIP3 | Core current | Common-mode error | CM step overshoot | CM settling |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.2 V | 27 C | 11.88 dB | at least +6.03 dBm | 1.301 mA | -11.3 mV | 0.37 % | 15.8 ns |
+| tt | 1.2 V | 27 C | 11.88 dB | at least +5.60 dBm | 1.301 mA | -11.3 mV | 0.37 % | 15.8 ns |
 | ss_hot | 1.08 V | 85 C | 10.14 dB | +3.79 dBm | | -14.2 mV | | 27.1 ns |
 | ss_hot | 1.2 V | 85 C | | | 1.258 mA | -13.6 mV | 0.05 % | 23.7 ns |
 | ff_cold | 1.32 V | -40 C | 13.05 dB | +3.15 dBm | | | | |
@@ -244,13 +244,13 @@ The common-mode error is the output common mode less VREF. The op bench reads bo
 
 The gain and twotone benches run at each corner's own supply, and the core current row at 1.2 V. The gain bench on the schematic of the same sizes (`signoff sim signoff/mixer.toml gain --schematic --corner CORNER`) gives 13.13 dB, 11.36 dB and 14.28 dB at tt, ss_hot and ff_cold and 12.24 dB at ff, 1.08 V and 85 C, so extraction costs 1.2 dB to 1.3 dB. The twotone's own gain, at -25 dBm per tone, is 11.90 dB, 10.10 dB and 13.08 dB at tt, ss_hot and ff_cold and 11.66 dB at ss, 1.08 V and -40 C.
 
-The IIP3 holds 0 dBm at every corner and at both crossings. Its least margin is 1.12 dB at ss, 1.08 V and -40 C. At tt the larger IM3 tone lies less than its margin above the run's floor of -124.5 dBV, so the post prints a bound there. The gain holds 10 dB with 0.14 dB of margin at ss_hot, the least of any corner.
+The IIP3 holds 0 dBm at every corner and at both crossings. Its least margin is 1.12 dB at ss, 1.08 V and -40 C. At tt the larger IM3 tone lies less than its margin above the run's floor of -123.6 dBV, so the post prints a bound there. The gain holds 10 dB with 0.14 dB of margin at ss_hot, the least of any corner.
 
-The stretch row iip2_nominal, the IIP2 of the extracted core with no mismatch, is a bound at every corner: at least +48.9 dBm at tt, +57.4 dBm at ss_hot, +45.1 dBm at ff_cold and +51.0 dBm at ss, 1.08 V and -40 C. The IM2 lies less than the IM2 margin above each run's floor, and at tt and ff_cold under it.
+The stretch row iip2_nominal, the IIP2 of the extracted core with no mismatch, is a bound at every corner: at least +48.0 dBm at tt, +52.1 dBm at ss_hot, +45.1 dBm at ff_cold and +48.3 dBm at ss, 1.08 V and -40 C. The IM2 lies less than the IM2 margin above each run's floor, and at tt and ff_cold under it.
 
 ### Passives crossed against the transistors
 
-A one-off script with the functions of gmid.budget and gmid.measure, which is not kept, ran the gain and op benches and the twotone proxy on the extracted netlist of the same run at tt, ss_hot and ff_cold with the rppd and cap_cmim corners swapped. Their runs are not part of sign-off.
+A one-off script with the functions of gmid.budget and gmid.measure, which is not kept, ran the gain and op benches and the twotone proxy on the extracted netlist of the committed layout at tt, ss_hot and ff_cold with the rppd and cap_cmim corners swapped. Their runs are not part of sign-off.
 
 | Corner | rppd | cap_cmim | Supply | Conversion gain | Proxy IIP3 | Core current at 1.2 V | Common-mode error | CM step overshoot | CM settling |
 |---|---|---|---|---|---|---|---|---|---|
@@ -259,8 +259,8 @@ A one-off script with the functions of gmid.budget and gmid.measure, which is no
 | ss_hot | wcs | bcs | 1.08 V | 10.79 dB | +3.83 dBm | 1.257 mA | -14.6 mV | 0.18 % | 19.9 ns |
 | ff_cold | bcs | wcs | 1.32 V | 12.56 dB | +4.23 dBm | 1.341 mA | -8.7 mV | 0.63 % | 12.2 ns |
 
-The proxy is the twotone bench's short form of the budget note (tones 10 and 11 MHz above the LO, 1.5 us) at the RF setting, not the 100 kHz twotone bench. The common-mode columns come from the op bench at each corner's own supply, and the core current from the same bench at 1.2 V. Every figure of the table meets the limit of its row.
+The proxy is the twotone bench's short form of the budget note (tones 10 and 11 MHz above the LO, 1.5 us) at the RF setting, not the 100 kHz twotone bench. A second one-off run of the four proxy runs on the extracted netlist of the CI run of 07a1ede gave the same IIP3 to 0.01 dB, with the larger IM3 tone 39 dB to 52 dB above each run's own floor. The common-mode columns come from the op bench at each corner's own supply, and the core current from the same bench at 1.2 V. Every figure of the table meets the limit of its row.
 
-Drawn and extracted, the core is 3921.3 um² and passes the kit's DRC deck and LVS. In the same run the faults check planted quad_short, a Metal2 bar from TP to OUTP, which LVS caught. It also planted gm_l_doubled, which leaves the output common mode at 1.08 V and ss_hot 21.6 mV under VREF, inside the row's 25 mV, since VREF at ss_hot now sits low and gives the PMOS sources room. Its fault entry therefore names the conversion gain row, which it takes to 8.31 dB at ss_hot on the schematic in a one-off run of the same script.
+Drawn and extracted, the core is 3921.3 um² and passes the kit's DRC deck and LVS. In the same run the faults check planted quad_short, a Metal2 bar from TP to OUTP, which LVS caught. It also planted gm_l_doubled, whose fault entry names the conversion gain row, and that row caught it at 6.93 dB at ss_hot. The fault leaves the output common mode in its row, since VREF at ss_hot sits low and gives the PMOS sources room. On the schematic with the fault's patch applied, `signoff sim signoff/mixer.toml op --schematic --corner ss_hot --at vdd=1.08` read it 21.3 mV under VREF, inside the row's 25 mV, and `gmid op-points` put M1 and M2 3 mV into triode at ss_hot, where the gain falls.
 
 Not yet built or run: the calib and noise benches, the tuner and its pins, and mismatch on the extracted core. The IIP2 note holds the IMD2 model and the known-offset runs on the schematic.

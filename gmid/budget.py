@@ -443,13 +443,12 @@ SLICED_WINDOW_US = 10.0 + 4 * 0.4 + 3 * 0.1
 SLICE_US = 0.4 + 2.5 + 0.1
 CI_ITEMS = (
     ("op, 3 corners at 1.2 V and ss_hot at 1.08 V", 4, 1.1, "cheap", 1.1),
-    ("gain, 3 corners", 3, 1.2, "cheap", 1.2),
-    ("twotone, 3 corners, 4 slices each", 3, SLICED_WINDOW_US, "rf", SLICE_US),
+    ("gain, 3 corners and a crossing", 4, 1.2, "cheap", 1.2),
+    ("twotone, 3 corners and a crossing, 4 slices each", 4, SLICED_WINDOW_US, "rf", SLICE_US),
     ("calib, 4 samples at tt", 4, 5.5 + SLICED_WINDOW_US, "rf", 5.5 + SLICE_US),
-    ("gm_l_doubled fault, 1 op run", 1, 1.1, "cheap", 1.1),
+    ("gm_l_doubled fault, 3 gain runs", 3, 1.2, "cheap", 1.2),
 )
-CORE_TRANSISTORS = 18
-WHOLE_MIXER_TRANSISTORS = 18 + 25
+WHOLE_MIXER_TRANSISTORS = 19 + 23
 
 
 def projection(cheap_s_per_us, rf_s_per_us, cores, fixed_s):
@@ -683,7 +682,7 @@ def main(argv=None):
     model.add_argument("--design", default="design/mixer.json", help="design that the proxy bench is written from")
     model.add_argument("--rf", default="20,1e-4", help="RF setting, as STEP_PS,RELTOL")
     model.add_argument("--cheap", default="10,1e-3", help="setting of the op and gain benches, as STEP_PS,RELTOL")
-    model.add_argument("--fixed-minutes", type=float, default=7.0, help="CI time outside the sign-off simulations")
+    model.add_argument("--fixed-minutes", type=float, default=12.0, help="CI time outside the sign-off simulations")
     model.add_argument("--workers", type=int, default=4, help="runs at once, one thread each")
     model.add_argument("--out", default="build/budget/model", help="folder for the runs")
     model.add_argument("--reuse", action="store_true", help="keep the runs of an earlier invocation of the same decks")

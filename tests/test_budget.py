@@ -210,11 +210,11 @@ def test_deck_replaces_the_benchs_reltol_and_counts_iterations():
 # COST MODEL
 
 def test_projection_against_hand_calculation():
-    # 100 s per us at the cheap setting and 200 s at the RF one: op 4.4 us, gain 3.6 us and the fault
-    # 1.1 us cost 910 s, the twotone 3 x 11.9 us and the calib 4 x 17.4 us cost 21,060 s.
+    # 100 s per us at the cheap setting and 200 s at the RF one: op 4.4 us, gain 4.8 us and the fault
+    # 3.6 us cost 1,280 s, the twotone 4 x 11.9 us and the calib 4 x 17.4 us cost 23,440 s.
     rows, cpu, wall = budget.projection(100.0, 200.0, 8, 600.0)
-    assert cpu == pytest.approx(910 + 21060)
-    assert wall == pytest.approx(600 + 21970 / 8)
+    assert cpu == pytest.approx(1280 + 23440)
+    assert wall == pytest.approx(600 + 24720 / 8)
     _, _, alone = budget.projection(100.0, 200.0, 1000, 0.0)
     assert alone == pytest.approx((5.5 + 3.0) * 200)
 

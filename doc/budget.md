@@ -17,7 +17,7 @@ We measure accuracy and cost with `python3 -m gmid.budget`. Every command runs o
 | `python3 -m gmid.budget steps` | the step study of the previous step on the schematic, kept for its table below |
 | `python3 -m gmid.budget cost NETLIST...` | runs a bench (gain by default) on each netlist at each largest step |
 
-The make targets extract the committed layout with `signoff extract signoff/mixer.toml mixer_core --out build/extracted` first. Every figure of this note from these commands comes from the runs of the step that chose the RF setting, on the extracted core of that step's layout, 18 transistors, 280 resistors and 630 capacitors. The core has since gained the reference diode MR and lost RR1, and we have not run the studies on it again.
+The make targets extract the committed layout with `signoff extract signoff/mixer.toml mixer_core --out build/extracted` first. Every figure of this note from these commands but the cost model comes from the runs of the step that chose the RF setting, on the extracted core of that step's layout, 18 transistors, 280 resistors and 630 capacitors. The core has since gained the reference diode MR and lost RR1. Only the cost model ran again on it (Cost of a simulated microsecond), and the other commands were not run again.
 
 ## Accuracy of the RF setting
 
@@ -186,16 +186,18 @@ At 25 ps the extracted core's IM2 rises by 6 dB at tt, 24 dB at ss_hot and 25 dB
 
 ### At the chosen settings
 
-`python3 -m gmid.budget model --extracted build/extracted/mixer_core.spice --rf 15,1e-5` ran the extracted core and its schematic at both settings at tt in one invocation, four runs at once beside three or four other ngspice runs on this machine's 8 cores. The RF setting ran the twotone proxy over 1.5 us, the cheap setting the gain bench over 1.2 us.
+`python3 -m gmid.budget model --extracted NETLIST --rf 15,1e-5 --fixed-minutes 12`, with NETLIST the extracted core of the CI run of 07a1ede (19 transistors, 288 resistors and 522 capacitors), ran that core and its schematic at both settings at tt in one invocation, four runs at once on this machine's otherwise idle 8 cores. The RF setting ran the twotone proxy over 1.5 us, the cheap setting the gain bench over 1.2 us.
 
 | Netlist | Bench | Setting | Iterations | CPU time | CPU per simulated us | CPU per iteration |
 |---|---|---|---|---|---|---|
-| extracted | proxy | 15 ps, reltol 1e-5 | 1,218,881 | 296 s | 197.2 s | 243 us |
-| extracted | gain | 10 ps, reltol 1e-3 | 411,231 | 104 s | 86.5 s | 252 us |
-| schematic | proxy | 15 ps, reltol 1e-5 | 1,311,127 | 119 s | 79.6 s | 91 us |
-| schematic | gain | 10 ps, reltol 1e-3 | 383,458 | 39 s | 32.1 s | 101 us |
+| extracted | proxy | 15 ps, reltol 1e-5 | 1,218,524 | 490 s | 326.5 s | 402 us |
+| extracted | gain | 10 ps, reltol 1e-3 | 417,202 | 174 s | 144.8 s | 417 us |
+| schematic | proxy | 15 ps, reltol 1e-5 | 1,308,293 | 209 s | 139.4 s | 160 us |
+| schematic | gain | 10 ps, reltol 1e-3 | 384,568 | 63 s | 52.5 s | 164 us |
 
-The wiring takes 60 % of the extracted core's time at the RF setting and 63 % at the cheap one. The two netlists need the same number of iterations within 8 %, and an iteration of the extracted core costs 2.5 to 2.7 times one of its schematic. The RF setting costs 2.28 times the cheap one per simulated microsecond on the extracted core. Per transistor with its wiring the extracted core costs 11.0 s per simulated microsecond at the RF setting and 4.8 s at the cheap one. The review's 279 us per iteration of the same core, from a different bench and a different load of the machine, lies 11 to 15 % above ours.
+The wiring takes 57 % of the extracted core's time at the RF setting and 64 % at the cheap one. The two netlists need the same number of iterations within 9 %, and an iteration of the extracted core costs 2.5 times one of its schematic. The RF setting costs 2.25 times the cheap one per simulated microsecond on the extracted core. Per transistor with its wiring the extracted core costs 17.2 s per simulated microsecond at the RF setting and 7.6 s at the cheap one.
+
+The same command on the 18-transistor core of the step that chose the RF setting, beside three or four other ngspice runs, needed the same iterations within 1 % and took 243 us per iteration of the extracted proxy and 91 us of the schematic's. The schematic has gained only MR since then, yet its iteration costs 1.75 times as much. We therefore take most of that rise for this machine's speed between invocations (see Earlier comparisons), and compare only runs of one invocation.
 
 ### Earlier comparisons
 
@@ -246,28 +248,30 @@ CI builds the tables and the views, draws and checks the layout, runs pytest in 
 | `.ci/run` in a fresh clone of 1bc3ded, `taskset -c 2-7` | 10 ps | 6 | 1,912 s (31.9 min) | 338 s | 1,309 s | 150 s |
 | `.ci/run` in a fresh clone of b86fdff, all cores | 25 ps | 8 | 1,530 s (25.5 min) | 336 s | 1,014 s | 85 s |
 
-07a1ede changes only the core note's port table and a row of the design review against f6818ec. Its run on all eight cores printed the same figures as that of fc147e3 and ended green in 3,215 s (53.6 minutes), 6.4 minutes inside the hour. fc147e3 brings the reference diode MR, the rows of the two crossings of supply and temperature, and the gain row for the fault gm_l_doubled. Its sign-off rows run a fourth gain run and a fourth twotone of four slices, sixteen slices at once on eight cores. A `signoff run signoff/mixer.toml` of its working tree, beside one-off schematic runs for part of the time, took 2,095 s for the spec rows and 144 s for the faults. In the run of `.ci/run` in a fresh clone of fc147e3 on all eight cores, pytest took 550 s against 172 s for bd9b2d2, since the tests now run the twotone proxy at ff_cold as well, and we did not time the tests one by one. That run, on the extracted core of 19 transistors, ended green in 3,259 s (54.3 minutes), inside the hour, with 2,442 s for the spec rows and 150 s for the faults, and SIGNOFF OPEN with only iip2_cal open. We did not run it held to two cores, where it would take well over the hour. ee1713c brings the sizer's refusals, its transistor budget and its bracketed tail search. Its tests add the refusals through the command line, each of which searches for a spec that sizes, two more op-point runs of the schematic and a second loop of the README. Its run on all eight cores printed the same figures as those of 2db8912 and took 67 s more in pytest than that of bc5b91f. We did not time the new tests one by one. Held to two cores it ended in 56.9 minutes, inside the hour, with the same figures, and its sign-off rows took 2,665 s against 3,216 s for 2db8912 on the same cores. Their simulations are the same, so we take that gap for this machine's speed between runs, as in the cost section. cbfc756 changes the budget advice and this note against ee1713c, and its run on six cores, while the two-core run of ee1713c simulated on the other two, printed the same figures. bd9b2d2 adds two refusals of the sizer with their tests and three notes against cbfc756, and its run on all eight cores printed the same figures in 16.4 minutes. The two runs of 2db8912, which brings the RF setting, the sliced twotone and the short test suite, ran at the same time, each held to its own cores. The step column gives the twotone bench's setting from this run on, and the op and gain benches stay at 10 ps. On six cores pytest took 244 s, within the five minutes that the plan sets for eight, and CI ended in 22.1 minutes. The sliced twotone runs its twelve slices at once, so the sign-off rows took 946 s on six cores against 1,066 s for the unsliced runs of dc77605 at the cheaper setting. The figures of that run are in the design note, Results. Held to two cores, 2db8912 took 64.9 minutes, 4.9 minutes past the hour, with the same figures. The twelve slices then share two cores, so the sign-off rows took 3,216 s, and pytest took 530 s in its eight workers. The plan already keeps the hour on this machine's eight cores and asks for a new budget before a move to two. 2255597 changes a default of the accuracy study and the notes against 2db8912, and 98a8bea the wording of three comments and the notes. Their runs on six cores printed the same figures, and so did the run of bc5b91f, which changes only this note against 98a8bea, on all eight cores of an otherwise idle machine in 13.1 minutes. The run of 2255597 started while the two-core run of 2db8912 was still simulating, and that of 98a8bea while it ran its last slices. The 7 minutes that the projection below allows outside the sign-off simulations compare with 5.0 minutes in the six-core run.
+07a1ede changes only the core note's port table and a row of the design review against f6818ec. Its run on all eight cores, on the same extracted core of 19 transistors, printed the same figures as that of fc147e3 and ended green in 3,215 s (53.6 minutes), 6.4 minutes inside the hour. fc147e3 brings the reference diode MR, the rows of the two crossings of supply and temperature, and the gain row for the fault gm_l_doubled. Its sign-off rows run a fourth gain run and a fourth twotone of four slices, sixteen slices at once on eight cores. A `signoff run signoff/mixer.toml` of its working tree, beside one-off schematic runs for part of the time, took 2,095 s for the spec rows and 144 s for the faults. In the run of `.ci/run` in a fresh clone of fc147e3 on all eight cores, pytest took 550 s against 172 s for bd9b2d2, since the tests now run the twotone proxy at ff_cold as well, and we did not time the tests one by one. That run, on the extracted core of 19 transistors, ended green in 3,259 s (54.3 minutes), inside the hour, with 2,442 s for the spec rows and 150 s for the faults, and SIGNOFF OPEN with only iip2_cal open. We did not run it held to two cores, where it would take well over the hour. ee1713c brings the sizer's refusals, its transistor budget and its bracketed tail search. Its tests add the refusals through the command line, each of which searches for a spec that sizes, two more op-point runs of the schematic and a second loop of the README. Its run on all eight cores printed the same figures as those of 2db8912 and took 67 s more in pytest than that of bc5b91f. We did not time the new tests one by one. Held to two cores it ended in 56.9 minutes, inside the hour, with the same figures, and its sign-off rows took 2,665 s against 3,216 s for 2db8912 on the same cores. Their simulations are the same, so we take that gap for this machine's speed between runs, as in the cost section. cbfc756 changes the budget advice and this note against ee1713c, and its run on six cores, while the two-core run of ee1713c simulated on the other two, printed the same figures. bd9b2d2 adds two refusals of the sizer with their tests and three notes against cbfc756, and its run on all eight cores printed the same figures in 16.4 minutes. The two runs of 2db8912, which brings the RF setting, the sliced twotone and the short test suite, ran at the same time, each held to its own cores. The step column gives the twotone bench's setting from this run on, and the op and gain benches stay at 10 ps. On six cores pytest took 244 s, within the five minutes that the plan sets for eight, and CI ended in 22.1 minutes. The sliced twotone runs its twelve slices at once, so the sign-off rows took 946 s on six cores against 1,066 s for the unsliced runs of dc77605 at the cheaper setting. The figures of that run are in the design note, Results. Held to two cores, 2db8912 took 64.9 minutes, 4.9 minutes past the hour, with the same figures. The twelve slices then share two cores, so the sign-off rows took 3,216 s, and pytest took 530 s in its eight workers. The plan already keeps the hour on this machine's eight cores and asks for a new budget before a move to two. 2255597 changes a default of the accuracy study and the notes against 2db8912, and 98a8bea the wording of three comments and the notes. Their runs on six cores printed the same figures, and so did the run of bc5b91f, which changes only this note against 98a8bea, on all eight cores of an otherwise idle machine in 13.1 minutes. The run of 2255597 started while the two-core run of 2db8912 was still simulating, and that of 98a8bea while it ran its last slices. Outside the sign-off simulations the six-core run of 2db8912 took 5.0 minutes.
 
 The two runs of dc77605, which brings the IMD2 model's tests, the gm/ID charts and each run's own floor, ran at the same time, each held to its own cores, and printed the same figures. On six cores the proxy runs of the IMD2 tests cost pytest little against 801f324 (779 s against 760 s), but on two cores they add about 8 minutes (1,274 s against 812 s), and the two-core run ended 85 s past the hour. The hour is kept on this machine's eight cores, where 736bf0d, which changes only notes and one docstring against dc77605, took 30.7 minutes with the same figures. The sign-off rows printed the same figures as on 801f324, but for the IIP3 at tt and ff_cold and the nominal IIP2, which are now bounds under each run's own floor. The two runs of 801f324 ran at the same time, each held to its own cores, and printed the same figures. So did the two runs of 1bc3ded. A run on six cores bounds the time on all eight from above. On two cores 801f324 ends 2.8 minutes inside the hour, and 1bc3ded ended 25 s past it. Against 1bc3ded, pytest takes 6 to 7 minutes more for its two schematic twotone runs, and the sign-off rows take about 8 minutes less on two cores with the cheaper twotone runs of the present core. The twotone bench is 33 of the 41 simulated microseconds. b86fdff differs from 1bc3ded only in the step of the three benches. A first run of 1af0bca on six cores stopped after 1,238 s with one failing test, which 801f324 mends. 9a24afa changes only the description of two common-mode rows, and ed3ac71 documents and one comment. Their runs printed the same figures as those of 801f324. The extracted core has 18 transistors in every run of the table.
 
 ## The whole mixer
 
-The mixer still lacks the tuner, the calib bench with its four mismatch samples, and the fault cal_sign_flip. `python3 -m gmid.budget model` projects its CI time from the costs above, with the items that the plan budgets. They are the op bench four times over 1.1 us, the gain bench three times over 1.2 us, the twotone at three corners in four slices (11.9 us each), the calib bench for four samples at tt (5.5 us of calibration and then 11.9 us in four slices each), and one op run for the fault gm_l_doubled. The behavioural cal_loop bench costs seconds. The wall time on N cores is 7 minutes for the build, the layout checks and the tests, and then the simulations kept busy on every core, but never less than the longest chain of one run (a calib sample's calibration and then one slice). The 7 minutes are an estimate from the CI runs above.
+The mixer still lacks the tuner, the calib bench with its four mismatch samples, and the fault cal_sign_flip. `python3 -m gmid.budget model` projects its CI time from the costs above, with the items that CI runs now and those that the plan budgets. They are the op bench four times over 1.1 us, the gain bench four times over 1.2 us, the twotone at three corners and a crossing in four slices (11.9 us each), the calib bench for four samples at tt (5.5 us of calibration and then 11.9 us in four slices each), and three gain runs for the fault gm_l_doubled. The behavioural cal_loop bench costs seconds. The wall time on N cores is 12 minutes for the build, the layout checks and the tests, and then the simulations kept busy on every core, but never less than the longest chain of one run (a calib sample's calibration and then one slice). The 12 minutes are the CI run of 07a1ede less its sign-off rows and faults.
 
-| Item | Simulated time | Setting | CPU, extracted core | Longest run | CPU, whole mixer of 43 transistors | Longest run |
+| Item | Simulated time | Setting | CPU, extracted core | Longest run | CPU, whole mixer of 42 transistors | Longest run |
 |---|---|---|---|---|---|---|
-| op, 4 runs | 4.4 us | cheap | 6 min | 2 min | 15 min | 4 min |
-| gain, 3 runs | 3.6 us | cheap | 5 min | 2 min | 12 min | 4 min |
-| twotone, 3 runs of 4 slices | 35.7 us | RF | 117 min | 10 min | 280 min | 24 min |
-| calib, 4 samples | 69.6 us | RF | 229 min | 28 min | 546 min | 67 min |
-| gm_l_doubled, 1 op run | 1.1 us | cheap | 2 min | 2 min | 4 min | 4 min |
-| all | 114.4 us | | 359 min | | 858 min | |
+| op, 4 runs | 4.4 us | cheap | 11 min | 3 min | 23 min | 6 min |
+| gain, 4 runs | 4.8 us | cheap | 12 min | 3 min | 26 min | 6 min |
+| twotone, 4 runs of 4 slices | 47.6 us | RF | 259 min | 16 min | 573 min | 36 min |
+| calib, 4 samples | 69.6 us | RF | 379 min | 46 min | 837 min | 102 min |
+| gm_l_doubled, 3 gain runs | 3.6 us | cheap | 9 min | 3 min | 19 min | 6 min |
+| all | 130.0 us | | 669 min | | 1,478 min | |
 
-The whole mixer is taken as the core's 18 transistors and up to 25 of the tuner, each with wiring like the core's, 207 s per simulated microsecond at the cheap setting and 471 s at the RF setting. The spec's transistor_max of 19 now holds the sizer to the core's share of the whole mixer's 42, beside a tuner of 23 whose complement of TUNE7 comes from the logic, so the whole mixer will have at most one transistor fewer than the projection takes.
+The whole mixer is taken as the core's 19 transistors and the 23 of the tuner whose complement of TUNE7 comes from the logic, the whole mixer's 42 that the spec's transistor_max holds the core to, each with wiring like the core's. That is 320 s per simulated microsecond at the cheap setting and 722 s at the RF setting.
 
 | Netlist | CI on 8 cores | CI on 2 cores |
 |---|---|---|
-| extracted core, with the calib samples at its cost | about 52 minutes | about 187 minutes |
-| whole mixer of 43 transistors | about 114 minutes | about 436 minutes |
+| extracted core, with the calib samples at its cost | about 96 minutes | about 346 minutes |
+| whole mixer of 42 transistors | about 197 minutes | about 751 minutes |
 
-The hour does not hold for the whole mixer at these settings. Its simulations may take at most 53 minutes of 8 cores, 424 minutes of CPU, which is 1.18 times what the core alone would need, so about 21 transistors with wiring like the core's. A single calib sample of the whole mixer also runs 67 minutes on its own, past the hour whatever the number of cores. The tuner and calibration steps must therefore take the cuts of the plan in its order before they draw. They are the calibration window toward the 4.6 us of the search's worst case, the slices' early start toward the measured settling, the core's fingers and the wiring of the layout, and then a change of the tuner. The first cut of the plan, the twotone at a cheaper setting, has no room left, since no setting of the study holds the IIP3 rule at every corner. Two cores cannot hold the hour even for the core alone.
+Without the calib samples the same projection gives the core about 48 minutes on 8 cores, against the 53.6 minutes of the CI run of 07a1ede, so it reads a little low at this invocation's speed.
+
+The hour does not hold at these settings even for the core with its calib samples. Its simulations may take at most 48 minutes of 8 cores, 384 minutes of CPU, against 669 minutes for the core and 1,478 minutes for the whole mixer. A single calib sample runs 46 minutes on its own for the core and 102 minutes for the whole mixer, the latter past the hour whatever the number of cores. The tuner and calibration steps must therefore take the cuts of the plan in its order before they draw. They are the calibration window toward the 4.6 us of the search's worst case, the slices' early start toward the measured settling, the core's fingers and the wiring of the layout, and then a change of the tuner. The first cut of the plan, the twotone at a cheaper setting, has no room left, since no setting of the study holds the IIP3 rule at every corner. Two cores cannot hold the hour even for the core alone.

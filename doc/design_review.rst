@@ -38,8 +38,8 @@ Findings of the first review
    * - DR-5
      - Triode switches, short PMOS sources and small loads gave 4.0 dB at ss_hot.
      - high
-     - PMOS sources at L = 0.5 um or more, rppd loads sized with the branch current (3300 ohm at the lean core's 0.6 mA and 0.44 VDD output common mode), and a gain prediction with all loading terms. The switch is a common-gate stage over the tail's admittance (gds of the transconductor and the commutated tail capacitance 4 fLO Ctail), and the RF current divides between the switch and the tail, which holds in saturation and in triode. The switches now sit in triode at every corner on purpose, for the IIP3 (finding IIP3-2 below), and the larger loads pay for the gain that the switched branch takes.
-     - ``tests/test_design.py::test_predicted_gain_within_1p5_db_of_the_bench`` at every corner, ``test_predicted_gain_of_large_loads_in_the_bench_corner_order`` on a design with 3600 ohm loads, ``tests/test_readme.py`` on one with 1.2 mA branches at ss_hot, the range test of ``l_source``, and the conversion_gain row of ``signoff run signoff/mixer.toml`` on the extracted core at every corner.
+     - PMOS sources at L = 0.5 um or more, rppd loads sized with the branch current (5000 ohm at the lean core's 0.6 mA and an output common mode of 0.45 VDD at tt), and a gain prediction with all loading terms. The switch is a common-gate stage over the tail's admittance (gds of the transconductor and the commutated tail capacitance 4 fLO Ctail), and the RF current divides between the switch and the tail, which holds in saturation and in triode. The switches now sit in triode at every corner on purpose, for the IIP3 (finding IIP3-2 below), and the larger loads pay for the gain that the switched branch takes.
+     - ``tests/test_design.py::test_predicted_gain_within_1p5_db_of_the_bench`` at every corner, ``test_predicted_gain_of_large_loads_in_the_bench_corner_order`` on a design with 4400 ohm loads, ``tests/test_readme.py`` on one with 1.2 mA branches at ss_hot, the range test of ``l_source``, and the conversion_gain row of ``signoff run signoff/mixer.toml`` on the extracted core at every corner.
    * - DR-6
      - Doubling the transconductor's L raises its current through the reverse short-channel effect, so the gain row cannot catch the fault.
      - high
@@ -77,11 +77,11 @@ Findings of the linearity review
      - The sizer's IIP3 came from the transconductor's g3 alone, which sits near its null at this bias, and predicted about +19 dBm for a core that reached 0 dBm.
      - high
      - The prediction follows the mechanism that the study found: the tail voltage of the on switch against the output voltage and the RF current, solved from the tables and turned into output current by the transconductor and the switched tail capacitance, the PMOS sources' third-order output conductance, and the transconductor's g3. design/mixer.json holds each term's IIP3 and the total beside the gain.
-     - ``tests/test_design.py::test_predicted_iip3_within_3_db_of_the_bench`` at tt and ss_hot on the schematic, on the twotone proxy since the accuracy step, ``test_sizer_predicts_the_lowest_iip3_at_the_corner_that_the_bench_is_run_at``, ``test_tail_surface_against_a_dc_sweep_of_switch_and_transconductor``, and the comparison over eleven size sets in the design note. At tt the model reads 6.2 dB low on the committed core, where the quad's and the load's IM3 nearly cancel, and that case stays a listed miss.
+     - ``tests/test_design.py::test_predicted_iip3_within_3_db_of_the_bench`` at tt, ss_hot and ff_cold on the schematic, on the twotone proxy since the accuracy step, ``test_sizer_predicts_the_lowest_iip3_at_the_corner_that_the_bench_is_run_at``, ``test_tail_surface_against_a_dc_sweep_of_switch_and_transconductor``, and the comparison over eleven size sets in the design note. On the core whose VREF comes from MR the model reads 3.9 dB low at tt and 5.7 dB high at ss_hot, and the tables' current bend lies 25 % under the DC sweep. These three cases stay listed misses.
    * - IIP3-2
      - The on switches sat in triode at every corner while the design note said saturation, and raising VREF to 0.63 VDD made the IIP3 worse.
      - high
-     - ``python3 -m gmid.study iip3`` separated the parts: the IM3 comes from the output swing, through the triode switches' tail curve and the PMOS sources, not from the transconductor. The core now runs its output common mode at 0.44 VDD with 3300 ohm loads, which puts the switches deep in triode and gives the sources headroom. The design note tables each device's region from ``gmid op-points``.
+     - ``python3 -m gmid.study iip3`` separated the parts: the IM3 comes from the output swing, through the triode switches' tail curve and the PMOS sources, not from the transconductor. The core runs its output common mode low, at VREF from the diode MR (0.45 VDD at tt), with 5000 ohm loads, which puts the switches deep in triode and gives the sources headroom. The design note tables each device's region from ``gmid op-points``.
      - The iip3 row of ``signoff run signoff/mixer.toml`` on the extracted core at every corner, the study's tables in the design note, and ``tests/test_oppoint.py``, which also holds the transconductor's entry against a single-device run at its bias.
    * - IIP3-3
      - The CMFB tail M13 sat in triode at every corner, and the OTA ran on 17 to 36 uA instead of 50 uA.

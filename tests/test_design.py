@@ -127,7 +127,7 @@ def test_predicted_gain_of_large_loads_in_the_bench_corner_order(large_load_desi
 # PREDICTED IIP3 AGAINST THE TWOTONE PROXY ON THE SCHEMATIC
 
 # The sign-off runs of the extracted core and the sizer both put the lowest IIP3 at ff_cold. The
-# extracted core gives ss_hot only 0.7 dB more, so the proxy runs there too.
+# extracted core gives ss_hot only 0.6 dB more, so the proxy runs there too.
 LOWEST_IIP3_CORNER = "ff_cold"
 TWOTONE_CORNERS = ["tt", "ss_hot", LOWEST_IIP3_CORNER]
 

@@ -26,7 +26,7 @@ The tuner pins TUNE7 to TUNE0 come with the tuner in a later step.
 
 - Every finger of the layout is a transistor of the extracted netlist and nearly all of a transient's cost, so the core is drawn in as few fingers as the devices allow. The extracted core has 19 transistors.
 - The kit's current per width depends on the finger width. For the NMOS it rises from 28.5 uA/um in 12 um fingers to 33.7 uA/um in 24 um and 39.0 uA/um in 48 um fingers (VGS 0.6 V, VDS 0.4 V, L 0.13 um, tt). For the PMOS at L = 0.5 um the threshold holds near 0.37 V up to 16 um fingers and then rises steeply, to 0.44 V at 24 um and 0.57 V at 48 um. These figures come from one-off ngspice operating points of single devices, which are not kept. The wide tables are therefore swept in one finger of 16 um, the small devices have tables of one 2 um finger, and every device is drawn in whole fingers of its table's width.
-- A PMOS source in three or four fingers would need 0.94 V to 1.03 V of VSG for the old 1.6 mA branches at tt, and three fingers of up to 32 um could not carry them at all at ss_hot within 1.08 V (one-off ngspice sweeps of single devices at L = 0.5 um, not kept). The sources therefore set the branch current. Three 16 um fingers per source carry 0.6 mA at gm/ID 4.8 with a VSG of 0.77 V at tt and 0.80 V at ss_hot. The load resistors carry no DC current, so the gain depends on gm R and not on the current, and larger loads (3300 ohm at the present output common mode) keep it near the old figure at 0.6 mA instead of 1.6 mA.
+- A PMOS source in three or four fingers would need 0.94 V to 1.03 V of VSG for the old 1.6 mA branches at tt, and three fingers of up to 32 um could not carry them at all at ss_hot within 1.08 V (one-off ngspice sweeps of single devices at L = 0.5 um, not kept). The sources therefore set the branch current. Three 16 um fingers per source carry 0.6 mA at gm/ID 4.8 with a VSG of 0.77 V at tt and 0.80 V at ss_hot. The load resistors carry no DC current, so the gain depends on gm R and not on the current, and larger loads (5000 ohm now) keep it near the old figure at 0.6 mA instead of 1.6 mA.
 - The replica MB is a whole number of 2 um fingers and the transconductor a whole number of 16 um fingers. The sizer takes the pair with the fewest fingers that holds the spec's branch current and gm/ID within their tolerances. One finger of each gives 0.582 mA at gm/ID 8.76 S/A against the targets of 0.6 mA and 9 S/A.
 - The CMFB tail M13 mirrors the replica in whole fingers, so its current is a whole multiple of IBIAS over the replica's finger count. With one replica finger that is 50 uA. M13 sits at a much lower VDS than the replica, so it carries 34 to 41 uA in the runs of the operating-point table.
 - The CMFB pair M9 and M10 works in weak inversion, in one 16 um finger each at L = 1 um (gm/ID 15.9 S/A at tt). Its low gate-source voltage leaves room for M13 under VREF.

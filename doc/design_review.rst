@@ -228,6 +228,11 @@ These come from a trial of the tool as a new user would run it, on the design of
      - medium
      - The OUTP, OUTN and LOP, LON rows name both.
      - Nothing tests the port table.
+   * - CR-3
+     - The LO row named only sharper edges. At the slow corners slower edges lower the IIP3.
+     - medium
+     - The row names both sides and the row that each can fail.
+     - Nothing tests the port table.
 
 Cases of the second review
 --------------------------

@@ -15,7 +15,7 @@ Every size comes from `gmid size specs/mixer.toml`, and `make update` copies the
 | Pin | Direction | Description |
 |---|---|---|
 | RFP, RFN | in | RF input, through the on-chip coupling capacitors |
-| LOP, LON | in | LO, rail-to-rail square at 2 GHz with 30 ps edges, as in every bench; sharper edges lower the gain |
+| LOP, LON | in | LO, rail-to-rail square at 2 GHz with 30 ps edges, as in every bench. Sharper edges lower the gain and slower edges lower the IIP3, and either can fail its row (the gain at ss_hot, the IIP3 at ss, 1.08 V and -40 C). |
 | OUTP, OUTN | out | baseband output into 1 pF on each side and no resistive load, the load of every figure; a resistive load between the outputs lowers the gain. The CMFB sets the common mode. |
 | IBIAS | in | 50 uA reference current sunk into the block |
 | VDD, VSS | supply | 1.2 V nominal, 1.08 V to 1.32 V |

@@ -172,7 +172,7 @@ These come from the review's runs on the extracted core and from ``python3 -m gm
 Findings of the sizer's trial
 -----------------------------
 
-These come from a trial of the tool as a new user would run it, on the design of the linearity step, and from a random draw of mutants of ``gmid/measure.py`` and ``gmid/size/mixer.py``. SZ-7 was found while repairing them.
+These come from a trial of the tool as a new user would run it, on the design of the linearity step, and from a random draw of mutants of ``gmid/measure.py`` and ``gmid/size/mixer.py``. SZ-7 was found while repairing them, and SZ-8 in a CI run.
 
 .. list-table::
    :header-rows: 1
@@ -218,6 +218,11 @@ These come from a trial of the tool as a new user would run it, on the design of
      - medium
      - A bracketed search between 30 mV of VDS on the switch and on the transconductor, refused where no tail lies between.
      - ``tests/test_oppoint.py``, the predicted tail against the schematic at every corner.
+   * - SZ-8
+     - In a CI run on a clean clone the rebuilt design file differed from the committed one in the sixth digit of the ss_hot switch term. Its surface fit had a condition number near 3e17, and its tails were solved to 0.1 nV.
+     - medium
+     - The fit runs on the grid's counts, and each tail is solved to the last digits.
+     - ``tests/test_design.py`` (a known surface, both axes, garbled grids, a second BLAS kernel).
    * - CR-1
      - With VREF at 0.44 VDD, ``signoff sim`` on the extracted core of 0c76f46 read an IIP3 of -3.56 dBm at ss, 1.08 V, -40 C, and a gain of 9.81 dB at ff, 1.08 V, 85 C.
      - high

@@ -1,7 +1,10 @@
 import json
 import math
+import os
 import re
 import shutil
+import subprocess
+import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -283,6 +286,66 @@ def test_tail_surface_against_a_dc_sweep_of_switch_and_transconductor(design, tm
                                  bias["vgs_input_v"], kit.corner("tt").vdd, bias["vocm_v"])
     print(f"{figure} {surface[figure]:.4g} against {swept[figure]:.4g} from the sweep")
     assert surface[figure] == pytest.approx(swept[figure], rel=tolerance)
+
+
+# SURFACE FIT
+
+SURFACE = {(0, 0): 0.31, (1, 0): 0.55, (0, 1): 420.0, (2, 0): -0.8, (1, 1): 900.0, (0, 2): -3.0e5,
+           (3, 0): 2.7, (2, 1): -4.0e4, (1, 2): 6.0e6, (0, 3): 1.1e9, (4, 0): -9.0, (0, 4): 5.0e12}
+
+
+def surface_grid(step, unit, points=7):
+    offsets = np.arange(points) - points // 2
+    x, y = np.meshgrid(step * offsets, unit * offsets)
+    return sum(value * x ** j * y ** k for (j, k), value in SURFACE.items())
+
+
+def test_surface_fit_recovers_a_known_surface_at_the_scales_of_the_tail():
+    """A fourth-order surface in volts and amperes at the steps of tail_surface (20 mV and 5 % of a 0.5 mA branch)
+    comes back to nine digits. Fitted in volts and amperes, the basis has a condition number near 3e17."""
+    step, unit = 0.02, 0.05 * 0.5e-3
+    fitted = mixer.surface_fit(surface_grid(step, unit), step, unit)
+    for key in [(1, 0), (3, 0), (1, 2)]:
+        assert fitted[key] == pytest.approx(SURFACE[key], rel=1e-9), key
+    assert fitted[2, 2] == pytest.approx(0.0, abs=1e-2)
+
+
+def test_surface_fit_keeps_the_axes_apart():
+    """The same grid laid on its side, with the steps swapped, gives the same coefficients with the powers swapped."""
+    step, unit = 0.02, 0.05 * 0.5e-3
+    values = surface_grid(step, unit)
+    upright = mixer.surface_fit(values, step, unit)
+    turned = mixer.surface_fit(values.T, unit, step)
+    for j, k in [(1, 0), (3, 0), (1, 2), (0, 3)]:
+        assert turned[k, j] == pytest.approx(upright[j, k], rel=1e-9), (j, k)
+
+
+@pytest.mark.parametrize("values", [np.zeros((6, 6)), np.zeros((7, 5)), np.zeros((3, 3)), np.zeros(49),
+                                    np.where(np.eye(7) > 0, np.nan, 0.0)],
+                         ids=["even", "not square", "too small", "flat", "not finite"])
+def test_surface_fit_refuses_a_garbled_grid(values):
+    with pytest.raises(mixer.SizingError):
+        mixer.surface_fit(values, 0.02, 1e-5)
+
+
+def test_sizing_holds_under_another_blas_kernel(tmp_path):
+    """Every predicted figure of the committed spec agrees to 1e-9 between OpenBLAS's own kernel for this machine and
+    its Prescott kernel, so a rebuilt design file does not move in its sixth digit on another host."""
+    config = np.show_config(mode="dicts")
+    assert "openblas" in config["Build Dependencies"]["blas"]["name"], "OPENBLAS_CORETYPE only steers OpenBLAS"
+    script = ("import json, sys; from gmid.size import mixer; "
+              "json.dump(mixer.size(mixer.read_spec(sys.argv[1]), sys.argv[2])['predicted'], sys.stdout)")
+    runs = {}
+    for kernel in ["", "Prescott"]:
+        environment = {key: value for key, value in os.environ.items() if key != "OPENBLAS_CORETYPE"}
+        environment.update({"OPENBLAS_NUM_THREADS": "1"}, **({"OPENBLAS_CORETYPE": kernel} if kernel else {}))
+        done = subprocess.run([sys.executable, "-c", script, str(SPEC), str(TABLES)], env=environment,
+                              capture_output=True, text=True, check=True)
+        runs[kernel] = json.loads(done.stdout)
+    for corner in kit.CORNERS:
+        for key, value in runs[""][corner].items():
+            if isinstance(value, float):
+                assert runs["Prescott"][corner][key] == pytest.approx(value, rel=1e-9, abs=1e-300), (corner, key)
 
 
 @PREDICTED_GROUP

@@ -633,8 +633,10 @@ def tail_surface(nmos, switch, input_device, vgs, vdd, vocm, step=0.02, share=0.
         def miss(source):
             drain = float(tables.evaluate(nmos, "ID_W", switch["l"], vdd - source, out - source, source)) * switch["w"]
             return drain - transconductor(source) - added
+        # Solve each tail to the last digits. The switch term at ss_hot is a near cancellation of two
+        # fitted bends, and a tail known to 0.1 nV moved it in the sixth digit of the design file.
         try:
-            return brentq(miss, low, out - 1e-6, xtol=1e-10)
+            return brentq(miss, low, out - 1e-6, xtol=1e-15)
         except ValueError:
             raise SizingError(f"quad.l, load.vocm_ratio: switches M3 to M6 cannot carry the transconductor's current "
                               f"with an output at {out:.3f} V and the gate at {vdd:.3f} V") from None
@@ -644,12 +646,29 @@ def tail_surface(nmos, switch, input_device, vgs, vdd, vocm, step=0.02, share=0.
     outputs, added = np.meshgrid(step * offsets, share * current * offsets)
     tails = np.vectorize(lambda out, extra: tail_at(vocm + out, extra))(outputs, added)
     currents = np.vectorize(transconductor)(tails)
-    powers = [(j, k) for j in range(5) for k in range(5) if j + k <= 4]
-    basis = np.stack([outputs.ravel() ** j * added.ravel() ** k for j, k in powers], axis=1)
-    tail = dict(zip(powers, np.linalg.lstsq(basis, tails.ravel(), rcond=None)[0]))
-    drawn = dict(zip(powers, np.linalg.lstsq(basis, currents.ravel(), rcond=None)[0]))
+    tail = surface_fit(tails, step, share * current)
+    drawn = surface_fit(currents, step, share * current)
     return {"slope": float(tail[1, 0]), "bend": float(tail[3, 0]), "cross": float(tail[1, 2]),
             "current_bend": float(drawn[3, 0]), "current_cross": float(drawn[1, 2])}
+
+
+def surface_fit(values, step, unit):
+    """Coefficients (j, k) of x^j y^k, j + k <= 4, fitted to VALUES on a square grid of odd size whose
+    rows step y by UNIT and whose columns step x by STEP, centred on zero."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 2 or values.shape[0] != values.shape[1] or values.shape[0] % 2 == 0 or values.shape[0] < 5:
+        raise SizingError(f"a surface fit needs a square grid of odd size of at least 5, not {values.shape}")
+    if not np.all(np.isfinite(values)):
+        raise SizingError("a surface fit got a value that is not finite")
+
+    # Fit on the grid's own counts and scale the coefficients afterwards. In volts and amperes the
+    # basis has a condition number near 3e17, and the fit moved in the eighth digit with the BLAS kernel.
+    offsets = np.arange(values.shape[0]) - values.shape[0] // 2
+    columns, rows = np.meshgrid(offsets, offsets)
+    powers = [(j, k) for j in range(5) for k in range(5) if j + k <= 4]
+    basis = np.stack([columns.ravel() ** j * rows.ravel() ** k for j, k in powers], axis=1).astype(float)
+    fitted = np.linalg.lstsq(basis, values.ravel(), rcond=None)[0]
+    return {(j, k): float(value) / step ** j / unit ** k for (j, k), value in zip(powers, fitted)}
 
 
 def intercept(ratio, corner_name):

@@ -328,17 +328,19 @@ def test_surface_fit_refuses_a_garbled_grid(values):
         mixer.surface_fit(values, 0.02, 1e-5)
 
 
-def test_sizing_holds_under_another_blas_kernel(tmp_path):
+def test_sizing_holds_under_another_blas_kernel():
     """Every predicted figure of the committed spec agrees to 1e-9 between OpenBLAS's own kernel for this machine and
-    its Prescott kernel, so a rebuilt design file does not move in its sixth digit on another host."""
+    its Prescott kernel, a thousandth of the sixth digit that the design file keeps."""
     config = np.show_config(mode="dicts")
     assert "openblas" in config["Build Dependencies"]["blas"]["name"], "OPENBLAS_CORETYPE only steers OpenBLAS"
     script = ("import json, sys; from gmid.size import mixer; "
               "json.dump(mixer.size(mixer.read_spec(sys.argv[1]), sys.argv[2])['predicted'], sys.stdout)")
     runs = {}
     for kernel in ["", "Prescott"]:
-        environment = {key: value for key, value in os.environ.items() if key != "OPENBLAS_CORETYPE"}
-        environment.update({"OPENBLAS_NUM_THREADS": "1"}, **({"OPENBLAS_CORETYPE": kernel} if kernel else {}))
+        environment = dict(os.environ, OPENBLAS_NUM_THREADS="1")
+        environment.pop("OPENBLAS_CORETYPE", None)
+        if kernel:
+            environment["OPENBLAS_CORETYPE"] = kernel
         done = subprocess.run([sys.executable, "-c", script, str(SPEC), str(TABLES)], env=environment,
                               capture_output=True, text=True, check=True)
         runs[kernel] = json.loads(done.stdout)

@@ -634,7 +634,7 @@ def tail_surface(nmos, switch, input_device, vgs, vdd, vocm, step=0.02, share=0.
             drain = float(tables.evaluate(nmos, "ID_W", switch["l"], vdd - source, out - source, source)) * switch["w"]
             return drain - transconductor(source) - added
         # Solve each tail to the last digits. The switch term at ss_hot is a near cancellation of two
-        # fitted bends, and a tail known to 0.1 nV moved it in the sixth digit of the design file.
+        # fitted bends, and a tail known to 0.1 nV moved it by 2e-6 of itself.
         try:
             return brentq(miss, low, out - 1e-6, xtol=1e-15)
         except ValueError:

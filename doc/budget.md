@@ -226,6 +226,7 @@ CI builds the tables and the views, draws and checks the layout, runs pytest in 
 
 | Run | Step | Cores | Wall time | pytest | Sign-off spec rows | Planted faults |
 |---|---|---|---|---|---|---|
+| `.ci/run` in a fresh clone of 4cbd899, all cores | 15 ps, reltol 1e-5, sliced | 8 | 1,295 s (21.6 min) | 225 s | 945 s | 76 s |
 | `.ci/run` in a fresh clone of 992a73e, all cores | 15 ps, reltol 1e-5, sliced | 8 | 1,411 s (23.5 min) | 244 s | 1,019 s | 95 s |
 | `.ci/run` in a fresh clone of a574636, all cores | 15 ps, reltol 1e-5, sliced | 8 | 2,335 s (38.9 min) | 410 s | 1,697 s | 136 s |
 | `.ci/run` in a fresh clone of 07a1ede, all cores | 15 ps, reltol 1e-5, sliced | 8 | 3,215 s (53.6 min) | 592 s | 2,352 s | 155 s |
@@ -250,7 +251,7 @@ CI builds the tables and the views, draws and checks the layout, runs pytest in 
 | `.ci/run` in a fresh clone of 1bc3ded, `taskset -c 2-7` | 10 ps | 6 | 1,912 s (31.9 min) | 338 s | 1,309 s | 150 s |
 | `.ci/run` in a fresh clone of b86fdff, all cores | 25 ps | 8 | 1,530 s (25.5 min) | 336 s | 1,014 s | 85 s |
 
-992a73e changes the sizer's surface fit and its tail search against a574636, with four tests and notes, and the design file that it builds equals the committed one. Its run on all eight cores, on the same extracted core of 19 transistors, printed the same figures and ended green in 1,411 s (23.5 minutes). It ran the same simulations as that of a574636 in 15.4 minutes less, which we take for this machine's speed between runs. The run of f664168 before it, which changes only notes, failed the rebuilt check after 1,527 s (row SZ-8 of the design review). a574636 changes the cost model's items and notes against 07a1ede, and a test's comment. Its run on all eight cores, on the same extracted core of 19 transistors, printed the same figures and ended green in 2,335 s (38.9 minutes). Its simulations are those of 07a1ede, so we take the 14.7 minutes between the two runs for this machine's speed between runs. 07a1ede changes only the core note's port table and a row of the design review against f6818ec. Its run on all eight cores, on the same extracted core of 19 transistors, printed the same figures as that of fc147e3 and ended green in 3,215 s (53.6 minutes), 6.4 minutes inside the hour. fc147e3 brings the reference diode MR, the rows of the two crossings of supply and temperature, and the gain row for the fault gm_l_doubled. Its sign-off rows run a fourth gain run and a fourth twotone of four slices, sixteen slices at once on eight cores. A `signoff run signoff/mixer.toml` of its working tree, beside one-off schematic runs for part of the time, took 2,095 s for the spec rows and 144 s for the faults. In the run of `.ci/run` in a fresh clone of fc147e3 on all eight cores, pytest took 550 s against 172 s for bd9b2d2, since the tests now run the twotone proxy at ff_cold as well, and we did not time the tests one by one. That run, on the extracted core of 19 transistors, ended green in 3,259 s (54.3 minutes), inside the hour, with 2,442 s for the spec rows and 150 s for the faults, and SIGNOFF OPEN with only iip2_cal open. We did not run it held to two cores, where it would take well over the hour. ee1713c brings the sizer's refusals, its transistor budget and its bracketed tail search. Its tests add the refusals through the command line, each of which searches for a spec that sizes, two more op-point runs of the schematic and a second loop of the README. Its run on all eight cores printed the same figures as those of 2db8912 and took 67 s more in pytest than that of bc5b91f. We did not time the new tests one by one. Held to two cores it ended in 56.9 minutes, inside the hour, with the same figures, and its sign-off rows took 2,665 s against 3,216 s for 2db8912 on the same cores. Their simulations are the same, so we take that gap for this machine's speed between runs, as in the cost section. cbfc756 changes the budget advice and this note against ee1713c, and its run on six cores, while the two-core run of ee1713c simulated on the other two, printed the same figures. bd9b2d2 adds two refusals of the sizer with their tests and three notes against cbfc756, and its run on all eight cores printed the same figures in 16.4 minutes. The two runs of 2db8912, which brings the RF setting, the sliced twotone and the short test suite, ran at the same time, each held to its own cores. The step column gives the twotone bench's setting from this run on, and the op and gain benches stay at 10 ps. On six cores pytest took 244 s, within the five minutes that the plan sets for eight, and CI ended in 22.1 minutes. The sliced twotone runs its twelve slices at once, so the sign-off rows took 946 s on six cores against 1,066 s for the unsliced runs of dc77605 at the cheaper setting. The figures of that run are in the design note, Results. Held to two cores, 2db8912 took 64.9 minutes, 4.9 minutes past the hour, with the same figures. The twelve slices then share two cores, so the sign-off rows took 3,216 s, and pytest took 530 s in its eight workers. The plan already keeps the hour on this machine's eight cores and asks for a new budget before a move to two. 2255597 changes a default of the accuracy study and the notes against 2db8912, and 98a8bea the wording of three comments and the notes. Their runs on six cores printed the same figures, and so did the run of bc5b91f, which changes only this note against 98a8bea, on all eight cores of an otherwise idle machine in 13.1 minutes. The run of 2255597 started while the two-core run of 2db8912 was still simulating, and that of 98a8bea while it ran its last slices. Outside the sign-off simulations the six-core run of 2db8912 took 5.0 minutes.
+4cbd899 changes a test's environment, its docstring and a comment against 992a73e. Its run on all eight cores, on the same extracted core of 19 transistors, printed the same figures and ended green in 1,295 s (21.6 minutes). 992a73e changes the sizer's surface fit and its tail search against a574636, with four tests and notes, and the design file that it builds equals the committed one. Its run on all eight cores, on the same extracted core of 19 transistors, printed the same figures and ended green in 1,411 s (23.5 minutes). It ran the same simulations as that of a574636 in 15.4 minutes less, which we take for this machine's speed between runs. The run of f664168 before it, which changes only notes, failed the rebuilt check after 1,527 s (row SZ-8 of the design review). a574636 changes the cost model's items and notes against 07a1ede, and a test's comment. Its run on all eight cores, on the same extracted core of 19 transistors, printed the same figures and ended green in 2,335 s (38.9 minutes). Its simulations are those of 07a1ede, so we take the 14.7 minutes between the two runs for this machine's speed between runs. 07a1ede changes only the core note's port table and a row of the design review against f6818ec. Its run on all eight cores, on the same extracted core of 19 transistors, printed the same figures as that of fc147e3 and ended green in 3,215 s (53.6 minutes), 6.4 minutes inside the hour. fc147e3 brings the reference diode MR, the rows of the two crossings of supply and temperature, and the gain row for the fault gm_l_doubled. Its sign-off rows run a fourth gain run and a fourth twotone of four slices, sixteen slices at once on eight cores. A `signoff run signoff/mixer.toml` of its working tree, beside one-off schematic runs for part of the time, took 2,095 s for the spec rows and 144 s for the faults. In the run of `.ci/run` in a fresh clone of fc147e3 on all eight cores, pytest took 550 s against 172 s for bd9b2d2, since the tests now run the twotone proxy at ff_cold as well, and we did not time the tests one by one. That run, on the extracted core of 19 transistors, ended green in 3,259 s (54.3 minutes), inside the hour, with 2,442 s for the spec rows and 150 s for the faults, and SIGNOFF OPEN with only iip2_cal open. We did not run it held to two cores, where it would take well over the hour. ee1713c brings the sizer's refusals, its transistor budget and its bracketed tail search. Its tests add the refusals through the command line, each of which searches for a spec that sizes, two more op-point runs of the schematic and a second loop of the README. Its run on all eight cores printed the same figures as those of 2db8912 and took 67 s more in pytest than that of bc5b91f. We did not time the new tests one by one. Held to two cores it ended in 56.9 minutes, inside the hour, with the same figures, and its sign-off rows took 2,665 s against 3,216 s for 2db8912 on the same cores. Their simulations are the same, so we take that gap for this machine's speed between runs, as in the cost section. cbfc756 changes the budget advice and this note against ee1713c, and its run on six cores, while the two-core run of ee1713c simulated on the other two, printed the same figures. bd9b2d2 adds two refusals of the sizer with their tests and three notes against cbfc756, and its run on all eight cores printed the same figures in 16.4 minutes. The two runs of 2db8912, which brings the RF setting, the sliced twotone and the short test suite, ran at the same time, each held to its own cores. The step column gives the twotone bench's setting from this run on, and the op and gain benches stay at 10 ps. On six cores pytest took 244 s, within the five minutes that the plan sets for eight, and CI ended in 22.1 minutes. The sliced twotone runs its twelve slices at once, so the sign-off rows took 946 s on six cores against 1,066 s for the unsliced runs of dc77605 at the cheaper setting. The figures of that run are in the design note, Results. Held to two cores, 2db8912 took 64.9 minutes, 4.9 minutes past the hour, with the same figures. The twelve slices then share two cores, so the sign-off rows took 3,216 s, and pytest took 530 s in its eight workers. The plan already keeps the hour on this machine's eight cores and asks for a new budget before a move to two. 2255597 changes a default of the accuracy study and the notes against 2db8912, and 98a8bea the wording of three comments and the notes. Their runs on six cores printed the same figures, and so did the run of bc5b91f, which changes only this note against 98a8bea, on all eight cores of an otherwise idle machine in 13.1 minutes. The run of 2255597 started while the two-core run of 2db8912 was still simulating, and that of 98a8bea while it ran its last slices. Outside the sign-off simulations the six-core run of 2db8912 took 5.0 minutes.
 
 The two runs of dc77605, which brings the IMD2 model's tests, the gm/ID charts and each run's own floor, ran at the same time, each held to its own cores, and printed the same figures. On six cores the proxy runs of the IMD2 tests cost pytest little against 801f324 (779 s against 760 s), but on two cores they add about 8 minutes (1,274 s against 812 s), and the two-core run ended 85 s past the hour. The hour is kept on this machine's eight cores, where 736bf0d, which changes only notes and one docstring against dc77605, took 30.7 minutes with the same figures. The sign-off rows printed the same figures as on 801f324, but for the IIP3 at tt and ff_cold and the nominal IIP2, which are now bounds under each run's own floor. The two runs of 801f324 ran at the same time, each held to its own cores, and printed the same figures. So did the two runs of 1bc3ded. A run on six cores bounds the time on all eight from above. On two cores 801f324 ends 2.8 minutes inside the hour, and 1bc3ded ended 25 s past it. Against 1bc3ded, pytest takes 6 to 7 minutes more for its two schematic twotone runs, and the sign-off rows take about 8 minutes less on two cores with the cheaper twotone runs of the present core. The twotone bench is 33 of the 41 simulated microseconds. b86fdff differs from 1bc3ded only in the step of the three benches. A first run of 1af0bca on six cores stopped after 1,238 s with one failing test, which 801f324 mends. 9a24afa changes only the description of two common-mode rows, and ed3ac71 documents and one comment. Their runs printed the same figures as those of 801f324. The extracted core has 18 transistors in every run of the table.
 
